@@ -1,0 +1,109 @@
+# batik/template.tcl -- the one table of process and template numbers.
+#
+# Every stage reads its numbers from ::batik::T (via [batik::t key ...]);
+# no other file holds a process literal. Units are microns.
+# Edges of wells/implants/markers were read off the sky130_fd_sc_hd LEF/GDS
+# layer extents so that batik cells abut hd cells; rule values are from the
+# SKY130 periphery rules (libs.tech/magic/sky130A.tech, drc(full) style).
+
+namespace eval batik {
+    variable T
+    set T [dict create \
+        height      2.72 \
+        site        0.46 \
+        site_name   unithd \
+        grid        0.005 \
+        rail {
+            met1_width  0.48
+            li_half     0.085
+            vgnd_y      0.0
+            vpwr_y      2.72
+        } \
+        tracks {
+            x0 0.23  xpitch 0.46
+            y0 0.17  ypitch 0.34
+            layer li1
+        } \
+        edges {
+            nwell_y0   1.305   nwell_y1   2.91   nwell_xext 0.19
+            nsdm_y0   -0.19    nsdm_y1    1.015
+            psdm_y0    1.355   psdm_y1    2.91
+            hvtp_y0    1.25    hvtp_y1    2.72
+            npc_y0     0.975   npc_y1     1.345
+            areaid_sc_gds {81 4}
+        } \
+        rows {
+            n { y0 0.235  hmax 0.65  model sky130_fd_pr__nfet_01v8     magic nfet    diff ndiff  diffc ndiffc wmin 0.36 }
+            p { y1 2.485  hmax 1.00  model sky130_fd_pr__pfet_01v8_hvt magic pfethvt diff pdiff  diffc pdiffc wmin 0.42 }
+        } \
+        device {
+            l        0.15
+            wgrid    0.01
+        } \
+        rules {
+            poly_w         0.15
+            poly_space     0.21
+            poly_endcap    0.13
+            diff_ext       0.25
+            poly_diff_sp   0.075
+            diff_w         0.15
+            diff_space     0.27
+            licon          0.17
+            licon_space    0.17
+            diff_enc_licon 0.04
+            diff_enc_licon_1d 0.06
+            licon_gate_sp  0.055
+            poly_enc_pcon  0.05
+            poly_enc_pcon_1d 0.08
+            pcon_diff_sp   0.19
+            npc_enc_pcon   0.1
+            li_w           0.17
+            li_space       0.17
+            li_enc_licon_1d 0.08
+            li_area        0.0561
+            mcon           0.17
+            mcon_space     0.19
+            m1_enc_mcon    0.03
+            m1_enc_mcon_1d 0.06
+            m1_w           0.14
+            m1_space       0.14
+            m1_area        0.083
+            nwell_enc_pdiff 0.18
+            nwell_ndiff_sp  0.34
+            implant_enc_diff 0.125
+            hvtp_enc_pfet   0.18
+        } \
+        pdk {
+            tech          sky130A
+            magicrc       libs.tech/magic/sky130A.magicrc
+            netgen_setup  libs.tech/netgen/sky130A_setup.tcl
+            klayout_drc   libs.tech/klayout/drc/sky130A_mr.drc
+            klayout_lyp   libs.tech/klayout/tech/sky130A.lyp
+            spice_lib     libs.tech/combined/sky130.lib.spice
+            hd_lef        libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+            hd_gds        libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+            hd_lib        libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+            tap_cell      sky130_fd_sc_hd__tapvpwrvgnd_1
+        } \
+        power_pins {VPWR VGND VPB VNB} \
+        order {
+            exact_max_devices 16
+        } \
+    ]
+
+    # batik::t key ?key ...? -- read one value from the table; a missing key is
+    # a programming error and says so.
+    proc t {args} {
+        variable T
+        if {![dict exists $T {*}$args]} {
+            error "batik template: no entry '[join $args /]'"
+        }
+        return [dict get $T {*}$args]
+    }
+
+    # Path of a kit file named in the table under pdk.
+    proc pdkfile {key} {
+        set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+        return [file join $root [t pdk tech] [t pdk $key]]
+    }
+}

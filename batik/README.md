@@ -1,0 +1,50 @@
+# batik/ -- the stages, one file each
+
+All stages are plain Tcl 8.6 (Magic embeds 8.6). Pure-data stages (spice,
+graph, order, fold) also run in tclsh; painting stages run inside
+`magic -dnull -noconsole`. Each file defines procs in `namespace eval batik::<stage>`
+and reads numbers only from `batik/template.tcl` (`batik::t key ...`).
+
+| file         | stage | in -> out |
+|--------------|-------|-----------|
+| template.tcl | the table | `batik::t key ?key..?` |
+| spice.tcl    | SPICE reader | file -> netlist dict |
+| graph.tcl    | diffusion graphs of the P and N networks | netlist -> graphs |
+| order.tcl    | exact column ordering (DP over subsets / B&B), counts breaks | netlist -> order dict |
+| brute.tcl    | independent brute-force oracle for the break minimum (tests only) | netlist -> min breaks |
+| fold.tcl     | folding wide devices into fingers | netlist+order -> finger columns |
+| place.tcl    | x positions of poly and contacts | columns -> placement |
+| paint.tcl    | paints devices, wells, implants, rails, marker | placement -> Magic cell |
+| route.tcl    | li1 (+poly, met1 fallback) maze router | placement -> wires |
+| pins.tcl     | pins on free hd track crossings | -> labels/ports |
+| views.tcl    | .mag, .gds, LEF, extraction | cell -> files |
+
+## Data contracts
+
+Errors: every user-facing error is raised with
+`return -code error -errorcode {BATIK INPUT} "FILE:LINE: cause"`;
+`bin/batik` prints the message to stderr and exits 1 without touching outputs.
+
+Netlist dict (`batik::spice::read FILE`):
+
+    name    batik__xor2_1          ;# .subckt name as written
+    cell    xor2_1                 ;# name without the batik__ prefix
+    file    /abs/path.spice
+    ports   {A B VGND VNB VPB VPWR X}   ;# in .subckt order, case kept
+    devices {DEV ...}              ;# list of device dicts, in file order
+    DEV = dict: name M1  type p|n  model sky130_fd_pr__...  d D g G s S b B
+               w W(um, as written, total over nf)  l L  nf NF  m M  line N
+
+Nets are compared case-insensitively and stored upper-case except port names.
+
+Order dict (`batik::order::order NETLIST`):
+
+    columns {COL ...}   ;# left to right
+    COL = dict: gate NET  p SLOT  n SLOT
+    SLOT = {} (empty) or dict: dev NAME left NET right NET   ;# flip implied by left/right
+    breaks N  pbreaks N  nbreaks N  exact 1|0  ;# exact 0 = heuristic fallback used
+
+Break model (issue 2): for each gate net with p pFETs and n nFETs, min(p,n)
+columns pair a pFET and an nFET; the rest stand alone. In each row,
+consecutive devices (empty slots skipped) that do not share the net between
+them cost one break. Devices are counted as written, before folding.
