@@ -1,0 +1,5 @@
+* bad_few_nodes.spice
+.subckt batik__t A VGND VNB VPB VPWR Y
+M1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+M2 Y A VGND sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+.ends

@@ -1,0 +1,2 @@
+* bad_nosubckt2.spice: only comments
+.include "x.spice"
