@@ -45,7 +45,12 @@ foreach f [lsort [glob -directory [file join $ROOT cells] *.spice]] {
     set o [batik::order::order $nl]
     set min [batik::brute::min_breaks $nl]
     set hd [dict get $NB $cell hd_cell]
-    set hs [expr {[dict exists $HD sky130_fd_sc_hd__$hd] ? [dict get $HD sky130_fd_sc_hd__$hd] : "-"}]
+    # a neighbour may be a combination "a+b+c": its width is the sum
+    set hs 0
+    foreach part [split $hd +] {
+        if {![dict exists $HD sky130_fd_sc_hd__$part]} { set hs -; break }
+        incr hs [dict get $HD sky130_fd_sc_hd__$part]
+    }
     puts [join [list $cell [llength [dict get $nl devices]] [dict get $o breaks] $min \
         [dict get $o exact] $hd $hs [result $cell sites] [result $cell drc_magic] \
         [result $cell drc_klayout] [result $cell lvs]] \t]

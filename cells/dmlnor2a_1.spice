@@ -1,0 +1,26 @@
+* batik__dmlnor2a_1 -- DML NOR2, Type-A unfooted
+* Static mode (CLK held high): Y = !(A | B). Dynamic mode: CLK low precharges
+* Y high; CLK high evaluates (Y falls through the PDN).
+* Topology: static NOR2 (series pFETs A,B; parallel nFETs A,B) plus a clocked
+* pFET (gate CLK) from VPWR to Y in parallel with the pull-up.
+* DML sizing (paper 000, Table 1 and text; paper 001, DML structure): the
+* complementary network (the one not evaluating in dynamic mode) and the
+* precharge device are minimum width (0.42); the evaluating network is sized
+* for speed.
+* Type-A evaluates through the pull-down. Unfooted: Table 1 keeps the PDN at
+* the CMOS width (0.46 = 0.46), so the nFETs take batik's drive-1 N 0.65.
+* Footed: Table 1 widens the PDN by 0.77/0.46 = 1.67 for the added series
+* footer, so footer and input nFETs take 0.65 * 1.67 = 1.09 -> 1.10 (a width
+* that folds on the 0.01 grid). The series pFETs (complementary) and the CLK
+* pFET (precharge) are 0.42.
+* Drive 1: evaluating nFETs 0.65 um (drive 2 doubles them); the minimum-size
+* devices stay 0.42 at every drive, as the documents' method requires.
+* nFET W >= 0.42: the kit's combined ngspice library has no nfet_01v8 model
+* below 0.42 at L = 0.15, so 0.42 is the minimum width used for both types.
+.subckt batik__dmlnor2a_1 A B CLK Y VGND VNB VPB VPWR
+XP0 pn1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XP1 Y B pn1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XPC Y CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+XN1 Y B VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+.ends

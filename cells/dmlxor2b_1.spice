@@ -1,0 +1,32 @@
+* batik__dmlxor2b_1 -- DML XOR2, Type-B (unheaded)
+* Static mode (CLK held low): X = A ^ B. Dynamic mode: CLK high pre-discharges
+* X low; CLK low evaluates (X rises through the PUN when A != B).
+* Topology (13 devices): input inverters give An = !A, Bn = !B (DML needs true
+* and complement inputs); one complementary XOR stage:
+*   PUN: pFETs (An, B) in series  || pFETs (A, Bn) in series   -> X high iff A != B
+*   PDN: nFETs (A, B) in series   || nFETs (An, Bn) in series  -> X low  iff A == B
+* plus a clocked nFET (gate CLK) X -> VGND in parallel with the PDN.
+* DML sizing (paper 000, Table 1 and text; paper 001, DML structure): the
+* complementary network (the one not evaluating in dynamic mode) and the
+* precharge device are minimum width (0.42); the evaluating network is sized
+* for speed.
+* Type-B evaluates through the PUN: its 2-stacks take batik's drive-1 P 1.00
+* (Table 1: unheaded PUN = CMOS PUN width). PDN nFETs and the CLK nFET are
+* 0.42. The input inverters drive two gates each: P 0.64 / N 0.42.
+* nFET W >= 0.42: the kit's combined ngspice library has no nfet_01v8 model
+* below 0.42 at L = 0.15, so 0.42 is the minimum width used for both types.
+.subckt batik__dmlxor2b_1 A B CLK X VGND VNB VPB VPWR
+XPIA An A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+XNIA An A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XPIB Bn B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
+XNIB Bn B VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XP0 pu1 An VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15
+XP1 X B pu1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15
+XP2 pu2 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15
+XP3 X Bn pu2 VPB sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15
+XN0 X A nd1 VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XN1 nd1 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XN2 X An nd2 VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XN3 nd2 Bn VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XNC X CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+.ends

@@ -1,0 +1,79 @@
+# cells/ — hand-written schematics
+
+One file per cell, `NAME.spice`, holding `.subckt batik__NAME <signal pins> VGND VNB VPB VPWR`.
+These are the source the layout is synthesised from, and the LVS reference: they are
+written by hand, not derived from layout or from any kit cell. Each file opens with a
+comment giving the function, the topology and the basis of its sizing.
+
+Device rules (checked by `tests/schem_deck.tcl lint`): pull-ups `sky130_fd_pr__pfet_01v8_hvt`
+(bulk VPB), pull-downs `sky130_fd_pr__nfet_01v8` (bulk VNB), L = 0.15, widths in µm on a
+0.01 grid, W >= 0.42 for both types. The template allows nFETs down to 0.36, but the kit's
+combined ngspice library (`libs.tech/combined/sky130.lib.spice`) has no nfet_01v8 model below
+0.42 at L = 0.15, so no schematic uses less than 0.42.
+
+The function, pins, static clock level and nearest sky130_fd_sc_hd cell of every cell are kept
+machine-readable in [`hd_neighbours.tsv`](hd_neighbours.tsv) (tab-separated, header row; widths in sites are read from the kit LEF by `make report`):
+
+| column | meaning |
+|---|---|
+| cell | batik cell name (subckt `batik__<cell>`) |
+| hd_cell | nearest sky130_fd_sc_hd cell; `a+b+c` = no single hd cell, the hd cells an hd netlist would use |
+| function | output as a Verilog-style expression over the input pin names (`!`, `&`, `\|`, `^`, `==`) |
+| static_clk | CLK level in static mode (`1` Type-A, `0` Type-B), `-` for cells without CLK |
+| output | output pin |
+| inputs | signal input pins in subckt order, comma-separated |
+
+`tests/test_schematics.sh` simulates every cell against this table in static mode.
+
+## Cells
+
+| cell | function | pins | devices | nearest hd |
+|---|---|---|---|---|
+| inv_1 | `Y = !A` | A Y VGND VNB VPB VPWR | 2 | inv_1 |
+| buf_1 | `X = A` | A X VGND VNB VPB VPWR | 4 | buf_1 |
+| xor2_1 | `X = A^B` | A B X VGND VNB VPB VPWR | 10 | xor2_1 |
+| xor2_2 | `X = A^B` | A B X VGND VNB VPB VPWR | 10 | xor2_2 |
+| xnor2_1 | `Y = !(A^B)` | A B Y VGND VNB VPB VPWR | 10 | xnor2_1 |
+| xnor2_2 | `Y = !(A^B)` | A B Y VGND VNB VPB VPWR | 10 | xnor2_2 |
+| xor3_1 | `X = A^B^C` | A B C X VGND VNB VPB VPWR | 20 | xor3_1 |
+| xnor3_1 | `X = !(A^B^C)` | A B C X VGND VNB VPB VPWR | 20 | xnor3_1 |
+| xor4_1 | `X = A^B^C^D` | A B C D X VGND VNB VPB VPWR | 30 | xnor2_1+xnor2_1+xor2_1 |
+| eq2_1 | `X = (A0==B0)&(A1==B1)` | A0 A1 B0 B1 X VGND VNB VPB VPWR | 24 | xor2_1+xor2_1+nor2_1 |
+| gt1_1 | `X = A&!B` | A B X VGND VNB VPB VPWR | 6 | nor2b_1 |
+| dmlnand2bh_1 | `Y = !(A&B)` | A B CLK Y VGND VNB VPB VPWR | 6 | nand2_1 |
+| dmlnand2bh_2 | `Y = !(A&B)` | A B CLK Y VGND VNB VPB VPWR | 6 | nand2_2 |
+| dmlnand2b_1 | `Y = !(A&B)` | A B CLK Y VGND VNB VPB VPWR | 5 | nand2_1 |
+| dmlnand2b_2 | `Y = !(A&B)` | A B CLK Y VGND VNB VPB VPWR | 5 | nand2_2 |
+| dmlnor2af_1 | `Y = !(A\|B)` | A B CLK Y VGND VNB VPB VPWR | 6 | nor2_1 | 3 |
+| dmlnor2af_2 | `Y = !(A\|B)` | A B CLK Y VGND VNB VPB VPWR | 6 | nor2_2 | 5 |
+| dmlnor2a_1 | `Y = !(A\|B)` | A B CLK Y VGND VNB VPB VPWR | 5 | nor2_1 | 3 |
+| dmlnor2a_2 | `Y = !(A\|B)` | A B CLK Y VGND VNB VPB VPWR | 5 | nor2_2 | 5 |
+| dmlxor2a_1 | `X = A^B` | A B CLK X VGND VNB VPB VPWR | 13 | xor2_1 |
+| dmlxor2b_1 | `X = A^B` | A B CLK X VGND VNB VPB VPWR | 13 | xor2_1 |
+
+## Sizing
+
+- Static cells use batik's drive-1 balance P 1.00 / N 0.65 on the output stage (2-stacks
+  included); `_2` doubles the output stage. Inner stages that drive only a few gates are small
+  (P 0.42–0.64 / N 0.42).
+- DML cells follow the documents' method (paper 000, Table 1 and text; paper 001, "DML
+  structure"): the complementary network (pull-down in Type-A, pull-up in Type-B) and the
+  precharge device are minimum width (0.42). The evaluating network takes the static drive-1
+  width scaled by Table 1's DML/CMOS ratio: unheaded/unfooted 1.0 (NAND2 PUN 1.10/1.10, NOR2
+  PDN 0.46/0.46), headed NAND2 PUN 1.55/1.10 = 1.41 (→ 1.40), footed NOR2 PDN 0.77/0.46 = 1.67
+  (0.65 × 1.67 → 1.10); header/footer take the same width as the network they are in series with.
+- DML `_2` doubles the evaluating network only; complementary network and precharge device stay
+  at minimum, since the mission requires them minimum.
+- DML XOR2: internal inverters make !A and !B; one complementary stage with two series pairs in
+  each network; Type-A adds a CLK pFET across the PUN, Type-B a CLK nFET across the PDN
+  (unfooted/unheaded).
+
+## Planted faults
+
+`tests/cases/schem/bad_<cell>.spice` are deliberately wrong copies that `tests/test_schematics.sh`
+must fail (it prints `ok bad_<cell> fault caught`): `bad_xor2_1` (AOI21 series pFET gated by A
+instead of the NOR output), `bad_xnor2_1` (inner series stack node cut), `bad_gt1_1` (A and B
+swapped), `bad_dmlnand2b_1` (CLK and A swapped). They are fixed copies: if a cell is redrawn,
+regenerate its fault file by the same one-line edit. Each is instantiated with the good cell's
+pin order, and each output is kicked to the wrong rail through 1 kΩ early in every input step,
+so a floating (charge-held) output is caught too.
