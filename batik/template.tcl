@@ -56,6 +56,7 @@ namespace eval batik {
             poly_enc_pcon  0.05
             poly_enc_pcon_1d 0.08
             pcon_diff_sp   0.19
+            pcon_pdiff_sp  0.235
             npc_enc_pcon   0.1
             li_w           0.17
             li_space       0.17
@@ -63,6 +64,7 @@ namespace eval batik {
             li_area        0.0561
             mcon           0.17
             mcon_space     0.19
+            li_enc_mcon    0.0
             m1_enc_mcon    0.03
             m1_enc_mcon_1d 0.06
             m1_w           0.14
@@ -86,8 +88,49 @@ namespace eval batik {
             tap_cell      sky130_fd_sc_hd__tapvpwrvgnd_1
         } \
         power_pins {VPWR VGND VPB VNB} \
+        views {
+            verilog_timescale     {1ns / 1ps}
+            verilog_default_delay 0.1
+            lib_corner            tt_025C_1v80
+            picture_px_per_um     200
+        } \
+        margin {
+            diff  0.135
+            poly  0.105
+            li    0.085
+            met1  0.07
+        } \
+        layout {
+            diff_end        0.265
+            licons_max      1
+            pc_ymin         0.6
+            pc_ymax         2.1
+            unpaired_ext    0.30
+            pwell_inset     0.145
+            pwell_y1        1.015
+            label_size      0.1
+            rail_mcon_x0    0.23
+            rail_mcon_pitch 0.46
+        } \
+        route {
+            xstep      0.05
+            ystep      0.085
+            cost_li    1
+            cost_poly  3
+            cost_met1  12
+            cost_pc    60
+            cost_mcon  400
+            attempts   {{0 0 0} {0 0 1} {0 0.1 0} {0 0.2 0} {1 0 0} {1 0 1} {1 0.1 0} {1 0.2 1}}
+            iterations 30
+            pres0      400
+            pres_mult  1.5
+            hist       150
+            chan_y0    0.9
+            chan_y1    1.45
+            cost_li_chan_h 4
+        } \
         order {
-            exact_max_devices 16
+            exact_max_devices 24
         } \
     ]
 

@@ -35,7 +35,8 @@ built=()
 for m in build/cells/*/*.mag; do
     [ -f "$m" ] || continue
     n=$(basename "$m" .mag)
-    [ "$(basename "$(dirname "$m")")" = "$n" ] && built+=("$ROOT/$m")
+    d=$(basename "$(dirname "$m")")
+    { [ "$d" = "$n" ] || [ "batik__$d" = "$n" ]; } && built+=("$ROOT/$m")
 done
 
 # --- 2. planted faults (one Magic process)
