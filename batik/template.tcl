@@ -39,6 +39,7 @@ namespace eval batik {
         device {
             l        0.15
             wgrid    0.01
+            fin_wmin 0.42
         } \
         rules {
             poly_w         0.15
@@ -103,8 +104,8 @@ namespace eval batik {
         layout {
             diff_end        0.265
             licons_max      1
-            pc_ymin         0.6
-            pc_ymax         2.1
+            pc_ymin         1.16
+            pc_ymax         1.16
             unpaired_ext    0.30
             pwell_inset     0.145
             pwell_y1        1.015
@@ -121,7 +122,8 @@ namespace eval batik {
             cost_pc    60
             cost_mcon  400
             attempts   {{0 0 0} {0 0 1} {0 0.1 0} {0 0.2 0} {1 0 0} {1 0 1} {1 0.1 0} {1 0.2 1}}
-            iterations 30
+            iterations 20
+            tries      12
             pres0      400
             pres_mult  1.5
             hist       150

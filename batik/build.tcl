@@ -1,0 +1,105 @@
+# batik/build.tcl -- top-level cell build, run inside Magic batch mode:
+#
+#   BATIK_ARGS="FILE.spice DIR ?--no-met1?" magic -dnull -noconsole -rcfile .../sky130A.magicrc batik/build.tcl
+#
+# Reads the .subckt, orders the columns, folds, places, routes, pins and
+# paints it, and writes DIR/NAME.mag, DIR/NAME.gds and DIR/NAME.route.txt
+# (NAME = the .subckt name, e.g. batik__inv_1, also the Magic/GDS cell name).
+# Layout attempts in the order of the template's `route attempts` list
+# {MET1 SPREAD EXTRA} until one routes: MET1 1 allows met1 wires (reported in
+# NAME.route.txt), SPREAD um is added to every gate gap, EXTRA sites to W.
+# Errors print "batik: MESSAGE" on stderr and exit 1; no output is written.
+set ::batik_dir [file dirname [file normalize [info script]]]
+foreach f {template spice graph order fold place paint route pins views} {
+    set p [file join $::batik_dir $f.tcl]
+    if {[file exists $p]} { source $p }
+}
+
+# Fallback ordering when order.tcl is missing: one column per device.
+proc batik::build_order {nl} {
+    if {[info commands ::batik::order::order] ne ""} {
+        return [batik::order::order $nl]
+    }
+    set cols {}
+    foreach d [dict get $nl devices] {
+        set s [dict create dev [dict get $d name] left [dict get $d d] right [dict get $d s]]
+        lappend cols [dict create gate [dict get $d g] \
+            p [expr {[dict get $d type] eq "p" ? $s : {}}] n [expr {[dict get $d type] eq "n" ? $s : {}}]]
+    }
+    return [dict create columns $cols breaks -1 exact 0]
+}
+
+proc batik::build {file dir} {
+    set nl [batik::spice::read $file]
+    set name [dict get $nl name]
+    set ord [batik::build_order $nl]
+    set fc [batik::fold::fold $nl $ord]
+    set log {}
+    set done 0
+    foreach att [batik::t route attempts] {
+        lassign $att m1 spread extra
+        if {$m1 && [info exists ::batik::opt_nomet1] && $::batik::opt_nomet1} continue
+        set pl [batik::place::place $nl $fc $spread $extra]
+        if {[catch {batik::route::route $pl $m1} rt opts]} {
+            set ec [dict get $opts -errorcode]
+            if {[lrange $ec 0 1] ne {BATIK ROUTE}} {
+                return -options $opts $rt
+            }
+            lappend log "attempt met1=$m1 spread=$spread extra=$extra: $rt"
+            set lastfail $rt
+            set lastnet [lindex $ec 2]
+            continue
+        }
+        lappend log "attempt met1=$m1 spread=$spread extra=$extra: routed"
+        set done 1
+        break
+    }
+    if {!$done && ![info exists lastfail]} {
+        return -code error -errorcode {BATIK ROUTE} "cell [dict get $nl cell]: no layout attempt allowed"
+    }
+    if {!$done} {
+        return -code error -errorcode [list BATIK ROUTE $lastnet] \
+            "cell [dict get $nl cell]: $lastfail"
+    }
+    set sites [expr {[dict get $pl W] / [dict get [batik::place::K] site]}]
+    set m1nets [dict get $rt met1]
+    set rep "cell $name\nsites $sites\nbreaks [dict get $ord breaks]\nmet1 [expr {[llength $m1nets] ? [join $m1nets ,] : "none"}]\n"
+    if {[llength $m1nets]} {
+        append rep "note: li1+poly could not route this cell; met1 used for nets [join $m1nets ,]\n"
+    }
+    append rep [join $log \n] \n
+    set work [file join [file normalize $dir] .work.[pid]]
+    file delete -force $work
+    file mkdir $work
+    set here [pwd]
+    cd $work
+    set rc [catch {
+        batik::paint::paint $name $pl $rt
+        batik::pins::pins $nl $pl $rt
+    } err opts]
+    cd $here
+    file delete -force $work
+    if {$rc} { return -options $opts $err }
+    return [batik::views::write_mag_gds $name $dir [list $name.route.txt $rep]]
+}
+
+if {![info exists ::env(BATIK_NORUN)]} {
+    set a [expr {[info exists ::env(BATIK_ARGS)] ? $::env(BATIK_ARGS) : ""}]
+    if {[llength $a] < 2} {
+        puts stderr "batik: build.tcl needs BATIK_ARGS=\"FILE.spice DIR ?--no-met1?\""
+        exit 2
+    }
+    set ::batik::opt_nomet1 0
+    foreach o [lrange $a 2 end] {
+        switch -- $o {
+            --no-met1 { set ::batik::opt_nomet1 1 }
+            default { puts stderr "batik: unknown build option $o"; exit 2 }
+        }
+    }
+    if {[catch {batik::build {*}[lrange $a 0 1]} res]} {
+        puts stderr "batik: $res"
+        exit 1
+    }
+    foreach f $res { puts "batik: wrote $f" }
+    exit 0
+}

@@ -12,12 +12,13 @@ and reads numbers only from `batik/template.tcl` (`batik::t key ...`).
 | graph.tcl    | diffusion graphs of the P and N networks | netlist -> graphs |
 | order.tcl    | exact column ordering (DP over subsets / B&B), counts breaks | netlist -> order dict |
 | brute.tcl    | independent brute-force oracle for the break minimum (tests only) | netlist -> min breaks |
-| fold.tcl     | folding wide devices into fingers | netlist+order -> finger columns |
-| place.tcl    | x positions of poly and contacts | columns -> placement |
-| paint.tcl    | paints devices, wells, implants, rails, marker | placement -> Magic cell |
-| route.tcl    | li1 (+poly, met1 fallback) maze router | placement -> wires |
-| pins.tcl     | pins on free hd track crossings | -> labels/ports |
-| views.tcl    | .mag, .gds, LEF, extraction | cell -> files |
+| fold.tcl     | folding wide devices into fingers (k = ceil(w/hmax), odd when the right neighbour shares; paired columns split alike when w/k >= wmin) | netlist+order -> finger columns `{gate NET p FIN n FIN}`, FIN = {} or `dev left right w` |
+| place.tcl    | gate x (contacted/uncontacted/break pitches, polycont pad chain), diffusion, gates, contacts (1 licon, rail side), rails; integer internal units (0.005 um) | columns -> placement dict `W H gx px shapes terms` |
+| paint.tcl    | paints nwell, pwell, diff, devices, poly, li, contacts, met1; FIXED_BBOX; MASKHINTS for nsdm/psdm/hvtp/npc/areaid.standardc bands | placement+routes -> Magic cell |
+| route.tcl    | grid router (Dijkstra) over li1, channel poly and met1 (fallback only): negotiated congestion, then sequential rip-up; polycont only in the npc band; pins to free track crossings | placement -> wires, vias, pin points; error `{BATIK ROUTE NET}` |
+| pins.tcl     | li1 labels + ports on the routed track crossings (input/output by source/drain contact), VPWR/VGND on met1 rails, VPB nwell, VNB pwell | -> labels/ports |
+| views.tcl    | .mag, .gds (write_mag_gds: temp names, renamed at the end); LEF, extraction | cell -> files |
+| build.tcl    | `bin/batik build FILE -o DIR ?--no-met1?` inside Magic: read, order, fold, place, route (template `route attempts`), paint, pins, views. Writes DIR/NAME.mag, DIR/NAME.gds, DIR/NAME.route.txt with NAME = the .subckt name (batik__CELL), also the Magic/GDS cell name; nothing on error | FILE -> files |
 
 ## Data contracts
 
