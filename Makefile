@@ -1,32 +1,93 @@
 # batik -- top-level build. Plain Make variables, as ORFS platforms do.
+#   make        set up, build every cell and every view, copy the small views to lib/
+#   make test   everything `make` builds, then every test (tests/run)
 PDK_ROOT  ?= /opt/pdk
 export PDK_ROOT
 BUILD     := build
 CELLS     := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
 NPROC     := $(shell nproc)
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# the generator's own stages: a change to one of them rebuilds every cell
+GEN_TCL   := $(filter-out batik/lef.tcl batik/pex.tcl,$(wildcard batik/*.tcl))
+MAGS      := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/batik__$(c).mag)
+LIBS      := $(BUILD)/lib/batik__tt_025C_1v80.lib $(BUILD)/lib/batik__ss_100C_1v60.lib
 MAKEFLAGS += --no-print-directory
 
-.PHONY: all setup cells report test bench clean
+.PHONY: all setup cells views lef pex liberty verilog lib report datasheet dml \
+        block test bench clean
 all: setup
 	@$(MAKE) -j$(NPROC) cells
-	@$(MAKE) report
+	@$(MAKE) lib report
 
-# Installs what a fresh machine lacks (Debian packages only).
 setup:
 	@bash scripts/setup.sh
 
-# One Magic batch run per cell, in parallel: build/cells/NAME/NAME.{mag,gds}
-cells: $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/ok)
-$(BUILD)/cells/%/ok: cells/%.spice $(wildcard batik/*.tcl) bin/batik
-	@echo "[build] $*"
-	@bin/batik build $< -o $(BUILD)/cells/$* && touch $@
+# --- cells: one Magic batch run per cell, in parallel
+cells: $(MAGS)
+define CELL_RULE
+$(BUILD)/cells/$(1)/batik__$(1).mag: cells/$(1).spice $(GEN_TCL) bin/batik
+	@echo "[build] $(1)"
+	@bin/batik build $$< -o $(BUILD)/cells/$(1)
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULE,$(c))))
 
-# reports/cells.tsv: one row per cell with measured figures.
+# --- views, each stage one Magic process over all cells
+lef: $(BUILD)/lef/batik.lef
+$(BUILD)/lef/batik.lef: $(MAGS) batik/lef.tcl
+	@echo "[lef] $(words $(MAGS)) cells"
+	@mkdir -p $(BUILD)/lef
+	@BATIK_CELLS="$(abspath $(MAGS))" BATIK_OUT=$(abspath $(BUILD)/lef) $(MAGIC) batik/lef.tcl > $(BUILD)/lef/lef.log 2>&1 \
+	  || { grep -h 'ERROR' $(BUILD)/lef/lef.log; exit 1; }
+
+# extraction with R and C; char/ reads NAME.spice, so link the names
+pex: $(BUILD)/pex/ok
+$(BUILD)/pex/ok: $(MAGS) batik/pex.tcl
+	@echo "[pex] $(words $(MAGS)) cells"
+	@mkdir -p $(BUILD)/pex $(BUILD)/netlists
+	@BATIK_CELLS="$(abspath $(MAGS))" BATIK_OUT=$(abspath $(BUILD)/pex) $(MAGIC) batik/pex.tcl > $(BUILD)/pex/pex.log 2>&1 \
+	  || { grep -h 'ERROR' $(BUILD)/pex/pex.log; exit 1; }
+	@for c in $(CELLS); do ln -sf ../pex/$$c.pex.spice $(BUILD)/netlists/$$c.spice; done
+	@touch $@
+
+# Liberty at the two CI corners from ngspice on the extracted netlists
+liberty: $(LIBS)
+$(LIBS) &: $(BUILD)/pex/ok $(BUILD)/lef/batik.lef $(wildcard char/*.tcl) cells/hd_neighbours.tsv
+	@echo "[char] $(words $(CELLS)) cells x 2 corners"
+	@NETLIST_DIR=$(abspath $(BUILD)/netlists) BATIK_LEF=$(abspath $(BUILD)/lef/batik.lef) tclsh char/char.tcl -n 7
+	@BATIK_LEF=$(abspath $(BUILD)/lef/batik.lef) tclsh char/liberty.tcl
+
+verilog: $(BUILD)/lib/batik.v
+$(BUILD)/lib/batik.v: $(LIBS) char/verilog.tcl
+	@tclsh char/verilog.tcl $@ -lib $(BUILD)/lib/batik__tt_025C_1v80.lib
+
+# the small committed views: lib/ equals what this target regenerates
+lib: $(BUILD)/lef/batik.lef $(LIBS) $(BUILD)/lib/batik.v
+	@mkdir -p lib
+	@cp $(BUILD)/lef/batik.lef $(LIBS) $(BUILD)/lib/batik.v lib/
+	@echo "[lib] lib/batik.lef lib/batik.v lib/batik__*.lib"
+
+# --- reports
 report:
 	@tclsh scripts/report.tcl > reports/cells.tsv.new && mv reports/cells.tsv.new reports/cells.tsv
 	@echo "[report] reports/cells.tsv"
 
-test:
+datasheet: lib
+	@tclsh scripts/datasheet.tcl -lib $(BUILD)/lib/batik__tt_025C_1v80.lib -lef lib/batik.lef -cells $(BUILD)/cells
+
+dml: $(BUILD)/pex/ok
+	@tclsh char/dml.tcl -netlists $(abspath $(BUILD)/netlists)
+
+block: lib
+	@bash flow/run.sh
+
+corners:
+	@$(MAKE) -f char/char.mk corners
+
+# --- tests: build everything first (in parallel), then run every test file
+test: setup
+	@$(MAKE) -j$(NPROC) cells
+	@$(MAKE) -j$(NPROC) lef pex
+	@$(MAKE) verilog
 	@tests/run
 
 bench:

@@ -1,0 +1,206 @@
+# char/cells.tcl -- what to characterise: cell table, functions, arcs,
+# hd index tables. Sourced by char.tcl, liberty.tcl and the tests.
+source [file join [file dirname [info script]] common.tcl]
+
+# cells/hd_neighbours.tsv -> dict NAME -> {hd function static_clk output inputs hd_sites}
+proc read_cell_table {{file ""}} {
+    if {$file eq ""} { set file [file join $::ROOT cells hd_neighbours.tsv] }
+    set r {}
+    set cols {cell hd_cell function static_clk output inputs hd_sites}
+    foreach line [split [slurp $file] \n] {
+        if {[string trim $line] eq ""} continue
+        set f [split [string trimleft $line "# "] \t]
+        if {[lindex $f 0] eq "cell"} { set cols $f; continue }
+        if {[string match "#*" $line]} continue
+        set row {}
+        foreach c $cols v $f { dict set row $c $v }
+        dict set r [dict get $row cell] [dict create cell [dict get $row cell] hd [dict get $row hd_cell] \
+            function [dict get $row function] static_clk [dict get $row static_clk] \
+            output [dict get $row output] inputs [split [dict get $row inputs] ,] \
+            hd_sites [expr {[dict exists $row hd_sites] ? [dict get $row hd_sites] : ""}]]
+    }
+    return $r
+}
+
+# Pin order of .subckt batik__NAME in NETLIST_DIR/NAME.spice
+proc subckt_pins {cell} {
+    set t [slurp [file join $::NETLIST_DIR $cell.spice]]
+    # join continuation lines
+    regsub -all {\n\+} $t { } t
+    if {![regexp -line -nocase "^\\s*\\.subckt\\s+batik__$cell\\s+(.*)$" $t -> pins]} {
+        error "no .subckt batik__$cell in $::NETLIST_DIR/$cell.spice"
+    }
+    set out {}
+    foreach p $pins { if {![string match *=* $p]} { lappend out $p } }
+    return $out
+}
+
+proc device_count {cell} {
+    set n 0
+    foreach line [split [slurp [file join $::NETLIST_DIR $cell.spice]] \n] {
+        if {[regexp -nocase {^\s*[xm]\S*\s.*sky130_fd_pr__} $line]} { incr n }
+    }
+    return [expr {max($n,1)}]
+}
+
+# Function as a Tcl expression over array ::fv (0/1 values).
+proc fn_expr {fn} {
+    regsub -all {\m([A-Za-z_]\w*)\M} $fn {$::fv(\1)} e
+    return $e
+}
+
+# Full cell behaviour (static DC view) as a Tcl expr: for a DML cell, CLK at
+# its static level gives the function, CLK at the other level the precharge
+# value (Type-A: precharge high = static_clk 1; Type-B: pre-discharge low).
+proc cell_expr {info} {
+    set e [fn_expr [dict get $info function]]
+    set s [dict get $info static_clk]
+    if {$s eq "-"} { return "(($e)?1:0)" }
+    return "((\$::fv(CLK)==$s) ? (($e)?1:0) : $s)"
+}
+
+proc eval_cell {expr assign} {
+    array unset ::fv
+    array set ::fv $assign
+    return [expr $expr]
+}
+
+# All assignments of a list of pins (list of flat {pin val ...} lists).
+proc assignments {pins} {
+    set r [list {}]
+    foreach p $pins {
+        set n {}
+        foreach a $r { lappend n [concat $a [list $p 0]] [concat $a [list $p 1]] }
+        set r $n
+    }
+    return $r
+}
+
+# Arcs of a cell: list of dicts {pin v0 side sense when}.
+#  pin   switching input; v0 its initial value (it toggles v0 -> !v0 -> v0)
+#  side  {pin val ...} for the other inputs (CLK at static level for data pins)
+#  sense positive_unate / negative_unate
+# Binate pins get one arc per sense (first sensitising side assignment).
+# DML CLK: one arc, v0 = static level, side inputs chosen so the output
+# evaluates to the non-precharge value, nearest (Hamming) to an input state
+# that evaluates to the precharge value.
+proc cell_arcs {cell info} {
+    set e [cell_expr $info]
+    set ins [dict get $info inputs]
+    set s [dict get $info static_clk]
+    set arcs {}
+    foreach p $ins {
+        set others [lsearch -all -inline -exact -not $ins $p]
+        set cands {}
+        foreach a [assignments $others] {
+            if {$s ne "-" && $p ne "CLK" && [dict get $a CLK] != $s} continue
+            set y0 [eval_cell $e [concat $a [list $p 0]]]
+            set y1 [eval_cell $e [concat $a [list $p 1]]]
+            if {$y0 == $y1} continue
+            lappend cands [list $a [expr {$y1 ? "positive_unate" : "negative_unate"}]]
+        }
+        if {$p eq "CLK" && $s ne "-"} {
+            # rank by distance to a state whose evaluated output = precharge value
+            set best ""; set bd 99
+            set fe "(([fn_expr [dict get $info function]])?1:0)"
+            set pre [assignments $others]
+            foreach c $cands {
+                lassign $c a sense
+                foreach b $pre {
+                    if {[eval_cell $fe $b] != $s} continue
+                    set d 0
+                    foreach {k v} $a { if {$k ne "CLK" && [dict get $b $k] != $v} { incr d } }
+                    if {$d < $bd} { set bd $d; set best $c }
+                }
+            }
+            if {$best ne ""} {
+                lassign $best a sense
+                lappend arcs [dict create pin $p v0 $s side $a sense $sense kind clk]
+            }
+            continue
+        }
+        set seen {}
+        foreach c $cands {
+            lassign $c a sense
+            if {[dict exists $seen $sense]} continue
+            dict set seen $sense 1
+            lappend arcs [dict create pin $p v0 0 side $a sense $sense kind data]
+        }
+    }
+    # 'when' conditions: needed for binate pins, CLK arcs and DML data arcs
+    set out {}
+    foreach a $arcs {
+        set p [dict get $a pin]
+        set n 0
+        foreach b $arcs { if {[dict get $b pin] eq $p} { incr n } }
+        set w ""
+        if {$n > 1 || [dict get $a kind] eq "clk" || $s ne "-"} {
+            set terms {}
+            foreach {k v} [dict get $a side] { lappend terms [expr {$v ? $k : "!$k"}] }
+            set w [join $terms &]
+        }
+        dict set a when $w
+        lappend out $a
+    }
+    return $out
+}
+
+# hd Liberty index tables: dict hdcell -> {index_1 index_2} of the first
+# delay table (cached per library file).
+proc hd_lib_file {corner} {
+    return [file join $::PDK_ROOT sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib]
+}
+proc hd_indices {corner} {
+    if {[info exists ::HDIDX($corner)]} { return $::HDIDX($corner) }
+    set r {}
+    set cur ""; set want 0; set i1 ""
+    set fh [open [hd_lib_file $corner]]
+    while {[gets $fh line] >= 0} {
+        if {[regexp {^\s*cell \("sky130_fd_sc_hd__(\w+)"\)} $line -> cur]} { set want 0; continue }
+        if {$cur eq "" || [dict exists $r $cur]} continue
+        if {[regexp {^\s*cell_(rise|fall) \(} $line]} { set want 1; set i1 ""; continue }
+        if {$want && [regexp {index_1\("([^"]*)"\)} $line -> v]} { set i1 [split [string map {" " ""} $v] ,] }
+        if {$want && [regexp {index_2\("([^"]*)"\)} $line -> v]} {
+            dict set r $cur [list $i1 [split [string map {" " ""} $v] ,]]
+            set want 0
+        }
+    }
+    close $fh
+    set ::HDIDX($corner) $r
+    return $r
+}
+
+# Index tables for a batik cell: its hd neighbour's (the last cell of an
+# "a+b+c" neighbour, the output stage). N = 7 (hd's) or 5 (a subset that
+# keeps both ends: positions 0 1 3 5 6).
+proc cell_indices {info corner {n 7}} {
+    # override for re-checks: ::IDX_OVERRIDE(<cell>,<corner>) = {index_1 index_2}
+    if {[dict exists $info cell] && [info exists ::IDX_OVERRIDE([dict get $info cell],$corner)]} {
+        return $::IDX_OVERRIDE([dict get $info cell],$corner)
+    }
+    set hd [lindex [split [dict get $info hd] +] end]
+    set idx [hd_indices $corner]
+    if {![dict exists $idx $hd]} { error "hd cell $hd has no delay table in [hd_lib_file $corner]" }
+    lassign [dict get $idx $hd] i1 i2
+    if {$n == 5 && [llength $i1] == 7} {
+        set pick {0 1 3 5 6}
+        set a {}; set b {}
+        foreach k $pick { lappend a [lindex $i1 $k]; lappend b [lindex $i2 $k] }
+        set i1 $a; set i2 $b
+    }
+    return [list $i1 $i2]
+}
+
+# Threshold percentages stated in the hd Liberty header.
+proc hd_thresholds {corner} {
+    set r {}
+    set fh [open [hd_lib_file $corner]]
+    set n 0
+    while {[gets $fh line] >= 0 && [incr n] < 400} {
+        if {[regexp {^\s*((?:input|output)_threshold_pct_(?:rise|fall)|slew_(?:lower|upper)_threshold_pct_(?:rise|fall)|slew_derate_from_library)\s*:\s*([0-9.]+)} $line -> k v]} {
+            dict set r $k [expr {double($v)}]
+        }
+    }
+    close $fh
+    return $r
+}

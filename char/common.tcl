@@ -1,0 +1,60 @@
+# char/common.tcl -- shared helpers of the characterisation scripts.
+set ::CHAR_DIR [file dirname [file normalize [info script]]]
+set ::ROOT [file dirname $::CHAR_DIR]
+source [file join $::CHAR_DIR models.tcl]
+
+proc env_or {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
+    return $default
+}
+set ::PDK_ROOT [env_or PDK_ROOT /opt/pdk]
+# NETLIST_DIR: NAME.spice files whose top subckt is batik__NAME (default cells/)
+set ::NETLIST_DIR [file normalize [env_or NETLIST_DIR [file join $::ROOT cells]]]
+
+# The CI corners: name -> {process temperature voltage}
+set ::CORNERS {
+    tt_025C_1v80 {tt 25 1.80}
+    ss_100C_1v60 {ss 100 1.60}
+}
+
+proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+proc spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
+
+# .spiceinit for a run directory: the kit's spinit, one thread per process
+# (parallelism comes from running one ngspice per core).
+proc write_spiceinit {dir {threads 1}} {
+    set t [slurp [file join $::PDK_ROOT sky130A libs.tech combined spinit]]
+    append t "\nset num_threads=$threads\n"
+    spit [file join $dir .spiceinit] $t
+}
+
+# Ensure build/models holds the corner-suffixed models; returns the dir.
+proc ensure_models {procs} {
+    set dir [file join $::ROOT build models]
+    set need 0
+    foreach p $procs { if {![file exists [file join $dir ${p}_params.spice]]} { set need 1 } }
+    if {![file exists [file join $dir common.spice]] || $need
+        || [file mtime [file join $::CHAR_DIR models.tcl]] > [file mtime [file join $dir common.spice]]} {
+        ::charmodels::write $dir $procs [env_or MODELS combined]
+    }
+    return $dir
+}
+
+# Run ngspice in batch on DECK in DIR; returns {seconds output}.
+proc run_ngspice {dir deck {pin ""}} {
+    set t0 [clock milliseconds]
+    set cmd [list ngspice -b $deck]
+    if {$pin ne ""} { set cmd [linsert $cmd 0 taskset -c $pin] }
+    set here [pwd]; cd $dir
+    catch {exec {*}$cmd 2>@1} out
+    cd $here
+    return [list [expr {([clock milliseconds]-$t0)/1000.0}] $out]
+}
+
+proc meas_values {out} {
+    set r {}
+    foreach line [split $out \n] {
+        if {[regexp {^(\w+)\s+=\s+([-+0-9.eE]+)} $line -> k v]} { dict set r $k $v }
+    }
+    return $r
+}

@@ -1,0 +1,80 @@
+#!/bin/bash
+# tests/test_char.sh -- Liberty from batik's own ngspice runs (issue 5).
+#  (a) OpenSTA reads both CI-corner Liberty files without error or warning
+#  (b) re-check: per cell one arc re-simulated between table indices agrees
+#      with the table's bilinear interpolation within 10 % (both corners,
+#      one ngspice session)
+#  (c) a copy with delays halved is caught by (b)
+# The Liberty is regenerated (char/char.tcl + char/liberty.tcl) when missing
+# or older than a netlist. NETLIST_DIR selects the netlists (default cells/).
+cd "$(dirname "$0")/.." || exit 2
+ROOT=$PWD
+LIBDIR=build/lib
+CORNERS="tt_025C_1v80 ss_100C_1v60"
+T=build/tests/char; rm -rf $T; mkdir -p $T
+NL=${NETLIST_DIR:-cells}
+
+stale=0
+for c in $CORNERS; do
+    f=$LIBDIR/batik__$c.lib
+    if [ ! -f $f ] || [ -n "$(find $NL -name '*.spice' -newer $f | head -1)" ] || [ -n "$(find char/char.tcl char/cells.tcl char/models.tcl char/liberty.tcl -newer $f | head -1)" ]; then stale=1; fi
+done
+if [ $stale = 1 ]; then
+    echo "# regenerating Liberty"
+    tclsh char/char.tcl -n ${CHAR_N:-7} || echo "FAIL char: char.tcl exited $?"
+    tclsh char/liberty.tcl 2>$T/liberty.err || echo "FAIL char: liberty.tcl exited $?"
+fi
+
+# (a) OpenSTA
+for c in $CORNERS; do
+    f=$ROOT/$LIBDIR/batik__$c.lib
+    echo "read_liberty $f" > $T/sta_$c.tcl
+    echo 'puts "STA_READ_DONE"' >> $T/sta_$c.tcl
+    sta -no_init -exit $T/sta_$c.tcl > $T/sta_$c.log 2>&1
+    rc=$?
+    if [ $rc -eq 0 ] && grep -q STA_READ_DONE $T/sta_$c.log && ! grep -qiE 'warning|error' $T/sta_$c.log; then
+        echo "ok sta_read $c: $(grep -c 'cell (' $f) cells"
+    else
+        echo "FAIL sta_read $c: rc $rc: $(grep -iE 'warning|error' $T/sta_$c.log | head -3)"
+    fi
+done
+
+# (a2) OpenSTA times a netlist with one instance of every cell (tt)
+tclsh char/sta_netlist.tcl > $T/top.v
+ncell=$(grep -c '^  batik__' $T/top.v)
+cat > $T/sta_top.tcl <<EOS
+read_liberty $ROOT/$LIBDIR/batik__tt_025C_1v80.lib
+read_verilog $ROOT/$T/top.v
+link_design top
+set_input_transition 0.1 [all_inputs]
+set_load 0.005 [all_outputs]
+report_checks -unconstrained -group_path_count 1000 -format end
+EOS
+sta -no_init -exit $T/sta_top.tcl > $T/sta_top.log 2>&1
+timed=$(grep -E '\((output)\)' $T/sta_top.log | awk '$4+0 > 0' | wc -l)
+if ! grep -qiE 'warning|error' $T/sta_top.log && [ "$timed" -eq "$ncell" ]; then
+    echo "ok sta_time_all_cells: $timed/$ncell cell outputs timed"
+else
+    echo "FAIL sta_time_all_cells: $timed/$ncell outputs timed; $(grep -iE 'warning|error' $T/sta_top.log | head -2)"
+fi
+
+# (b) re-check of the generated Liberty
+args=""; for c in $CORNERS; do args="$args $c=$ROOT/$LIBDIR/batik__$c.lib"; done
+tclsh char/recheck.tcl $args > $T/recheck.log 2>&1
+cat $T/recheck.log | grep -E '^(ok|FAIL) '
+n=$(grep -c '^ok recheck' $T/recheck.log)
+[ "$n" -gt 0 ] || echo "FAIL recheck: nothing re-checked"
+
+# (c) planted fault: delays halved must be caught for every re-checked arc
+args=""; for c in $CORNERS; do
+    tclsh char/halve.tcl $LIBDIR/batik__$c.lib $T/halved_$c.lib
+    args="$args $c=$ROOT/$T/halved_$c.lib"
+done
+tclsh char/recheck.tcl $args > $T/recheck_halved.log 2>&1
+caught=$(grep -c '^FAIL recheck' $T/recheck_halved.log)
+passed=$(grep -c '^ok recheck' $T/recheck_halved.log)
+if [ "$passed" -eq 0 ] && [ "$caught" -gt 0 ]; then
+    echo "ok halved_delays_caught: $caught/$((caught+passed)) arcs fail the re-check"
+else
+    echo "FAIL halved_delays_caught: $passed arcs still pass with halved delays"
+fi
