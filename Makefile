@@ -46,7 +46,7 @@ $(BUILD)/pex/ok: $(MAGS) batik/pex.tcl
 	@mkdir -p $(BUILD)/pex $(BUILD)/netlists
 	@BATIK_CELLS="$(abspath $(MAGS))" BATIK_OUT=$(abspath $(BUILD)/pex) $(MAGIC) batik/pex.tcl > $(BUILD)/pex/pex.log 2>&1 \
 	  || { grep -h 'ERROR' $(BUILD)/pex/pex.log; exit 1; }
-	@for c in $(CELLS); do ln -sf ../pex/$$c.pex.spice $(BUILD)/netlists/$$c.spice; done
+	@for c in $(CELLS); do ln -sf ../pex/batik__$$c.pex.spice $(BUILD)/netlists/$$c.spice; done
 	@touch $@
 
 # Liberty at the two CI corners from ngspice on the extracted netlists
@@ -84,11 +84,12 @@ corners:
 	@$(MAKE) -f char/char.mk corners
 
 # --- tests: build everything first (in parallel), then run every test file
+# (the committed lib/ is left alone: tests/test_lib.sh compares it with build/)
 test: setup
 	@$(MAKE) -j$(NPROC) cells
 	@$(MAKE) -j$(NPROC) lef pex
 	@$(MAKE) verilog
-	@tests/run
+	@NETLIST_DIR=$(abspath $(BUILD)/netlists) BATIK_LEF=$(abspath $(BUILD)/lef/batik.lef) tests/run
 
 bench:
 	@tclsh bench/order_bench.tcl

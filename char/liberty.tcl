@@ -48,14 +48,12 @@ proc hd_areas {corner} {
 }
 
 proc cell_area {cell hd corner} {
-    set lef [file join $::ROOT build cells $cell $cell.lef]
-    if {[file exists $lef] && [regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [slurp $lef] -> w h]} {
-        return [list [expr {$w*$h}] "from $lef"]
+    # the layout's LEF SIZE (merged LEF named by BATIK_LEF, default lib/batik.lef)
+    set lef [env_or BATIK_LEF [file join $::ROOT lib batik.lef]]
+    if {[file exists $lef] && [regexp "MACRO batik__$cell\\s.*?SIZE\\s+(\[0-9.\]+)\\s+BY\\s+(\[0-9.\]+)" [slurp $lef] -> w h]} {
+        return [list [expr {$w*$h}] "LEF SIZE"]
     }
-    if {![info exists ::HDAREA]} { set ::HDAREA [hd_areas $corner] }
-    set a 0
-    foreach h [split $hd +] { set a [expr {$a + [dict get $::HDAREA $h]}] }
-    return [list $a "TODO placeholder: area of hd neighbour $hd (no layout LEF yet)"]
+    error "liberty: no SIZE for batik__$cell in $lef (build the LEF first: make lef)"
 }
 
 # Liberty function syntax: "X==Y" is not Liberty; write !(X^Y).

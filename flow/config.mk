@@ -1,0 +1,48 @@
+# flow/config.mk -- OpenROAD-flow-scripts design config of batik's test block
+# (sky130hd platform). Run through flow/run.sh, or by hand:
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/config.mk \
+#        WORK_HOME=build/block NUM_CORES=$(nproc) \
+#        BATIK_LEF=... BATIK_LIB=... BATIK_GDS=...
+#
+# BATIK_VARIANT=batik (default): flow/block.v, every batik row cell; needs
+#   BATIK_LEF  LEF file(s) of the batik cells           -> ADDITIONAL_LEFS
+#   BATIK_LIB  Liberty (tt_025C_1v80) of the batik cells -> ADDITIONAL_LIBS
+#   BATIK_GDS  GDS file(s) of the batik cells           -> ADDITIONAL_GDS
+# BATIK_NETLIST overrides the netlist (e.g. a preview from gen_block.tcl -subst).
+# BATIK_VARIANT=hd: flow/block_hd.v, the same logic in sky130_fd_sc_hd cells
+#   only (smoke test of the pipeline, no batik view needed).
+BATIK_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+
+export DESIGN_NAME     = batik_pcu
+export DESIGN_NICKNAME = batik_pcu
+export PLATFORM        = sky130hd
+export BATIK_VARIANT  ?= batik
+export FLOW_VARIANT    = $(BATIK_VARIANT)
+
+ifeq ($(BATIK_VARIANT),batik)
+  export BATIK_NETLIST ?= $(BATIK_FLOW)/block.v
+  export ADDITIONAL_LEFS += $(BATIK_LEF)
+  export ADDITIONAL_LIBS += $(BATIK_LIB)
+  export ADDITIONAL_GDS  += $(BATIK_GDS)
+else
+  export BATIK_NETLIST ?= $(BATIK_FLOW)/block_hd.v
+endif
+
+# The netlist is already structural: Yosys does not run at all
+# (SYNTH_NETLIST_FILES is copied to 1_2_yosys.v), so no batik cell can be
+# re-mapped. flow/keep.tcl then marks every netlist instance dont_touch
+# before floorplan, so that remove_buffers / repair_design / repair_timing
+# cannot remove, resize or swap them (buffers may still be added on nets).
+export VERILOG_FILES       = $(BATIK_NETLIST)
+export SYNTH_NETLIST_FILES = $(BATIK_NETLIST)
+export SDC_FILE            = $(BATIK_FLOW)/block.sdc
+export PRE_FLOORPLAN_TCL   = $(BATIK_FLOW)/keep.tcl
+
+export CORE_UTILIZATION ?= 40
+export PLACE_DENSITY    ?= 0.60
+export TNS_END_PERCENT   = 100
+export EQUIVALENCE_CHECK = 0
+# A block of ~150 cells: plain wirelength-driven global placement is enough
+# (the timing- and routability-driven loops cost minutes of thread spinning).
+export GPL_TIMING_DRIVEN     ?= 0
+export GPL_ROUTABILITY_DRIVEN ?= 0

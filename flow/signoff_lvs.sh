@@ -1,0 +1,61 @@
+#!/bin/bash
+# flow/signoff_lvs.sh -- LVS of the routed block's merged GDS.
+#   flow/signoff_lvs.sh RESULTS_DIR OUTDIR [TOP]
+# 1. openroad: write_verilog -include_pwr_gnd of RESULTS_DIR/6_final.odb (reference)
+# 2. Magic: gds read RESULTS_DIR/6_final.gds, power ports from the GDS labels,
+#    extract all, ext2spice lvs                              (flow/extract.tcl)
+# 3. netgen: layout vs the powered netlist, whose cells resolve to the kit's
+#    sky130_fd_sc_hd spice and batik's hand-written cells/*.spice
+# 4. judged from netgen's JSON and text by check/lvs_judge.tcl
+# Prints "LVS batik_pcu match|mismatch (why)" and "LVS TIME ..." lines.
+# BATIK_LVS_PLANT="instA instB" swaps the D nets of two flops in the reference
+# (a planted fault that must give a mismatch).
+# Exit 0 match, 1 mismatch, 2 tool failure.
+here=$(cd "$(dirname "$0")" && pwd); root=$(dirname "$here")
+res=$(readlink -f "$1"); out=$(mkdir -p "$2" && cd "$2" && pwd); top=${3:-batik_pcu}
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+[ -f "$res/6_final.gds" ] && [ -f "$res/6_final.odb" ] || { echo "LVS ERROR no 6_final.gds/.odb in $res"; exit 2; }
+rm -f "$out"/pwr.v "$out/$top.spice" "$out"/lvs.txt "$out"/lvs.json
+t0=$(date +%s.%N)
+BATIK_ODB=$res/6_final.odb BATIK_OUT=$out timeout 600 openroad -no_splash -exit "$here/pwr_netlist.tcl" >"$out/pwr_netlist.log" 2>&1
+[ -s "$out/pwr.v" ] || { echo "LVS ERROR write_verilog failed (see $out/pwr_netlist.log)"; exit 2; }
+if [ -n "$BATIK_LVS_PLANT" ]; then
+    # planted fault (tests): the reference swaps the D nets of two flops, named
+    # in BATIK_LVS_PLANT ("pa_reg pb_reg"); LVS must then fail
+    python3 - "$out/pwr.v" $BATIK_LVS_PLANT <<'PY' || { echo "LVS ERROR plant failed"; exit 2; }
+import re, sys
+f, a, b = sys.argv[1:4]
+v = open(f).read()
+def dnet(inst):
+    m = re.search(r'\s%s\s*\((.*?)\);' % re.escape(inst), v, re.S)
+    return m, re.search(r'\.D\(([^)]*)\)', m.group(1))
+(ma, da), (mb, db) = dnet(a), dnet(b)
+sa = ma.group(0).replace(da.group(0), '.D(%s)' % db.group(1))
+sb = mb.group(0).replace(db.group(0), '.D(%s)' % da.group(1))
+v = v.replace(ma.group(0), sa).replace(mb.group(0), sb)
+open(f, 'w').write(v)
+print("LVS PLANT swapped D of %s (%s) and %s (%s)" % (a, da.group(1), b, db.group(1)))
+PY
+fi
+BATIK_GDS=$res/6_final.gds BATIK_TOP=$top BATIK_OUT=$out \
+    timeout 900 magic -dnull -noconsole -rcfile "$RC" "$here/extract.tcl" </dev/null >"$out/extract.log" 2>&1
+grep -q '^EXTRACT ok' "$out/extract.log" || { echo "LVS ERROR extraction: $(grep '^EXTRACT' "$out/extract.log")"; exit 2; }
+t1=$(date +%s.%N)
+# schematics of every cell master the powered netlist uses
+spice="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+for c in $(grep -o '^ *batik__[A-Za-z0-9_]*' "$out/pwr.v" | sort -u); do
+    f=$root/cells/${c#batik__}.spice
+    [ -f "$f" ] || { echo "LVS ERROR no schematic $f"; exit 2; }
+    spice="$spice $f"
+done
+(cd "$out" && BATIK_LAYOUT=$out/$top.spice BATIK_PWRV=$out/pwr.v BATIK_SPICE="$spice" \
+    BATIK_TOP=$top BATIK_REPORT=$out/lvs.txt timeout 900 netgen -batch source "$here/lvs_netgen.tcl" \
+    </dev/null >"$out/netgen.log" 2>&1)
+[ -f "$out/lvs.json" ] || { [ -f "$out/lvs.txt.json" ] && mv "$out/lvs.txt.json" "$out/lvs.json"; }
+t2=$(date +%s.%N)
+[ -f "$out/lvs.txt" ] || { echo "LVS ERROR netgen wrote no report (see $out/netgen.log)"; exit 2; }
+tclsh "$root/check/lvs_judge.tcl" "$top" "$out/lvs.json" "$out/lvs.txt"
+rc=$?
+awk -v a="$t0" -v b="$t1" -v c="$t2" 'BEGIN{printf "LVS TIME extract %.1fs netgen %.1fs\n", b-a, c-b}'
+exit $rc

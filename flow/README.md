@@ -1,0 +1,95 @@
+# flow/ — batik cells in a routed block (OpenROAD-flow-scripts, sky130hd)
+
+`batik_pcu` is an 8-bit parity-and-compare unit built from every batik row cell
+(`flow/block.v`, written by `flow/gen_block.tcl`): parity of a and b (xor4_1, xor3_1,
+xnor3_1, xor2_1/_2), the parity of a^b by DML xor2 slices (dmlxor2a_1, dmlxor2b_1),
+a == b (eq2_1 slices, DML nand2/nor2), a > b (gt1_1 and xnor2_1/_2 slices feeding a
+ripple of DML nand2 and inv_1), a == 0 and b == 0 (DML nor2/nand2 trees), and a
+self-check bit. Inputs and results are registered in `sky130_fd_sc_hd__dfxtp_1`,
+so STA times real flop-to-flop paths through the batik cells. The DML gates run in
+static mode: their CLK pins sit on two clock nets held at the static level by
+`sky130_fd_sc_hd__conb_1` (`dml_clk_a` = 1 for Type-A, `dml_clk_b` = 0 for Type-B).
+Every one of the 21 cells appears at least twice (76 batik instances).
+`flow/block_hd.v` is the same logic in hd cells only: a smoke variant that runs the
+whole pipeline without batik views.
+
+## Running it
+
+    flow/run.sh [batik|hd]       # whole flow + sign-off + report
+    tests/run tests/test_block.sh
+    BATIK_TAG=2cpu taskset -c 0,1 flow/run.sh batik   # another timing column in the report
+
+Without an argument `run.sh` takes `batik` when `flow/views.sh` finds LEF, Liberty
+(tt and ss) and GDS for all 21 cells (defaults: `build/lef/batik.lef` or `lib/batik.lef`,
+else `build/cells/*/*.lef`; `build/lib/batik__{tt_025C_1v80,ss_100C_1v60}.lib`;
+`build/gds/batik.gds`, else `build/cells/*/*.gds`), else the hd smoke variant. Set
+`BATIK_LEF`, `BATIK_LIB`, `BATIK_LIB_SS`, `BATIK_GDS` to point elsewhere.
+`BATIK_NETLIST=file.v` runs another netlist of `batik_pcu` (views are then checked
+only for the cells it uses), e.g. a preview while some cells are missing:
+`tclsh flow/gen_block.tcl -subst "eq2_1 xor4_1" -o build/block/preview.v`
+(the named cells are replaced by their hd substitutes); its report goes to
+`build/block/report_*.md`, not `reports/`.
+
+| file | what it does |
+|---|---|
+| `config.mk` | ORFS design config (`DESIGN_CONFIG`); `BATIK_VARIANT=batik` (default) or `hd` |
+| `block.v`, `block_hd.v`, `gen_block.tcl` | the structural netlists and their generator |
+| `block.sdc` | clock `clk` 10 ns, 2 ns input/output delays |
+| `keep.tcl` | `PRE_FLOORPLAN_TCL`: power pins connected, then every netlist instance except flops and tie cells `dont_touch` |
+| `views.sh` | finds batik's LEF, Liberty and GDS; checks that all 21 cells are in each |
+| `run.sh` | one ORFS `make` (synth = netlist copy, floorplan, place, CTS, route, finish/GDS merge), then the checks below, each timed |
+| `signoff_drc.sh`, `drc_magic.tcl` | Magic `drc(full)` (counted from `drc listall why`) and the kit's KLayout deck (`sky130A_mr.drc`, feol+beol+offgrid, lyrdb items counted) on `6_final.gds` |
+| `signoff_lvs.sh`, `pwr_netlist.tcl`, `extract.tcl`, `lvs_netgen.tcl` | `write_verilog -include_pwr_gnd` of `6_final.odb`; Magic `gds read`, power ports from the GDS pin labels (VDD/VSS), `extract all`, `ext2spice lvs`; netgen against the powered netlist with the kit's hd spice and batik's hand-written `cells/*.spice`; judged by `check/lvs_judge.tcl` |
+| `sta.tcl` | OpenSTA, one fresh process per corner: hd + batik Liberty at tt_025C_1v80 and ss_100C_1v60, routed SPEF; prints WNS/TNS/worst slacks |
+| `report.sh` | `reports/block.md` (`reports/block_hd.md` for the smoke variant) from the run's logs |
+| `pin_access.tcl` | seconds-fast pre-check: OpenROAD's router pin access on every batik cell (upright and mirrored, between hd taps); run first in the batik variant |
+| `sim_block.sh` | Icarus logic check of both netlists against the unit's definition (batik cells modelled from `cells/hd_neighbours.tsv`, hd cells from the kit's Verilog) |
+| `damage_gds.py` | planted met1 spacing fault for the test |
+
+Everything the flow writes goes to `build/block/` (ORFS `WORK_HOME`; sign-off in
+`build/block/signoff/VARIANT/`). Nothing routed is committed.
+
+Why no synthesis: `SYNTH_NETLIST_FILES` is the structural netlist, so ORFS copies it
+to `1_2_yosys.v` and Yosys never maps anything; `keep.tcl` then stops `remove_buffers`,
+`repair_design` and `repair_timing` from removing, resizing or swapping a cell
+(they may still add buffers on nets: port buffers and the clock tree are hd cells).
+`run.sh` checks that the routed netlist holds exactly the instances of `block.v`.
+Without `keep.tcl`'s early `global_connect`, dont_touch instances keep unconnected
+power pins in the odb and the powered netlist, and LVS fails on VDD/VSS.
+
+## Using batik cells in your own ORFS design
+
+Give ORFS batik's three views through the platform's ADDITIONAL_* variables in
+your `config.mk` (sky130hd platform: batik cells are 2.72 um high on the `unithd`
+site, with met1 rails VPWR/VGND, and the platform's tap cells stand in their rows;
+batik cells have no taps of their own):
+
+    export ADDITIONAL_LEFS += $(BATIK_LEF)   # LEF of the batik cells (CLASS CORE, SITE unithd)
+    export ADDITIONAL_LIBS += $(BATIK_LIB)   # Liberty: build/lib/batik__tt_025C_1v80.lib
+    export ADDITIONAL_GDS  += $(BATIK_GDS)   # GDS of the batik cells, for the final merge
+
+The GDS merge fails if a LEF macro has no GDS cell, so give all three for the same
+set of cells. For sign-off at the slow corner use `build/lib/batik__ss_100C_1v60.lib`
+with the hd `ss_100C_1v60` Liberty (see `flow/sta.tcl`).
+
+The cells (module `batik__NAME`, pins as in `cells/NAME.spice`; functions in
+`cells/hd_neighbours.tsv`):
+
+| group | cells |
+|---|---|
+| static XOR/XNOR | xor2_1, xor2_2, xnor2_1, xnor2_2, xor3_1, xnor3_1, xor4_1 (4-input parity) |
+| comparator slices | eq2_1 (X = (A0==B0)&(A1==B1)), gt1_1 (X = A&!B) |
+| DML nand2, Type-B (CLK = 0 static) | dmlnand2bh_1, dmlnand2bh_2 (headed), dmlnand2b_1, dmlnand2b_2 |
+| DML nor2, Type-A (CLK = 1 static) | dmlnor2af_1, dmlnor2af_2 (footed), dmlnor2a_1, dmlnor2a_2 |
+| DML xor2 | dmlxor2a_1 (Type-A), dmlxor2b_1 (Type-B) |
+| basic | inv_1, buf_1 |
+
+Yosys maps behavioural RTL to hd cells only; to use batik cells, instantiate them in
+structural Verilog (or give a structural netlist as `SYNTH_NETLIST_FILES`). Keep
+them from being resized away by marking the instances dont_touch (see `keep.tcl`,
+as a `PRE_FLOORPLAN_TCL` hook). For static-mode DML, tie each CLK to its static level
+(Type-A 1, Type-B 0); a real clock on CLK gives dynamic mode, whose precharge/evaluate
+arcs the Liberty models on the CLK pin.
+
+`make lvs` of ORFS does not work on sky130hd; use `flow/signoff_lvs.sh RESULTS_DIR OUTDIR TOP`
+(Magic extraction + netgen), and `flow/signoff_drc.sh GDS OUTDIR TOP` for DRC.
