@@ -213,7 +213,19 @@ proc batik::route::route {pl {usem1 0}} {
     }
     if {[lindex $res 0] eq "ok"} {
         set new [lindex $res 1]
-        set new [concat $new [fill_notches [concat $fixed $new] $ctx]]
+        # close same-net notches, repeating while new fillers appear
+        set seen [dict create]
+        foreach sh [concat $fixed $new] { dict set seen $sh 1 }
+        for {set pass 0} {$pass < 4} {incr pass} {
+            set add {}
+            foreach f [fill_notches [concat $fixed $new] $ctx] {
+                # poly fillers once only: refilling poly makes slivers
+                if {$pass > 0 && [lindex $f 0] eq "poly"} continue
+                if {![dict exists $seen $f]} { dict set seen $f 1; lappend add $f }
+            }
+            if {$add eq ""} break
+            lappend new {*}$add
+        }
         return [dict create shapes $new pins [lindex $res 2] met1 [lindex $res 3]]
     }
     set lastfail [lindex $res 1]
@@ -679,15 +691,23 @@ proc batik::route::fill_notches {shapes ctx} {
                 if {$gx > 0 && $gx < $s && $gy < 0} {
                     set f1 [expr {max($ay1,$by1)}]; set f2 [expr {min($ay2,$by2)}]
                     if {$f2 - $f1 < $mw} {
-                        set c [expr {($f1 + $f2) / 2}]
-                        set f1 [expr {max(min($ay1,$by1), $c - $mw/2)}]; set f2 [expr {$f1 + $mw}]
+                        if {$lay eq "poly"} {
+                            set c [expr {($f1 + $f2) / 2}]
+                            set f1 [expr {max(min($ay1,$by1), $c - $mw/2)}]; set f2 [expr {$f1 + $mw}]
+                        } else {
+                            set f1 [expr {min($ay1,$by1)}]; set f2 [expr {max($ay2,$by2)}]
+                        }
                     }
                     lappend cand [list $lay [expr {min($ax2,$bx2)}] $f1 [expr {max($ax1,$bx1)}] $f2 $net]
                 } elseif {$gy > 0 && $gy < $s && $gx < 0} {
                     set f1 [expr {max($ax1,$bx1)}]; set f2 [expr {min($ax2,$bx2)}]
                     if {$f2 - $f1 < $mw} {
-                        set c [expr {($f1 + $f2) / 2}]
-                        set f1 [expr {max(min($ax1,$bx1), $c - $mw/2)}]; set f2 [expr {$f1 + $mw}]
+                        if {$lay eq "poly"} {
+                            set c [expr {($f1 + $f2) / 2}]
+                            set f1 [expr {max(min($ax1,$bx1), $c - $mw/2)}]; set f2 [expr {$f1 + $mw}]
+                        } else {
+                            set f1 [expr {min($ax1,$bx1)}]; set f2 [expr {max($ax2,$bx2)}]
+                        }
                     }
                     lappend cand [list $lay $f1 [expr {min($ay2,$by2)}] $f2 [expr {max($ay1,$by1)}] $net]
                 } elseif {$gx > 0 && $gy > 0 && $gx < $s && $gy < $s} {
@@ -706,6 +726,10 @@ proc batik::route::fill_notches {shapes ctx} {
         set ok 1
         foreach t $shapes {
             lassign $t tl a1 b1 a2 b2 tn
+            if {$lay eq "poly" && $tl in {ndiff pdiff nfet pfethvt}} {
+                if {[near [list $a1 $b1 $a2 $b2] [list $x1 $y1 $x2 $y2] [dict get $k poly_diff_sp]]} { set ok 0; break }
+                continue
+            }
             if {$tl ne $lay || $tn eq $net} continue
             if {[near [list $a1 $b1 $a2 $b2] [list $x1 $y1 $x2 $y2] [dict get $sp $lay]]} { set ok 0; break }
         }

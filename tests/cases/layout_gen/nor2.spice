@@ -1,0 +1,7 @@
+* batik__nor2 -- Y = !(A | B); layout generator test case (not in cells/)
+.subckt batik__nor2 A B Y VGND VNB VPB VPWR
+XP0 p1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15
+XP1 Y B p1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15
+XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+XN1 Y B VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+.ends
