@@ -169,6 +169,11 @@ proc main {} {
         getcell $c child 0 0 parent [um $x]um [um $y]um
     }
     select top cell
+    # Write each cell's own shapes only, as a P&R GDS merge does: Magic's
+    # hierarchical interaction output would add implant slivers in the parent
+    # that no merged block contains.
+    cif *hier write disable
+    cif *array write disable
     gds write [file join $outdir checks.gds]
     puts "DRCGDS [file join $outdir checks.gds] $top"
 }

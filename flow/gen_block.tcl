@@ -27,8 +27,16 @@
 #     their hd substitutes (a preview while some batik views are missing).
 set here [file dirname [file normalize [info script]]]
 set subst {}; set only ""
+# cells of the table whose schematic is not in the library (cells/wip/ holds
+# schematics whose layouts are not yet clean) always get their hd substitute
+set fh [open [file join $here .. cells hd_neighbours.tsv]]
+foreach line [lrange [split [read $fh] \n] 1 end] {
+    set c [lindex [split $line \t] 0]
+    if {$c ne "" && ![file exists [file join $here .. cells $c.spice]]} { lappend subst $c }
+}
+close $fh
 foreach {k v} $argv {
-    switch -- $k { -subst { set subst $v } -o { set only $v } default { error "unknown option $k" } }
+    switch -- $k { -subst { lappend subst {*}$v } -o { set only $v } default { error "unknown option $k" } }
 }
 
 set insts {}   ;# {cell name {pin net ...}}

@@ -29,7 +29,7 @@ export BATIK_LEF BATIK_LIB BATIK_LIB_SS BATIK_GDS
 if [ -n "$BATIK_NETLIST" ]; then
     BATIK_CELLS=$(grep -oE '^ *batik__[A-Za-z0-9_]+' "$BATIK_NETLIST" | sed 's/ *batik__//' | sort -u)
 else
-    BATIK_CELLS=$(awk 'NR>1{print $1}' "$root/cells/hd_neighbours.tsv")
+    BATIK_CELLS=$(ls "$root"/cells/*.spice | xargs -n1 basename | sed 's/\.spice$//')
 fi
 BATIK_VIEWS_WHY=""
 for c in $BATIK_CELLS; do

@@ -23,6 +23,14 @@ set EDGE  50e-12
 set CLOAD 2e-15
 
 # cells: list of dicts {cell hd function clk out inputs}
+# a cell's schematic: cells/NAME.spice, or cells/wip/ for cells whose
+# layouts are not yet clean (their schematics are still checked here)
+proc cellfile {c} {
+    set f [file join $::ROOT cells $c.spice]
+    if {![file exists $f]} { set f [file join $::ROOT cells wip $c.spice] }
+    return $f
+}
+
 proc read_table {} {
     set f [open [file join $::ROOT cells hd_neighbours.tsv]]
     set rows {}
@@ -60,7 +68,7 @@ proc units {} {
     foreach r [read_table] {
         set c [dict get $r cell]
         lappend out [dict merge $r [dict create name $c sub batik__$c \
-            file [file join $::ROOT cells $c.spice] fault 0]]
+            file [cellfile $c] fault 0]]
         set bad [file join $::ROOT tests cases schem bad_$c.spice]
         if {[file exists $bad]} {
             lappend out [dict merge $r [dict create name bad_$c sub batik__bad_$c \
@@ -98,7 +106,7 @@ proc write_deck {dir} {
         lassign [subckt_pins $text] sub -
         # connect by the GOOD cell's pin order (by position, as a netlist
         # would), so that a fault which swaps pins is seen as swapped
-        lassign [subckt_pins [slurp [file join $::ROOT cells [dict get $u cell].spice]]] - pins
+        lassign [subckt_pins [slurp [cellfile [dict get $u cell]]]] - pins
         # rename the subckt so that faults and good cells coexist
         set text [regsub -all -nocase "\\m$sub\\M" $text [dict get $u sub]]
         append d "\n* ---- $name ([dict get $u file])\n$text\n"
@@ -211,7 +219,7 @@ proc lint {} {
     foreach r [read_table] {
         set c [dict get $r cell]
         set why {}
-        set text [slurp [file join $::ROOT cells $c.spice]]
+        set text [slurp [cellfile $c]]
         lassign [subckt_pins $text] sub pins
         if {$sub ne "batik__$c"} { lappend why "subckt is $sub" }
         if {[lrange $pins end-3 end] ne {VGND VNB VPB VPWR}} { lappend why "power pins '$pins'" }
