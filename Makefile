@@ -14,7 +14,7 @@ LIBS      := $(BUILD)/lib/batik__tt_025C_1v80.lib $(BUILD)/lib/batik__ss_100C_1v
 MAKEFLAGS += --no-print-directory
 
 .PHONY: all setup cells views lef pex liberty verilog lib report datasheet dml \
-        block test bench clean
+        block corners func test bench clean
 all: setup
 	@$(MAKE) -j$(NPROC) cells
 	@$(MAKE) lib report
@@ -80,8 +80,12 @@ dml: $(BUILD)/pex/ok
 block: lib
 	@bash flow/run.sh
 
-corners:
-	@$(MAKE) -f char/char.mk corners
+# every corner the hd library ships a Liberty for -> build/corners/ (not in CI)
+corners: $(BUILD)/pex/ok $(BUILD)/lef/batik.lef
+	@tclsh char/corners_all.tcl
+
+func: $(BUILD)/pex/ok
+	@NETLIST_DIR=$(abspath $(BUILD)/netlists) tclsh char/func.tcl -faults tests/cases/func/faults.tsv
 
 # --- tests: build everything first (in parallel), then run every test file
 # (the committed lib/ is left alone: tests/test_lib.sh compares it with build/)

@@ -328,7 +328,11 @@ proc batik::vlog::main {argv} {
     append text "// Delays: [expr {$libf eq "" ? "template default (no Liberty given)" : "Liberty [file tail $libf], middle index of cell_rise/cell_fall"}].\n"
     append text "`timescale [batik::t views verilog_timescale]\n`default_nettype none\n\n"
     foreach row $rows {
-        set ports [subckt_ports [file join $cdir [dict get $row cell].spice]]
+        # only library cells: a table row without a schematic in DIR (e.g. one
+        # kept in cells/wip/) has no views to model
+        set sch [file join $cdir [dict get $row cell].spice]
+        if {![file exists $sch]} continue
+        set ports [subckt_ports $sch]
         append text [module $row $ports $lib] "\n"
     }
     append text "`default_nettype wire\n"

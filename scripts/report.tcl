@@ -31,14 +31,32 @@ while {[gets $fh line] >= 0} {
 }
 close $fh
 
-# A result file left by a check, or "-" when that check has not run.
+# Figures left in build/ by the build (route.txt) and by tests/test_layout.sh
+# (its DRC, KLayout and LVS logs); "-" where that step has not run.
+proc slurp {f} { if {![file exists $f]} { return "" }; set fh [open $f]; set t [read $fh]; close $fh; return $t }
+set LAY [file join $ROOT build tests layout]
+set DRC [slurp [file join $LAY drc.log]]
+set KL  [slurp [file join $LAY klayout.log]]
+set LVS [slurp [file join $LAY lvs.log]]
+proc field {text re} { if {[regexp -line $re $text -> v]} { return $v }; return - }
 proc result {cell what} {
-    set f [file join $::ROOT build results $cell.$what]
-    if {![file exists $f]} { return - }
-    set fh [open $f]; set v [string trim [read $fh]]; close $fh; return $v
+    set c batik__$cell
+    switch $what {
+        sites { return [field [slurp [file join $::ROOT build cells $cell $c.route.txt]] {^sites (\d+)}] }
+        met1  { set v [field [slurp [file join $::ROOT build cells $cell $c.route.txt]] {^met1 (\S*)}]; return [expr {$v eq "" ? "-" : $v}] }
+        drc_magic {
+            set a [field $::DRC "^DRC $c (\\d+)"]; set b [field $::DRC "^DRC abut_array:$c (\\d+)"]
+            return [expr {$a eq "-" ? "-" : $a + $b}]
+        }
+        drc_klayout {
+            set a [field $::KL "^KLAYOUT $c (\\d+)"]; set b [field $::KL "^KLAYOUT abut_array:$c (\\d+)"]
+            if {$a eq "-"} { return - }; if {$b eq "-"} { set b 0 }; return [expr {$a + $b}]
+        }
+        lvs { return [field $::LVS "^LVS $c (\\S+)"] }
+    }
 }
 
-puts [join {cell devices breaks min_breaks exact hd_cell hd_sites sites drc_magic drc_klayout lvs} \t]
+puts [join {cell devices breaks min_breaks exact hd_cell hd_sites sites met1_nets drc_magic drc_klayout lvs} \t]
 foreach f [lsort [glob -directory [file join $ROOT cells] *.spice]] {
     set cell [file rootname [file tail $f]]
     set nl [batik::spice::read $f]
@@ -52,6 +70,6 @@ foreach f [lsort [glob -directory [file join $ROOT cells] *.spice]] {
         incr hs [dict get $HD sky130_fd_sc_hd__$part]
     }
     puts [join [list $cell [llength [dict get $nl devices]] [dict get $o breaks] $min \
-        [dict get $o exact] $hd $hs [result $cell sites] [result $cell drc_magic] \
+        [dict get $o exact] $hd $hs [result $cell sites] [result $cell met1] [result $cell drc_magic] \
         [result $cell drc_klayout] [result $cell lvs]] \t]
 }

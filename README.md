@@ -10,10 +10,12 @@ the usual dual-graph Euler path.
 
 ## Set-up (a fresh machine)
 
-    make          # installs what is missing, then builds every cell into build/
-    make test     # runs every test; ends with "N passed, N failed, N skipped"
+    make          # installs what is missing, builds every cell and view, copies lib/
+    make test     # rebuilds everything into build/, runs every test; ends with
+                  # "N passed, N failed, N skipped"
 
-`.ci/run` runs `make setup` and `make test`. Tools expected on PATH: magic,
+`.ci/run` runs `make setup` and `make test`. `make test` never writes lib/: it
+regenerates into build/ and tests/test_lib.sh compares the two. Tools expected on PATH: magic,
 netgen, klayout, ngspice, openroad/sta, iverilog; the kit in `$PDK_ROOT`
 (default /opt/pdk). Only Debian packages are installed by `make setup`.
 
@@ -21,8 +23,25 @@ netgen, klayout, ngspice, openroad/sta, iverilog; the kit in `$PDK_ROOT`
 
     bin/batik order FILE.spice          # column order, flips, break count
     bin/batik build FILE.spice -o DIR   # paint, route, pin: DIR/*.mag, *.gds
-    make report                         # reports/cells.tsv
-    make bench                          # ordering time per cell, 16/24-device cases
+    make report      # reports/cells.tsv (after make test: DRC/LVS columns)
+    make datasheet   # reports/datasheet.md, pictures in build/pictures/
+    make dml         # reports/dml.tsv: DML precharge margin, retention, dyn. delay/energy
+    make block       # flow/run.sh: the OpenROAD block and its sign-off -> reports/block.md
+    make bench       # ordering time per cell, 16/24-device cases
+
+Stages of a cell (each one Magic, KLayout or ngspice process over all cells):
+`cells` (bin/batik build) -> `lef` -> `pex` (R+C extraction) -> `liberty`
+(ngspice, tt_025C_1v80 and ss_100C_1v60 in one session per worker) -> `verilog`
+-> `lib` (copies to lib/).
+
+## Status
+
+Measured figures are in reports/ (cells.tsv, dml.tsv, corners.txt, block*.md).
+19 of the 21 requested cells build DRC- and LVS-clean. `eq2_1` and `xor4_1`
+(24 and 30 devices) do not yet route: their schematics are kept in
+`cells/wip/` (still simulated by tests/test_schematics.sh) and the block flow
+uses hd substitutes for them until they route. Several XOR and DML cells
+need met1 for in-cell routing (column `met1_nets` of reports/cells.tsv).
 
 ## Layout of the repository
 
@@ -36,6 +55,14 @@ netgen, klayout, ngspice, openroad/sta, iverilog; the kit in `$PDK_ROOT`
     reports/    short generated reports
     scripts/    set-up and report helpers
 
+## Using batik cells in an ORFS design
+
+See flow/README.md ("Using batik cells in your own ORFS design"): set
+`ADDITIONAL_LEFS += lib/batik.lef`, `ADDITIONAL_LIBS += lib/batik__tt_025C_1v80.lib`
+and `ADDITIONAL_GDS += ` the cells' GDS from `make` (build/cells/*/*.gds; GDS is
+never committed), and instantiate `batik__NAME` cells structurally.
+
 ## Tool substitutions
 
-None so far: every tool named in the request is installed on these machines.
+None: every tool named in the request is installed on these machines. KLayout
+scripts run in KLayout's own Python (`klayout -b -r`), not a PyPI package.
