@@ -12,6 +12,8 @@ GEN_TCL   := $(filter-out batik/lef.tcl batik/pex.tcl,$(wildcard batik/*.tcl))
 MAGS      := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/batik__$(c).mag)
 LIBS      := $(BUILD)/lib/batik__tt_025C_1v80.lib $(BUILD)/lib/batik__ss_100C_1v60.lib
 MAKEFLAGS += --no-print-directory
+# a failed stage leaves no half-written output behind
+.DELETE_ON_ERROR:
 
 .PHONY: all setup cells views lef pex liberty verilog lib report datasheet dml \
         block corners func test bench clean
@@ -31,13 +33,14 @@ $(BUILD)/cells/$(1)/batik__$(1).mag: cells/$(1).spice $(GEN_TCL) bin/batik
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULE,$(c))))
 
-# --- views, each stage one Magic process over all cells
+# --- views, each stage one Magic process over all cells (run them one after
+# the other: Magic locks the .mag files it opens)
 lef: $(BUILD)/lef/batik.lef
 $(BUILD)/lef/batik.lef: $(MAGS) batik/lef.tcl
 	@echo "[lef] $(words $(MAGS)) cells"
 	@mkdir -p $(BUILD)/lef
 	@BATIK_CELLS="$(abspath $(MAGS))" BATIK_OUT=$(abspath $(BUILD)/lef) $(MAGIC) batik/lef.tcl > $(BUILD)/lef/lef.log 2>&1 \
-	  || { grep -h 'ERROR' $(BUILD)/lef/lef.log; exit 1; }
+	  || { grep -h ERROR $(BUILD)/lef/lef.log; rm -f $@; exit 1; }
 
 # extraction with R and C; char/ reads NAME.spice, so link the names
 pex: $(BUILD)/pex/ok
@@ -91,7 +94,8 @@ func: $(BUILD)/pex/ok
 # (the committed lib/ is left alone: tests/test_lib.sh compares it with build/)
 test: setup
 	@$(MAKE) -j$(NPROC) cells
-	@$(MAKE) -j$(NPROC) lef pex
+	@$(MAKE) lef
+	@$(MAKE) pex
 	@$(MAKE) verilog
 	@NETLIST_DIR=$(abspath $(BUILD)/netlists) BATIK_LEF=$(abspath $(BUILD)/lef/batik.lef) tests/run
 

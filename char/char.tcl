@@ -308,23 +308,28 @@ proc main {argv} {
     set run [file join $out decks]
     file mkdir $run
     write_spiceinit $run
-    # split cells over jobs: longest processing time first on cost estimate
-    set cost {}
+    # One deck per cell, at most JOBS running at once: ngspice's time steps
+    # depend on which benches share a transient, so a grouping that followed
+    # the core count would make the Liberty differ between machines.
+    set order {}
     foreach c $cells {
-        dict set cost $c [expr {[device_count $c]*[llength [cell_arcs $c [dict get $table $c]]] + 1}]
+        lappend order $c [expr {[device_count $c]*[llength [cell_arcs $c [dict get $table $c]]] + 1}]
     }
-    set sorted [lsort -decreasing -integer -stride 2 -index 1 $cost]
-    for {set j 0} {$j < $jobs} {incr j} { set load($j) 0; set part($j) {} }
-    foreach {c w} $sorted {
-        set best 0
-        for {set j 1} {$j < $jobs} {incr j} { if {$load($j) < $load($best)} { set best $j } }
-        incr load($best) $w
-        lappend part($best) $c
-    }
+    set order [lsort -decreasing -integer -stride 2 -index 1 $order]
+    set workers [expr {[llength $order] / 2}]
+    set j 0
+    foreach {c w} $order { set part($j) [list $c]; incr j }
     set t0 [clock milliseconds]
     set pins [split [dict get $opts -pin] ,]
     set pids {}
-    for {set j 0} {$j < $jobs} {incr j} {
+    for {set j 0} {$j < $workers} {incr j} {
+        # wait for a free slot
+        while 1 {
+            set running 0
+            for {set k 0} {$k < $j} {incr k} { if {![file exists $run/w$k.done]} { incr running } }
+            if {$running < $jobs} break
+            after 100
+        }
         set deck [write_deck $run w$j $part($j) $corners $n $table]
         file delete -force $run/w$j.log $run/w$j.done
         set cmd "ngspice -b w$j.sp > w$j.log 2>&1; echo \$? > w$j.done"
@@ -333,6 +338,7 @@ proc main {argv} {
         lappend pids [exec sh -c $cmd &]
         cd $::ROOT
     }
+    set jobs $workers
     set tgen [expr {([clock milliseconds]-$t0)/1000.0}]
     # wait
     while 1 {

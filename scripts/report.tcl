@@ -53,11 +53,15 @@ proc result {cell what} {
             if {$a eq "-"} { return - }; if {$b eq "-"} { set b 0 }; return [expr {$a + $b}]
         }
         lvs { return [field $::LVS "^LVS $c (\\S+)"] }
+        sim_tt - sim_ss {
+            set v [string trim [slurp [file join $::ROOT build results $cell.$what]]]
+            return [expr {$v eq "" ? "-" : $v}]
+        }
     }
 }
 
-puts [join {cell devices breaks min_breaks exact hd_cell hd_sites sites met1_nets drc_magic drc_klayout lvs} \t]
-foreach f [lsort [glob -directory [file join $ROOT cells] *.spice]] {
+puts [join {cell devices breaks min_breaks exact hd_cell hd_sites sites met1_nets drc_magic drc_klayout lvs sim_tt sim_ss} \t]
+foreach f [lsort [glob -nocomplain [file join $ROOT cells *.spice] [file join $ROOT cells wip *.spice]]] {
     set cell [file rootname [file tail $f]]
     set nl [batik::spice::read $f]
     set o [batik::order::order $nl]
@@ -71,5 +75,5 @@ foreach f [lsort [glob -directory [file join $ROOT cells] *.spice]] {
     }
     puts [join [list $cell [llength [dict get $nl devices]] [dict get $o breaks] $min \
         [dict get $o exact] $hd $hs [result $cell sites] [result $cell met1] [result $cell drc_magic] \
-        [result $cell drc_klayout] [result $cell lvs]] \t]
+        [result $cell drc_klayout] [result $cell lvs] [result $cell sim_tt] [result $cell sim_ss]] \t]
 }

@@ -21,7 +21,7 @@ bad()  { echo "FAIL $*"; fails=1; }
 
 # --- the netlist
 cnt=$(grep -oE '^ *batik__[A-Za-z0-9_]+' flow/block.v | sort | uniq -c)
-for c in $(awk 'NR>1{print $1}' cells/hd_neighbours.tsv); do
+for c in $(ls cells/*.spice | xargs -n1 basename | sed 's/\.spice$//'); do   # every library cell (cells/wip/ excluded)
     n=$(echo "$cnt" | awk -v c="batik__$c" '$2==c{print $1}')
     [ "${n:-0}" -ge 2 ] && ok "block.v uses batik__$c x$n" || bad "block.v uses batik__$c ${n:-0} times (< 2)"
 done

@@ -125,7 +125,7 @@ foreach f [lsort [glob -nocomplain $::ROOT/tests/cases/order/*.spice]] {
     set c [file rootname [file tail $f]]
     check_file $f [expr {[dict exists $expected $c] ? [dict get $expected $c] : ""}]
 }
-set cells [lsort [glob -nocomplain $::ROOT/cells/*.spice]]
+set cells [lsort [glob -nocomplain $::ROOT/cells/*.spice $::ROOT/cells/wip/*.spice]] ;# wip: schematics whose layouts do not route yet
 if {![llength $cells]} { puts "skip order_cells: no cells/*.spice" }
 foreach f $cells { check_file $f }
 

@@ -156,7 +156,7 @@ if [ -s "$V/batik.v" ]; then
 else
     echo "FAIL verilog: not written: $(cat "$V/gen.err")"
 fi
-ncell=$(awk -F'\t' 'NR>1 && $1!=""' cells/hd_neighbours.tsv | wc -l)
+ncell=$(ls cells/*.spice | wc -l)   # library cells (cells/wip/ has no views)
 [ "$(grep -c '^module batik__' "$V/batik.v")" = "$ncell" ] && echo "ok verilog one module per cell ($ncell)" \
     || echo "FAIL verilog: $(grep -c '^module batik__' "$V/batik.v") modules for $ncell cells"
 for opt in "" "-DUSE_POWER_PINS" "-gspecify" "-gspecify -DUSE_POWER_PINS"; do
@@ -173,7 +173,8 @@ foreach line [split [read [open cells/hd_neighbours.tsv]] \n] {
     if {[string trim $line] eq ""} continue
     set f [split $line \t]
     if {$cols eq ""} { set cols $f; continue }
-    set d {}; foreach c $cols v $f { dict set d $c $v }; lappend rows $d
+    set d {}; foreach c $cols v $f { dict set d $c $v }
+    if {[file exists cells/[dict get $d cell].spice]} { lappend rows $d }
 }
 puts "`timescale 1ns / 1ps\nmodule tb;\n  integer errors = 0;\n  integer vectors = 0;"
 set body ""
