@@ -482,7 +482,10 @@ proc main {argv} {
     if {[dict get $opts -netlists] ne ""} { set ::NETLIST_DIR [file normalize [dict get $opts -netlists]] }
     set cells [dict get $opts -cells]
     if {$cells eq ""} {
-        foreach c [dict keys $table] { if {[dict get $table $c static_clk] ne "-"} { lappend cells $c } }
+        foreach c [dict keys $table] {
+            # DML library cells with a netlist (cells/wip/ ones have none)
+            if {[dict get $table $c static_clk] ne "-" && [file exists [file join $::NETLIST_DIR $c.spice]]} { lappend cells $c }
+        }
     }
     set faults [lmap x [dict get $opts -fault] {
         lassign [split $x :] fl cl; set _ "[file normalize $fl]:$cl"

@@ -116,7 +116,11 @@ proc main {argv} {
     set hdlib [expr {[file exists $hdlibf] ? [batik::lib::open_lib $hdlibf] : ""}]
     set mine [lef_widths $lef]
     set hdw [lef_widths [batik::pdkfile hd_lef]]
-    set rows [batik::vlog::table [file join $::ROOT cells hd_neighbours.tsv]]
+    # library cells only: rows of cells kept in cells/wip/ have no views
+    set rows [lmap r [batik::vlog::table [file join $::ROOT cells hd_neighbours.tsv]] {
+        if {![file exists [file join $::ROOT cells [dict get $r cell].spice]]} continue
+        set r
+    }]
 
     # pictures: one KLayout run for every cell with a GDS
     set pairs {}

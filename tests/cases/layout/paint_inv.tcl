@@ -64,6 +64,7 @@ proc hint {key y0 y1} {
 hint NSDM    [batik::t edges nsdm_y0] [batik::t edges nsdm_y1]
 hint PSDM    [batik::t edges psdm_y0] [batik::t edges psdm_y1]
 hint HVTP    [batik::t edges hvtp_y0] [batik::t edges hvtp_y1]
+hint NPC     [batik::t edges npc_y0] [batik::t edges npc_y1]  ;# full band, so it abuts like a library cell
 hint STDCELL 0 $H
 property FIXED_BBOX "0um 0um ${W}um ${H}um"
 property LEFclass CORE
