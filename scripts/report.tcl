@@ -61,7 +61,8 @@ proc result {cell what} {
 }
 
 puts [join {cell devices breaks min_breaks exact hd_cell hd_sites sites met1_nets drc_magic drc_klayout lvs sim_tt sim_ss} \t]
-foreach f [lsort [glob -nocomplain [file join $ROOT cells *.spice] [file join $ROOT cells wip *.spice]]] {
+# library cells first, then cells/wip/ (schematics whose layouts are not yet clean)
+foreach f [concat [lsort [glob -nocomplain [file join $ROOT cells *.spice]]] [lsort [glob -nocomplain [file join $ROOT cells wip *.spice]]]] {
     set cell [file rootname [file tail $f]]
     set nl [batik::spice::read $f]
     set o [batik::order::order $nl]

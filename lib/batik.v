@@ -1,0 +1,433 @@
+// batik cell models -- written by char/verilog.tcl; do not edit.
+// Delays: Liberty batik__tt_025C_1v80.lib, middle index of cell_rise/cell_fall.
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module batik__buf_1 (
+    A,
+    X
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign X = pwrgood ? (A) : 1'bx;
+
+    specify
+        (A +=> X) = (0.1698, 0.1717);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module batik__dmlnand2b_1 (
+    A,
+    B,
+    CLK,
+    Y
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  CLK;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
+
+    specify
+        (A -=> Y) = (0.1652, 0.1571);
+        (B -=> Y) = (0.1722, 0.1566);
+        (CLK -=> Y) = (0.1000, 0.1000);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module batik__dmlnand2b_2 (
+    A,
+    B,
+    CLK,
+    Y
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  CLK;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
+
+    specify
+        (A -=> Y) = (0.1393, 0.2125);
+        (B -=> Y) = (0.1362, 0.2142);
+        (CLK -=> Y) = (0.1000, 0.1000);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module batik__dmlnand2bh_2 (
+    A,
+    B,
+    CLK,
+    Y
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  CLK;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
+
+    specify
+        (A -=> Y) = (0.1720, 0.2293);
+        (B -=> Y) = (0.1862, 0.2318);
+        (CLK -=> Y) = (0.1969, 0.1844);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module batik__dmlnor2a_1 (
+    A,
+    B,
+    CLK,
+    Y
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  CLK;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
+
+    specify
+        (A -=> Y) = (0.4143, 0.0806);
+        (B -=> Y) = (0.4003, 0.0780);
+        (CLK -=> Y) = (0.1000, 0.1000);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module batik__dmlnor2a_2 (
+    A,
+    B,
+    CLK,
+    Y
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  CLK;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
+
+    specify
+        (A -=> Y) = (0.5878, 0.0674);
+        (B -=> Y) = (0.5674, 0.0672);
+        (CLK -=> Y) = (0.1000, 0.1000);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module batik__gt1_1 (
+    A,
+    B,
+    X
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign X = pwrgood ? (A&!B) : 1'bx;
+
+    specify
+        (A +=> X) = (0.2375, 0.1945);
+        (B -=> X) = (0.2005, 0.0789);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module batik__inv_1 (
+    A,
+    Y
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign Y = pwrgood ? (!A) : 1'bx;
+
+    specify
+        (A -=> Y) = (0.1634, 0.0899);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module batik__xnor2_1 (
+    A,
+    B,
+    Y
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign Y = pwrgood ? (!(A^B)) : 1'bx;
+
+    specify
+        (A => Y) = (0.2500, 0.1173);
+        (B => Y) = (0.2656, 0.1259);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module batik__xnor2_2 (
+    A,
+    B,
+    Y
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign Y = pwrgood ? (!(A^B)) : 1'bx;
+
+    specify
+        (A => Y) = (0.2271, 0.1107);
+        (B => Y) = (0.2474, 0.1213);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module batik__xor2_1 (
+    A,
+    B,
+    X
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign X = pwrgood ? (A^B) : 1'bx;
+
+    specify
+        (A => X) = (0.2779, 0.2561);
+        (B => X) = (0.2558, 0.2425);
+    endspecify
+endmodule
+`endcelldefine
+
+`default_nettype wire

@@ -1,0 +1,20 @@
+# batik cell datasheet
+
+Written by `make datasheet` (scripts/datasheet.tcl); every figure is read from a generated file, "-" = not available.
+Sites of 0.46 um; hd = nearest sky130_fd_sc_hd cell (a+b = the hd cells an hd netlist would use, widths summed).
+Liberty: batik__tt_025C_1v80.lib; hd: sky130_fd_sc_hd__tt_025C_1v80.lib.
+Cin per input in subckt order (fF). Delay: first input -> output, mean of cell_rise/cell_fall at the middle table index (slew, load given); energy: same arc, mean of Liberty rise/fall internal energy at the middle index (fJ). hd figures: the hd cell's arc from the same pin at its own middle index.
+
+| cell | function | pins | sites (hd) | breaks | Cin fF | delay ps (hd) | energy fJ (hd) | at slew ns / load fF | picture |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | `Y = !A` | A Y VGND VNB VPB VPWR | 3 (inv_1 3) | 0 | 2.6 | 126.6 (104.2) | 3.2 (2.7) | 0.122 / 9.5 | [png](../build/pictures/inv_1.png) |
+| buf_1 | `X = A` | A X VGND VNB VPB VPWR | 4 (buf_1 3) | 0 | 2.1 | 170.7 (145.3) | 9.4 (7.9) | 0.122 / 8.1 | [png](../build/pictures/buf_1.png) |
+| xor2_1 | `X = A^B` | A B X VGND VNB VPB VPWR | 8 (xor2_1 7) | 1 | 4.3/4.4 | 267.0 (197.8) | 14.0 (8.3) | 0.122 / 6.2 | [png](../build/pictures/xor2_1.png) |
+| xnor2_1 | `Y = !(A^B)` | A B Y VGND VNB VPB VPWR | 10 (xnor2_1 7) | 1 | 4.2/4.6 | 183.7 (163.2) | 8.7 (12.7) | 0.122 / 5.9 | [png](../build/pictures/xnor2_1.png) |
+| xnor2_2 | `Y = !(A^B)` | A B Y VGND VNB VPB VPWR | 15 (xnor2_2 13) | 1 | 7.2/7.6 | 168.9 (150.8) | 17.5 (24.8) | 0.122 / 7.8 | [png](../build/pictures/xnor2_2.png) |
+| gt1_1 | `X = A&!B` | A B X VGND VNB VPB VPWR | 6 (nor2b_1 5) | 0 | 1.8/2.7 | 216.0 (128.3) | 10.9 (5.2) | 0.122 / 6.4 | [png](../build/pictures/gt1_1.png) |
+| dmlnand2bh_2 | `Y = !(A&B) (static CLK=0)` | A B CLK Y VGND VNB VPB VPWR | 11 (nand2_2 5) | 0 | 4.7/4.4/4.3 | 200.6 (102.3) | 9.4 (4.3) | 0.122 / 12.2 | [png](../build/pictures/dmlnand2bh_2.png) |
+| dmlnand2b_1 | `Y = !(A&B) (static CLK=0)` | A B CLK Y VGND VNB VPB VPWR | 5 (nand2_1 3) | 0 | 2.4/2.2/1.1 | 161.2 (115.9) | 4.3 (2.7) | 0.122 / 9.1 | [png](../build/pictures/dmlnand2b_1.png) |
+| dmlnand2b_2 | `Y = !(A&B) (static CLK=0)` | A B CLK Y VGND VNB VPB VPWR | 8 (nand2_2 5) | 0 | 3.5/3.7/1.0 | 175.9 (102.3) | 7.3 (4.3) | 0.122 / 12.2 | [png](../build/pictures/dmlnand2b_2.png) |
+| dmlnor2a_1 | `Y = !(A\|B) (static CLK=1)` | A B CLK Y VGND VNB VPB VPWR | 5 (nor2_1 3) | 0 | 2.1/2.2/0.9 | 247.4 (125.8) | 4.5 (5.1) | 0.122 / 6.6 | [png](../build/pictures/dmlnor2a_1.png) |
+| dmlnor2a_2 | `Y = !(A\|B) (static CLK=1)` | A B CLK Y VGND VNB VPB VPWR | 8 (nor2_2 5) | 0 | 3.4/3.3/0.8 | 327.6 (116.7) | 7.4 (9.7) | 0.122 / 8.4 | [png](../build/pictures/dmlnor2a_2.png) |
