@@ -23,7 +23,7 @@ proc bench {file} {
 }
 
 puts [format "%-32s %4s %4s %6s %5s %10s  %s" cell dev cols breaks exact "time(s)" "forced exact"]
-foreach f [lsort [glob -nocomplain [file join $ROOT cells *.spice]]] { bench $f }
+foreach f [lsort [glob -nocomplain [file join $ROOT cells *.spice] [file join $ROOT cells wip *.spice]]] { bench $f }
 foreach c {case16_dml_xor2_a_footed_buf case24_xor3_static} {
     bench [file join $ROOT tests cases order $c.spice]
 }
