@@ -324,12 +324,7 @@ proc main {argv} {
     set pids {}
     for {set j 0} {$j < $workers} {incr j} {
         # wait for a free slot
-        while 1 {
-            set running 0
-            for {set k 0} {$k < $j} {incr k} { if {![file exists $run/w$k.done]} { incr running } }
-            if {$running < $jobs} break
-            after 100
-        }
+        while {[workers_running $run $j] >= $jobs} { after 100 }
         set deck [write_deck $run w$j $part($j) $corners $n $table]
         file delete -force $run/w$j.log $run/w$j.done
         set cmd "ngspice -b w$j.sp > w$j.log 2>&1; echo \$? > w$j.done"
@@ -340,13 +335,7 @@ proc main {argv} {
     }
     set jobs $workers
     set tgen [expr {([clock milliseconds]-$t0)/1000.0}]
-    # wait
-    while 1 {
-        set left 0
-        for {set j 0} {$j < $jobs} {incr j} { if {![file exists $run/w$j.done]} { incr left } }
-        if {!$left} break
-        after 200
-    }
+    wait_workers $run $jobs
     set tsim [expr {([clock milliseconds]-$t0)/1000.0}]
     set miss 0
     set bad 0

@@ -58,3 +58,15 @@ proc meas_values {out} {
     }
     return $r
 }
+
+# Worker decks run as background ngspice processes that each leave
+# RUN/wJ.done when they end. How many of w0..w(N-1) are still running:
+proc workers_running {run n} {
+    set left 0
+    for {set j 0} {$j < $n} {incr j} { if {![file exists $run/w$j.done]} { incr left } }
+    return $left
+}
+# Block until w0..w(N-1) have all ended.
+proc wait_workers {run n} {
+    while {[workers_running $run $n]} { after 200 }
+}

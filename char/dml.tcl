@@ -522,12 +522,7 @@ proc main {argv} {
         exec sh -c "ngspice -b w$j.sp > w$j.log 2>&1; echo \$? > w$j.done" &
         cd $::ROOT
     }
-    while 1 {
-        set left 0
-        for {set j 0} {$j < $jobs} {incr j} { if {![file exists $run/w$j.done]} { incr left } }
-        if {!$left} break
-        after 200
-    }
+    wait_workers $run $jobs
     set tsim [expr {([clock milliseconds]-$t0)/1000.0}]
     # collect per (unit, corner)
     set R {}
