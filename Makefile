@@ -16,7 +16,7 @@ MAKEFLAGS += --no-print-directory
 .DELETE_ON_ERROR:
 
 .PHONY: all setup cells views lef pex liberty verilog lib report datasheet dml \
-        block corners func test bench clean
+        block corners func test bench clean ci-report
 all: setup
 	@$(MAKE) -j$(NPROC) cells
 	@$(MAKE) lib report
@@ -92,11 +92,13 @@ func: $(BUILD)/pex/ok
 
 # --- tests: build everything first (in parallel), then run every test file
 # (the committed lib/ is left alone: tests/test_lib.sh compares it with build/)
+# Each stage prints one line "stage NAME ok|FAIL Ns" (scripts/stage.sh), its
+# output in build/logs/NAME.log; tests/run prints one line per test file.
 test: setup
-	@$(MAKE) -j$(NPROC) cells
-	@$(MAKE) lef
-	@$(MAKE) pex
-	@$(MAKE) verilog
+	@scripts/stage.sh cells $(MAKE) -j$(NPROC) cells
+	@scripts/stage.sh lef $(MAKE) lef
+	@scripts/stage.sh pex $(MAKE) pex
+	@scripts/stage.sh char $(MAKE) verilog
 	@NETLIST_DIR=$(abspath $(BUILD)/netlists) BATIK_LEF=$(abspath $(BUILD)/lef/batik.lef) tests/run
 
 bench:
@@ -104,3 +106,10 @@ bench:
 
 clean:
 	rm -rf $(BUILD)
+
+# reports/ci.md from .ci/run logs: CI8 (this machine) and CI2 (taskset -c 0,1)
+CI8 ?= build/ci.log
+CI2 ?=
+ci-report:
+	@python3 scripts/ci_report.py $(CI8) $(CI2) build/tests > reports/ci.md.new && mv reports/ci.md.new reports/ci.md
+	@echo "[report] reports/ci.md"
