@@ -16,7 +16,7 @@ MAKEFLAGS += --no-print-directory
 .DELETE_ON_ERROR:
 
 .PHONY: all setup cells views lef pex liberty verilog lib report datasheet dml \
-        block corners func test bench clean ci-report
+        block corners func test bench chain decoder clean ci-report
 all: setup
 	@$(MAKE) -j$(NPROC) cells
 	@$(MAKE) lib report
@@ -103,6 +103,13 @@ test: setup
 
 bench:
 	@tclsh bench/order_bench.tcl
+
+# issue 9: the 20-gate DML NAND-NOR chain and the 3-to-8 decoder, placed,
+# routed, extracted and simulated across VDD -> reports/chain.md, reports/decoder.md
+# (bench/run.tcl, bench/report.tcl; plots in build/bench/NAME/). Needs `make` first.
+chain decoder:
+	@t0=$$(date +%s); tclsh bench/run.tcl -benches $@ -tag full && \
+	  tclsh bench/report.tcl $@ -tag full -time $$(( $$(date +%s) - t0 ))
 
 clean:
 	rm -rf $(BUILD)

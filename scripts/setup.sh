@@ -3,6 +3,7 @@
 need=()
 command -v tclsh >/dev/null || need+=(tcl)
 command -v iverilog >/dev/null || need+=(iverilog)
+command -v gnuplot >/dev/null || need+=(gnuplot-nox)   # plots of make chain / make decoder
 if [ ${#need[@]} -gt 0 ]; then
     echo "[setup] apt-get install ${need[*]}"
     SUDO=; [ "$(id -u)" -ne 0 ] && SUDO=sudo
