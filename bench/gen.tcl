@@ -18,6 +18,10 @@
 #   ba    : same in DML B-A form: NAND Type-B headed (first stage), NOR Type-A
 #   ab    : DML A-B form: P = NOR2 Type-A footed(!l1,!l0) (first stage),
 #           YN[i] = NAND2 Type-B(P, l2): active-low outputs
+#   baf, abf: ba and ab with every gate headed / footed (the output stage
+#           too: its a2 literal input is not precharged, so an unfooted /
+#           unheaded output gate conducts through its precharge device
+#           whenever the literal turns its network on)
 #   static: batik static cells: P = gt1(l1, !l0) = l1&l0, Y[i] = gt1(P, !l2)
 #   (li = the literal of address bit i for output i: ai if bit i of the
 #   output number is 1, else !ai.)
@@ -25,7 +29,7 @@
 # the headed / footed cells (bench/pick.sh chooses them)
 set ::HEADED [expr {[info exists ::env(BENCH_HEADED)] ? $::env(BENCH_HEADED) : "dmlnand2bh_1"}]
 set ::FOOTED [expr {[info exists ::env(BENCH_FOOTED)] ? $::env(BENCH_FOOTED) : "dmlnor2af_1"}]
-set ::BENCHES {chain {dml hd} decoder {hd static ba ab}}
+set ::BENCHES {chain {dml hd} decoder {hd static ba ab baf abf}}
 
 proc lit {bit val} { return [expr {$val ? "a$bit" : "an$bit"}] }
 proc nlit {bit val} { return [expr {$val ? "an$bit" : "a$bit"}] }
@@ -69,7 +73,7 @@ proc gen {bench var} {
         for {set s 1} {$s < 20} {incr s} { lappend wires n$s }
     } elseif {$bench eq "decoder"} {
         set ins {a0 a1 a2}; set outs {}
-        if {$var in {ba ab}} { lappend ins clk clkb; set clocked 1 }
+        if {$var in {ba ab baf abf}} { lappend ins clk clkb; set clocked 1 }
         set inv [expr {$var eq "hd" ? "sky130_fd_sc_hd__inv_1" : "batik__inv_1"}]
         foreach b {0 1 2} { inst $inv [list A a$b Y an$b] }
         set wires {an0 an1 an2}
@@ -78,8 +82,8 @@ proc gen {bench var} {
             lappend wires p$k
             switch $var {
                 hd     { inst sky130_fd_sc_hd__nand2_1 [list A [lit 1 $b1] B [lit 0 $b0] Y p$k] }
-                ba     { inst batik__$::HEADED [list A [lit 1 $b1] B [lit 0 $b0] CLK clk Y p$k] }
-                ab     { inst batik__$::FOOTED [list A [nlit 1 $b1] B [nlit 0 $b0] CLK clkb Y p$k] }
+                ba - baf { inst batik__$::HEADED [list A [lit 1 $b1] B [lit 0 $b0] CLK clk Y p$k] }
+                ab - abf { inst batik__$::FOOTED [list A [nlit 1 $b1] B [nlit 0 $b0] CLK clkb Y p$k] }
                 static { inst batik__gt1_1 [list A [lit 1 $b1] B [nlit 0 $b0] X p$k] }
                 default { error "decoder has no variant $var" }
             }
@@ -90,6 +94,8 @@ proc gen {bench var} {
                 hd     { inst sky130_fd_sc_hd__nor2_1 [list A p$k B [nlit 2 $b2] Y y$i]; lappend outs y$i }
                 ba     { inst batik__dmlnor2a_1 [list A p$k B [nlit 2 $b2] CLK clkb Y y$i]; lappend outs y$i }
                 ab     { inst batik__dmlnand2b_1 [list A p$k B [lit 2 $b2] CLK clk Y yn$i]; lappend outs yn$i }
+                baf    { inst batik__$::FOOTED [list A p$k B [nlit 2 $b2] CLK clkb Y y$i]; lappend outs y$i }
+                abf    { inst batik__$::HEADED [list A p$k B [lit 2 $b2] CLK clk Y yn$i]; lappend outs yn$i }
                 static { inst batik__gt1_1 [list A p$k B [nlit 2 $b2] X y$i]; lappend outs y$i }
             }
         }

@@ -11,9 +11,10 @@ array set o [lrange $argv 1 end]
 set B [file join $root build bench $bench]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
-set rows {}; set stamp ""
+set rows {}; set stamp ""; set dropped {}
 foreach l [split [string trim [slurp [file join $B results-$o(-tag).tsv]]] \n] {
     if {[string match "# bench/run.tcl*" $l]} { set stamp [lindex $l end] }
+    if {[string match "# dropped *" $l]} { set dropped [lrange $l 2 end] }
     if {[string match #* $l]} continue
     lassign [split $l \t] var mode vdd T n ok d e ec why
     dict set rows $var $mode $vdd [list $T $n $ok $d $e $ec $why]
@@ -31,6 +32,8 @@ set desc {
     decoder,static {batik static: inv_1, gt1_1 predecode, gt1_1 output (active-high)}
     decoder,ba {DML B-A: headed Type-B NAND predecode (clk), unfooted Type-A NOR output (clkb), active-high}
     decoder,ab {DML A-B: footed Type-A NOR predecode (clkb), unheaded Type-B NAND output (clk), active-low}
+    decoder,baf {as ba, output NOR footed too}
+    decoder,abf {as ab, output NAND headed too}
 }
 proc ns {x} { return [format %.3f [expr {$x * 1e9}]] }
 proc fj {x} { return [format %.2f [expr {$x * 1e15}]] }
@@ -70,6 +73,9 @@ append t "- T at each VDD = 4 x the worst static-mode delay of any version at th
 append t "- Delay: static, worst over all operations and every output that changes, input 50 % -> output 50 %; dynamic, clk falling 50 % (start of evaluation) -> 50 % of every output that leaves its precharge value.\n"
 append t "- Energy per operation E = VDD/N x integral of the VDD supply current over the N periods (paper 000, Eq. 1). E_clk: the energy the two ideal clock sources deliver, not included in E. Input sources are ideal and not counted.\n"
 append t "- Load: 2 fF on every output.\n"
+if {$bench eq "decoder"} {
+    append t "- Precharge crowbar: in ba and ab only the predecode gates are headed/footed (the paper's form). The output gate's second input is the a2 literal from a static inverter, not a precharged signal, so during precharge an unfooted NOR (ba) or unheaded NAND (ab) whose literal turns its evaluation network on conducts from its precharge device straight through that network for the whole precharge half-period. Its dynamic-mode energy therefore includes a current x T/2 term and does not fall smoothly with VDD where T steps. baf and abf head/foot the output gates too.\n"
+}
 append t "- Correct: every output, sampled at the end of each period (dynamic: end of evaluation), is a full level (< 0.2 VDD or > 0.8 VDD) equal to the function. Only points where a version is correct are tabulated as figures; others show FAIL.\n\n"
 
 append t "## Delay (ns) and ratio to all-hd static\n\n| VDD (V) | T |"
@@ -119,7 +125,7 @@ if {[llength $dyn]} {
         append t "\n"
     }
 }
-append t "\n## Lowest working VDD\n\nOf the VDD points simulated ([join $vdds {, }] V; a point is dropped when no version is correct there with T up to 100 us):\n\n| version | mode | lowest VDD correct | every point above it correct | failures |\n|---|---|---|---|---|\n"
+append t "\n## Lowest working VDD\n\nOf the VDD points simulated ([join $vdds {, }] V)[expr {[llength $dropped] ? "; dropped, because no version computed right there with the period raised up to 100 us (static mode): [join $dropped {, }] V" : ""}]:\n\n| version | mode | lowest VDD correct | every point above it correct | failures |\n|---|---|---|---|---|\n"
 foreach c $cols {
     set low ""; set cont 1; set fails {}
     foreach vdd $vdds {

@@ -65,7 +65,11 @@ proc readsim {f} {
 }
 
 set vars {}
-foreach b $o(-benches) { dict set vars $b [exec tclsh $here/gen.tcl -list $b] }
+# -vars {bench {v ...}} limits the variants of a bench (default: all)
+array set only [expr {[info exists o(-vars)] ? $o(-vars) : {}}]
+foreach b $o(-benches) {
+    dict set vars $b [expr {[info exists only($b)] ? $only($b) : [exec tclsh $here/gen.tcl -list $b]}]
+}
 set jobs {}
 dict for {b vs} $vars { foreach v $vs { lappend jobs [list $b $v] } }
 
@@ -121,10 +125,10 @@ while {[dict size $todo]} {
     }
     file delete -force {*}[glob -nocomplain [file join $root build bench * * size-$o(-tag)-$round]]
 }
-set period {}
+set period {}; set dropped {}
 foreach b $o(-benches) {
     foreach vdd $o(-vdd) {
-        if {![dict exists $sdel $b $vdd]} { puts "NOTE $b: no variant works at VDD $vdd by T = $TMAX s"; continue }
+        if {![dict exists $sdel $b $vdd]} { puts "NOTE $b: no variant works at VDD $vdd by T = $TMAX s"; dict lappend dropped $b $vdd; continue }
         set d 0
         dict for {v dv} [dict get $sdel $b $vdd] { set d [expr {max($d, $dv)}] }
         dict set period $b $vdd [fmtT [expr {4 * $d}]]
@@ -154,6 +158,7 @@ foreach k $keys rc $rcs lg $logs {
 foreach b $o(-benches) {
     if {![dict exists $res $b]} continue
     set t "# bench/run.tcl $b -tag $o(-tag) [clock format [clock seconds] -gmt 1 -format %Y-%m-%dT%H:%M:%SZ]\n"
+    if {[dict exists $dropped $b]} { append t "# dropped [dict get $dropped $b]\n" }
     append t "# var\tmode\tvdd\tT_s\tn\tok\tdelay_s\tenergy_J\teclk_J\twhy\n"
     foreach r [dict get $res $b] { append t [join $r \t] \n }
     spit [file join $root build bench $b results-$o(-tag).tsv] $t

@@ -10,8 +10,9 @@
 cd "$(dirname "$0")/.." || exit 2
 B=build/bench
 VDD="1.8 1.2"
+DECVARS="hd static ba ab"     # make decoder also runs baf, abf
 t0=$(date +%s)
-tclsh bench/run.tcl -benches "chain decoder" -vdd "$VDD" -tag test >$B.test.log 2>&1
+tclsh bench/run.tcl -benches "chain decoder" -vars "decoder {$DECVARS}" -vdd "$VDD" -tag test >$B.test.log 2>&1
 rc=$?
 grep '^STEP' $B.test.log | sed 's/^/# /'
 awk '/^STEP / { if ($3=="ok"||$3=="FAIL") {st=$3; nm=$2} else {st=$4; nm=$2" "$3}
@@ -27,7 +28,7 @@ for b in chain decoder; do
         if [ "$ok" = 1 ]; then echo "ok $b $var $mode ${vdd}V correct (delay $d s, E $e J, T $T s)"
         else echo "FAIL $b $var $mode ${vdd}V wrong outputs: $why"; fi
     done <"$f"
-    want=$(( $(tclsh bench/gen.tcl -list $b | wc -w) ))
+    want=2; [ $b = decoder ] && want=$(echo $DECVARS | wc -w)
     [ $n -ge $((want * 2)) ] && echo "ok $b: $n points measured" || echo "FAIL $b: only $n points measured"
     if tclsh bench/report.tcl $b -tag test -out $B/$b/report-test.md >/dev/null 2>&1 && grep -q '^| 1.8 |' $B/$b/report-test.md; then
         echo "ok $b report written (build/bench/$b/report-test.md)"
