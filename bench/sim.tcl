@@ -188,7 +188,8 @@ foreach mode $modes {
 }
 append ctl "quit\n.endc\n.end\n"
 spit [file join $out deck.sp] "$deck$ctl"
-file copy -force [file join $PDK sky130A libs.tech combined spinit] [file join $out .spiceinit]
+# one thread per ngspice: bench/run.tcl runs one session per variant in parallel
+spit [file join $out .spiceinit] "[slurp [file join $PDK sky130A libs.tech combined spinit]]\nset num_threads=1\n"
 foreach w [glob -nocomplain -directory $out w*.txt] { file delete $w }
 set t0 [clock milliseconds]
 cd $out
