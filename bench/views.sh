@@ -42,7 +42,7 @@ lefs=$LEF; libs=$LIBTT
 fresh=1   # views.env newer than every wip schematic and cell build: keep it
 [ -s "$out/views.env" ] && [ "$out/views.env" -nt "$0" ] || fresh=0
 for c in "${wip[@]}"; do [ "$out/cells/$c/batik__$c.mag" -nt "$out/views.env" ] && fresh=0; done
-[ $fresh = 1 ] && grep -q "BENCH_CELLS=\"$*\"" "$out/views.env" && { echo "VIEWS ok ${#gds[@]} cells (kept)"; exit 0; }
+[ $fresh = 1 ] && grep -q "BENCH_CELLS=\"$*\"" "$out/views.env" && grep -q "BENCH_WIP=\"${wip[*]}\"" "$out/views.env" && { echo "VIEWS ok ${#gds[@]} cells (kept)"; exit 0; }
 if [ ${#wip[@]} -gt 0 ]; then
     mkdir -p "$out/lef"
     mags=""; for c in "${wip[@]}"; do mags+=" $out/cells/$c/batik__$c.mag"; done
@@ -57,5 +57,5 @@ if [ ${#wip[@]} -gt 0 ]; then
         || { echo "VIEWS FAIL stand-in Liberty"; exit 1; }
     libs="$libs $out/lib_stub.lib"
 fi
-{ echo "BENCH_LEF=\"$lefs\""; echo "BENCH_LIB=\"$libs\""; echo "BENCH_GDS=\"${gds[*]}\""; echo "BENCH_SCH=\"${sch[*]}\""; echo "BENCH_CELLS=\"$*\""; } >"$out/views.env"
+{ echo "BENCH_LEF=\"$lefs\""; echo "BENCH_LIB=\"$libs\""; echo "BENCH_GDS=\"${gds[*]}\""; echo "BENCH_SCH=\"${sch[*]}\""; echo "BENCH_CELLS=\"$*\""; echo "BENCH_WIP=\"${wip[*]}\""; } >"$out/views.env"
 echo "VIEWS ok ${#gds[@]} cells, wip: ${wip[*]:-none}"
