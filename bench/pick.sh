@@ -9,11 +9,12 @@ here=$(cd "$(dirname "$0")" && pwd); root=$(dirname "$here")
 V=$1; mkdir -p "$V"
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 cands="dmlnand2bh_1 dmlnand2bh_2 dmlnor2af_1 dmlnor2af_2"
-if [ -s "$V/pick.env" ] && [ -s "$V/views.env" ] && [ "$V/pick.env" -nt "$V/views.env" ] && [ "$V/pick.env" -nt "$0" ]; then
-    . "$V/pick.env"; echo "PICK ok $BENCH_HEADED $BENCH_FOOTED (kept)"; exit 0
-fi
 v=$("$here/views.sh" "$V" dmlnand2b_1 dmlnor2a_1 inv_1 gt1_1 $cands 2>&1 | tail -1)
 [ "${v#VIEWS ok}" != "$v" ] || { echo "PICK FAIL $v"; exit 1; }
+# the views were kept and the pick is newer than them and than this script: keep it
+if [ "${v%(kept)}" != "$v" ] && [ -s "$V/pick.env" ] && [ "$V/pick.env" -nt "$V/views.env" ] && [ "$V/pick.env" -nt "$0" ]; then
+    . "$V/pick.env"; echo "PICK ok $BENCH_HEADED $BENCH_FOOTED (kept)"; exit 0
+fi
 . "$V/views.env"
 BATIK_LEF="$BENCH_LEF" timeout 600 openroad -no_splash -exit "$root/flow/pin_access.tcl" >"$V/pin_access.log" 2>&1
 bad=$(grep -o 'No access point for [^ ]* (batik__[a-z0-9_]*)' "$V/pin_access.log" | sed 's/.*(batik__\(.*\))/\1/' | sort -u | tr '\n' ' ')
