@@ -40,16 +40,32 @@ proc batik::build {file dir} {
         lassign $att m1 spread extra
         if {$m1 && [info exists ::batik::opt_nomet1] && $::batik::opt_nomet1} continue
         set pl [batik::place::place $nl $fc $spread $extra]
-        if {[catch {batik::route::route $pl $m1} rt opts]} {
-            set ec [dict get $opts -errorcode]
-            if {[lrange $ec 0 1] ne {BATIK ROUTE}} {
-                return -options $opts $rt
+        # the router steers met1 off every pin's landing via; an attempt
+        # whose met1 still blocks a pin is rejected
+        set ok 0
+        foreach keep [expr {$m1 ? {1 0} : {1}}] {
+            if {[catch {batik::route::route $pl $m1 $keep} rt opts]} {
+                set ec [dict get $opts -errorcode]
+                if {[lrange $ec 0 1] ne {BATIK ROUTE}} {
+                    return -options $opts $rt
+                }
+                lappend log "attempt met1=$m1 spread=$spread extra=$extra pinkeep=$keep: $rt"
+                set lastfail $rt
+                set lastnet [lindex $ec 2]
+                continue
             }
-            lappend log "attempt met1=$m1 spread=$spread extra=$extra: $rt"
-            set lastfail $rt
-            set lastnet [lindex $ec 2]
-            continue
+            set rt [batik::route::pin_repick $rt $pl]
+            set blk [batik::route::pin_blocked $rt]
+            if {$blk ne ""} {
+                lappend log "attempt met1=$m1 spread=$spread extra=$extra pinkeep=$keep: met1 blocks pin access of [join $blk ,]"
+                set lastfail "met1 blocks the access via of pin [lindex $blk 0]"
+                set lastnet [lindex $blk 0]
+                continue
+            }
+            set ok 1
+            break
         }
+        if {!$ok} continue
         lappend log "attempt met1=$m1 spread=$spread extra=$extra: routed"
         set done 1
         break
@@ -58,6 +74,8 @@ proc batik::build {file dir} {
         return -code error -errorcode {BATIK ROUTE} "cell [dict get $nl cell]: no layout attempt allowed"
     }
     if {!$done} {
+        # the attempts, for the user who must now change the schematic or table
+        foreach l $log { puts stderr "batik: [dict get $nl cell]: $l" }
         return -code error -errorcode [list BATIK ROUTE $lastnet] \
             "cell [dict get $nl cell]: $lastfail"
     }

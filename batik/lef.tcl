@@ -7,9 +7,11 @@
 # cells merged in name order. Prints "LEF NAME ok" or "LEFERROR NAME why",
 # then "LEFDONE N" (N = cells written); exits 1 if any cell failed.
 #
-# Writer: `lef write NAME.lef -toplayer`: each pin is written with its real
-# shapes on its top layer (signal pins on li1, power pins on the met1 rails,
-# VPB/VNB on their well), and every other shape goes to OBS. (`-hide` cuts the
+# Writer: `lef write NAME.lef` (no -toplayer): each pin is written with its
+# real shapes on every routing layer it has, so a signal pin is on li1 at its
+# track crossing even where the net also runs on in-cell met1 (with
+# -toplayer such a pin would be met1 only); power pins on the met1 rails,
+# VPB/VNB on their well; every other shape goes to OBS. (`-hide` cuts the
 # pin to one tile and covers the rest of li1 with one OBS block, so it does
 # not give "pins with their shapes".)
 # Each cell must already carry FIXED_BBOX (set by the generator); the script
@@ -78,7 +80,7 @@ proc batik::lef::one {mag out} {
     set here [pwd]
     cd $out
     set tmp batik_lef_tmp_[pid]
-    set rc [catch {lef write $tmp -toplayer} err]
+    set rc [catch {lef write $tmp} err]
     cd $here
     set tmpf [file join $out $tmp.lef]
     if {$rc || ![file exists $tmpf]} { error "lef write failed: $err" }

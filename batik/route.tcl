@@ -47,7 +47,7 @@ proc batik::route::near {a b s} {
     expr {$bx1 - $ax2 < $s && $ax1 - $bx2 < $s && $by1 - $ay2 < $s && $ay1 - $by2 < $s}
 }
 
-proc batik::route::route {pl {usem1 0}} {
+proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
     variable L2name
     set k [batik::place::K]
     set W [dict get $pl W]; set H [dict get $pl H]
@@ -192,7 +192,7 @@ proc batik::route::route {pl {usem1 0}} {
     set ctx [dict create resv $resv padpitch $padpitch pcl_x $pcl_x pcl_y $pcl_y pcp_x $pcp_x pcp_y $pcp_y lcb $lcb \
                 mcp_x $mcp_x mcp_y $mcp_y mcb $mcb pcy0 $pcy0 pcy1 $pcy1 pcx0 $pcx0 mcx0 $mcx0 \
                 chy0 $chy0 chy1 $chy1 chh $chh xs $xs ys $ys NX $NX NY $NY nL $nL pci $pci pcy $pcy W $W H $H \
-                usem1 $usem1 cpc $cpc cmc $cmc k $k]
+                usem1 $usem1 pinkeep $pinkeep cpc $cpc cmc $cmc k $k]
     foreach v {hw sp mg wt} { dict set ctx ${v}l [array get $v] }
     dict set ctx sb [array get sb]
     dict set ctx diffs $diffs
@@ -239,6 +239,82 @@ proc batik::route::route {pl {usem1 0}} {
         close $fh
     }
     return -code error -errorcode [list BATIK ROUTE $lastfail] "cannot route net $lastfail"
+}
+
+# pin_access_ok ROUTE -> list of pins whose landing via (the sky130hd
+# L1M1_PR met1 pad) would break met1 spacing to another net's in-cell met1
+proc batik::route::pin_blocked {rt} {
+    set k [batik::place::K]
+    set sp [dict get $k m1_space]
+    set kx [batik::place::u [batik::t route pin_m1_keep_x]]
+    set ky [batik::place::u [batik::t route pin_m1_keep_y]]
+    set bad {}
+    foreach {p xy} [dict get $rt pins] {
+        lassign $xy x y
+        set clear 0
+        foreach {hx hy} [list $kx $ky $ky $kx] {   ;# L1M1_PR or L1M1_PR_R
+            set pad [list [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]]
+            set ok 1
+            foreach s [dict get $rt shapes] {
+                lassign $s lay x1 y1 x2 y2 net
+                if {$lay ne "metal1" || [string equal -nocase $net $p]} continue
+                if {[near $pad [list $x1 $y1 $x2 $y2] $sp]} { set ok 0; break }
+            }
+            if {$ok} { set clear 1; break }
+        }
+        if {!$clear} { lappend bad $p }
+    }
+    return $bad
+}
+
+# pin_repick ROUTE PLACEMENT -> ROUTE with every blocked pin (pin_blocked)
+# moved to the nearest other track crossing on its own net's li1 whose
+# landing via (either L1M1_PR orientation) is clear of other nets' met1
+proc batik::route::pin_repick {rt pl} {
+    set blk [pin_blocked $rt]
+    if {$blk eq ""} { return $rt }
+    set k [batik::place::K]
+    set sp [dict get $k m1_space]; set lh [expr {[dict get $k li_w] / 2}]
+    set kx [batik::place::u [batik::t route pin_m1_keep_x]]
+    set ky [batik::place::u [batik::t route pin_m1_keep_y]]
+    set tx0 [batik::place::u [batik::t tracks x0]]; set txp [batik::place::u [batik::t tracks xpitch]]
+    set ty0 [batik::place::u [batik::t tracks y0]]; set typ [batik::place::u [batik::t tracks ypitch]]
+    set W [dict get $pl W]; set H [dict get $pl H]
+    set all [concat [dict get $pl shapes] [dict get $rt shapes]]
+    set pins [dict get $rt pins]
+    foreach p $blk {
+        lassign [dict get $pins $p] ox oy
+        set best ""; set bd 0
+        for {set x $tx0} {$x < $W} {incr x $txp} {
+            for {set y [expr {$ty0 + $typ}]} {$y < $H - $typ} {incr y $typ} {
+                set sq [list [expr {$x-$lh}] [expr {$y-$lh}] [expr {$x+$lh}] [expr {$y+$lh}]]
+                set on 0
+                foreach s $all {
+                    lassign $s lay x1 y1 x2 y2 net
+                    if {$lay eq "li" && [string equal -nocase $net $p] && $x1 <= [lindex $sq 0] && $y1 <= [lindex $sq 1] \
+                            && $x2 >= [lindex $sq 2] && $y2 >= [lindex $sq 3]} { set on 1; break }
+                }
+                if {!$on} continue
+                set clear 0
+                foreach {hx hy} [list $kx $ky $ky $kx] {
+                    set pad [list [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]]
+                    set ok 1
+                    foreach s $all {
+                        lassign $s lay x1 y1 x2 y2 net
+                        if {$lay ne "metal1" || [string equal -nocase $net $p]} continue
+                        if {[near $pad [list $x1 $y1 $x2 $y2] $sp]} { set ok 0; break }
+                    }
+                    if {$ok} { set clear 1; break }
+                }
+                if {!$clear} continue
+                set d [expr {abs($x-$ox) + abs($y-$oy)}]
+                if {$best eq "" || $d < $bd} { set best [list $x $y]; set bd $d }
+            }
+        }
+        if {$best ne ""} { dict set pins $p $best }
+    }
+    dict set rt pins $pins
+    return $rt
 }
 
 # route_all CTX FIXED COMPS ORDER PORTS -> {ok NEWSHAPES PINS MET1NETS} | {fail NET SHAPES}
@@ -303,7 +379,7 @@ proc batik::route::route_all {ctx fixed comps order ports {seq 0}} {
                         set own "@[lindex $xs [expr {$rem % $NX}]],[lindex $ys [expr {$rem / $NX}]]"
                     } else { set own $net }
                     foreach o $socc($n) {
-                        if {$o ne $own} { lappend bad $n; break }
+                        if {$o ne $own && ![string match keep:* $o]} { lappend bad $n; break }
                     }
                 }
             }
@@ -321,6 +397,7 @@ proc batik::route::route_all {ctx fixed comps order ports {seq 0}} {
             set new {}; set pins {}; set m1nets {}
             dict for {net r} $R {
                 foreach s [lindex $r 0] {
+                    if {[lindex $s 0] eq "m1keep"} continue
                     lappend new $s
                     if {[lindex $s 0] eq "metal1" && $net ni $m1nets} { lappend m1nets $net }
                 }
@@ -421,6 +498,15 @@ proc batik::route::route_net {net tsets ports ctx sbn occn soccn histn pres} {
         # the pin is on the tree already (a terminal at a track crossing)
         set pinnode [lindex $tree 0]
     }
+    if {$pinnode ne "" && $usem1 && $pinkeep} {
+        # keep other nets' met1 off the block router's landing via at the pin
+        # (pseudo-shape, never painted): without it the pin has no access point
+        set rem [expr {$pinnode % $plane}]
+        set x [lindex $xs [expr {$rem % $NX}]]; set y [lindex $ys [expr {$rem / $NX}]]
+        set kx [batik::place::u [batik::t route pin_m1_keep_x]]
+        set ky [batik::place::u [batik::t route pin_m1_keep_y]]
+        lappend shapes [list m1keep [expr {$x-$kx}] [expr {$y-$ky}] [expr {$x+$kx}] [expr {$y+$ky}] $net]
+    }
     return [list $shapes [lsort -unique -integer $fp] $pinnode]
 }
 
@@ -431,7 +517,12 @@ proc batik::route::soft {n net soccn histn pres {own ""}} {
     set c 0
     if {[info exists socc($n)]} {
         set o 0
-        foreach x $socc($n) { if {$x ne $net} { incr o } }
+        foreach x $socc($n) {
+            if {$x eq $net || $x eq "keep:$net"} continue
+            # a pin's via keep-out only steers (negotiated mode), never blocks
+            if {[string match keep:* $x] && $pres < 0} continue
+            incr o
+        }
         if {$pres < 0} { return [expr {$o ? -1 : 0}] }
         set c [expr {$o * $pres}]
     }
@@ -462,6 +553,8 @@ proc batik::route::mark {occn s ctx {sign 1}} {
                               4 [expr {$sp(1)+$pcp_x}] [expr {$sp(1)+$pcp_y}] $net] }
         metal1 { set todo [list 2 [expr {$sp(2)+$hw(2)}] [expr {$sp(2)+$hw(2)}] $net \
                                 6 [expr {$sp(2)+$mcp_x}] [expr {$sp(2)+$mcp_y}] $net] }
+        m1keep { set todo [list 2 [expr {$sp(2)+$hw(2)}] [expr {$sp(2)+$hw(2)}] keep:$net \
+                                6 [expr {$sp(2)+$mcp_x}] [expr {$sp(2)+$mcp_y}] keep:$net] }
         ndiffc - pdiffc - polycont { set todo [list 5 $lcb $lcb "@[expr {($x1+$x2)/2}],[expr {($y1+$y2)/2}]"] }
         mcon { set todo [list 7 $mcb $mcb "@[expr {($x1+$x2)/2}],[expr {($y1+$y2)/2}]"] }
         default { return }

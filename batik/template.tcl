@@ -5,6 +5,9 @@
 # Edges of wells/implants/markers were read off the sky130_fd_sc_hd LEF/GDS
 # layer extents so that batik cells abut hd cells; rule values are from the
 # SKY130 periphery rules (libs.tech/magic/sky130A.tech, drc(full) style).
+# route pin_m1_keep_x/y: half extents of the sky130hd platform's L1M1_PR met1
+# pad; in-cell met1 keeps its spacing from that pad at every pin, so the
+# block router always has an access via.
 
 namespace eval batik {
     variable T
@@ -121,7 +124,7 @@ namespace eval batik {
             cost_met1  12
             cost_pc    60
             cost_mcon  400
-            attempts   {{0 0 0} {0 0 1} {0 0.1 0} {0 0.2 0} {1 0 0} {1 0 1} {1 0.1 0} {1 0.2 1}}
+            attempts   {{0 0 0} {0 0 1} {0 0.1 0} {0 0.2 0} {1 0 0} {1 0 1} {1 0.1 0} {1 0.2 0} {1 0.1 1} {1 0.2 1} {1 0.3 1} {1 0.2 2} {1 0.05 1} {1 0.15 1} {1 0.3 2} {1 0.1 3}}
             iterations 20
             tries      12
             pres0      400
@@ -130,6 +133,8 @@ namespace eval batik {
             chan_y0    0.9
             chan_y1    1.45
             cost_li_chan_h 4
+            pin_m1_keep_x 0.145
+            pin_m1_keep_y 0.115
         } \
         order {
             exact_max_devices 24

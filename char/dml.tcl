@@ -32,9 +32,11 @@ source [file join [file dirname [info script]] cells.tcl]
 set ::DML(tr)      20e-12   ;# CLK and input ramps (0-100 %)
 set ::DML(td)      200e-12  ;# precharge edge / input change in the margin bench
 set ::DML(Ts)      20e-12   ;# precharge-side vectors sampled at eval edge + Ts
-set ::DML(Tev)     0.5e-9   ;# every vector sampled at eval edge + Tev
 set ::DML(Wmax)    2e-9     ;# bisection bracket [tr, Wmax]
 set ::DML(T)       2e-9     ;# delay/energy: period (one operation)
+# every vector sampled at eval edge + Tev: the end of the evaluation phase of
+# the clock these benches (and the chain's dynamic mode) run at, T/2
+set ::DML(Tev)     [expr {$::DML(T)/2}]
 set ::DML(N)       8        ;# operations integrated (after one warm-up cycle)
 set ::DML(seq)     {00 01 11 10 00 10 11 01 00} ;# A B per cycle, cycle 0 = warm-up
 set ::DML(tpre)    1e-9     ;# retention bench precharge width

@@ -121,6 +121,47 @@ endmodule
 `endcelldefine
 
 `celldefine
+module batik__dmlnand2bh_1 (
+    A,
+    B,
+    CLK,
+    Y
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  CLK;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
+
+    specify
+        (A -=> Y) = (0.2212, 0.1846);
+        (B -=> Y) = (0.2414, 0.1869);
+        (CLK -=> Y) = (0.2473, 0.1447);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module batik__dmlnand2bh_2 (
     A,
     B,
@@ -244,6 +285,88 @@ endmodule
 `endcelldefine
 
 `celldefine
+module batik__dmlnor2af_1 (
+    A,
+    B,
+    CLK,
+    Y
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  CLK;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
+
+    specify
+        (A -=> Y) = (0.5194, 0.0930);
+        (B -=> Y) = (0.4984, 0.0888);
+        (CLK -=> Y) = (0.3543, 0.0936);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module batik__dmlxor2b_1 (
+    A,
+    B,
+    CLK,
+    X
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  CLK;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign X = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (A^B)) : 1'bx;
+
+    specify
+        (A => X) = (0.2877, 0.2521);
+        (B => X) = (0.2732, 0.2431);
+        (CLK -=> X) = (0.1372, 0.1333);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module batik__gt1_1 (
     A,
     B,
@@ -348,8 +471,8 @@ module batik__xnor2_1 (
     assign Y = pwrgood ? (!(A^B)) : 1'bx;
 
     specify
-        (A => Y) = (0.2500, 0.1173);
-        (B => Y) = (0.2656, 0.1259);
+        (A => Y) = (0.2492, 0.1167);
+        (B => Y) = (0.2643, 0.1251);
     endspecify
 endmodule
 `endcelldefine
@@ -386,8 +509,49 @@ module batik__xnor2_2 (
     assign Y = pwrgood ? (!(A^B)) : 1'bx;
 
     specify
-        (A => Y) = (0.2271, 0.1107);
-        (B => Y) = (0.2474, 0.1213);
+        (A => Y) = (0.2276, 0.1111);
+        (B => Y) = (0.2468, 0.1224);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module batik__xnor3_1 (
+    A,
+    B,
+    C,
+    X
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign X = pwrgood ? (!(A^B^C)) : 1'bx;
+
+    specify
+        (A => X) = (0.5098, 0.4290);
+        (B => X) = (0.4946, 0.3906);
+        (C => X) = (0.3084, 0.1448);
     endspecify
 endmodule
 `endcelldefine
@@ -424,8 +588,87 @@ module batik__xor2_1 (
     assign X = pwrgood ? (A^B) : 1'bx;
 
     specify
-        (A => X) = (0.2779, 0.2561);
-        (B => X) = (0.2558, 0.2425);
+        (A => X) = (0.2808, 0.2606);
+        (B => X) = (0.2567, 0.2459);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module batik__xor2_2 (
+    A,
+    B,
+    X
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign X = pwrgood ? (A^B) : 1'bx;
+
+    specify
+        (A => X) = (0.2580, 0.2905);
+        (B => X) = (0.2279, 0.2755);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module batik__xor3_1 (
+    A,
+    B,
+    C,
+    X
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign X = pwrgood ? (A^B^C) : 1'bx;
+
+    specify
+        (A => X) = (0.3917, 0.3987);
+        (B => X) = (0.3970, 0.4131);
+        (C => X) = (0.2161, 0.2672);
     endspecify
 endmodule
 `endcelldefine

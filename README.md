@@ -37,11 +37,21 @@ Stages of a cell (each one Magic, KLayout or ngspice process over all cells):
 ## Status
 
 Measured figures are in reports/ (cells.tsv, dml.tsv, corners.txt, block*.md).
-19 of the 21 requested cells build DRC- and LVS-clean. `eq2_1` and `xor4_1`
-(24 and 30 devices) do not yet route: their schematics are kept in
-`cells/wip/` (still simulated by tests/test_schematics.sh) and the block flow
-uses hd substitutes for them until they route. Several XOR and DML cells
-need met1 for in-cell routing (column `met1_nets` of reports/cells.tsv).
+17 of the 21 requested cells pass every check (DRC, LVS, post-extraction
+functional proof, DML margin/retention, block pin access). Kept in
+`cells/wip/` (still simulated by tests/test_schematics.sh; the block uses hd
+substitutes for them):
+
+- `eq2_1` and `xor4_1` (24 and 30 devices): no layout attempt routes.
+- `dmlxor2a_1`: routes DRC/LVS-clean, but OpenROAD finds no access point
+  for its CLK pin (flow/pin_access.tcl).
+- `dmlnor2af_2`: retention at ss_100C_1v40 sags 155.6 mV (> 10 % of 1.4 V):
+  the minimum-size pull-up keeper (the documents' sizing) loses to the
+  leakage of the 2x2.2 um off pull-down at 100 C.
+
+Several XOR and DML cells need met1 for in-cell routing (column `met1_nets`
+of reports/cells.tsv); their pins are on li1 and met1, and the router keeps
+met1 off each pin's landing via.
 
 ## Layout of the repository
 
