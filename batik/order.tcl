@@ -50,7 +50,25 @@
 namespace eval batik::order {
     namespace export order breaks_of
 
+    # order: the DP's order, or the sub-circuit concatenation (clustered)
+    # when that has the same breaks and a shorter total net span: the DP
+    # breaks ties by enumeration order and may interleave independent
+    # sub-circuits so that their nets cross (eq2_1 did not route that way).
     proc order {netlist args} {
+        set o [Order $netlist {*}$args]
+        if {[dict get $o exact] != 1} { return $o }
+        set cc [clustered $netlist]
+        if {$cc eq ""} { return $o }
+        lassign [breaks_of $cc] pb nb
+        if {$pb + $nb != [dict get $o breaks]} { return $o }
+        # kept only when it at least halves the span (an interleaving DP
+        # order); for smaller gains the DP's order routed narrower (measured
+        # on xnor2_1: span 31 -> 21 but 9 -> 11 sites)
+        if {2 * [Span $cc {VPWR VGND}] > [Span [dict get $o columns] {VPWR VGND}]} { return $o }
+        return [dict merge $o [dict create columns $cc pbreaks $pb nbreaks $nb]]
+    }
+
+    proc Order {netlist args} {
         set opt [dict merge {-exact auto -beam 1000} $args]
         set devs {}
         foreach dev [dict get $netlist devices] {
@@ -336,5 +354,176 @@ namespace eval batik::order {
             lappend res $b
         }
         return $res
+    }
+
+    # compact COLUMNS ?POWER? -> COLUMNS with the same or fewer breaks and the
+    # least total net span (sum over signal nets of last - first position;
+    # a gate at its column, a diffusion net at its junction).  The row is cut
+    # into blocks at every boundary that no row shares across; blocks are
+    # permuted and mirrored (all orders up to 6 blocks, else kept).  Used by
+    # the build as a fallback when the DP's order does not route: the DP's
+    # ties are broken by enumeration order, which may interleave two
+    # independent sub-circuits (eq2_1's two XORs) so that every net crosses.
+    proc compact {columns {power {VPWR VGND}}} {
+        set blocks {}; set cur {}
+        set prev ""
+        foreach col $columns {
+            if {$prev ne "" && ![Shares $prev $col]} { lappend blocks $cur; set cur {} }
+            lappend cur $col
+            set prev $col
+        }
+        if {$cur ne ""} { lappend blocks $cur }
+        set k [llength $blocks]
+        if {$k < 2 || $k > 6} { return $columns }
+        set best $columns
+        set bestc [Span $columns $power]
+        lassign [breaks_of $columns] pb nb
+        set b0 [expr {$pb + $nb}]
+        foreach perm [Perms [lrange {0 1 2 3 4 5} 0 [expr {$k-1}]]] {
+            for {set m 0} {$m < (1 << $k)} {incr m} {
+                set cols {}
+                set i 0
+                foreach bi $perm {
+                    set bl [lindex $blocks $bi]
+                    if {($m >> $i) & 1} { set bl [Mirror $bl] }
+                    lappend cols {*}$bl
+                    incr i
+                }
+                set c [Span $cols $power]
+                if {$c >= $bestc} continue
+                lassign [breaks_of $cols] pb nb
+                if {$pb + $nb > $b0} continue
+                set best $cols; set bestc $c
+            }
+        }
+        return $best
+    }
+
+    proc Shares {a b} {
+        foreach row {p n} {
+            set x [dict get $a $row]; set y [dict get $b $row]
+            if {$x ne "" && $y ne "" && [string equal -nocase [dict get $x right] [dict get $y left]]} { return 1 }
+        }
+        return 0
+    }
+
+    proc Mirror {cols} {
+        set out {}
+        foreach col [lreverse $cols] {
+            foreach row {p n} {
+                set x [dict get $col $row]
+                if {$x ne ""} {
+                    set l [dict get $x left]
+                    dict set x left [dict get $x right]; dict set x right $l
+                    dict set col $row $x
+                }
+            }
+            lappend out $col
+        }
+        return $out
+    }
+
+    proc Perms {l} {
+        if {[llength $l] <= 1} { return [list $l] }
+        set out {}
+        foreach x $l {
+            foreach p [Perms [lsearch -all -inline -not -exact $l $x]] { lappend out [linsert $p 0 $x] }
+        }
+        return $out
+    }
+
+    proc Span {cols power} {
+        set i 0
+        foreach col $cols {
+            set pos([string toupper [dict get $col gate]],[incr i 0]) 1
+            lappend at([string toupper [dict get $col gate]]) [expr {2*$i}]
+            foreach row {p n} {
+                set x [dict get $col $row]
+                if {$x eq ""} continue
+                lappend at([string toupper [dict get $x left]]) [expr {2*$i-1}]
+                lappend at([string toupper [dict get $x right]]) [expr {2*$i+1}]
+            }
+            incr i
+        }
+        set s 0
+        foreach n [array names at] {
+            if {$n in $power} continue
+            set l [lsort -integer $at($n)]
+            incr s [expr {[lindex $l end] - [lindex $l 0]}]
+        }
+        return $s
+    }
+
+    # clustered NETLIST -> COLUMNS or "" : the devices split into sub-circuits
+    # joined by no diffusion net other than the rails; each is ordered on its
+    # own (exact DP) and the pieces are concatenated in the order and
+    # orientation with the fewest breaks, then the least net span.  "" when
+    # there is one sub-circuit only.  The caller keeps it only if its breaks
+    # equal the whole-cell minimum.
+    proc clustered {netlist {power {VPWR VGND}}} {
+        set devs [dict get $netlist devices]
+        set n [llength $devs]
+        for {set i 0} {$i < $n} {incr i} { set up($i) $i }
+        proc Find {upV i} { upvar 1 $upV up; while {$up($i) != $i} { set i $up($i) }; return $i }
+        set owner [dict create]
+        for {set i 0} {$i < $n} {incr i} {
+            set d [lindex $devs $i]
+            foreach t {d s} {
+                set net [string toupper [dict get $d $t]]
+                if {$net in $power} continue
+                if {[dict exists $owner $net]} {
+                    set a [Find up $i]; set b [Find up [dict get $owner $net]]
+                    if {$a != $b} { set up($a) $b }
+                } else { dict set owner $net $i }
+            }
+        }
+        set comps [dict create]
+        for {set i 0} {$i < $n} {incr i} { dict lappend comps [Find up $i] [lindex $devs $i] }
+        # the pairing model needs min(p,n) pairs per gate: a gate whose
+        # pFETs and nFETs fall in different sub-circuits could not pair
+        foreach d $devs {
+            set g [string toupper [dict get $d g]]
+            dict incr tot($g) [dict get $d type]
+        }
+        foreach g [array names tot] {
+            set need [expr {min([expr {[dict exists $tot($g) p] ? [dict get $tot($g) p] : 0}], [expr {[dict exists $tot($g) n] ? [dict get $tot($g) n] : 0}])}]
+            set have 0
+            dict for {r ds} $comps {
+                set np 0; set nn 0
+                foreach d $ds {
+                    if {[string toupper [dict get $d g]] ne $g} continue
+                    if {[dict get $d type] eq "p"} { incr np } else { incr nn }
+                }
+                incr have [expr {min($np, $nn)}]
+            }
+            if {$have != $need} { return "" }
+        }
+        set k [dict size $comps]
+        if {$k < 2 || $k > 5} { return "" }
+        set pieces {}
+        dict for {r ds} $comps {
+            set sub $netlist
+            dict set sub devices $ds
+            lappend pieces [dict get [Order $sub -exact 1] columns]
+        }
+        set best ""; set bestb ""; set bests ""
+        foreach perm [Perms [lrange {0 1 2 3 4} 0 [expr {$k-1}]]] {
+            for {set m 0} {$m < (1 << $k)} {incr m} {
+                set cols {}; set i 0
+                foreach pi $perm {
+                    set pc [lindex $pieces $pi]
+                    if {($m >> $i) & 1} { set pc [Mirror $pc] }
+                    lappend cols {*}$pc
+                    incr i
+                }
+                lassign [breaks_of $cols] pb nb
+                set b [expr {$pb + $nb}]
+                set sp [Span $cols $power]
+                if {$best eq "" || $b < $bestb || ($b == $bestb && $sp < $bests)} {
+                    set best $cols; set bestb $b; set bests $sp
+                }
+            }
+        }
+        return $best
     }
 }

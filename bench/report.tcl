@@ -19,7 +19,8 @@ foreach l [split [string trim [slurp [file join $B results-$o(-tag).tsv]]] \n] {
     lassign [split $l \t] var mode vdd T n ok d e ec why
     dict set rows $var $mode $vdd [list $T $n $ok $d $e $ec $why]
 }
-set vars [exec tclsh $here/gen.tcl -list $bench]
+# versions of the bench that this run measured (the CI test runs a subset)
+set vars [lmap v [exec tclsh $here/gen.tcl -list $bench] {expr {[dict exists $rows $v] ? $v : [continue]}}]
 set cols {}
 foreach v $vars {
     foreach m {static dynamic} { if {[dict exists $rows $v $m]} { lappend cols [list $v $m] } }

@@ -1,8 +1,9 @@
 # char/libparse.tcl -- a small Liberty reader (enough for the re-check):
-#   lib_arcs FILE -> dict cell -> list of arcs
+#   lib_arcs FILE ?GROUP? -> dict cell -> list of arcs
+#     GROUP timing (default) or internal_power (tables rise_power/fall_power)
 #     arc = dict pin related_pin when timing_sense tables
 #     tables = dict NAME {index_1 index_2 values(rows)}
-proc lib_arcs {file} {
+proc lib_arcs {file {group timing}} {
     set fh [open $file]; set t [read $fh]; close $fh
     regsub -all {\\\n} $t { } t
     regsub -all {/\*.*?\*/} $t {} t
@@ -18,9 +19,11 @@ proc lib_arcs {file} {
             switch $g {
                 cell { set cell $arg }
                 pin { set pin $arg }
-                timing { set arc [dict create pin $pin related_pin "" when "" timing_sense "" tables {}] }
-                cell_rise - cell_fall - rise_transition - fall_transition {
-                    if {[lindex $stack end-1] eq "timing"} { set tab $g; set tdata {} }
+                timing - internal_power {
+                    if {$g eq $group} { set arc [dict create pin $pin related_pin "" when "" timing_sense "" tables {}] }
+                }
+                cell_rise - cell_fall - rise_transition - fall_transition - rise_power - fall_power {
+                    if {[lindex $stack end-1] eq $group} { set tab $g; set tdata {} }
                 }
             }
             continue
@@ -28,14 +31,14 @@ proc lib_arcs {file} {
         if {$line eq "\}"} {
             set g [lindex $stack end]
             set stack [lrange $stack 0 end-1]
-            if {$g eq "timing"} { dict lappend r $cell $arc }
+            if {$g eq $group} { dict lappend r $cell $arc }
             if {$tab ne "" && $g eq $tab} {
                 dict set arc tables $tab $tdata
                 set tab ""
             }
             continue
         }
-        if {[regexp {^(\w+)\s*:\s*"?([^";]*)"?\s*;} $line -> k v] && [lindex $stack end] eq "timing"} {
+        if {[regexp {^(\w+)\s*:\s*"?([^";]*)"?\s*;} $line -> k v] && [lindex $stack end] eq $group} {
             if {$k in {related_pin when timing_sense}} { dict set arc $k $v }
             continue
         }

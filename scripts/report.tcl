@@ -19,6 +19,51 @@ proc hd_sites {} {
 }
 set HD [hd_sites]
 
+# Delay and energy at tt from the Liberty files (build/lib, written by the
+# char stage) beside the hd neighbour's: first static arc, at the hd
+# neighbour's table point (3,3) of its cell_rise (slew_ns, load_pf columns);
+# delay = mean of cell_rise and cell_fall, energy = mean of rise_power and
+# fall_power of the same related pin (pJ in both libraries -> fJ). For a
+# neighbour "a+b+c" the last (output-stage) cell is used.
+source [file join $ROOT char libparse.tcl]
+set MYLIB [file join $ROOT build lib batik__tt_025C_1v80.lib]
+set HDLIB [batik::pdkfile hd_lib]
+set LT {}; set LP {}
+if {[file exists $MYLIB]} { set LT [lib_arcs $MYLIB]; set LP [lib_arcs $MYLIB internal_power] }
+set HT [lib_arcs $HDLIB]; set HP [lib_arcs $HDLIB internal_power]
+proc first_arc {arcs cell} {
+    if {![dict exists $arcs $cell]} { return "" }
+    foreach x [dict get $arcs $cell] {
+        if {[dict get $x related_pin] ne "CLK" && [dict exists $x tables cell_rise] && [dict exists $x tables cell_fall]} { return $x }
+    }
+    return ""
+}
+proc energy_at {parcs cell arc s l} {
+    if {![dict exists $parcs $cell]} { return - }
+    foreach x [dict get $parcs $cell] {
+        if {[dict get $x related_pin] eq [dict get $arc related_pin] && [dict get $x pin] eq [dict get $arc pin] \
+                && [dict exists $x tables rise_power] && [dict exists $x tables fall_power]} {
+            return [format %.2f [expr {500.0 * ([lib_interp [dict get $x tables rise_power] $s $l] + [lib_interp [dict get $x tables fall_power] $s $l])}]]
+        }
+    }
+    return -
+}
+proc perf {cell hd} {
+    global LT LP HT HP
+    set h sky130_fd_sc_hd__[lindex [split $hd +] end]
+    set b [first_arc $HT $h]
+    if {$b eq ""} { return {- - - - - -} }
+    set tb [dict get $b tables cell_rise]
+    set s [lindex [dict get $tb index_1] 3]; set l [lindex [dict get $tb index_2] 3]
+    set hdd [format %.1f [expr {500.0 * ([lib_interp $tb $s $l] + [lib_interp [dict get $b tables cell_fall] $s $l])}]]
+    set hde [energy_at $HP $h $b $s $l]
+    set a [first_arc $LT batik__$cell]
+    set fs [format %.4f $s]; set fl [format %.5f $l]
+    if {$a eq ""} { return [list $fs $fl - - $hdd $hde] }
+    set d [format %.1f [expr {500.0 * ([lib_interp [dict get $a tables cell_rise] $s $l] + [lib_interp [dict get $a tables cell_fall] $s $l])}]]
+    return [list $fs $fl $d [energy_at $LP batik__$cell $a $s $l] $hdd $hde]
+}
+
 # nearest hd cell per batik cell, from cells/hd_neighbours.tsv
 set NB {}
 set fh [open [file join $ROOT cells hd_neighbours.tsv]]
@@ -60,7 +105,7 @@ proc result {cell what} {
     }
 }
 
-puts [join {cell devices breaks min_breaks exact hd_cell hd_sites sites met1_nets drc_magic drc_klayout lvs sim_tt sim_ss} \t]
+puts [join {cell devices breaks min_breaks exact hd_cell hd_sites sites met1_nets drc_magic drc_klayout lvs sim_tt sim_ss slew_ns load_pf delay_ps energy_fj hd_delay_ps hd_energy_fj} \t]
 # library cells first, then cells/wip/ (schematics whose layouts are not yet clean)
 foreach f [concat [lsort [glob -nocomplain [file join $ROOT cells *.spice]]] [lsort [glob -nocomplain [file join $ROOT cells wip *.spice]]]] {
     set cell [file rootname [file tail $f]]
@@ -76,5 +121,5 @@ foreach f [concat [lsort [glob -nocomplain [file join $ROOT cells *.spice]]] [ls
     }
     puts [join [list $cell [llength [dict get $nl devices]] [dict get $o breaks] $min \
         [dict get $o exact] $hd $hs [result $cell sites] [result $cell met1] [result $cell drc_magic] \
-        [result $cell drc_klayout] [result $cell lvs] [result $cell sim_tt] [result $cell sim_ss]] \t]
+        [result $cell drc_klayout] [result $cell lvs] [result $cell sim_tt] [result $cell sim_ss] {*}[perf $cell $hd]] \t]
 }

@@ -183,3 +183,29 @@ set rc [catch {exec $::ROOT/bin/batik order $bad} out opts]
 if {$rc && [lindex [dict get $opts -errorcode] 2] == 1 && [string match "*order_bad.spice:*" $out]} {
     ok cli_order_input_error
 } else { fail cli_order_input_error "rc $rc: $out" }
+
+# ---- sub-circuits kept contiguous when the DP's tie-break interleaves them
+# (eq2_1: two XOR stages and a NOR joined only through gates and rails).
+# The check is shown to fail on the DP's own order (batik::order::Order).
+proc interleaved {cols} {
+    set side {}
+    set i 0
+    foreach c $cols {
+        set g [string toupper [dict get $c gate]]
+        if {[regexp {^(A0|B0|S0NAB)$} $g]} { lappend side 0 } elseif {[regexp {^(A1|B1|S1NAB)$} $g]} { lappend side 1 }
+    }
+    set runs 1
+    for {set j 1} {$j < [llength $side]} {incr j} { if {[lindex $side $j] != [lindex $side $j-1]} { incr runs } }
+    return [expr {$runs > 2}]
+}
+set eqf [file join $::ROOT cells eq2_1.spice]
+if {![file exists $eqf]} { set eqf [file join $::ROOT cells wip eq2_1.spice] }
+set nl [batik::spice::read $eqf]
+set o [batik::order::order $nl]
+set d [batik::order::Order $nl]
+if {[interleaved [dict get $o columns]] || [dict get $o breaks] != [dict get $d breaks]} {
+    fail order_subcircuits_contiguous "eq2_1: [lmap c [dict get $o columns] {dict get $c gate}]"
+} else { ok order_subcircuits_contiguous }
+if {[interleaved [dict get $d columns]]} { ok order_subcircuits_check_catches_dp_order } else {
+    fail order_subcircuits_check_catches_dp_order "DP order no longer interleaves: the check shows nothing"
+}

@@ -42,7 +42,10 @@ functional proof, DML margin/retention, block pin access). Kept in
 `cells/wip/` (still simulated by tests/test_schematics.sh; the block uses hd
 substitutes for them):
 
-- `eq2_1` and `xor4_1` (24 and 30 devices): no layout attempt routes.
+- `xor4_1` (30 devices): no layout attempt routes.
+- `eq2_1` (24 devices): routes since the ordering keeps its two XOR stages
+  apart, but its met1 has a 0.09 um notch (met1.2, 3 Magic errors): the
+  router's notch filler does not yet close it.
 - `dmlxor2a_1`: routes DRC/LVS-clean, but OpenROAD finds no access point
   for its CLK pin (flow/pin_access.tcl).
 - `dmlnor2af_2`: retention at ss_100C_1v40 sags 155.6 mV (> 10 % of 1.4 V):

@@ -10,7 +10,7 @@ and reads numbers only from `batik/template.tcl` (`batik::t key ...`).
 | template.tcl | the table | `batik::t key ?key..?` |
 | spice.tcl    | SPICE reader | file -> netlist dict |
 | graph.tcl    | diffusion graphs of the P and N networks | netlist -> graphs |
-| order.tcl    | exact column ordering (DP over subsets / B&B), counts breaks | netlist -> order dict |
+| order.tcl    | exact column ordering (DP over subsets / B&B), counts breaks; when the DP's tie-break interleaves independent sub-circuits (span at least halved by concatenating them, same breaks) the concatenation is used | netlist -> order dict |
 | brute.tcl    | independent brute-force oracle for the break minimum (tests only) | netlist -> min breaks |
 | fold.tcl     | folding wide devices into fingers (k = ceil(w/hmax), odd when the right neighbour shares; paired columns split alike when w/k >= wmin) | netlist+order -> finger columns `{gate NET p FIN n FIN}`, FIN = {} or `dev left right w` |
 | place.tcl    | gate x (contacted/uncontacted/break pitches, polycont pad chain), diffusion, gates, contacts (1 licon, rail side), rails; integer internal units (0.005 um) | columns -> placement dict `W H gx px shapes terms` |
