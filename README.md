@@ -28,6 +28,9 @@ netgen, klayout, ngspice, openroad/sta, iverilog; the kit in `$PDK_ROOT`
     make dml         # reports/dml.tsv: DML precharge margin, retention, dyn. delay/energy
     make block       # flow/run.sh: the OpenROAD block and its sign-off -> reports/block.md
     make bench       # ordering time per cell, 16/24-device cases
+    make chain       # 20-gate DML NAND-NOR chain vs hd: ORFS, Magic R+C, ngspice VDD sweep -> reports/chain.md
+    make decoder     # 3-to-8 decoders (hd, batik static, DML B-A/A-B) the same way -> reports/decoder.md
+    make ci-report   # reports/ci.md from build/ci.log of `bash .ci/run` (CI2=log of a 2-core run)
 
 Stages of a cell (each one Magic, KLayout or ngspice process over all cells):
 `cells` (bin/batik build) -> `lef` -> `pex` (R+C extraction) -> `liberty`
@@ -77,5 +80,6 @@ never committed), and instantiate `batik__NAME` cells structurally.
 
 ## Tool substitutions
 
-None: every tool named in the request is installed on these machines. KLayout
+None: every tool named in the request is installed on these machines.
+`make setup` adds Debian's gnuplot-nox for the chain/decoder plots (PNG, in build/bench/). KLayout
 scripts run in KLayout's own Python (`klayout -b -r`), not a PyPI package.
