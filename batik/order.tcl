@@ -356,57 +356,6 @@ namespace eval batik::order {
         return $res
     }
 
-    # compact COLUMNS ?POWER? -> COLUMNS with the same or fewer breaks and the
-    # least total net span (sum over signal nets of last - first position;
-    # a gate at its column, a diffusion net at its junction).  The row is cut
-    # into blocks at every boundary that no row shares across; blocks are
-    # permuted and mirrored (all orders up to 6 blocks, else kept).  Used by
-    # the build as a fallback when the DP's order does not route: the DP's
-    # ties are broken by enumeration order, which may interleave two
-    # independent sub-circuits (eq2_1's two XORs) so that every net crosses.
-    proc compact {columns {power {VPWR VGND}}} {
-        set blocks {}; set cur {}
-        set prev ""
-        foreach col $columns {
-            if {$prev ne "" && ![Shares $prev $col]} { lappend blocks $cur; set cur {} }
-            lappend cur $col
-            set prev $col
-        }
-        if {$cur ne ""} { lappend blocks $cur }
-        set k [llength $blocks]
-        if {$k < 2 || $k > 6} { return $columns }
-        set best $columns
-        set bestc [Span $columns $power]
-        lassign [breaks_of $columns] pb nb
-        set b0 [expr {$pb + $nb}]
-        foreach perm [Perms [lrange {0 1 2 3 4 5} 0 [expr {$k-1}]]] {
-            for {set m 0} {$m < (1 << $k)} {incr m} {
-                set cols {}
-                set i 0
-                foreach bi $perm {
-                    set bl [lindex $blocks $bi]
-                    if {($m >> $i) & 1} { set bl [Mirror $bl] }
-                    lappend cols {*}$bl
-                    incr i
-                }
-                set c [Span $cols $power]
-                if {$c >= $bestc} continue
-                lassign [breaks_of $cols] pb nb
-                if {$pb + $nb > $b0} continue
-                set best $cols; set bestc $c
-            }
-        }
-        return $best
-    }
-
-    proc Shares {a b} {
-        foreach row {p n} {
-            set x [dict get $a $row]; set y [dict get $b $row]
-            if {$x ne "" && $y ne "" && [string equal -nocase [dict get $x right] [dict get $y left]]} { return 1 }
-        }
-        return 0
-    }
-
     proc Mirror {cols} {
         set out {}
         foreach col [lreverse $cols] {
@@ -435,7 +384,6 @@ namespace eval batik::order {
     proc Span {cols power} {
         set i 0
         foreach col $cols {
-            set pos([string toupper [dict get $col gate]],[incr i 0]) 1
             lappend at([string toupper [dict get $col gate]]) [expr {2*$i}]
             foreach row {p n} {
                 set x [dict get $col $row]
