@@ -8,7 +8,7 @@ CELLS     := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
 NPROC     := $(shell nproc)
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the generator's own stages: a change to one of them rebuilds every cell
-GEN_TCL   := $(filter-out batik/lef.tcl batik/pex.tcl,$(wildcard batik/*.tcl))
+GEN_TCL   := $(filter-out batik/lef.tcl batik/pex.tcl batik/rcx.tcl,$(wildcard batik/*.tcl))
 MAGS      := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/batik__$(c).mag)
 LIBS      := $(BUILD)/lib/batik__tt_025C_1v80.lib $(BUILD)/lib/batik__ss_100C_1v60.lib
 MAKEFLAGS += --no-print-directory
@@ -44,7 +44,7 @@ $(BUILD)/lef/batik.lef: $(MAGS) batik/lef.tcl
 
 # extraction with R and C; char/ reads NAME.spice, so link the names
 pex: $(BUILD)/pex/ok
-$(BUILD)/pex/ok: $(MAGS) batik/pex.tcl
+$(BUILD)/pex/ok: $(MAGS) batik/pex.tcl batik/rcx.tcl
 	@echo "[pex] $(words $(MAGS)) cells"
 	@mkdir -p $(BUILD)/pex $(BUILD)/netlists
 	@BATIK_CELLS="$(abspath $(MAGS))" BATIK_OUT=$(abspath $(BUILD)/pex) $(MAGIC) batik/pex.tcl > $(BUILD)/pex/pex.log 2>&1 \

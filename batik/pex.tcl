@@ -10,12 +10,12 @@
 # order is replaced by the schematic's when the two hold the same names; a
 # port missing on either side is an error. The .ext/.res.ext files are kept in
 # dir/pex/ (never committed).
-# Extraction: `extract do resistance`, `extract all`, `extresist all`, then
-# ext2spice (ngspice format) with extresist on, cthresh 0, rthresh 0.
+# Extraction: batik/rcx.tcl (R and C, every element kept).
 # Prints "PEX NAME ok R=n C=n" or "PEXERROR NAME why", then "PEXDONE N";
 # exits 1 if any cell failed.
 set ::batik_dir [file dirname [file normalize [info script]]]
 source [file join $::batik_dir template.tcl]
+source [file join $::batik_dir rcx.tcl]
 
 namespace eval batik::pex {}
 
@@ -49,21 +49,7 @@ proc batik::pex::one {mag sch out} {
     foreach f [glob -nocomplain -directory $work $name.*] { file delete -force $f }
     load [file normalize $mag]
     if {[cellname list self] ne $name} { error "file $mag holds cell [cellname list self]" }
-    set here [pwd]
-    cd $work
-    set rc [catch {
-        extract path $work
-        extract do resistance
-        extract all
-        extresist all
-        ext2spice format ngspice
-        ext2spice hierarchy on
-        ext2spice cthresh 0
-        ext2spice rthresh 0
-        ext2spice extresist on
-        ext2spice -o [file join $work $name.raw.spice]
-    } err]
-    cd $here
+    set rc [catch {batik::rcx::run $work [file join $work $name.raw.spice]} err]
     set raw [file join $work $name.raw.spice]
     if {$rc || ![file exists $raw]} { error "extraction failed: $err" }
     set fh [open $raw r]; set text [read $fh]; close $fh

@@ -4,6 +4,8 @@
 # The ports come from the GDS pin labels that ORFS writes (signal pins and the
 # VDD/VSS power pins). Writes dir/TOP.pex.spice; prints "PEX ok R=n C=n ports"
 # or "PEX fail why", then PEXDONE.
+source [file join [file dirname [file normalize [info script]]] .. batik rcx.tcl]
+
 proc main {} {
     set out [file normalize $::env(BENCH_OUT)]; set top $::env(BENCH_TOP)
     file mkdir $out; cd $out
@@ -11,16 +13,7 @@ proc main {} {
     gds read [file normalize $::env(BENCH_GDS)]
     load $top
     select top cell
-    extract path $out
-    extract do resistance
-    extract all
-    extresist all
-    ext2spice format ngspice
-    ext2spice hierarchy on
-    ext2spice cthresh 0
-    ext2spice rthresh 0
-    ext2spice extresist on
-    ext2spice -o $out/$top.pex.spice
+    batik::rcx::run $out $out/$top.pex.spice
     if {![file exists $out/$top.pex.spice]} { error "no $top.pex.spice written" }
     set fh [open $out/$top.pex.spice]; set t [read $fh]; close $fh
     regsub -all {\n\+} $t { } t
