@@ -14,6 +14,9 @@
 # VPB/VNB on their well; every other shape goes to OBS. (`-hide` cuts the
 # pin to one tile and covers the rest of li1 with one OBS block, so it does
 # not give "pins with their shapes".)
+# Magic leaves cut layers out of LEF; the in-cell li1-met1 contacts are added
+# to OBS on layer mcon (batik::lef::cuts), so a router keeps its own vias
+# clear of them.
 # Each cell must already carry FIXED_BBOX (set by the generator); the script
 # sets LEFclass CORE, LEFsite (template site_name), LEFsymmetry "X Y", and checks
 # that the written SIZE equals FIXED_BBOX.
@@ -59,6 +62,44 @@ proc batik::lef::header {text} {
     return [string range $text 0 [expr {[string first "MACRO " $text] - 1}]]
 }
 
+# The li1-met1 contact areas (Magic type viali, the kit's mcon) of the .mag
+# file, in microns: Magic stores them as tile fragments, merged here into one
+# rectangle per connected area. `lef write` leaves cut layers out, so a router
+# that lands its own L1M1 via next to an in-cell mcon of the same net cannot
+# see it, and the two cuts overlap partially (mcon.1/mcon.2 in the block).
+proc batik::lef::cuts {mag upm fb} {
+    set fh [open $mag r]; set text [read $fh]; close $fh
+    # .mag coordinates are internal units only if the file's FIXED_BBOX reads
+    # back as the loaded one
+    if {![regexp {string FIXED_BBOX ([-0-9 ]+)} $text -> mfb] || [string trim $mfb] ne $fb} {
+        error "$mag: FIXED_BBOX {$mfb} in the file differs from the loaded {$fb} (scale)"
+    }
+    set rs {}; set on 0
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> l]} { set on [expr {$l eq "viali"}]; continue }
+        if {$on && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { lappend rs [list $a $b $c $d] }
+    }
+    # connected components of touching fragments, each kept as its bbox
+    set groups {}
+    foreach r $rs {
+        lassign $r x0 y0 x1 y1
+        set keep {}
+        foreach g $groups {
+            lassign $g a b c d
+            if {$x0 <= $c && $a <= $x1 && $y0 <= $d && $b <= $y1} {
+                set x0 [expr {min($x0,$a)}]; set y0 [expr {min($y0,$b)}]
+                set x1 [expr {max($x1,$c)}]; set y1 [expr {max($y1,$d)}]
+            } else { lappend keep $g }
+        }
+        set groups [linsert $keep end [list $x0 $y0 $x1 $y1]]
+    }
+    set out {}
+    foreach g [lsort -dictionary $groups] {
+        lappend out "        RECT [join [lmap v $g {format %.3f [expr {$v / double($upm)}]}] { }] ;"
+    }
+    return $out
+}
+
 proc batik::lef::one {mag out} {
     set name [file rootname [file tail $mag]]
     file delete -force [file join $out $name.lef]
@@ -90,6 +131,16 @@ proc batik::lef::one {mag out} {
         error "no SIZE in LEF"
     }
     if {$sw ne $w || $sh ne $h} { error "LEF SIZE $sw x $sh differs from FIXED_BBOX $w x $h" }
+    set cuts [cuts [file normalize $mag] $upm $fb]
+    if {[llength $cuts]} {
+        set obs "      LAYER mcon ;\n[join $cuts \n]\n"
+        if {[regexp -indices {\n  OBS\n} $text ix]} {
+            set text [string replace $text [lindex $ix 1] [lindex $ix 1] "\n$obs"]
+        } else {
+            set e [string first "END $name\n" $text]
+            set text "[string range $text 0 [expr {$e - 1}]]  OBS\n${obs}  END\n[string range $text $e end]"
+        }
+    }
     set text [normalise $text]
     set fh [open [file join $out $name.lef] w]
     fconfigure $fh -translation lf

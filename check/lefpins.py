@@ -11,6 +11,9 @@
 # label-only in GDS and are not checked (counted as "unchecked").
 # A LEF pin with no label in the layout, a signal label with no LEF pin, or a
 # MACRO with no GDS cell is a failure.
+# The OBS rectangles on layer mcon must cover exactly the GDS mcon cuts
+# (67/44): a router that cannot see an in-cell cut lands its own via partly
+# on it.
 # Prints "LEFPINS NAME ok pins=N rects=N unchecked=N" or
 # "LEFPINS NAME FAIL why" (one line per fault), then "LEFPINSDONE N".
 # Exit code 0 = all pins on their shapes, 1 = some fault, 2 = input error.
@@ -23,6 +26,7 @@ DRAW = {"li1": (67, 20), "met1": (68, 20), "nwell": (64, 20)}
 TEXT = {(67, 5): "li1", (67, 16): "li1", (68, 5): "met1", (68, 16): "met1",
         (64, 5): "nwell", (64, 16): "nwell", (64, 59): "pwell", (122, 16): "pwell"}
 MCON = (67, 44)
+OBS_KEY = " OBS"  # not a legal pin name
 
 
 def die(msg):
@@ -32,7 +36,8 @@ def die(msg):
 
 
 def parse_lef(path):
-    """{macro: {pin: [(layer, x0, y0, x1, y1), ...]}} in microns."""
+    """{macro: {pin: [(layer, x0, y0, x1, y1), ...]}} in microns; the OBS
+    rectangles of a macro are kept under the key OBS_KEY."""
     macros = {}
     macro = pin = layer = None
     with open(path) as fh:
@@ -47,8 +52,9 @@ def parse_lef(path):
             elif w[0] == "PIN" and macro:
                 pin = w[1]
                 macros[macro][pin] = []
-            elif w[0] == "OBS":
-                pin = None
+            elif w[0] == "OBS" and macro:
+                pin = OBS_KEY
+                macros[macro][pin] = []
             elif w[0] == "LAYER":
                 layer = w[1]
             elif w[0] == "RECT" and pin:
@@ -103,8 +109,18 @@ def net(shapes, seeds):
             return got
 
 
+def um_region(rects, dbu):
+    r = pya.Region()
+    for x0, y0, x1, y1 in rects:
+        r.insert(pya.Box(int(round(x0 / dbu)), int(round(y0 / dbu)),
+                         int(round(x1 / dbu)), int(round(y1 / dbu))))
+    return r.merged()
+
+
 def check(name, pins, ly, cell):
     faults = []
+    pins = dict(pins)
+    obs = pins.pop(OBS_KEY, [])
     shapes = {k: region(ly, cell, ld) for k, ld in DRAW.items()}
     shapes["mcon"] = region(ly, cell, MCON)
     labs = labels(ly, cell)
@@ -134,6 +150,15 @@ def check(name, pins, ly, cell):
             if not off.is_empty():
                 faults.append("pin %s RECT %s %.3f %.3f %.3f %.3f is off its shape (%.4f um2 uncovered)"
                               % (pin, lay, x0, y0, x1, y1, off.area() * dbu * dbu))
+    lefcut = um_region([r[1:] for r in obs if r[0] == "mcon"], dbu)
+    miss = shapes["mcon"] - lefcut
+    extra = lefcut - shapes["mcon"]
+    if not miss.is_empty():
+        b = miss.bbox()
+        faults.append("%d mcon cut(s) of the layout not in the LEF OBS (first near %.3f %.3f)"
+                      % (miss.count(), b.left * dbu, b.bottom * dbu))
+    if not extra.is_empty():
+        faults.append("LEF OBS mcon where the layout has no cut (%.4f um2)" % (extra.area() * dbu * dbu))
     for lab, where in sorted(labs.items()):
         if lab not in pins and any(l in ("li1", "met1") for l, _ in where):
             faults.append("label %s has no LEF pin" % lab)

@@ -7,7 +7,8 @@
 #
 #  - LEF (batik/lef.tcl) regenerates byte-identically (two runs, cmp);
 #    LEF SIZE = FIXED_BBOX of the .mag; pins on li1 with OBS present.
-#  - check/lefpins.py passes on the real LEFs and catches a LEF with one pin
+#  - check/lefpins.py passes on the real LEFs and catches a LEF with one in-cell
+#    mcon cut left out of OBS, and a LEF with one pin
 #    rectangle moved one site off its shape.
 #  - check/notkit.py passes for the batik cells and fails for kit cells
 #    renamed (xor2_1 as drawn, inv_1 mirrored), built here in build/ only.
@@ -116,6 +117,23 @@ for p in "${mpairs[@]}"; do
         echo "ok lefpins_moved $n caught ($(cat "$d.what"))"
     else
         echo "FAIL lefpins_moved $n: not caught (see $W/moved.txt)"
+    fi
+done
+# damage: the first in-cell mcon cut dropped from each LEF's OBS
+cpairs=()
+for i in "${!MAGS[@]}"; do
+    n=$(basename "${MAGS[$i]}" .mag); l=$W/lef1/$n.lef; d=$W/$n.nocut.lef
+    awk '/^  OBS/{obs=1} /LAYER /{m=($2=="mcon")} !done && obs && m && /^ *RECT /{done=1; next} {print}' "$l" >"$d"
+    if cmp -s "$l" "$d"; then echo "FAIL lefpins_nocut $n: could not damage"; else cpairs+=("$d=${GDSS[$i]}"); fi
+done
+klayout -b -r check/lefpins.py -rd pairs="${cpairs[*]}" >"$W/nocut.txt" 2>&1; rc=$?
+[ $rc -eq 1 ] || echo "FAIL lefpins_nocut: exit $rc, expected 1 (see $W/nocut.txt)"
+for p in "${cpairs[@]}"; do
+    d=${p%%=*}; n=$(basename "$d" .nocut.lef)
+    if grep -q "^LEFPINS $n FAIL .*mcon cut(s) of the layout not in the LEF OBS" "$W/nocut.txt"; then
+        echo "ok lefpins_nocut $n caught"
+    else
+        echo "FAIL lefpins_nocut $n: not caught (see $W/nocut.txt)"
     fi
 done
 lap "$t" lefpins
