@@ -39,7 +39,10 @@ set ::DML(T)       2e-9     ;# delay/energy: period (one operation)
 set ::DML(Tev)     [expr {$::DML(T)/2}]
 set ::DML(N)       8        ;# operations integrated (after one warm-up cycle)
 set ::DML(seq)     {00 01 11 10 00 10 11 01 00} ;# A B per cycle, cycle 0 = warm-up
-set ::DML(tpre)    1e-9     ;# retention bench precharge width
+# retention bench precharge width: long enough that the output reaches its
+# rail before the hold starts (precharge speed is the margin bench's subject;
+# at 1 ns a drive-2 footed cell at ss_100C_1v40 was still rising, 1.23 of 1.40 V)
+set ::DML(tpre)    5e-9
 # corners: name -> {process temp vdd}
 set ::DMLC {
     tt_025C_1v80 {tt 25 1.80}
@@ -84,6 +87,9 @@ proc is_rail {n} { return [regexp -nocase {^(VPWR|VGND|VPB|VNB)([^A-Za-z0-9_]|$)
 # complementary type (pFETs in Type-A, nFETs in Type-B) in the channel-
 # connected region of the output (through their channels and through
 # resistors, for extracted netlists), except the CLK-gated ones, are deleted.
+# CLK, or one of its extracted sub-nodes (CLK.t4 in a pex netlist)
+proc is_clk {net} { regexp {^CLK(\.|$)} $net }
+
 proc strip_keeper {text out type} {
     regsub -all {\n\+} $text { } text
     set kind [expr {$type == 1 ? "pfet" : "nfet"}]
@@ -96,7 +102,7 @@ proc strip_keeper {text out type} {
             set nb {}
             if {[regexp -nocase "^x.*sky130_fd_pr__${kind}_" $l]} {
                 lassign $t - d g s
-                if {$g eq "CLK"} continue
+                if {[is_clk $g]} continue
                 if {$d eq $n} { lappend nb $s } elseif {$s eq $n} { lappend nb $d }
             } elseif {[regexp -nocase {^r} $l]} {
                 lassign $t - a b
@@ -112,7 +118,7 @@ proc strip_keeper {text out type} {
         set t [regexp -inline -all {\S+} $l]
         if {[regexp -nocase "^x.*sky130_fd_pr__${kind}_" $l]} {
             lassign $t - d g s
-            if {$g ne "CLK" && ([dict exists $seen $d] || [dict exists $seen $s])} { incr cut; lappend r "* removed (no keeper): $l"; continue }
+            if {![is_clk $g] && ([dict exists $seen $d] || [dict exists $seen $s])} { incr cut; lappend r "* removed (no keeper): $l"; continue }
         }
         lappend r $l
     }

@@ -326,6 +326,47 @@ endmodule
 `endcelldefine
 
 `celldefine
+module batik__dmlnor2af_2 (
+    A,
+    B,
+    CLK,
+    Y
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  CLK;
+    output Y;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
+
+    specify
+        (A -=> Y) = (0.7074, 0.0816);
+        (B -=> Y) = (0.6805, 0.0736);
+        (CLK -=> Y) = (0.4989, 0.0778);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module batik__dmlxor2b_1 (
     A,
     B,

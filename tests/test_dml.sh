@@ -3,6 +3,12 @@
 #  - every DML cell: precharge margin found (finite) at tt_025C_1v80 and
 #    ss_100C_1v60; retention within 10 % VDD over the held evaluation phase at
 #    ss_100C_1v60 and ss_100C_1v40;
+#  - the keeper shown: char/dml.tcl also holds a copy of each cell with its
+#    complementary network cut; for Type-A cells (output held high) the same
+#    10 % judge must fail that copy within the 100 us hold at ss_100C_1v40 (it
+#    is the retention judge's planted fault). Type-B copies (held low, pFET
+#    leakage) drift less than 10 % in 100 us; their drift is only reported.
+#    A copy off its rail at once has lost its precharge device too: a FAIL.
 #  - planted fault tests/cases/dml/bad_dmlnand2b_1.spice (CLK and A swapped):
 #    must be caught (no precharge width gives the right output for every vector).
 # Env: NETLIST_DIR (default cells/), DML_JOBS (default 2), DML_ITERS (default 7).
@@ -11,7 +17,7 @@ cd "$(dirname "$0")/.." || exit 2
 out=build/dml_test
 mkdir -p $out
 t0=$(date +%s)
-tclsh char/dml.tcl -jobs "${DML_JOBS:-2}" -iters "${DML_ITERS:-7}" -hold_us 10 -ed 0 \
+tclsh char/dml.tcl -jobs "${DML_JOBS:-2}" -iters "${DML_ITERS:-7}" -hold_us 100 -ed 0 \
     -fault tests/cases/dml/bad_dmlnand2b_1.spice:dmlnand2b_1 \
     -run $out/run -out $out/dml.tsv || { echo "FAIL char/dml.tcl did not run"; exit 1; }
 t1=$(date +%s)
@@ -31,6 +37,11 @@ awk -F'\t' -v secs=$((t1 - t0)) '
     if (k == "ss_100C_1v60" || k == "ss_100C_1v40") {
         if ($9 != "yes") bad[c] = bad[c] " retention(" k ") dev=" $8 "mV"
         else msg[c] = msg[c] " ret_" k "=" $6 "ns/dev" $8 "mV"
+    }
+    if (k == "ss_100C_1v40") {
+        if ($7 + 0 > $3 / 2 && $12 == "none") bad[c] = bad[c] " keeper-less copy NOT caught by the retention judge"
+        else if ($12 != "none" && $12 + 0 < 1) bad[c] = bad[c] " keeper-less copy off its rail at once (" $12 " ns): it lost its precharge device"
+        else msg[c] = msg[c] " nokeeper_dev" $11 "mV/fail" $12 "ns"
     }
 }
 END {

@@ -40,7 +40,7 @@ Stages of a cell (each one Magic, KLayout or ngspice process over all cells):
 ## Status
 
 Measured figures are in reports/ (cells.tsv, dml.tsv, corners.txt, block*.md).
-17 of the 21 requested cells pass every check (DRC, LVS, post-extraction
+18 of the 21 requested cells pass every check (DRC, LVS, post-extraction
 functional proof, DML margin/retention, block pin access). Kept in
 `cells/wip/` (still simulated by tests/test_schematics.sh; the block uses hd
 substitutes for them):
@@ -51,9 +51,6 @@ substitutes for them):
   router's notch filler does not yet close it.
 - `dmlxor2a_1`: routes DRC/LVS-clean, but OpenROAD finds no access point
   for its CLK pin (flow/pin_access.tcl).
-- `dmlnor2af_2`: retention at ss_100C_1v40 sags 155.6 mV (> 10 % of 1.4 V):
-  the minimum-size pull-up keeper (the documents' sizing) loses to the
-  leakage of the 2x2.2 um off pull-down at 100 C.
 
 Several XOR and DML cells need met1 for in-cell routing (column `met1_nets`
 of reports/cells.tsv); their pins are on li1 and met1, and the router keeps
