@@ -44,7 +44,8 @@ $(BUILD)/lef/batik.lef: $(MAGS) batik/lef.tcl
 
 # extraction with R and C; char/ reads NAME.spice, so link the names
 pex: $(BUILD)/pex/ok
-$(BUILD)/pex/ok: $(MAGS) batik/pex.tcl
+# (after lef: both open the .mag files and Magic locks them; `make -j` would run them together)
+$(BUILD)/pex/ok: $(MAGS) batik/pex.tcl | $(BUILD)/lef/batik.lef
 	@echo "[pex] $(words $(MAGS)) cells"
 	@mkdir -p $(BUILD)/pex $(BUILD)/netlists
 	@BATIK_CELLS="$(abspath $(MAGS))" BATIK_OUT=$(abspath $(BUILD)/pex) $(MAGIC) batik/pex.tcl > $(BUILD)/pex/pex.log 2>&1 \
