@@ -22,6 +22,16 @@ proc read_cell_table {{file ""}} {
     return $r
 }
 
+# The library cells: rows of the table with a schematic cells/NAME.spice (the
+# Makefile's CELLS). Not the netlist directory's listing: a reused build/
+# keeps netlists of cells since moved to cells/wip/.
+proc library_cells {table} {
+    return [lmap c [dict keys $table] {
+        if {![file exists [file join $::ROOT cells $c.spice]]} continue
+        set c
+    }]
+}
+
 # Pin order of .subckt batik__NAME in NETLIST_DIR/NAME.spice
 proc subckt_pins {cell} {
     set t [slurp [file join $::NETLIST_DIR $cell.spice]]

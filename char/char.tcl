@@ -2,7 +2,7 @@
 # char/char.tcl -- NLDM characterisation of batik cells with ngspice.
 #
 #   tclsh char/char.tcl [-cells "a b"] [-corners "tt_025C_1v80 ss_100C_1v60"]
-#                       [-n 7|5] [-jobs N] [-out build/char] [-pin CPUS]
+#                       [-n 7|5] [-jobs N] [-out build/char] [-pin CPUS] [-list 1]
 #
 # Env: NETLIST_DIR (NAME.spice with .subckt batik__NAME; default cells/),
 #      MODELS (combined|binned), CHAR_N, JOBS.
@@ -290,17 +290,18 @@ proc collect {out cells corners n table resdir} {
 proc main {argv} {
     set table [read_cell_table]
     set opts [dict create -cells "" -corners [dict keys $::CORNERS] -n [env_or CHAR_N 7] \
-        -jobs [env_or JOBS [exec nproc]] -out [file join $::ROOT build char] -pin ""]
+        -jobs [env_or JOBS [exec nproc]] -out [file join $::ROOT build char] -pin "" -list 0]
     foreach {k v} $argv {
         if {![dict exists $opts $k]} { error "unknown option $k" }
         dict set opts $k $v
     }
     set cells [dict get $opts -cells]
-    if {$cells eq ""} {
-        foreach c [dict keys $table] {
-            if {[file exists [file join $::NETLIST_DIR $c.spice]]} { lappend cells $c }
-        }
+    if {$cells eq ""} { set cells [library_cells $table] }
+    foreach c $cells {
+        if {![file exists [file join $::NETLIST_DIR $c.spice]]} { error "char: no netlist $::NETLIST_DIR/$c.spice" }
     }
+    # -list 1: print the cell list only (tests/test_char.sh)
+    if {[dict get $opts -list]} { puts $cells; return 0 }
     set corners [dict get $opts -corners]
     set n [dict get $opts -n]
     set out [file normalize [dict get $opts -out]]

@@ -484,9 +484,8 @@ proc main {argv} {
     if {[dict get $opts -netlists] ne ""} { set ::NETLIST_DIR [file normalize [dict get $opts -netlists]] }
     set cells [dict get $opts -cells]
     if {$cells eq ""} {
-        foreach c [dict keys $table] {
-            # DML library cells with a netlist (cells/wip/ ones have none)
-            if {[dict get $table $c static_clk] ne "-" && [file exists [file join $::NETLIST_DIR $c.spice]]} { lappend cells $c }
+        foreach c [library_cells $table] {
+            if {[dict get $table $c static_clk] ne "-"} { lappend cells $c }
         }
     }
     set faults [lmap x [dict get $opts -fault] {

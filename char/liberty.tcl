@@ -80,8 +80,13 @@ proc write_lib {corner resdir outdir} {
     lassign [dict get $::CORNERS $corner] p temp vdd
     set H [hd_header $corner]
     set thr [hd_thresholds $corner]
-    set files [lsort [glob -nocomplain [file join $resdir $corner *.dict]]]
-    if {![llength $files]} { error "no results in $resdir/$corner" }
+    # the library cells' results only: a reused build/ may hold stale ones
+    set files {}
+    foreach cell [lsort [library_cells [read_cell_table]]] {
+        set f [file join $resdir $corner $cell.dict]
+        if {![file exists $f]} { error "liberty: no result $f (run char/char.tcl)" }
+        lappend files $f
+    }
     set lib "batik__$corner"
     set n ""
     set o "/* $lib.lib -- written by char/liberty.tcl from batik's own ngspice runs\n"

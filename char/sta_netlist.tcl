@@ -5,8 +5,7 @@ source [file join [file dirname [info script]] cells.tcl]
 set t [read_cell_table]
 set ports {}; set body ""
 set i 0
-foreach c [dict keys $t] {
-    if {![file exists [file join $::ROOT cells $c.spice]]} continue  ;# library cells only (not cells/wip/)
+foreach c [library_cells $t] {
     set conns {}
     foreach p [dict get $t $c inputs] { lappend ports "input ${c}_$p"; lappend conns ".$p\(${c}_$p\)" }
     set o [dict get $t $c output]
