@@ -86,14 +86,38 @@ proc assignments {pins} {
     return $r
 }
 
+# DML dynamic mode (shared with char/dml.tcl). Vectors are strings of 0/1
+# over the data inputs (CLK excluded) in table order.
+proc fval {info vec} {
+    set e [fn_expr [dict get $info function]]
+    set a {}
+    foreach p [dict get $info inputs] b [split $vec ""] { if {$p ne "CLK"} { lappend a $p $b } }
+    return [eval_cell "(($e)?1:0)" $a]
+}
+# Input state during precharge in dynamic mode: what a DML driver of the
+# other type shows in its precharge phase (Type-A cell: inputs low, Type-B:
+# inputs high), if that leaves the output at its precharge value; otherwise
+# the first vector that does (DML xor2 with single-rail inputs).
+proc prech_state {info} {
+    set pv [expr {[dict get $info static_clk] ? 1 : 0}]
+    set n [llength [data_inputs $info]]
+    set cand [string repeat [expr {$pv ? 0 : 1}] $n]
+    if {[fval $info $cand] == $pv} { return $cand }
+    foreach v [vectors $info] { if {[fval $info $v] == $pv} { return $v } }
+}
+proc data_inputs {info} { return [lsearch -all -inline -not -exact [dict get $info inputs] CLK] }
+proc vectors {info} { return [lmap a [assignments [data_inputs $info]] {join [lmap {p v} $a {set v}] ""}] }
+
 # Arcs of a cell: list of dicts {pin v0 side sense when}.
 #  pin   switching input; v0 its initial value (it toggles v0 -> !v0 -> v0)
 #  side  {pin val ...} for the other inputs (CLK at static level for data pins)
 #  sense positive_unate / negative_unate
 # Binate pins get one arc per sense (first sensitising side assignment).
-# DML CLK: one arc, v0 = static level, side inputs chosen so the output
-# evaluates to the non-precharge value, nearest (Hamming) to an input state
-# that evaluates to the precharge value.
+# DML CLK: one arc, v0 = static level; side = the evaluating state (output
+# at the non-precharge value) nearest to pre = prech_state, the inputs'
+# state during precharge. The bench moves the inputs side -> pre -> side
+# with CLK: in an unheaded/unfooted cell, inputs held at side would fight
+# the precharge device and the output would stop part-way.
 proc cell_arcs {cell info} {
     set e [cell_expr $info]
     set ins [dict get $info inputs]
@@ -110,22 +134,20 @@ proc cell_arcs {cell info} {
             lappend cands [list $a [expr {$y1 ? "positive_unate" : "negative_unate"}]]
         }
         if {$p eq "CLK" && $s ne "-"} {
-            # rank by distance to a state whose evaluated output = precharge value
+            # the evaluating state nearest (Hamming) to the precharge state
+            # of a DML driver; the bench moves the data inputs between the
+            # two with CLK, as in a DML chain (char/dml.tcl's dynamic mode)
+            set pre {}
+            foreach q [data_inputs $info] b [split [prech_state $info] ""] { lappend pre $q $b }
             set best ""; set bd 99
-            set fe "(([fn_expr [dict get $info function]])?1:0)"
-            set pre [assignments $others]
             foreach c $cands {
-                lassign $c a sense
-                foreach b $pre {
-                    if {[eval_cell $fe $b] != $s} continue
-                    set d 0
-                    foreach {k v} $a { if {$k ne "CLK" && [dict get $b $k] != $v} { incr d } }
-                    if {$d < $bd} { set bd $d; set best $c }
-                }
+                set d 0
+                foreach {k v} [lindex $c 0] { if {[dict get $pre $k] != $v} { incr d } }
+                if {$d < $bd} { set bd $d; set best $c }
             }
             if {$best ne ""} {
                 lassign $best a sense
-                lappend arcs [dict create pin $p v0 $s side $a sense $sense kind clk]
+                lappend arcs [dict create pin $p v0 $s side $a pre $pre sense $sense kind clk]
             }
             continue
         }

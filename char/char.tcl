@@ -43,6 +43,11 @@ proc stim_times {p ramp load} {
 
 proc fmt {x} { return [format %.6g $x] }
 
+# alter of source SRC: level A, ramp to B at T1 (ns), back to A at T2
+proc pulse_alter {src a b T1 T2 ramp} {
+    return "alter @$src\[pwl\]=\[ 0 $a [fmt ${T1}e-9] $a [fmt [expr {($T1+$ramp)*1e-9}]] $b [fmt [expr {$T2*1e-9}]] $b [fmt [expr {($T2+$ramp)*1e-9}]] $a \]\n"
+}
+
 # Benches of one cell at one corner: one DUT per arc, every input driven by
 # its own PWL source, own supply source and load capacitor. The table points
 # are visited by 'alter' of the load and of the input waveform between
@@ -126,7 +131,14 @@ proc corner_control {corner cells table n benchesvar} {
                     set pin [dict get $arc pin]; set v0 [dict get $arc v0]
                     set a [expr {$v0 ? $vdd : 0}]; set bb [expr {$v0 ? 0 : $vdd}]
                     append ctl "alter CL$k=[fmt $load]p\n"
-                    append ctl "alter @VI${k}_$pin\[pwl\]=\[ 0 $a [fmt ${T1}e-9] $a [fmt [expr {($T1+$ramp)*1e-9}]] $bb [fmt [expr {$T2*1e-9}]] $bb [fmt [expr {($T2+$ramp)*1e-9}]] $a \]\n"
+                    append ctl [pulse_alter VI${k}_$pin $a $bb $T1 $T2 $ramp]
+                    # DML CLK arc: the data inputs follow CLK to their precharge state and back
+                    if {[dict exists $arc pre]} {
+                        foreach {q qp} [dict get $arc pre] {
+                            set qs [dict get $arc side $q]
+                            if {$qp != $qs} { append ctl [pulse_alter VI${k}_$q [expr {$qs*$vdd}] [expr {$qp*$vdd}] $T1 $T2 $ramp] }
+                        }
+                    }
                     set d1 [expr {$v0 ? "fall" : "rise"}]; set d2 [expr {$v0 ? "rise" : "fall"}]
                     set o1 [expr {$y0 ? "fall" : "rise"}]; set o2 [expr {$y0 ? "rise" : "fall"}]
                     foreach {tag din dout t0 t1} [list a $d1 $o1 $T1 $T2 b $d2 $o2 $T2 $T3] {

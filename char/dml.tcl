@@ -170,26 +170,6 @@ proc make_units {cells faults table} {
     return $units
 }
 
-proc fval {info vec} {
-    set e [fn_expr [dict get $info function]]
-    set a {}
-    foreach p [dict get $info inputs] b [split $vec ""] { if {$p ne "CLK"} { lappend a $p $b } }
-    return [eval_cell "(($e)?1:0)" $a]
-}
-# Input state during precharge in dynamic mode: what a DML driver of the
-# other type shows in its precharge phase (Type-A cell: inputs low, Type-B:
-# inputs high), if that leaves the output at its precharge value; otherwise
-# the first vector that does (DML xor2 with single-rail inputs).
-proc prech_state {info} {
-    set pv [expr {[dict get $info static_clk] ? 1 : 0}]
-    set n [llength [data_inputs $info]]
-    set cand [string repeat [expr {$pv ? 0 : 1}] $n]
-    if {[fval $info $cand] == $pv} { return $cand }
-    foreach v [vectors $info] { if {[fval $info $v] == $pv} { return $v } }
-}
-proc data_inputs {info} { return [lsearch -all -inline -not -exact [dict get $info inputs] CLK] }
-proc vectors {info} { return [lmap a [assignments [data_inputs $info]] {join [lmap {p v} $a {set v}] ""}] }
-
 # instance line: connect by position; MAP pin -> net
 proc inst {name unit p map} {
     set conn {}

@@ -209,7 +209,10 @@ proc write_cell {r corner tpl ptpl} {
         append o "            timing () {\n                related_pin : \"[dict get $a pin]\";\n"
         append o "                timing_sense : \"[dict get $a sense]\";\n                timing_type : \"combinational\";\n"
         if {$w ne ""} { append o "                when : \"$w\";\n                sdf_cond : \"[string map {& " && " ! ~} $w]\";\n" }
-        if {[dict get $a kind] eq "clk"} { append o "                /* dynamic mode: CLK to precharge level and back to evaluate */\n" }
+        if {[dict get $a kind] eq "clk"} {
+            set pre [join [lmap {q b} [dict get $a pre] {expr {$b ? $q : "!$q"}}] &]
+            append o "                /* dynamic mode: CLK to precharge level and back to evaluate; the data inputs move with CLK to $pre (a DML driver's precharge state) and back */\n"
+        }
         append o $tm "            }\n"
     }
     append o "        }\n    }\n"

@@ -74,7 +74,7 @@ module batik__dmlnand2b_1 (
     specify
         (A -=> Y) = (0.1652, 0.1571);
         (B -=> Y) = (0.1722, 0.1566);
-        (CLK -=> Y) = (0.1000, 0.1000);
+        (CLK -=> Y) = (0.1666, 0.0890);
     endspecify
 endmodule
 `endcelldefine
@@ -115,7 +115,7 @@ module batik__dmlnand2b_2 (
     specify
         (A -=> Y) = (0.1393, 0.2125);
         (B -=> Y) = (0.1362, 0.2142);
-        (CLK -=> Y) = (0.1000, 0.1000);
+        (CLK -=> Y) = (0.1400, 0.1087);
     endspecify
 endmodule
 `endcelldefine
@@ -156,7 +156,7 @@ module batik__dmlnand2bh_1 (
     specify
         (A -=> Y) = (0.2212, 0.1846);
         (B -=> Y) = (0.2414, 0.1869);
-        (CLK -=> Y) = (0.2473, 0.1447);
+        (CLK -=> Y) = (0.2316, 0.0998);
     endspecify
 endmodule
 `endcelldefine
@@ -195,9 +195,9 @@ module batik__dmlnand2bh_2 (
     assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.1720, 0.2293);
+        (A -=> Y) = (0.1721, 0.2293);
         (B -=> Y) = (0.1862, 0.2318);
-        (CLK -=> Y) = (0.1969, 0.1844);
+        (CLK -=> Y) = (0.1836, 0.1174);
     endspecify
 endmodule
 `endcelldefine
@@ -236,9 +236,9 @@ module batik__dmlnor2a_1 (
     assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.4143, 0.0806);
-        (B -=> Y) = (0.4003, 0.0780);
-        (CLK -=> Y) = (0.1000, 0.1000);
+        (A -=> Y) = (0.4144, 0.0805);
+        (B -=> Y) = (0.4004, 0.0780);
+        (CLK -=> Y) = (0.1740, 0.0788);
     endspecify
 endmodule
 `endcelldefine
@@ -277,9 +277,9 @@ module batik__dmlnor2a_2 (
     assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.5878, 0.0674);
-        (B -=> Y) = (0.5674, 0.0672);
-        (CLK -=> Y) = (0.1000, 0.1000);
+        (A -=> Y) = (0.5879, 0.0674);
+        (B -=> Y) = (0.5675, 0.0672);
+        (CLK -=> Y) = (0.2246, 0.0678);
     endspecify
 endmodule
 `endcelldefine
@@ -319,8 +319,8 @@ module batik__dmlnor2af_1 (
 
     specify
         (A -=> Y) = (0.5194, 0.0930);
-        (B -=> Y) = (0.4984, 0.0888);
-        (CLK -=> Y) = (0.3543, 0.0936);
+        (B -=> Y) = (0.4983, 0.0887);
+        (CLK -=> Y) = (0.2062, 0.0984);
     endspecify
 endmodule
 `endcelldefine
@@ -361,7 +361,7 @@ module batik__dmlxor2b_1 (
     specify
         (A => X) = (0.2877, 0.2521);
         (B => X) = (0.2732, 0.2431);
-        (CLK -=> X) = (0.1372, 0.1333);
+        (CLK -=> X) = (0.2484, 0.0938);
     endspecify
 endmodule
 `endcelldefine

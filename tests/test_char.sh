@@ -67,6 +67,36 @@ else
     echo "FAIL sta_time_all_cells: $timed/$ncell outputs timed; $(grep -iE 'warning|error' $T/sta_top.log | head -2)"
 fi
 
+# (a3) a timer sees both dynamic-mode arcs of every DML cell: OpenSTA finds
+# a CLK-rise and a CLK-fall path to the output. Planted: a Liberty whose DML
+# cell lacks its CLK timing group (tests/cases/char/no_clk_arc.lib).
+clk_arcs() {  # LIB NAME -> "timed total": DML cells (CLK pin) with both edges timed
+    local cells=$(grep -o 'cell ("batik__[a-z0-9_]*")' $1 | sed 's/.*batik__\(.*\)")/\1/')
+    tclsh char/sta_netlist.tcl $cells > $T/clk_$2.v
+    cat > $T/clk_$2.tcl <<EOS
+read_liberty $1
+read_verilog $ROOT/$T/clk_$2.v
+link_design top
+foreach ck [get_ports *_CLK] {
+    set c [string range [get_name \$ck] 0 end-4]
+    set y [get_ports -filter "direction==output" \${c}_*]
+    foreach e {rise fall} { puts "CLKARC \$c \$e [llength [find_timing_paths -\${e}_from \$ck -to \$y -unconstrained]]" }
+}
+EOS
+    sta -no_init -exit $T/clk_$2.tcl > $T/clk_$2.log 2>&1
+    echo "$(awk '/^CLKARC/ {n[$2]+=($4>0)} END {for (c in n) t+=(n[c]==2); print t+0}' $T/clk_$2.log) $(grep -c '^CLKARC .* rise ' $T/clk_$2.log)"
+}
+ndml=$(echo 'source char/cells.tcl; set t [read_cell_table]
+    puts [llength [lmap c [library_cells $t] {if {[dict get $t $c static_clk] eq "-"} continue; set c}]]' | tclsh)
+for c in $CORNERS; do
+    read timed total <<< "$(clk_arcs $ROOT/$LIBDIR/batik__$c.lib $c)"
+    if [ "$total" -eq "$ndml" ] && [ "$timed" -eq "$total" ]; then echo "ok sta_dml_clk_arcs $c: $timed/$ndml DML cells timed from CLK rise and fall"
+    else echo "FAIL sta_dml_clk_arcs $c: $timed/$total timed, $ndml DML cells; see $T/clk_$c.log"; fi
+done
+read timed total <<< "$(clk_arcs $ROOT/tests/cases/char/no_clk_arc.lib planted)"
+if [ "$total" -gt 0 ] && [ "$timed" -eq 0 ]; then echo "ok sta_dml_clk_arcs_planted: missing CLK arc caught ($timed/$total timed)"
+else echo "FAIL sta_dml_clk_arcs_planted: $timed/$total timed, want 0/>0"; fi
+
 # (b) re-check of the generated Liberty
 args=""; for c in $CORNERS; do args="$args $c=$ROOT/$LIBDIR/batik__$c.lib"; done
 tclsh char/recheck.tcl $args > $T/recheck.log 2>&1

@@ -45,8 +45,13 @@ test: `tests/run tests/test_char.sh`.
 
 * Arcs: for each input, side-input assignments from the function in the tsv; a binate
   pin gets one arc per sense (`when` condition in the Liberty). DML cells: data arcs with
-  CLK at `static_clk`; one CLK→out arc (CLK static → precharge → static), side inputs
-  chosen to evaluate to the non-precharge value, closest to a non-evaluating state.
+  CLK at `static_clk`; one CLK→out arc (CLK static → precharge → static: the precharge
+  and the evaluate edge). As in a DML chain (the dynamic mode of char/dml.tcl), the data
+  inputs move with CLK, on the same ramp, from the `when` state (evaluating to the
+  non-precharge value) to the precharge state of a DML driver (`prech_state`, cells.tcl:
+  Type-A inputs low, Type-B high) and back. Held at the `when` state, the evaluating
+  network of an unheaded/unfooted cell fights the precharge device and the output
+  stops part-way (dmlnand2b_1 tt, A=0 B=1 CLK=1: Y = 0.39 V DC).
 * One DUT per arc, every input on its own PWL source, own supply source, load capacitor.
   The 7x7 (or 5x5, `-n 5`) points of the hd neighbour's index tables (same corner; the last
   cell of an `a+b+c` neighbour) are visited by `alter` of loads and input waveforms between
@@ -61,13 +66,10 @@ test: `tests/run tests/test_char.sh`.
 * Step control: `chgtol=1e-17` (the default 1e-14 C makes fF nodes invisible to the
   truncation-error control) and `trtol=1`, max step window/300.
 * A table with a failed measurement is left out of the Liberty (listed on stderr).
-  This happens only for the CLK arcs of the unheaded/unfooted DML cells (see below).
+  tests/test_char.sh checks with OpenSTA that every DML cell is timed from CLK rise and
+  fall (planted: tests/cases/char/no_clk_arc.lib).
 
 ## Known limits
 
 * Area: `build/cells/NAME/NAME.lef` SIZE when the layout exists, otherwise the hd
   neighbour's area, marked `TODO placeholder` in the Liberty comment.
-* CLK arcs of dmlnand2b_1/2, dmlnor2a_1/2, dmlxor2a_1: with the side inputs held at an
-  evaluating state, CLK in precharge fights the evaluating network and the output stops
-  part-way (e.g. dmlnand2b_1 tt, A=0 B=1 CLK=1: Y = 0.39 V DC), so slews cannot be
-  measured and these arcs are omitted. The headed/footed cells and dmlxor2b_1 have them.
