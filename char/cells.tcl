@@ -177,8 +177,9 @@ proc cell_arcs {cell info} {
     return $out
 }
 
-# hd Liberty index tables: dict hdcell -> {index_1 index_2} of the first
-# delay table (cached per library file).
+# hd Liberty index tables: dict hdcell -> {index_1 index_2 row0} of the
+# first delay table, row0 = its values at the smallest slew (cached per
+# library file).
 proc hd_lib_file {corner} {
     return [file join $::PDK_ROOT sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib]
 }
@@ -192,8 +193,9 @@ proc hd_indices {corner} {
         if {$cur eq "" || [dict exists $r $cur]} continue
         if {[regexp {^\s*cell_(rise|fall) \(} $line]} { set want 1; set i1 ""; continue }
         if {$want && [regexp {index_1\("([^"]*)"\)} $line -> v]} { set i1 [split [string map {" " ""} $v] ,] }
-        if {$want && [regexp {index_2\("([^"]*)"\)} $line -> v]} {
-            dict set r $cur [list $i1 [split [string map {" " ""} $v] ,]]
+        if {$want && [regexp {index_2\("([^"]*)"\)} $line -> v]} { set i2 [split [string map {" " ""} $v] ,] }
+        if {$want && [regexp {values\("([^"]*)"} $line -> v]} {
+            dict set r $cur [list $i1 $i2 [split [string map {" " ""} $v] ,]]
             set want 0
         }
     }
@@ -210,10 +212,7 @@ proc cell_indices {info corner {n 7}} {
     if {[dict exists $info cell] && [info exists ::IDX_OVERRIDE([dict get $info cell],$corner)]} {
         return $::IDX_OVERRIDE([dict get $info cell],$corner)
     }
-    set hd [lindex [split [dict get $info hd] +] end]
-    set idx [hd_indices $corner]
-    if {![dict exists $idx $hd]} { error "hd cell $hd has no delay table in [hd_lib_file $corner]" }
-    lassign [dict get $idx $hd] i1 i2
+    lassign [hd_table $info $corner] i1 i2
     if {$n == 5 && [llength $i1] == 7} {
         set pick {0 1 3 5 6}
         set a {}; set b {}
@@ -221,6 +220,37 @@ proc cell_indices {info corner {n 7}} {
         set i1 $a; set i2 $b
     }
     return [list $i1 $i2]
+}
+
+# {index_1 index_2 row0} of a batik cell's hd neighbour (the last cell of
+# an "a+b+c" neighbour, the output stage) at CORNER.
+proc hd_table {info corner} {
+    set hd [lindex [split [dict get $info hd] +] end]
+    set idx [hd_indices $corner]
+    if {![dict exists $idx $hd]} { error "hd cell $hd has no delay table in [hd_lib_file $corner]" }
+    return [dict get $idx $hd]
+}
+
+# How much slower CORNER is than REF in the hd library: the largest ratio,
+# over the hd neighbours of the library cells, of the intrinsic delay
+# (smallest slew and load) or of the delay per load (smallest slew); never
+# below 1. One figure for all cells: a neighbour's own ratio understates
+# the slowdown of DML's minimum-size complementary networks (dmlnor2a_1 at
+# ss_n40C_1v28: with its nor2_1 neighbour's ratio, its pull-up edges went unmeasured).
+proc hd_slowdown {table corner ref} {
+    if {$corner eq $ref} { return 1.0 }
+    if {[info exists ::SLOWDOWN($corner,$ref)]} { return $::SLOWDOWN($corner,$ref) }
+    set f 1.0
+    foreach cell [library_cells $table] {
+        set d0 {}; set k {}
+        foreach c [list $corner $ref] {
+            lassign [hd_table [dict get $table $cell] $c] - i2 row
+            lappend d0 [lindex $row 0]
+            lappend k [expr {([lindex $row end]-[lindex $row 0])/([lindex $i2 end]-[lindex $i2 0])}]
+        }
+        set f [expr {max($f, [lindex $d0 0]/[lindex $d0 1], [lindex $k 0]/[lindex $k 1])}]
+    }
+    return [set ::SLOWDOWN($corner,$ref) $f]
 }
 
 # Threshold percentages stated in the hd Liberty header.

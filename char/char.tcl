@@ -19,13 +19,15 @@
 # Results: OUT/results/<corner>/<cell>.dict (read by char/liberty.tcl).
 source [file join [file dirname [info script]] cells.tcl]
 
-# Stimulus timing (ns) for one table point: first input edge at T1, second
-# at T2, end T3, max step. The settle time after each ramp scales with the
-# load (K ns/pF, generous for the weakest DML complementary networks).
-proc stim_times {p ramp load} {
-    set K [expr {$p in {tt ff} ? 120.0 : 220.0}]
-    set S0 [env_or CHAR_SETTLE0 [expr {$p in {tt ff} ? 0.6 : 0.8}]]
-    set settle [expr {$S0 + $K*$load}]
+# Stimulus timing (ns) for one table point at CORNER (TABLE: the cell table):
+# first input edge at T1, second at T2, end T3, max step. The settle time
+# after each ramp: ::SETTLE (common.tcl).
+proc stim_times {table corner ramp load} {
+    set p [lindex [dict get $::CORNERS $corner] 0]
+    set ref [settle_ref $p]
+    lassign [dict get $::SETTLE $ref] S0 K
+    set S0 [env_or CHAR_SETTLE0 $S0]
+    set settle [expr {($S0 + $K*$load) * [hd_slowdown $table $corner $ref]}]
     set T1 0.1
     set T2 [expr {$T1 + $ramp + $settle}]
     set T3 [expr {$T2 + $ramp + $settle}]
@@ -117,7 +119,7 @@ proc corner_control {corner cells table n benchesvar} {
             foreach cell $cells {
                 lassign $idx($cell) i1 i2
                 set ramp [expr {[lindex $i1 $si]/$span}]
-                set tt [stim_times $p $ramp [lindex $i2 $li]]
+                set tt [stim_times $table $corner $ramp [lindex $i2 $li]]
                 if {[lindex $tt 2] > $T3max} { set T3max [lindex $tt 2]; set tmx [lindex $tt 3] }
             }
             set m ""
@@ -125,7 +127,7 @@ proc corner_control {corner cells table n benchesvar} {
                 lassign $idx($cell) i1 i2
                 set slew [lindex $i1 $si]; set load [lindex $i2 $li]
                 set ramp [expr {$slew/$span}]
-                lassign [stim_times $p $ramp $load] T1 T2 T3
+                lassign [stim_times $table $corner $ramp $load] T1 T2 T3
                 foreach b $B($corner,$cell) {
                     lassign $b k ai arc y0
                     set pin [dict get $arc pin]; set v0 [dict get $arc v0]
@@ -333,32 +335,27 @@ proc main {argv} {
     set j 0
     foreach {c w} $order { set part($j) [list $c]; incr j }
     set t0 [clock milliseconds]
-    set pins [split [dict get $opts -pin] ,]
-    set pids {}
+    set pin [dict get $opts -pin]
+    set names {}
     for {set j 0} {$j < $workers} {incr j} {
-        # wait for a free slot
-        while {[workers_running $run $j] >= $jobs} { after 100 }
-        set deck [write_deck $run w$j $part($j) $corners $n $table]
-        file delete -force $run/w$j.log $run/w$j.done
-        set cmd "ngspice -b w$j.sp > w$j.log 2>&1; echo \$? > w$j.done"
-        if {[llength $pins]} { set cmd "taskset -c [dict get $opts -pin] sh -c '$cmd'" }
-        cd $run
-        lappend pids [exec sh -c $cmd &]
-        cd $::ROOT
+        jobs_wait $run $names [expr {$jobs-1}]   ;# a free slot
+        write_deck $run w$j $part($j) $corners $n $table
+        job_start $run w$j "[expr {$pin ne {} ? "taskset -c $pin " : {}}]ngspice -b w$j.sp"
+        lappend names w$j
     }
     set jobs $workers
     set tgen [expr {([clock milliseconds]-$t0)/1000.0}]
-    wait_workers $run $jobs
+    jobs_wait $run $names
     set tsim [expr {([clock milliseconds]-$t0)/1000.0}]
     set miss 0
     set bad 0
     for {set j 0} {$j < $jobs} {incr j} {
         set log [slurp $run/w$j.log]
-        if {[string trim [slurp $run/w$j.done]] ne "0"} { puts stderr "w$j: ngspice exit [slurp $run/w$j.done]"; incr bad }
+        if {[job_rc $run w$j] ne "0"} { puts stderr "w$j: ngspice exit [job_rc $run w$j]"; incr bad }
         incr miss [collect $log $part($j) $corners $n $table [file join $out results]]
     }
     set ttot [expr {([clock milliseconds]-$t0)/1000.0}]
-    set msg [format "char: %d cells x %d corners, %dx%d tables, %d ngspice processes: generate %.1f s, wall %.1f s, total %.1f s, %d failed measurements" \
+    set msg [format "char: %d cells x %d corners, %dx%d tables, %d ngspice processes: last started %.1f s, wall %.1f s, total %.1f s, %d failed measurements" \
         [llength $cells] [llength $corners] $n $n $jobs $tgen $tsim $ttot $miss]
     puts $msg
     spit [file join $out last_run.txt] "$msg\n"

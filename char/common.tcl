@@ -17,6 +17,16 @@ set ::CORNERS {
     ss_100C_1v60 {ss 100 1.60}
 }
 
+# Settle time after each input ramp of a char.tcl table point: S0 ns +
+# K ns/pF x load, set at the CI corner of the same process class (generous
+# for the weakest DML complementary networks); any other corner scales both
+# by its hd neighbour's slowdown against that corner (cells.tcl hd_slowdown).
+set ::SETTLE {
+    tt_025C_1v80 {0.6 120.0}
+    ss_100C_1v60 {0.8 220.0}
+}
+proc settle_ref {p} { return [expr {$p eq "ss" ? "ss_100C_1v60" : "tt_025C_1v80"}] }
+
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
 
@@ -59,14 +69,21 @@ proc meas_values {out} {
     return $r
 }
 
-# Worker decks run as background ngspice processes that each leave
-# RUN/wJ.done when they end. How many of w0..w(N-1) are still running:
-proc workers_running {run n} {
+# Background jobs: job_start runs the shell command CMD in DIR, its output in
+# DIR/NAME.log, its exit status in DIR/NAME.done when it ends (the .done
+# file is the only signal: no pids to reap).
+proc job_start {dir name cmd} {
+    file delete -force $dir/$name.log $dir/$name.done
+    exec sh -c "cd '$dir' && { $cmd ; } > $name.log 2>&1; echo \$? > $name.done" &
+}
+# How many of the jobs NAMES in DIR are still running.
+proc jobs_running {dir names} {
     set left 0
-    for {set j 0} {$j < $n} {incr j} { if {![file exists $run/w$j.done]} { incr left } }
+    foreach n $names { if {![file exists $dir/$n.done]} { incr left } }
     return $left
 }
-# Block until w0..w(N-1) have all ended.
-proc wait_workers {run n} {
-    while {[workers_running $run $n]} { after 200 }
+# Block until at most MAX (default 0) of NAMES are running.
+proc jobs_wait {dir names {max 0}} {
+    while {[jobs_running $dir $names] > $max} { after 100 }
 }
+proc job_rc {dir name} { return [string trim [slurp $dir/$name.done]] }

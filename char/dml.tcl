@@ -495,21 +495,20 @@ proc main {argv} {
         incr wl($best) 3; lappend fpart($best) $fc
     }
     set t0 [clock milliseconds]
+    set names {}
     for {set j 0} {$j < $jobs} {incr j} {
         set units($j) [make_units $part($j) $fpart($j) $table]
         set meta($j) [write_worker $run w$j $units($j) $load $iters $hold]
-        file delete -force $run/w$j.log $run/w$j.done
-        cd $run
-        exec sh -c "ngspice -b w$j.sp > w$j.log 2>&1; echo \$? > w$j.done" &
-        cd $::ROOT
+        job_start $run w$j "ngspice -b w$j.sp"
+        lappend names w$j
     }
-    wait_workers $run $jobs
+    jobs_wait $run $names
     set tsim [expr {([clock milliseconds]-$t0)/1000.0}]
     # collect per (unit, corner)
     set R {}
     set bad 0
     for {set j 0} {$j < $jobs} {incr j} {
-        if {[string trim [slurp $run/w$j.done]] ne "0"} { puts stderr "w$j: ngspice exit [string trim [slurp $run/w$j.done]] (see $run/w$j.log)"; incr bad }
+        if {[job_rc $run w$j] ne "0"} { puts stderr "w$j: ngspice exit [job_rc $run w$j] (see $run/w$j.log)"; incr bad }
         set o [parse_out [slurp $run/w$j.log]]
         foreach m [dict get $meta($j) margin] {
             set U [dict get $m U]

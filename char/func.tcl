@@ -327,18 +327,16 @@ proc main {argv} {
     set run [file join $out run]
     file mkdir $run
     write_spiceinit $run
+    set names {}
     for {set j 0} {$j < $jobs} {incr j} {
         if {![llength $part($j)]} continue
         write_worker $run w$j $part($j) $table $mdir
-        file delete -force $run/w$j.done
-        exec sh -c "cd $run && ngspice -b w$j.sp > w$j.log 2>&1; echo \$? > w$j.done" &
+        job_start $run w$j "ngspice -b w$j.sp"
+        lappend names w$j
     }
     # Icarus meanwhile
     set ver [run_verilog $out $vfile $duts $table]
-    for {set j 0} {$j < $jobs} {incr j} {
-        if {![llength $part($j)]} continue
-        while {![file exists $run/w$j.done]} { after 100 }
-    }
+    jobs_wait $run $names
     # merge per corner properly
     set sp {}
     for {set j 0} {$j < $jobs} {incr j} {

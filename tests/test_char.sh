@@ -97,6 +97,21 @@ read timed total <<< "$(clk_arcs $ROOT/tests/cases/char/no_clk_arc.lib planted)"
 if [ "$total" -gt 0 ] && [ "$timed" -eq 0 ]; then echo "ok sta_dml_clk_arcs_planted: missing CLK arc caught ($timed/$total timed)"
 else echo "FAIL sta_dml_clk_arcs_planted: $timed/$total timed, want 0/>0"; fi
 
+# (a4) make corners' verdict per corner (char/corners_all.tcl -verdict) passes
+# the CI tt corner's real outputs and fails each planted fault
+verdict() {  # NAME LIB LAST_RUN -> verdict line of a corner directory built from them
+    local d=$T/verdict_$1 c=tt_025C_1v80
+    mkdir -p $d/char_$c; echo 0 > $d/$c.done
+    cp $2 $d/batik__$c.lib; cp $3 $d/char_$c/last_run.txt
+    tclsh char/corners_all.tcl -verdict $d $c
+}
+v=$(verdict real $ROOT/$LIBDIR/batik__tt_025C_1v80.lib build/char/last_run.txt)
+case "$v" in pass*) echo "ok corners_verdict_real: $v";; *) echo "FAIL corners_verdict_real: $v";; esac
+v=$(verdict truncated tests/cases/char/truncated.lib build/char/last_run.txt)
+case "$v" in FAIL*) echo "ok corners_verdict_planted_truncated_lib: $v";; *) echo "FAIL corners_verdict_planted_truncated_lib: not caught: $v";; esac
+v=$(verdict failed $LIBDIR/batik__tt_025C_1v80.lib tests/cases/char/last_run_failed.txt)
+case "$v" in FAIL*) echo "ok corners_verdict_planted_failed_meas: $v";; *) echo "FAIL corners_verdict_planted_failed_meas: not caught: $v";; esac
+
 # (b) re-check of the generated Liberty
 args=""; for c in $CORNERS; do args="$args $c=$ROOT/$LIBDIR/batik__$c.lib"; done
 tclsh char/recheck.tcl $args > $T/recheck.log 2>&1
