@@ -16,7 +16,7 @@ MAKEFLAGS += --no-print-directory
 .DELETE_ON_ERROR:
 
 .PHONY: all setup cells views lef pex liberty verilog lib report datasheet dml \
-        block corners func test bench chain decoder clean ci-report
+        block corners corners-report func test bench chain decoder clean ci-report
 all: setup
 	@$(MAKE) -j$(NPROC) cells
 	@$(MAKE) lib report
@@ -84,9 +84,15 @@ dml: $(BUILD)/pex/ok
 block: lib
 	@bash flow/run.sh
 
-# every corner the hd library ships a Liberty for -> build/corners/ (not in CI)
+# every corner the hd library ships a Liberty for -> build/corners/ (not in CI),
+# CORNER_JOBS corners at a time; verdicts and wall time -> reports/corners_all.txt
+CORNER_JOBS ?= $(NPROC)
 corners: $(BUILD)/pex/ok $(BUILD)/lef/batik.lef
-	@tclsh char/corners_all.tcl
+	@tclsh char/corners_all.tcl -jobs $(CORNER_JOBS) -report reports/corners_all.txt
+
+# reports/corners.txt: the one-session corner switch vs fresh loads of the kit library
+corners-report:
+	@tclsh char/corners.tcl reports/corners.txt
 
 func: $(BUILD)/pex/ok
 	@NETLIST_DIR=$(abspath $(BUILD)/netlists) tclsh char/func.tcl -faults tests/cases/func/faults.tsv
@@ -102,8 +108,11 @@ test: setup
 	@scripts/stage.sh char $(MAKE) verilog
 	@NETLIST_DIR=$(abspath $(BUILD)/netlists) BATIK_LEF=$(abspath $(BUILD)/lef/batik.lef) tests/run
 
-bench:
+# ordering time per cell; characterisation wall time on all cores and on 2
+# cores (the extracted netlists, as make test uses them) -> reports/char_bench.txt
+bench: $(BUILD)/pex/ok
 	@tclsh bench/order_bench.tcl
+	@NETLIST_DIR=$(abspath $(BUILD)/netlists) bash char/bench.sh 7 reports/char_bench.txt
 
 # issue 9: the 20-gate DML NAND-NOR chain and the 3-to-8 decoder, placed,
 # routed, extracted and simulated across VDD -> reports/chain.md, reports/decoder.md

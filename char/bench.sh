@@ -1,28 +1,36 @@
 #!/bin/bash
-# char/bench.sh -- wall time of characterising every cell at the two CI
-# corners (7x7 tables), on all cores and on two cores (taskset -c 0,1).
-# Writes build/char/char_bench.txt. Usage: bash char/bench.sh [N]
+# char/bench.sh -- wall time of characterising every library cell at the two
+# CI corners, on all cores and on two cores (taskset -c 0,1). Part of
+# `make bench` (issue 5: target under 10 min on 2 cores; reported, not judged).
+# Usage: bash char/bench.sh [N] [OUT]   (N: table size 7|5; OUT default
+# reports/char_bench.txt). NETLIST_DIR as for char/char.tcl (make bench: the
+# extracted netlists). Results go to build/char/bench_*, not build/char/results.
 cd "$(dirname "$0")/.." || exit 2
 N=${1:-7}
-out=build/char/char_bench.txt
+out=${2:-reports/char_bench.txt}
+TARGET_S=600
+ncells=$(tclsh char/char.tcl -list 1 | wc -w) || exit 1
 {
-echo "# char_bench.txt -- written by char/bench.sh ($(date -u '+%Y-%m-%d %H:%M UTC'))"
-echo "# tclsh char/char.tcl -n $N: all cells of cells/hd_neighbours.tsv, tt_025C_1v80 + ss_100C_1v60, one ngspice session per process"
-echo "# machine: $(nproc) cores, $(grep -m1 'model name' /proc/cpuinfo | cut -d: -f2 | sed 's/^ *//')"
+echo "# char_bench.txt -- written by char/bench.sh ($(date -u '+%Y-%m-%d %H:%M UTC'), commit $(git describe --always --dirty))"
+echo "# tclsh char/char.tcl -n $N: $ncells cells (cells/*.spice), tt_025C_1v80 + ss_100C_1v60, one ngspice session per process"
+echo "# netlists: ${NETLIST_DIR:-cells}"
+echo "# machine: $(nproc) cores, $(grep -m1 'model name' /proc/cpuinfo | cut -d: -f2 | sed 's/^ *//'), shared: load = 1-min load average before each run"
 } > $out.new
-run() {  # label jobs pin
-    local t0=$(date +%s.%N)
-    if [ -n "$3" ]; then
-        taskset -c $3 tclsh char/char.tcl -n $N -jobs $2 -pin $3 -out build/char/bench_$1 > build/char/bench_$1.log 2>&1
-    else
-        tclsh char/char.tcl -n $N -jobs $2 -out build/char/bench_$1 > build/char/bench_$1.log 2>&1
-    fi
-    local rc=$?
-    local t1=$(date +%s.%N)
-    printf "%-10s jobs %2d cpus %-5s wall_s %7.1f rc %d | %s\n" $1 $2 "${3:-all}" $(echo "$t1 - $t0" | bc) $rc "$(tail -1 build/char/bench_$1.log)" >> $out.new
+run() {  # label jobs cpus(empty = all)
+    local pin=() t0 t1 rc load=$(cut -d' ' -f1 /proc/loadavg)
+    [ -n "$3" ] && pin=(taskset -c $3)
+    t0=$(date +%s.%N)
+    "${pin[@]}" tclsh char/char.tcl -n $N -jobs $2 ${3:+-pin $3} -out build/char/bench_$1 > build/char/bench_$1.log 2>&1
+    rc=$?
+    t1=$(date +%s.%N)
+    wall=$(echo "$t1 - $t0" | bc)
+    printf "%-10s jobs %2d cpus %-5s wall_s %7.1f rc %d load %5.2f | %s\n" $1 $2 "${3:-all}" $wall $rc $load "$(tail -1 build/char/bench_$1.log)" >> $out.new
+    return $rc
 }
-mkdir -p build/char
-run all_cores $(nproc) ""
-run two_cores 2 0,1
+mkdir -p build/char "$(dirname $out)"
+run all_cores $(nproc) "" || fail=1
+run two_cores 2 0,1 || fail=1
+awk -v t=$TARGET_S '$1=="two_cores" { printf "target: two CI corners, whole set, under %d s on 2 cores: %.1f s, %s\n", t, $7, ($7 < t ? "met" : "not met") }' $out.new >> $out.new
 mv $out.new $out
 cat $out
+[ -z "$fail" ]

@@ -8,15 +8,15 @@ Cell list, functions, static CLK level and hd neighbour come from `cells/hd_neig
 | file | what |
 |---|---|
 | `models.tcl` | corner-suffixed copies of the kit models (`build/models/`), per-geometry model cards |
-| `corners.tcl` | proof of the one-session corner switch → `reports/corners.txt` |
+| `corners.tcl` | proof of the one-session corner switch → `reports/corners.txt` (`make corners-report`) |
 | `cells.tcl` | cell table, function evaluation, arc/sensitisation search, hd index tables and thresholds |
 | `char.tcl` | deck generator + parallel runner → `build/char/results/<corner>/<cell>.dict` |
 | `liberty.tcl` | Liberty writer → `build/lib/batik__<corner>.lib` |
 | `libparse.tcl`, `recheck.tcl`, `halve.tcl` | re-check of one arc per cell between table indices; halved-delay fault |
 | `sta_netlist.tcl` | Verilog with one instance of every cell (OpenSTA timing in the test) |
 | `compare_hd.tcl` | batik vs hd neighbour delays at one table point |
-| `bench.sh` | wall time, all cores vs `taskset -c 0,1` → `build/char/char_bench.txt` |
-| `char.mk` | make targets (`include char/char.mk`): `char`, `liberty`, `corners-report`, `char-bench` |
+| `corners_all.tcl` | `make corners`: every hd corner, one child per corner in parallel (`CORNER_JOBS`) → `build/corners/`, verdicts → `reports/corners_all.txt` |
+| `bench.sh` | `make bench`: wall time, all cores vs `taskset -c 0,1` → `reports/char_bench.txt` |
 
 Run: `tclsh char/char.tcl [-n 7|5] [-jobs N] [-cells "a b"]` then `tclsh char/liberty.tcl`;
 test: `tests/run tests/test_char.sh`.
@@ -63,6 +63,9 @@ test: `tests/run tests/test_char.sh`.
 * Pin capacitance: input-source charge over each edge / VDD, smallest load, middle slew.
 * Leakage: `op` per input state (all states, CLK included); `cell_leakage_power` is the
   mean over static-mode states.
+* Settle time after each input ramp: `::SETTLE` (common.tcl), set at the CI corners; other
+  corners scale it by the hd library's slowdown against the CI corner of their process
+  class (`hd_slowdown`, cells.tcl; 1 at the CI corners).
 * Step control: `chgtol=1e-17` (the default 1e-14 C makes fF nodes invisible to the
   truncation-error control) and `trtol=1`, max step window/300.
 * A table with a failed measurement is left out of the Liberty (listed on stderr).
