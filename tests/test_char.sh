@@ -17,7 +17,7 @@ NL=${NETLIST_DIR:-cells}
 stale=0
 for c in $CORNERS; do
     f=$LIBDIR/batik__$c.lib
-    if [ ! -f $f ] || [ -n "$(find $NL -name '*.spice' -newer $f | head -1)" ] || [ -n "$(find char/char.tcl char/cells.tcl char/models.tcl char/liberty.tcl -newer $f | head -1)" ]; then stale=1; fi
+    if [ ! -f $f ] || [ -n "$(find $NL -name '*.spice' -newer $f | head -1)" ] || [ -n "$(find char/char.tcl char/cells.tcl char/common.tcl char/models.tcl char/liberty.tcl -newer $f | head -1)" ]; then stale=1; fi
 done
 if [ $stale = 1 ]; then
     echo "# regenerating Liberty"
