@@ -22,6 +22,16 @@ proc read_cell_table {{file ""}} {
     return $r
 }
 
+# The library cells: rows of the table with a schematic cells/NAME.spice (the
+# Makefile's CELLS). Not the netlist directory's listing: a reused build/
+# keeps netlists of cells since moved to cells/wip/.
+proc library_cells {table} {
+    return [lmap c [dict keys $table] {
+        if {![file exists [file join $::ROOT cells $c.spice]]} continue
+        set c
+    }]
+}
+
 # Pin order of .subckt batik__NAME in NETLIST_DIR/NAME.spice
 proc subckt_pins {cell} {
     set t [slurp [file join $::NETLIST_DIR $cell.spice]]
@@ -76,14 +86,38 @@ proc assignments {pins} {
     return $r
 }
 
+# DML dynamic mode (shared with char/dml.tcl). Vectors are strings of 0/1
+# over the data inputs (CLK excluded) in table order.
+proc fval {info vec} {
+    set e [fn_expr [dict get $info function]]
+    set a {}
+    foreach p [dict get $info inputs] b [split $vec ""] { if {$p ne "CLK"} { lappend a $p $b } }
+    return [eval_cell "(($e)?1:0)" $a]
+}
+# Input state during precharge in dynamic mode: what a DML driver of the
+# other type shows in its precharge phase (Type-A cell: inputs low, Type-B:
+# inputs high), if that leaves the output at its precharge value; otherwise
+# the first vector that does (DML xor2 with single-rail inputs).
+proc prech_state {info} {
+    set pv [expr {[dict get $info static_clk] ? 1 : 0}]
+    set n [llength [data_inputs $info]]
+    set cand [string repeat [expr {$pv ? 0 : 1}] $n]
+    if {[fval $info $cand] == $pv} { return $cand }
+    foreach v [vectors $info] { if {[fval $info $v] == $pv} { return $v } }
+}
+proc data_inputs {info} { return [lsearch -all -inline -not -exact [dict get $info inputs] CLK] }
+proc vectors {info} { return [lmap a [assignments [data_inputs $info]] {join [lmap {p v} $a {set v}] ""}] }
+
 # Arcs of a cell: list of dicts {pin v0 side sense when}.
 #  pin   switching input; v0 its initial value (it toggles v0 -> !v0 -> v0)
 #  side  {pin val ...} for the other inputs (CLK at static level for data pins)
 #  sense positive_unate / negative_unate
 # Binate pins get one arc per sense (first sensitising side assignment).
-# DML CLK: one arc, v0 = static level, side inputs chosen so the output
-# evaluates to the non-precharge value, nearest (Hamming) to an input state
-# that evaluates to the precharge value.
+# DML CLK: one arc, v0 = static level; side = the evaluating state (output
+# at the non-precharge value) nearest to pre = prech_state, the inputs'
+# state during precharge. The bench moves the inputs side -> pre -> side
+# with CLK: in an unheaded/unfooted cell, inputs held at side would fight
+# the precharge device and the output would stop part-way.
 proc cell_arcs {cell info} {
     set e [cell_expr $info]
     set ins [dict get $info inputs]
@@ -100,22 +134,20 @@ proc cell_arcs {cell info} {
             lappend cands [list $a [expr {$y1 ? "positive_unate" : "negative_unate"}]]
         }
         if {$p eq "CLK" && $s ne "-"} {
-            # rank by distance to a state whose evaluated output = precharge value
+            # the evaluating state nearest (Hamming) to the precharge state
+            # of a DML driver; the bench moves the data inputs between the
+            # two with CLK, as in a DML chain (char/dml.tcl's dynamic mode)
+            set pre {}
+            foreach q [data_inputs $info] b [split [prech_state $info] ""] { lappend pre $q $b }
             set best ""; set bd 99
-            set fe "(([fn_expr [dict get $info function]])?1:0)"
-            set pre [assignments $others]
             foreach c $cands {
-                lassign $c a sense
-                foreach b $pre {
-                    if {[eval_cell $fe $b] != $s} continue
-                    set d 0
-                    foreach {k v} $a { if {$k ne "CLK" && [dict get $b $k] != $v} { incr d } }
-                    if {$d < $bd} { set bd $d; set best $c }
-                }
+                set d 0
+                foreach {k v} [lindex $c 0] { if {[dict get $pre $k] != $v} { incr d } }
+                if {$d < $bd} { set bd $d; set best $c }
             }
             if {$best ne ""} {
                 lassign $best a sense
-                lappend arcs [dict create pin $p v0 $s side $a sense $sense kind clk]
+                lappend arcs [dict create pin $p v0 $s side $a pre $pre sense $sense kind clk]
             }
             continue
         }
@@ -145,8 +177,9 @@ proc cell_arcs {cell info} {
     return $out
 }
 
-# hd Liberty index tables: dict hdcell -> {index_1 index_2} of the first
-# delay table (cached per library file).
+# hd Liberty index tables: dict hdcell -> {index_1 index_2 row0} of the
+# first delay table, row0 = its values at the smallest slew (cached per
+# library file).
 proc hd_lib_file {corner} {
     return [file join $::PDK_ROOT sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib]
 }
@@ -160,8 +193,9 @@ proc hd_indices {corner} {
         if {$cur eq "" || [dict exists $r $cur]} continue
         if {[regexp {^\s*cell_(rise|fall) \(} $line]} { set want 1; set i1 ""; continue }
         if {$want && [regexp {index_1\("([^"]*)"\)} $line -> v]} { set i1 [split [string map {" " ""} $v] ,] }
-        if {$want && [regexp {index_2\("([^"]*)"\)} $line -> v]} {
-            dict set r $cur [list $i1 [split [string map {" " ""} $v] ,]]
+        if {$want && [regexp {index_2\("([^"]*)"\)} $line -> v]} { set i2 [split [string map {" " ""} $v] ,] }
+        if {$want && [regexp {values\("([^"]*)"} $line -> v]} {
+            dict set r $cur [list $i1 $i2 [split [string map {" " ""} $v] ,]]
             set want 0
         }
     }
@@ -178,10 +212,7 @@ proc cell_indices {info corner {n 7}} {
     if {[dict exists $info cell] && [info exists ::IDX_OVERRIDE([dict get $info cell],$corner)]} {
         return $::IDX_OVERRIDE([dict get $info cell],$corner)
     }
-    set hd [lindex [split [dict get $info hd] +] end]
-    set idx [hd_indices $corner]
-    if {![dict exists $idx $hd]} { error "hd cell $hd has no delay table in [hd_lib_file $corner]" }
-    lassign [dict get $idx $hd] i1 i2
+    lassign [hd_table $info $corner] i1 i2
     if {$n == 5 && [llength $i1] == 7} {
         set pick {0 1 3 5 6}
         set a {}; set b {}
@@ -189,6 +220,37 @@ proc cell_indices {info corner {n 7}} {
         set i1 $a; set i2 $b
     }
     return [list $i1 $i2]
+}
+
+# {index_1 index_2 row0} of a batik cell's hd neighbour (the last cell of
+# an "a+b+c" neighbour, the output stage) at CORNER.
+proc hd_table {info corner} {
+    set hd [lindex [split [dict get $info hd] +] end]
+    set idx [hd_indices $corner]
+    if {![dict exists $idx $hd]} { error "hd cell $hd has no delay table in [hd_lib_file $corner]" }
+    return [dict get $idx $hd]
+}
+
+# How much slower CORNER is than REF in the hd library: the largest ratio,
+# over the hd neighbours of the library cells, of the intrinsic delay
+# (smallest slew and load) or of the delay per load (smallest slew); never
+# below 1. One figure for all cells: a neighbour's own ratio understates
+# the slowdown of DML's minimum-size complementary networks (dmlnor2a_1 at
+# ss_n40C_1v28: with its nor2_1 neighbour's ratio, its pull-up edges went unmeasured).
+proc hd_slowdown {table corner ref} {
+    if {$corner eq $ref} { return 1.0 }
+    if {[info exists ::SLOWDOWN($corner,$ref)]} { return $::SLOWDOWN($corner,$ref) }
+    set f 1.0
+    foreach cell [library_cells $table] {
+        set d0 {}; set k {}
+        foreach c [list $corner $ref] {
+            lassign [hd_table [dict get $table $cell] $c] - i2 row
+            lappend d0 [lindex $row 0]
+            lappend k [expr {([lindex $row end]-[lindex $row 0])/([lindex $i2 end]-[lindex $i2 0])}]
+        }
+        set f [expr {max($f, [lindex $d0 0]/[lindex $d0 1], [lindex $k 0]/[lindex $k 1])}]
+    }
+    return [set ::SLOWDOWN($corner,$ref) $f]
 }
 
 # Threshold percentages stated in the hd Liberty header.

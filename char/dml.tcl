@@ -176,26 +176,6 @@ proc make_units {cells faults table} {
     return $units
 }
 
-proc fval {info vec} {
-    set e [fn_expr [dict get $info function]]
-    set a {}
-    foreach p [dict get $info inputs] b [split $vec ""] { if {$p ne "CLK"} { lappend a $p $b } }
-    return [eval_cell "(($e)?1:0)" $a]
-}
-# Input state during precharge in dynamic mode: what a DML driver of the
-# other type shows in its precharge phase (Type-A cell: inputs low, Type-B:
-# inputs high), if that leaves the output at its precharge value; otherwise
-# the first vector that does (DML xor2 with single-rail inputs).
-proc prech_state {info} {
-    set pv [expr {[dict get $info static_clk] ? 1 : 0}]
-    set n [llength [data_inputs $info]]
-    set cand [string repeat [expr {$pv ? 0 : 1}] $n]
-    if {[fval $info $cand] == $pv} { return $cand }
-    foreach v [vectors $info] { if {[fval $info $v] == $pv} { return $v } }
-}
-proc data_inputs {info} { return [lsearch -all -inline -not -exact [dict get $info inputs] CLK] }
-proc vectors {info} { return [lmap a [assignments [data_inputs $info]] {join [lmap {p v} $a {set v}] ""}] }
-
 # instance line: connect by position; MAP pin -> net
 proc inst {name unit p map} {
     set conn {}
@@ -490,9 +470,8 @@ proc main {argv} {
     if {[dict get $opts -netlists] ne ""} { set ::NETLIST_DIR [file normalize [dict get $opts -netlists]] }
     set cells [dict get $opts -cells]
     if {$cells eq ""} {
-        foreach c [dict keys $table] {
-            # DML library cells with a netlist (cells/wip/ ones have none)
-            if {[dict get $table $c static_clk] ne "-" && [file exists [file join $::NETLIST_DIR $c.spice]]} { lappend cells $c }
+        foreach c [library_cells $table] {
+            if {[dict get $table $c static_clk] ne "-"} { lappend cells $c }
         }
     }
     set faults [lmap x [dict get $opts -fault] {
@@ -522,21 +501,20 @@ proc main {argv} {
         incr wl($best) 3; lappend fpart($best) $fc
     }
     set t0 [clock milliseconds]
+    set names {}
     for {set j 0} {$j < $jobs} {incr j} {
         set units($j) [make_units $part($j) $fpart($j) $table]
         set meta($j) [write_worker $run w$j $units($j) $load $iters $hold]
-        file delete -force $run/w$j.log $run/w$j.done
-        cd $run
-        exec sh -c "ngspice -b w$j.sp > w$j.log 2>&1; echo \$? > w$j.done" &
-        cd $::ROOT
+        job_start $run w$j "ngspice -b w$j.sp"
+        lappend names w$j
     }
-    wait_workers $run $jobs
+    jobs_wait $run $names
     set tsim [expr {([clock milliseconds]-$t0)/1000.0}]
     # collect per (unit, corner)
     set R {}
     set bad 0
     for {set j 0} {$j < $jobs} {incr j} {
-        if {[string trim [slurp $run/w$j.done]] ne "0"} { puts stderr "w$j: ngspice exit [string trim [slurp $run/w$j.done]] (see $run/w$j.log)"; incr bad }
+        if {[job_rc $run w$j] ne "0"} { puts stderr "w$j: ngspice exit [job_rc $run w$j] (see $run/w$j.log)"; incr bad }
         set o [parse_out [slurp $run/w$j.log]]
         foreach m [dict get $meta($j) margin] {
             set U [dict get $m U]

@@ -80,8 +80,13 @@ proc write_lib {corner resdir outdir} {
     lassign [dict get $::CORNERS $corner] p temp vdd
     set H [hd_header $corner]
     set thr [hd_thresholds $corner]
-    set files [lsort [glob -nocomplain [file join $resdir $corner *.dict]]]
-    if {![llength $files]} { error "no results in $resdir/$corner" }
+    # the library cells' results only: a reused build/ may hold stale ones
+    set files {}
+    foreach cell [lsort [library_cells [read_cell_table]]] {
+        set f [file join $resdir $corner $cell.dict]
+        if {![file exists $f]} { error "liberty: no result $f (run char/char.tcl)" }
+        lappend files $f
+    }
     set lib "batik__$corner"
     set n ""
     set o "/* $lib.lib -- written by char/liberty.tcl from batik's own ngspice runs\n"
@@ -204,7 +209,10 @@ proc write_cell {r corner tpl ptpl} {
         append o "            timing () {\n                related_pin : \"[dict get $a pin]\";\n"
         append o "                timing_sense : \"[dict get $a sense]\";\n                timing_type : \"combinational\";\n"
         if {$w ne ""} { append o "                when : \"$w\";\n                sdf_cond : \"[string map {& " && " ! ~} $w]\";\n" }
-        if {[dict get $a kind] eq "clk"} { append o "                /* dynamic mode: CLK to precharge level and back to evaluate */\n" }
+        if {[dict get $a kind] eq "clk"} {
+            set pre [join [lmap {q b} [dict get $a pre] {expr {$b ? $q : "!$q"}}] &]
+            append o "                /* dynamic mode: CLK to precharge level and back to evaluate; the data inputs move with CLK to $pre (a DML driver's precharge state) and back */\n"
+        }
         append o $tm "            }\n"
     }
     append o "        }\n    }\n"

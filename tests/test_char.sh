@@ -17,13 +17,22 @@ NL=${NETLIST_DIR:-cells}
 stale=0
 for c in $CORNERS; do
     f=$LIBDIR/batik__$c.lib
-    if [ ! -f $f ] || [ -n "$(find $NL -name '*.spice' -newer $f | head -1)" ] || [ -n "$(find char/char.tcl char/cells.tcl char/models.tcl char/liberty.tcl -newer $f | head -1)" ]; then stale=1; fi
+    if [ ! -f $f ] || [ -n "$(find $NL -name '*.spice' -newer $f | head -1)" ] || [ -n "$(find char/char.tcl char/cells.tcl char/common.tcl char/models.tcl char/liberty.tcl -newer $f | head -1)" ]; then stale=1; fi
 done
 if [ $stale = 1 ]; then
     echo "# regenerating Liberty"
     tclsh char/char.tcl -n ${CHAR_N:-7} || echo "FAIL char: char.tcl exited $?"
     tclsh char/liberty.tcl 2>$T/liberty.err || echo "FAIL char: liberty.tcl exited $?"
 fi
+
+# (0) the cell list is cells/*.spice, not the netlist directory's listing:
+# planted, a netlist directory that also holds the cells/wip/ netlists (as a
+# reused build/netlists does after a cell moved back to wip)
+want=$(ls cells/*.spice | xargs -n1 basename | sed 's/\.spice$//' | sort | xargs)
+mkdir -p $T/stale_nl; ln -sf $ROOT/cells/*.spice $ROOT/cells/wip/*.spice $T/stale_nl/
+got=$(NETLIST_DIR=$ROOT/$T/stale_nl tclsh char/char.tcl -list 1 | xargs -n1 | sort | xargs)
+if [ "$got" = "$want" ]; then echo "ok char_cells_from_cells_dir: stale wip netlists ignored ($(echo $got | wc -w) cells)"
+else echo "FAIL char_cells_from_cells_dir: got '$got', want '$want'"; fi
 
 # (a) OpenSTA
 for c in $CORNERS; do
@@ -57,6 +66,51 @@ if ! grep -qiE 'warning|error' $T/sta_top.log && [ "$timed" -eq "$ncell" ]; then
 else
     echo "FAIL sta_time_all_cells: $timed/$ncell outputs timed; $(grep -iE 'warning|error' $T/sta_top.log | head -2)"
 fi
+
+# (a3) a timer sees both dynamic-mode arcs of every DML cell: OpenSTA finds
+# a CLK-rise and a CLK-fall path to the output. Planted: a Liberty whose DML
+# cell lacks its CLK timing group (tests/cases/char/no_clk_arc.lib).
+clk_arcs() {  # LIB NAME -> "timed total": DML cells (CLK pin) with both edges timed
+    local cells=$(grep -o 'cell ("batik__[a-z0-9_]*")' $1 | sed 's/.*batik__\(.*\)")/\1/')
+    tclsh char/sta_netlist.tcl $cells > $T/clk_$2.v
+    cat > $T/clk_$2.tcl <<EOS
+read_liberty $1
+read_verilog $ROOT/$T/clk_$2.v
+link_design top
+foreach ck [get_ports *_CLK] {
+    set c [string range [get_name \$ck] 0 end-4]
+    set y [get_ports -filter "direction==output" \${c}_*]
+    foreach e {rise fall} { puts "CLKARC \$c \$e [llength [find_timing_paths -\${e}_from \$ck -to \$y -unconstrained]]" }
+}
+EOS
+    sta -no_init -exit $T/clk_$2.tcl > $T/clk_$2.log 2>&1
+    echo "$(awk '/^CLKARC/ {n[$2]+=($4>0)} END {for (c in n) t+=(n[c]==2); print t+0}' $T/clk_$2.log) $(grep -c '^CLKARC .* rise ' $T/clk_$2.log)"
+}
+ndml=$(echo 'source char/cells.tcl; set t [read_cell_table]
+    puts [llength [lmap c [library_cells $t] {if {[dict get $t $c static_clk] eq "-"} continue; set c}]]' | tclsh)
+for c in $CORNERS; do
+    read timed total <<< "$(clk_arcs $ROOT/$LIBDIR/batik__$c.lib $c)"
+    if [ "$total" -eq "$ndml" ] && [ "$timed" -eq "$total" ]; then echo "ok sta_dml_clk_arcs $c: $timed/$ndml DML cells timed from CLK rise and fall"
+    else echo "FAIL sta_dml_clk_arcs $c: $timed/$total timed, $ndml DML cells; see $T/clk_$c.log"; fi
+done
+read timed total <<< "$(clk_arcs $ROOT/tests/cases/char/no_clk_arc.lib planted)"
+if [ "$total" -gt 0 ] && [ "$timed" -eq 0 ]; then echo "ok sta_dml_clk_arcs_planted: missing CLK arc caught ($timed/$total timed)"
+else echo "FAIL sta_dml_clk_arcs_planted: $timed/$total timed, want 0/>0"; fi
+
+# (a4) make corners' verdict per corner (char/corners_all.tcl -verdict) passes
+# the CI tt corner's real outputs and fails each planted fault
+verdict() {  # NAME LIB LAST_RUN -> verdict line of a corner directory built from them
+    local d=$T/verdict_$1 c=tt_025C_1v80
+    mkdir -p $d/char_$c; echo 0 > $d/$c.done
+    cp $2 $d/batik__$c.lib; cp $3 $d/char_$c/last_run.txt
+    tclsh char/corners_all.tcl -verdict $d $c
+}
+v=$(verdict real $ROOT/$LIBDIR/batik__tt_025C_1v80.lib build/char/last_run.txt)
+case "$v" in pass*) echo "ok corners_verdict_real: $v";; *) echo "FAIL corners_verdict_real: $v";; esac
+v=$(verdict truncated tests/cases/char/truncated.lib build/char/last_run.txt)
+case "$v" in FAIL*) echo "ok corners_verdict_planted_truncated_lib: $v";; *) echo "FAIL corners_verdict_planted_truncated_lib: not caught: $v";; esac
+v=$(verdict failed $LIBDIR/batik__tt_025C_1v80.lib tests/cases/char/last_run_failed.txt)
+case "$v" in FAIL*) echo "ok corners_verdict_planted_failed_meas: $v";; *) echo "FAIL corners_verdict_planted_failed_meas: not caught: $v";; esac
 
 # (b) re-check of the generated Liberty
 args=""; for c in $CORNERS; do args="$args $c=$ROOT/$LIBDIR/batik__$c.lib"; done
