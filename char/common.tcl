@@ -19,11 +19,13 @@ set ::CORNERS {
 
 # Settle time after each input ramp of a char.tcl table point: S0 ns +
 # K ns/pF x load, set at the CI corner of the same process class (generous
-# for the weakest DML complementary networks); any other corner scales both
+# for the weakest DML complementary networks: dmlnor2af_2's 2-stack of 0.42
+# pFETs into a drive-2 output needs 1.1 ns to finish a 20-80 % rise at ss
+# with the smallest load, so ss starts at 1.3 ns); any other corner scales both
 # by its hd neighbour's slowdown against that corner (cells.tcl hd_slowdown).
 set ::SETTLE {
     tt_025C_1v80 {0.6 120.0}
-    ss_100C_1v60 {0.8 220.0}
+    ss_100C_1v60 {1.3 220.0}
 }
 proc settle_ref {p} { return [expr {$p eq "ss" ? "ss_100C_1v60" : "tt_025C_1v80"}] }
 

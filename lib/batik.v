@@ -360,8 +360,8 @@ module batik__dmlnor2af_2 (
 
     specify
         (A -=> Y) = (0.7074, 0.0816);
-        (B -=> Y) = (0.6805, 0.0736);
-        (CLK -=> Y) = (0.4989, 0.0778);
+        (B -=> Y) = (0.6805, 0.0735);
+        (CLK -=> Y) = (0.2684, 0.0827);
     endspecify
 endmodule
 `endcelldefine
