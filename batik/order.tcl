@@ -402,6 +402,9 @@ namespace eval batik::order {
         return $s
     }
 
+    # Find UPARRAY I -> the union-find root of I (for clustered)
+    proc Find {upV i} { upvar 1 $upV up; while {$up($i) != $i} { set i $up($i) }; return $i }
+
     # clustered NETLIST -> COLUMNS or "" : the devices split into sub-circuits
     # joined by no diffusion net other than the rails; each is ordered on its
     # own (exact DP) and the pieces are concatenated in the order and
@@ -412,7 +415,6 @@ namespace eval batik::order {
         set devs [dict get $netlist devices]
         set n [llength $devs]
         for {set i 0} {$i < $n} {incr i} { set up($i) $i }
-        proc Find {upV i} { upvar 1 $upV up; while {$up($i) != $i} { set i $up($i) }; return $i }
         set owner [dict create]
         for {set i 0} {$i < $n} {incr i} {
             set d [lindex $devs $i]
