@@ -55,7 +55,7 @@ proc batik::build {file dir} {
                 continue
             }
             set rt [batik::route::pin_repick $rt $pl]
-            set blk [batik::route::pin_blocked $rt]
+            set blk [batik::route::pin_blocked $rt $pl]
             if {$blk ne ""} {
                 lappend log "attempt met1=$m1 spread=$spread extra=$extra pinkeep=$keep: met1 blocks pin access of [join $blk ,]"
                 set lastfail "met1 blocks the access via of pin [lindex $blk 0]"

@@ -241,46 +241,92 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
     return -code error -errorcode [list BATIK ROUTE $lastfail] "cannot route net $lastfail"
 }
 
-# pin_access_ok ROUTE -> list of pins whose landing via (the sky130hd
-# L1M1_PR met1 pad) would break met1 spacing to another net's in-cell met1
-proc batik::route::pin_blocked {rt} {
+# pad_clear X Y NET SHAPES -> 1 when the block router can land and leave a
+# via at pin point X,Y: the sky130hd L1M1_PR met1 pad (either orientation)
+# keeps met1 spacing from every other net's metal1 in SHAPES, and so does one
+# exit: a min-width met1 stub reaching route pin_exit from the via centre
+# west, east, south or north.  OpenROAD's pin access rejects a via with no
+# such planar exit (DRT-0073) even when the pad itself is legal.
+proc batik::route::pad_clear {x y net shapes} {
     set k [batik::place::K]
-    set sp [dict get $k m1_space]
+    set sp [dict get $k m1_space]; set wh [expr {[dict get $k m1_w] / 2}]
     set kx [batik::place::u [batik::t route pin_m1_keep_x]]
     set ky [batik::place::u [batik::t route pin_m1_keep_y]]
+    set ex [batik::place::u [batik::t route pin_exit]]
+    set m1 {}
+    foreach s $shapes {
+        lassign $s lay x1 y1 x2 y2 n
+        if {$lay eq "metal1" && ![string equal -nocase $n $net]} { lappend m1 [list $x1 $y1 $x2 $y2] }
+    }
+    set free {{r m1 sp} {
+        foreach b $m1 { if {[batik::route::near $r $b $sp]} { return 0 } }
+        return 1
+    }}
+    set pad 0
+    foreach {hx hy} [list $kx $ky $ky $kx] {   ;# L1M1_PR or L1M1_PR_R
+        if {[apply $free [list [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]] $m1 $sp]} { set pad 1; break }
+    }
+    if {!$pad} { return 0 }
+    foreach {dx dy} {-1 0 1 0 0 -1 0 1} {
+        set fx [expr {$x + $dx*$ex}]; set fy [expr {$y + $dy*$ex}]
+        set stub [list [expr {min($x,$fx)-$wh*abs($dy)}] [expr {min($y,$fy)-$wh*abs($dx)}] \
+                       [expr {max($x,$fx)+$wh*abs($dy)}] [expr {max($y,$fy)+$wh*abs($dx)}]]
+        if {[apply $free $stub $m1 $sp]} { return 1 }
+    }
+    return 0
+}
+
+# pin_blocked ROUTE PLACEMENT -> pins with no clear landing via (pad_clear)
+# anywhere on their net's li1.  The LEF pin is all of that li1, and the block
+# router tries via sites on and halfway between the tracks and at the ends
+# and middle of each rect, so those are the sites tried here.
+proc batik::route::pin_blocked {rt pl} {
+    set all [concat [dict get $pl shapes] [dict get $rt shapes]]
+    set hc [expr {[dict get [batik::place::K] mcon] / 2}]
+    set tx0 [batik::place::u [batik::t tracks x0]]; set txp [expr {[batik::place::u [batik::t tracks xpitch]] / 2}]
+    set ty0 [batik::place::u [batik::t tracks y0]]; set typ [expr {[batik::place::u [batik::t tracks ypitch]] / 2}]
     set bad {}
     foreach {p xy} [dict get $rt pins] {
-        lassign $xy x y
-        set clear 0
-        foreach {hx hy} [list $kx $ky $ky $kx] {   ;# L1M1_PR or L1M1_PR_R
-            set pad [list [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]]
-            set ok 1
-            foreach s [dict get $rt shapes] {
-                lassign $s lay x1 y1 x2 y2 net
-                if {$lay ne "metal1" || [string equal -nocase $net $p]} continue
-                if {[near $pad [list $x1 $y1 $x2 $y2] $sp]} { set ok 0; break }
+        if {[pad_clear {*}$xy $p $all]} continue
+        set ok 0
+        foreach s $all {
+            lassign $s lay x1 y1 x2 y2 net
+            if {$lay ne "li" || ![string equal -nocase $net $p]} continue
+            set a1 [expr {$x1 + $hc}]; set a2 [expr {$x2 - $hc}]
+            set b1 [expr {$y1 + $hc}]; set b2 [expr {$y2 - $hc}]
+            if {$a1 > $a2 || $b1 > $b2} continue
+            set cx [list $a1 $a2 [expr {($a1 + $a2) / 2}]]
+            for {set x [expr {$tx0 + (($a1 - $tx0 + $txp - 1) / $txp) * $txp}]} {$x <= $a2} {incr x $txp} { lappend cx $x }
+            set cy [list $b1 $b2 [expr {($b1 + $b2) / 2}]]
+            for {set y [expr {$ty0 + (($b1 - $ty0 + $typ - 1) / $typ) * $typ}]} {$y <= $b2} {incr y $typ} { lappend cy $y }
+            foreach x [lsort -unique -integer $cx] {
+                foreach y [lsort -unique -integer $cy] {
+                    if {[pad_clear $x $y $p $all]} { set ok 1; break }
+                }
+                if {$ok} break
             }
-            if {$ok} { set clear 1; break }
+            if {$ok} break
         }
-        if {!$clear} { lappend bad $p }
+        if {!$ok} { lappend bad $p }
     }
     return $bad
 }
 
-# pin_repick ROUTE PLACEMENT -> ROUTE with every blocked pin (pin_blocked)
-# moved to the nearest other track crossing on its own net's li1 whose
-# landing via (either L1M1_PR orientation) is clear of other nets' met1
+# pin_repick ROUTE PLACEMENT -> ROUTE with every pin whose own point is not
+# clear (pad_clear) moved to the nearest track crossing on its net's li1 that
+# is (the label then marks a usable via site; pin_blocked judges the pin)
 proc batik::route::pin_repick {rt pl} {
-    set blk [pin_blocked $rt]
+    set all [concat [dict get $pl shapes] [dict get $rt shapes]]
+    set blk {}
+    foreach {p xy} [dict get $rt pins] {
+        if {![pad_clear {*}$xy $p $all]} { lappend blk $p }
+    }
     if {$blk eq ""} { return $rt }
     set k [batik::place::K]
-    set sp [dict get $k m1_space]; set lh [expr {[dict get $k li_w] / 2}]
-    set kx [batik::place::u [batik::t route pin_m1_keep_x]]
-    set ky [batik::place::u [batik::t route pin_m1_keep_y]]
+    set lh [expr {[dict get $k li_w] / 2}]
     set tx0 [batik::place::u [batik::t tracks x0]]; set txp [batik::place::u [batik::t tracks xpitch]]
     set ty0 [batik::place::u [batik::t tracks y0]]; set typ [batik::place::u [batik::t tracks ypitch]]
     set W [dict get $pl W]; set H [dict get $pl H]
-    set all [concat [dict get $pl shapes] [dict get $rt shapes]]
     set pins [dict get $rt pins]
     foreach p $blk {
         lassign [dict get $pins $p] ox oy
@@ -294,19 +340,7 @@ proc batik::route::pin_repick {rt pl} {
                     if {$lay eq "li" && [string equal -nocase $net $p] && $x1 <= [lindex $sq 0] && $y1 <= [lindex $sq 1] \
                             && $x2 >= [lindex $sq 2] && $y2 >= [lindex $sq 3]} { set on 1; break }
                 }
-                if {!$on} continue
-                set clear 0
-                foreach {hx hy} [list $kx $ky $ky $kx] {
-                    set pad [list [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]]
-                    set ok 1
-                    foreach s $all {
-                        lassign $s lay x1 y1 x2 y2 net
-                        if {$lay ne "metal1" || [string equal -nocase $net $p]} continue
-                        if {[near $pad [list $x1 $y1 $x2 $y2] $sp]} { set ok 0; break }
-                    }
-                    if {$ok} { set clear 1; break }
-                }
-                if {!$clear} continue
+                if {!$on || ![pad_clear $x $y $p $all]} continue
                 set d [expr {abs($x-$ox) + abs($y-$oy)}]
                 if {$best eq "" || $d < $bd} { set best [list $x $y]; set bd $d }
             }

@@ -7,7 +7,10 @@
 # SKY130 periphery rules (libs.tech/magic/sky130A.tech, drc(full) style).
 # route pin_m1_keep_x/y: half extents of the sky130hd platform's L1M1_PR met1
 # pad; in-cell met1 keeps its spacing from that pad at every pin, so the
-# block router always has an access via.
+# block router always has an access via.  route pin_exit: OpenROAD also wants
+# a min-width met1 stub from that via, reaching this far from its centre in one
+# direction, clear of other met1 (measured with flow/pin_access.tcl on
+# hand-edited LEFs: a track pitch + the pad half + one grid).
 
 namespace eval batik {
     variable T
@@ -135,6 +138,7 @@ namespace eval batik {
             cost_li_chan_h 4
             pin_m1_keep_x 0.145
             pin_m1_keep_y 0.115
+            pin_exit      0.49
         } \
         order {
             exact_max_devices 24
