@@ -816,51 +816,85 @@ proc batik::route::fill_notches {shapes ctx} {
                 set gy [expr {max($ay1,$by1) - min($ay2,$by2)}]
                 set mw [dict get $wd $lay]
                 if {$gx > 0 && $gx < $s && $gy < 0} {
+                    set g1 [expr {min($ax2,$bx2)}]; set g2 [expr {max($ax1,$bx1)}]
                     set f1 [expr {max($ay1,$by1)}]; set f2 [expr {min($ay2,$by2)}]
+                    set alt {}
                     if {$f2 - $f1 < $mw} {
                         if {$lay eq "poly"} {
                             set c [expr {($f1 + $f2) / 2}]
                             set f1 [expr {max(min($ay1,$by1), $c - $mw/2)}]; set f2 [expr {$f1 + $mw}]
                         } else {
+                            set alt [notch_bars $lay $g1 $f1 $g2 $f2 $net x $mw $rs]
                             set f1 [expr {min($ay1,$by1)}]; set f2 [expr {max($ay2,$by2)}]
                         }
                     }
-                    lappend cand [list $lay [expr {min($ax2,$bx2)}] $f1 [expr {max($ax1,$bx1)}] $f2 $net]
+                    lappend cand [list [list $lay $g1 $f1 $g2 $f2 $net] {*}$alt]
                 } elseif {$gy > 0 && $gy < $s && $gx < 0} {
+                    set g1 [expr {min($ay2,$by2)}]; set g2 [expr {max($ay1,$by1)}]
                     set f1 [expr {max($ax1,$bx1)}]; set f2 [expr {min($ax2,$bx2)}]
+                    set alt {}
                     if {$f2 - $f1 < $mw} {
                         if {$lay eq "poly"} {
                             set c [expr {($f1 + $f2) / 2}]
                             set f1 [expr {max(min($ax1,$bx1), $c - $mw/2)}]; set f2 [expr {$f1 + $mw}]
                         } else {
+                            set alt [notch_bars $lay $f1 $g1 $f2 $g2 $net y $mw $rs]
                             set f1 [expr {min($ax1,$bx1)}]; set f2 [expr {max($ax2,$bx2)}]
                         }
                     }
-                    lappend cand [list $lay $f1 [expr {min($ay2,$by2)}] $f2 [expr {max($ay1,$by1)}] $net]
+                    lappend cand [list [list $lay $f1 $g1 $f2 $g2 $net] {*}$alt]
                 } elseif {$gx > 0 && $gy > 0 && $gx < $s && $gy < $s} {
                     # corner to corner: bridge with an L of two min-width bars
                     set cx1 [expr {min($ax2,$bx2)}]; set cx2 [expr {max($ax1,$bx1)}]
                     set cy1 [expr {min($ay2,$by2)}]; set cy2 [expr {max($ay1,$by1)}]
-                    lappend cand [list $lay [expr {$cx1 - $mw}] [expr {$cy1 - $mw}] [expr {$cx2 + $mw}] [expr {$cy2 + $mw}] $net]
+                    lappend cand [list [list $lay [expr {$cx1 - $mw}] [expr {$cy1 - $mw}] [expr {$cx2 + $mw}] [expr {$cy2 + $mw}] $net]]
                 }
             }
         }
     }
-    # keep only fillers that respect the spacing to every other net
+    # keep only fillers that respect the spacing to every other net; each
+    # candidate is a list of alternatives, the first one clear is kept
     set out {}
-    foreach f $cand {
-        lassign $f lay x1 y1 x2 y2 net
-        set ok 1
-        foreach t $shapes {
-            lassign $t tl a1 b1 a2 b2 tn
-            if {$lay eq "poly" && $tl in {ndiff pdiff nfet pfethvt}} {
-                if {[near [list $a1 $b1 $a2 $b2] [list $x1 $y1 $x2 $y2] [dict get $k poly_diff_sp]]} { set ok 0; break }
-                continue
+    foreach alts $cand {
+        foreach f $alts {
+            lassign $f lay x1 y1 x2 y2 net
+            set ok 1
+            foreach t $shapes {
+                lassign $t tl a1 b1 a2 b2 tn
+                if {$lay eq "poly" && $tl in {ndiff pdiff nfet pfethvt}} {
+                    if {[near [list $a1 $b1 $a2 $b2] [list $x1 $y1 $x2 $y2] [dict get $k poly_diff_sp]]} { set ok 0; break }
+                    continue
+                }
+                if {$tl ne $lay || $tn eq $net} continue
+                if {[near [list $a1 $b1 $a2 $b2] [list $x1 $y1 $x2 $y2] [dict get $sp $lay]]} { set ok 0; break }
             }
-            if {$tl ne $lay || $tn eq $net} continue
-            if {[near [list $a1 $b1 $a2 $b2] [list $x1 $y1 $x2 $y2] [dict get $sp $lay]]} { set ok 0; break }
+            if {$ok} { lappend out $f; break }
         }
-        if {$ok} { lappend out $f }
     }
     return $out
+}
+
+# notch_bars LAY X1 Y1 X2 Y2 NET AXIS MW RECTS -> fallback fillers for the
+# gap X1..X2 x Y1..Y2 between two NET shapes whose facing edges overlap by
+# less than the min width MW: two min-width bars across the gap, flush with
+# one end of the overlap each (AXIS x: the gap runs along x).  Only when
+# RECTS (NET's shapes on LAY) leave part of the gap open, so a gap that other
+# shapes close already gets nothing new.
+proc batik::route::notch_bars {lay x1 y1 x2 y2 net axis mw rects} {
+    set open 0
+    for {set x $x1} {$x < $x2 && !$open} {incr x} {
+        for {set y $y1} {$y < $y2} {incr y} {
+            set in 0
+            foreach r $rects {
+                lassign $r a1 b1 a2 b2
+                if {$x >= $a1 && $x < $a2 && $y >= $b1 && $y < $b2} { set in 1; break }
+            }
+            if {!$in} { set open 1; break }
+        }
+    }
+    if {!$open} { return {} }
+    if {$axis eq "x"} {
+        return [list [list $lay $x1 [expr {$y2 - $mw}] $x2 $y2 $net] [list $lay $x1 $y1 $x2 [expr {$y1 + $mw}] $net]]
+    }
+    return [list [list $lay [expr {$x2 - $mw}] $y1 $x2 $y2 $net] [list $lay $x1 $y1 [expr {$x1 + $mw}] $y2 $net]]
 }
