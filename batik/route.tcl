@@ -216,7 +216,7 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
         # close same-net notches, repeating while new fillers appear
         set seen [dict create]
         foreach sh [concat $fixed $new] { dict set seen $sh 1 }
-        for {set pass 0} {$pass < 4} {incr pass} {
+        for {set pass 0} {$pass < 16} {incr pass} {
             set add {}
             foreach f [fill_notches [concat $fixed $new] $ctx] {
                 # poly fillers once only: refilling poly makes slivers
