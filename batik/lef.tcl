@@ -59,6 +59,33 @@ proc batik::lef::header {text} {
     return [string range $text 0 [expr {[string first "MACRO " $text] - 1}]]
 }
 
+# add_mcon_obs TEXT NAME MAG UPM HEIGHT -> TEXT with the cell's signal mcon
+# cuts (the .mag's viali rects off the two rails) as OBS on layer mcon.
+# Without them the block router may drop its L1M1 via partly over an in-cell
+# mcon of the same net, which Magic rejects between subcells (mcon.1).
+proc batik::lef::add_mcon_obs {text name mag upm height} {
+    set fh [open $mag r]; set lines [split [read $fh] \n]; close $fh
+    set rects {}; set in 0
+    foreach l $lines {
+        if {[regexp {^<< (\S+) >>} $l -> layer]} { set in [expr {$layer eq "viali"}]; continue }
+        if {$in && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} {
+            set cy [expr {($b + $d) / 2.0}]
+            if {$cy <= 0 || $cy >= $height} continue   ;# rail contacts
+            lappend rects [format "        RECT %.3f %.3f %.3f %.3f ;" \
+                [expr {$a / double($upm)}] [expr {$b / double($upm)}] [expr {$c / double($upm)}] [expr {$d / double($upm)}]]
+        }
+    }
+    if {$rects eq ""} { return $text }
+    set block "      LAYER mcon ;\n[join $rects \n]\n"
+    set e [string first "END $name\n" $text]
+    set o [string first "\n  OBS\n" $text]
+    if {$o >= 0 && $o < $e} {
+        set oe [string first "\n  END\n" $text $o]
+        return [string replace $text $oe $oe "\n$block"]
+    }
+    return "[string range $text 0 [expr {$e - 1}]]  OBS\n$block  END\n[string range $text $e end]"
+}
+
 proc batik::lef::one {mag out} {
     set name [file rootname [file tail $mag]]
     file delete -force [file join $out $name.lef]
@@ -90,6 +117,7 @@ proc batik::lef::one {mag out} {
         error "no SIZE in LEF"
     }
     if {$sw ne $w || $sh ne $h} { error "LEF SIZE $sw x $sh differs from FIXED_BBOX $w x $h" }
+    set text [add_mcon_obs $text $name [file normalize $mag] $upm [expr {$y1 - $y0}]]
     set text [normalise $text]
     set fh [open [file join $out $name.lef] w]
     fconfigure $fh -translation lf
