@@ -40,24 +40,27 @@ Stages of a cell (each one Magic, KLayout or ngspice process over all cells):
 ## Status
 
 Measured figures are in reports/ (cells.tsv, dml.tsv, corners.txt, block*.md).
-17 of the 21 requested cells pass every check (DRC, LVS, post-extraction
+18 of the 21 requested cells pass every check (DRC, LVS, post-extraction
 functional proof, DML margin/retention, block pin access). Kept in
 `cells/wip/` (still simulated by tests/test_schematics.sh; the block uses hd
 substitutes for them):
 
 - `xor4_1` (30 devices): no layout attempt routes.
-- `eq2_1` (24 devices): routes since the ordering keeps its two XOR stages
-  apart, but its met1 has a 0.09 um notch (met1.2, 3 Magic errors): the
-  router's notch filler does not yet close it.
-- `dmlxor2a_1`: routes DRC/LVS-clean, but OpenROAD finds no access point
-  for its CLK pin (flow/pin_access.tcl).
+- `dmlxor2a_1`: routes DRC/LVS-clean (16 sites) and OpenROAD now finds
+  access points for every pin, but retention at ss_100C_1v40 sags 144.2 mV
+  (> 10 % of 1.4 V): the unfooted PDN's leakage against the minimum-size
+  CLK pFET, a sizing question like dmlnor2af_2's.
 - `dmlnor2af_2`: retention at ss_100C_1v40 sags 155.6 mV (> 10 % of 1.4 V):
   the minimum-size pull-up keeper (the documents' sizing) loses to the
   leakage of the 2x2.2 um off pull-down at 100 C.
 
 Several XOR and DML cells need met1 for in-cell routing (column `met1_nets`
-of reports/cells.tsv); their pins are on li1 and met1, and the router keeps
-met1 off each pin's landing via.
+of reports/cells.tsv); their pins are on li1 and met1. The router keeps met1
+off each pin's landing via and accepts a layout only if some via site on the
+pin's li1 has the L1M1 pad and one 0.49 um met1 exit clear of other nets
+(what OpenROAD's pin access asks, measured with flow/pin_access.tcl). The
+LEF lists the in-cell signal mcon cuts as OBS, so that the block router never
+drops a via partly over one.
 
 ## Layout of the repository
 

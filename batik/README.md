@@ -15,7 +15,7 @@ and reads numbers only from `batik/template.tcl` (`batik::t key ...`).
 | fold.tcl     | folding wide devices into fingers (k = ceil(w/hmax), odd when the right neighbour shares; paired columns split alike when w/k >= wmin) | netlist+order -> finger columns `{gate NET p FIN n FIN}`, FIN = {} or `dev left right w` |
 | place.tcl    | gate x (contacted/uncontacted/break pitches, polycont pad chain), diffusion, gates, contacts (1 licon, rail side), rails; integer internal units (0.005 um) | columns -> placement dict `W H gx px shapes terms` |
 | paint.tcl    | paints nwell, pwell, diff, devices, poly, li, contacts, met1; FIXED_BBOX; MASKHINTS for nsdm/psdm/hvtp/npc/areaid.standardc bands | placement+routes -> Magic cell |
-| route.tcl    | grid router (Dijkstra) over li1, channel poly and met1 (fallback only): negotiated congestion, then sequential rip-up; polycont only in the npc band; pins to free track crossings | placement -> wires, vias, pin points; error `{BATIK ROUTE NET}` |
+| route.tcl    | grid router (Dijkstra) over li1, channel poly and met1 (fallback only): negotiated congestion, then sequential rip-up; polycont only in the npc band; pins to free track crossings, a layout kept only if each pin has a via site with a clear L1M1 pad and met1 exit (`pad_clear`) | placement -> wires, vias, pin points; error `{BATIK ROUTE NET}` |
 | pins.tcl     | li1 labels + ports on the routed track crossings (input/output by source/drain contact), VPWR/VGND on met1 rails, VPB nwell, VNB pwell | -> labels/ports |
 | views.tcl    | .mag, .gds (write_mag_gds: temp names, renamed at the end); LEF, extraction | cell -> files |
 | build.tcl    | `bin/batik build FILE -o DIR ?--no-met1?` inside Magic: read, order, fold, place, route (template `route attempts`), paint, pins, views. Writes DIR/NAME.mag, DIR/NAME.gds, DIR/NAME.route.txt with NAME = the .subckt name (batik__CELL), also the Magic/GDS cell name; nothing on error | FILE -> files |
