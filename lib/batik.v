@@ -154,9 +154,9 @@ module batik__dmlnand2bh_1 (
     assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.2212, 0.1846);
-        (B -=> Y) = (0.2414, 0.1869);
-        (CLK -=> Y) = (0.2316, 0.0998);
+        (A -=> Y) = (0.2169, 0.1802);
+        (B -=> Y) = (0.2355, 0.1817);
+        (CLK -=> Y) = (0.2284, 0.0985);
     endspecify
 endmodule
 `endcelldefine
@@ -367,6 +367,47 @@ endmodule
 `endcelldefine
 
 `celldefine
+module batik__dmlxor2a_1 (
+    A,
+    B,
+    CLK,
+    X
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  CLK;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign X = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (A^B)) : 1'bx;
+
+    specify
+        (A => X) = (0.6157, 0.2046);
+        (B => X) = (0.6032, 0.2131);
+        (CLK -=> X) = (0.2411, 0.2182);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module batik__dmlxor2b_1 (
     A,
     B,
@@ -400,9 +441,53 @@ module batik__dmlxor2b_1 (
     assign X = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (A^B)) : 1'bx;
 
     specify
-        (A => X) = (0.2877, 0.2521);
-        (B => X) = (0.2732, 0.2431);
-        (CLK -=> X) = (0.2484, 0.0938);
+        (A => X) = (0.2929, 0.2546);
+        (B => X) = (0.2855, 0.2493);
+        (CLK -=> X) = (0.2647, 0.0979);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module batik__eq2_1 (
+    A0,
+    A1,
+    B0,
+    B1,
+    X
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A0;
+    input  A1;
+    input  B0;
+    input  B1;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign X = pwrgood ? ((A0==B0)&(A1==B1)) : 1'bx;
+
+    specify
+        (A0 => X) = (0.4245, 0.3248);
+        (A1 => X) = (0.3954, 0.3002);
+        (B0 => X) = (0.4076, 0.2835);
+        (B1 => X) = (0.3790, 0.2654);
     endspecify
 endmodule
 `endcelldefine
@@ -512,8 +597,8 @@ module batik__xnor2_1 (
     assign Y = pwrgood ? (!(A^B)) : 1'bx;
 
     specify
-        (A => Y) = (0.2492, 0.1167);
-        (B => Y) = (0.2643, 0.1251);
+        (A => Y) = (0.2464, 0.1152);
+        (B => Y) = (0.2614, 0.1238);
     endspecify
 endmodule
 `endcelldefine
@@ -550,8 +635,8 @@ module batik__xnor2_2 (
     assign Y = pwrgood ? (!(A^B)) : 1'bx;
 
     specify
-        (A => Y) = (0.2276, 0.1111);
-        (B => Y) = (0.2468, 0.1224);
+        (A => Y) = (0.2271, 0.1107);
+        (B => Y) = (0.2474, 0.1213);
     endspecify
 endmodule
 `endcelldefine
@@ -590,7 +675,7 @@ module batik__xnor3_1 (
     assign X = pwrgood ? (!(A^B^C)) : 1'bx;
 
     specify
-        (A => X) = (0.5098, 0.4290);
+        (A => X) = (0.5098, 0.4291);
         (B => X) = (0.4946, 0.3906);
         (C => X) = (0.3084, 0.1448);
     endspecify
@@ -629,8 +714,8 @@ module batik__xor2_1 (
     assign X = pwrgood ? (A^B) : 1'bx;
 
     specify
-        (A => X) = (0.2808, 0.2606);
-        (B => X) = (0.2567, 0.2459);
+        (A => X) = (0.2779, 0.2561);
+        (B => X) = (0.2558, 0.2425);
     endspecify
 endmodule
 `endcelldefine
@@ -667,8 +752,8 @@ module batik__xor2_2 (
     assign X = pwrgood ? (A^B) : 1'bx;
 
     specify
-        (A => X) = (0.2580, 0.2905);
-        (B => X) = (0.2279, 0.2755);
+        (A => X) = (0.2675, 0.2919);
+        (B => X) = (0.2326, 0.2779);
     endspecify
 endmodule
 `endcelldefine
