@@ -14,12 +14,17 @@ set ta [toks $a]; set tb [toks $b]
 if {[llength $ta] != [llength $tb]} {
     puts "DIFF $a $b: [llength $ta] vs [llength $tb] tokens"; exit 1
 }
+# Absolute floor for numbers near zero: internal_power tables cross zero
+# (input charge in, output charge out), where a relative bound means nothing;
+# 1e-5 of the Liberty unit (pJ, ns, pF) is 0.01 fJ / 0.01 ps / 0.01 fF. Seen:
+# 0.0000026 here, 0.0000039 on a fresh 6-core clone.
+set ::ABS 1e-5
 set isnum {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
 foreach x $ta y $tb {
     if {$x eq $y} continue
     if {[regexp $isnum $x] && [regexp $isnum $y]} {
         set d [expr {abs($x - $y)}]; set m [expr {max(abs($x), abs($y))}]
-        if {$d <= 1e-6 || $d <= $tol * $m} continue
+        if {$d <= $::ABS || $d <= $tol * $m} continue
     }
     puts "DIFF $a $b: '$x' vs '$y'"; exit 1
 }
