@@ -5,6 +5,9 @@ PDK_ROOT  ?= /opt/pdk
 export PDK_ROOT
 BUILD     := build
 CELLS     := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
+# build order: biggest cells (most devices) first, so that make -j does not
+# start the longest builds last
+BIGFIRST  := $(shell for f in cells/*.spice; do echo "$$(grep -ci '^[xm]' $$f) $$(basename $$f .spice)"; done | sort -k1,1nr -k2 | cut -d' ' -f2)
 NPROC     := $(shell nproc)
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the generator's own stages: a change to one of them rebuilds every cell
@@ -25,11 +28,11 @@ setup:
 	@bash scripts/setup.sh
 
 # --- cells: one Magic batch run per cell, in parallel
-cells: $(MAGS)
+cells: $(foreach c,$(BIGFIRST),$(BUILD)/cells/$(c)/batik__$(c).mag)
 define CELL_RULE
 $(BUILD)/cells/$(1)/batik__$(1).mag: cells/$(1).spice $(GEN_TCL) bin/batik
 	@echo "[build] $(1)"
-	@bin/batik build $$< -o $(BUILD)/cells/$(1)
+	@t0=$$$$(date +%s); bin/batik build $$< -o $(BUILD)/cells/$(1) && echo "[built] $(1) in $$$$(( $$$$(date +%s) - t0 )) s"
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULE,$(c))))
 

@@ -196,6 +196,9 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
     foreach v {hw sp mg wt} { dict set ctx ${v}l [array get $v] }
     dict set ctx sb [array get sb]
     dict set ctx diffs $diffs
+    # the fixed shapes' occupancy is the same for every route_all try
+    foreach s $fixed { mark occ0 $s $ctx }
+    dict set ctx occ0 [array get occ0]
 
     set res [route_all $ctx $fixed $comps $nets $ports]
     if {[lindex $res 0] ne "ok"} {
@@ -361,8 +364,7 @@ proc batik::route::route_all {ctx fixed comps order ports {seq 0}} {
     dict with ctx {}
     array set hw $hwl; array set sp $spl; array set mg $mgl; array set wt $wtl
     array set sbl $sb
-    array unset occ
-    foreach s $fixed { mark occ $s $ctx }
+    array set occ $occ0
     set plane [expr {$NX*$NY}]
     # terminal node sets per net (hard obstacles only)
     set T [dict create]
@@ -577,8 +579,10 @@ proc batik::route::usable {n net sbn occn} {
 # cut would violate spacing; 6-7 the same for an mcon's met1 pad and cut.
 proc batik::route::mark {occn s ctx {sign 1}} {
     upvar 1 $occn occ
-    dict with ctx {}
-    array set hw $hwl; array set sp $spl
+    # only the keys used here: `dict with` on the whole context is slow in
+    # this, the router's most frequent call
+    foreach v {pcl_x pcl_y pcp_x pcp_y mcp_x mcp_y lcb mcb xs ys NX NY} { set $v [dict get $ctx $v] }
+    array set hw [dict get $ctx hwl]; array set sp [dict get $ctx spl]
     lassign $s lay x1 y1 x2 y2 net
     switch -- $lay {
         li { set todo [list 0 [expr {$sp(0)+$hw(0)}] [expr {$sp(0)+$hw(0)}] $net \
@@ -596,14 +600,12 @@ proc batik::route::mark {occn s ctx {sign 1}} {
     foreach {L bx by nn} $todo {
         set ax1 [expr {$x1 - $bx}]; set ax2 [expr {$x2 + $bx}]
         set ay1 [expr {$y1 - $by}]; set ay2 [expr {$y2 + $by}]
+        # grid lines strictly inside (a1, a2): xs and ys are sorted integers
+        lassign [span $xs $ax1 $ax2] ix0 ix1
+        lassign [span $ys $ay1 $ay2] iy0 iy1
         set ixs {}
-        for {set ix 0} {$ix < $NX} {incr ix} {
-            set x [lindex $xs $ix]
-            if {$x > $ax1 && $x < $ax2} { lappend ixs $ix }
-        }
-        for {set iy 0} {$iy < $NY} {incr iy} {
-            set y [lindex $ys $iy]
-            if {$y <= $ay1 || $y >= $ay2} continue
+        for {set ix $ix0} {$ix <= $ix1} {incr ix} { lappend ixs $ix }
+        for {set iy $iy0} {$iy <= $iy1} {incr iy} {
             set base [expr {($L*$NY+$iy)*$NX}]
             foreach ix $ixs {
                 set n [expr {$base+$ix}]
@@ -616,6 +618,20 @@ proc batik::route::mark {occn s ctx {sign 1}} {
             }
         }
     }
+}
+
+# span SORTEDINTS A1 A2 -> {I0 I1}: first and last index of a value strictly
+# between A1 and A2 (I0 > I1 when none)
+proc batik::route::span {l a1 a2} {
+    if {[string is entier -strict $a1] && [string is entier -strict $a2]} {
+        return [list [expr {[lsearch -bisect -integer $l $a1] + 1}] [lsearch -bisect -integer $l [expr {$a2 - 1}]]]
+    }
+    set i0 [llength $l]; set i1 -1; set i 0
+    foreach v $l {
+        if {$v > $a1 && $v < $a2} { if {$i < $i0} { set i0 $i }; set i1 $i }
+        incr i
+    }
+    return [list $i0 $i1]
 }
 
 # candidate pin nodes: li nodes at hd track crossings usable by NET
@@ -651,6 +667,7 @@ proc batik::route::dijkstra {sources tgtn net ctx sbn occn soccn histn pres pcx}
         if {[info exists tgt($s)]} { return [list $s [list $s]] }
     }
     set keys {0}
+    set knet keep:$net
     set hits ""
     while {[llength $keys]} {
         set c [lindex $keys 0]
@@ -693,9 +710,28 @@ proc batik::route::dijkstra {sources tgtn net ctx sbn occn soccn histn pres pcx}
             foreach {m w} $nb {
                 set nc [expr {$c + $w}]
                 if {[info exists dist($m)] && $dist($m) <= $nc} continue
-                if {![usable $m $net sbl occ]} continue
-                set pm [soft $m $net socc hist $pres]
-                if {$pm < 0} continue
+                # usable and soft, inlined: this loop is the router's hot path
+                if {[info exists sbl($m)]} continue
+                if {[info exists occ($m)]} {
+                    set u 1
+                    foreach o $occ($m) { if {$o ne $net} { set u 0; break } }
+                    if {!$u} continue
+                }
+                set pm 0
+                if {[info exists socc($m)]} {
+                    set o 0
+                    foreach x $socc($m) {
+                        if {$x eq $net || $x eq $knet} continue
+                        if {$pres < 0 && [string match keep:* $x]} continue
+                        incr o
+                    }
+                    if {$pres < 0} {
+                        if {$o} continue
+                    } else {
+                        set pm [expr {$o * $pres}]
+                    }
+                }
+                if {$pres >= 0 && [info exists hist($m)]} { incr pm $hist($m) }
                 incr nc $pm
                 if {[info exists dist($m)] && $dist($m) <= $nc} continue
                 set dist($m) $nc; set prev($m) $n
