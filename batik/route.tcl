@@ -219,15 +219,18 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
         # close same-net notches, repeating while new fillers appear
         set seen [dict create]
         foreach sh [concat $fixed $new] { dict set seen $sh 1 }
+        set nnew -1
+        variable refused [dict create]
         for {set pass 0} {$pass < 16} {incr pass} {
             set add {}
-            foreach f [fill_notches [concat $fixed $new] $ctx] {
+            foreach f [fill_notches [concat $fixed $new] $ctx $nnew] {
                 # poly fillers once only: refilling poly makes slivers
                 if {$pass > 0 && [lindex $f 0] eq "poly"} continue
                 if {![dict exists $seen $f]} { dict set seen $f 1; lappend add $f }
             }
             if {$add eq ""} break
             lappend new {*}$add
+            set nnew [llength $add]
         }
         return [dict create shapes $new pins [lindex $res 2] met1 [lindex $res 3]]
     }
@@ -256,11 +259,7 @@ proc batik::route::pad_clear {x y net shapes} {
     set kx [batik::place::u [batik::t route pin_m1_keep_x]]
     set ky [batik::place::u [batik::t route pin_m1_keep_y]]
     set ex [batik::place::u [batik::t route pin_exit]]
-    set m1 {}
-    foreach s $shapes {
-        lassign $s lay x1 y1 x2 y2 n
-        if {$lay eq "metal1" && ![string equal -nocase $n $net]} { lappend m1 [list $x1 $y1 $x2 $y2] }
-    }
+    set m1 [other_m1 $net $shapes]
     set free {{r m1 sp} {
         foreach b $m1 { if {[batik::route::near $r $b $sp]} { return 0 } }
         return 1
@@ -277,6 +276,26 @@ proc batik::route::pad_clear {x y net shapes} {
         if {[apply $free $stub $m1 $sp]} { return 1 }
     }
     return 0
+}
+
+# other_m1 NET SHAPES -> rects of the metal1 in SHAPES of nets other than
+# NET.  Cached on the last SHAPES list: pin_blocked and pin_repick ask it
+# for every via site they try, with the same shapes.
+proc batik::route::other_m1 {net shapes} {
+    variable m1cache
+    if {![info exists m1cache] || ![string equal [lindex $m1cache 0] $shapes]} {
+        set m1cache [list $shapes [dict create]]
+    }
+    set key [string toupper $net]
+    set d [lindex $m1cache 1]
+    if {[dict exists $d $key]} { return [dict get $d $key] }
+    set m1 {}
+    foreach s $shapes {
+        lassign $s lay x1 y1 x2 y2 n
+        if {$lay eq "metal1" && ![string equal -nocase $n $net]} { lappend m1 [list $x1 $y1 $x2 $y2] }
+    }
+    lset m1cache 1 [dict set d $key $m1]
+    return $m1
 }
 
 # pin_blocked ROUTE PLACEMENT -> pins with no clear landing via (pad_clear)
@@ -830,72 +849,115 @@ proc batik::route::mc_shapes {x y net k} {
 # fill_notches SHAPES CTX -> extra shapes closing same-net gaps below spacing
 # (Magic's DRC knows no nets: two shapes of one net closer than the spacing
 # rule are an error unless the gap is filled).
-proc batik::route::fill_notches {shapes ctx} {
+#
+# With NEW, only the last NEW shapes are new since the previous pass: a pair
+# of two old shapes gives nothing new then (their fillers were kept or are
+# still blocked), so only pairs with a new shape are looked at.
+proc batik::route::fill_notches {shapes ctx {new -1}} {
     set k [dict get $ctx k]
     set sp [dict create li [dict get $k li_space] poly [dict get $k poly_space] metal1 [dict get $k m1_space]]
     set wd [dict create li [dict get $k li_w] poly [dict get $k poly_w] metal1 [dict get $k m1_w]]
-    set by [dict create]
+    set by [dict create]; set isnew [dict create]
+    set first [expr {$new < 0 ? 0 : [llength $shapes] - $new}]
+    set idx 0
     foreach s $shapes {
         lassign $s lay x1 y1 x2 y2 net
-        if {[dict exists $sp $lay] && $net ne "*"} { dict lappend by $lay,$net [list $x1 $y1 $x2 $y2] }
+        if {[dict exists $sp $lay] && $net ne "*"} {
+            dict lappend by $lay,$net [list $x1 $y1 $x2 $y2]
+            dict lappend isnew $lay,$net [expr {$idx >= $first}]
+        }
+        incr idx
     }
     set cand {}
     dict for {key rs} $by {
         lassign [split $key ,] lay net
         set s [dict get $sp $lay]
         set n [llength $rs]
-        for {set i 0} {$i < $n} {incr i} {
+        set nw [dict get $isnew $key]
+        # pairs closer than s in x only: sweep over the rects sorted by x1
+        set ord {}; set i 0
+        foreach r $rs { lappend ord [list $i [lindex $r 0]]; incr i }
+        set ord [lsort -integer -index 1 $ord]
+        set pairs {}
+        for {set a 0} {$a < $n} {incr a} {
+            lassign [lindex $ord $a] i
+            set ax2 [lindex $rs $i 2]
+            for {set b [expr {$a+1}]} {$b < $n} {incr b} {
+                lassign [lindex $ord $b] j bx1
+                if {$bx1 - $ax2 >= $s} break
+                if {![lindex $nw $i] && ![lindex $nw $j]} continue
+                lappend pairs [expr {min($i,$j)}] [expr {max($i,$j)}]
+            }
+        }
+        # in the original (i, j) order, so the fillers come out in that order
+        foreach {i j} [lsort -integer -stride 2 -index 0 [lsort -integer -stride 2 -index 1 $pairs]] {
             lassign [lindex $rs $i] ax1 ay1 ax2 ay2
-            for {set j [expr {$i+1}]} {$j < $n} {incr j} {
-                lassign [lindex $rs $j] bx1 by1 bx2 by2
-                set gx [expr {max($ax1,$bx1) - min($ax2,$bx2)}]
-                set gy [expr {max($ay1,$by1) - min($ay2,$by2)}]
-                set mw [dict get $wd $lay]
-                if {$gx > 0 && $gx < $s && $gy < 0} {
-                    set g1 [expr {min($ax2,$bx2)}]; set g2 [expr {max($ax1,$bx1)}]
-                    set f1 [expr {max($ay1,$by1)}]; set f2 [expr {min($ay2,$by2)}]
-                    set alt {}
-                    if {$f2 - $f1 < $mw} {
-                        if {$lay eq "poly"} {
-                            set c [expr {($f1 + $f2) / 2}]
-                            set f1 [expr {max(min($ay1,$by1), $c - $mw/2)}]; set f2 [expr {$f1 + $mw}]
-                        } else {
-                            set alt [notch_bars $lay $g1 $f1 $g2 $f2 $net x $mw $rs]
-                            set f1 [expr {min($ay1,$by1)}]; set f2 [expr {max($ay2,$by2)}]
-                        }
+            lassign [lindex $rs $j] bx1 by1 bx2 by2
+            set gx [expr {max($ax1,$bx1) - min($ax2,$bx2)}]
+            set gy [expr {max($ay1,$by1) - min($ay2,$by2)}]
+            set mw [dict get $wd $lay]
+            if {$gx > 0 && $gx < $s && $gy < 0} {
+                set g1 [expr {min($ax2,$bx2)}]; set g2 [expr {max($ax1,$bx1)}]
+                set f1 [expr {max($ay1,$by1)}]; set f2 [expr {min($ay2,$by2)}]
+                set alt {}
+                if {$f2 - $f1 < $mw} {
+                    if {$lay eq "poly"} {
+                        set c [expr {($f1 + $f2) / 2}]
+                        set f1 [expr {max(min($ay1,$by1), $c - $mw/2)}]; set f2 [expr {$f1 + $mw}]
+                    } else {
+                        set alt [notch_bars $lay $g1 $f1 $g2 $f2 $net x $mw $rs]
+                        set f1 [expr {min($ay1,$by1)}]; set f2 [expr {max($ay2,$by2)}]
                     }
-                    lappend cand [list [list $lay $g1 $f1 $g2 $f2 $net] {*}$alt]
-                } elseif {$gy > 0 && $gy < $s && $gx < 0} {
-                    set g1 [expr {min($ay2,$by2)}]; set g2 [expr {max($ay1,$by1)}]
-                    set f1 [expr {max($ax1,$bx1)}]; set f2 [expr {min($ax2,$bx2)}]
-                    set alt {}
-                    if {$f2 - $f1 < $mw} {
-                        if {$lay eq "poly"} {
-                            set c [expr {($f1 + $f2) / 2}]
-                            set f1 [expr {max(min($ax1,$bx1), $c - $mw/2)}]; set f2 [expr {$f1 + $mw}]
-                        } else {
-                            set alt [notch_bars $lay $f1 $g1 $f2 $g2 $net y $mw $rs]
-                            set f1 [expr {min($ax1,$bx1)}]; set f2 [expr {max($ax2,$bx2)}]
-                        }
-                    }
-                    lappend cand [list [list $lay $f1 $g1 $f2 $g2 $net] {*}$alt]
-                } elseif {$gx > 0 && $gy > 0 && $gx < $s && $gy < $s} {
-                    # corner to corner: bridge with an L of two min-width bars
-                    set cx1 [expr {min($ax2,$bx2)}]; set cx2 [expr {max($ax1,$bx1)}]
-                    set cy1 [expr {min($ay2,$by2)}]; set cy2 [expr {max($ay1,$by1)}]
-                    lappend cand [list [list $lay [expr {$cx1 - $mw}] [expr {$cy1 - $mw}] [expr {$cx2 + $mw}] [expr {$cy2 + $mw}] $net]]
                 }
+                lappend cand [list [list $lay $g1 $f1 $g2 $f2 $net] {*}$alt]
+            } elseif {$gy > 0 && $gy < $s && $gx < 0} {
+                set g1 [expr {min($ay2,$by2)}]; set g2 [expr {max($ay1,$by1)}]
+                set f1 [expr {max($ax1,$bx1)}]; set f2 [expr {min($ax2,$bx2)}]
+                set alt {}
+                if {$f2 - $f1 < $mw} {
+                    if {$lay eq "poly"} {
+                        set c [expr {($f1 + $f2) / 2}]
+                        set f1 [expr {max(min($ax1,$bx1), $c - $mw/2)}]; set f2 [expr {$f1 + $mw}]
+                    } else {
+                        set alt [notch_bars $lay $f1 $g1 $f2 $g2 $net y $mw $rs]
+                        set f1 [expr {min($ax1,$bx1)}]; set f2 [expr {max($ax2,$bx2)}]
+                    }
+                }
+                lappend cand [list [list $lay $f1 $g1 $f2 $g2 $net] {*}$alt]
+            } elseif {$gx > 0 && $gy > 0 && $gx < $s && $gy < $s} {
+                # corner to corner: bridge with an L of two min-width bars
+                set cx1 [expr {min($ax2,$bx2)}]; set cx2 [expr {max($ax1,$bx1)}]
+                set cy1 [expr {min($ay2,$by2)}]; set cy2 [expr {max($ay1,$by1)}]
+                lappend cand [list [list $lay [expr {$cx1 - $mw}] [expr {$cy1 - $mw}] [expr {$cx2 + $mw}] [expr {$cy2 + $mw}] $net]]
             }
         }
     }
     # keep only fillers that respect the spacing to every other net; each
     # candidate is a list of alternatives, the first one clear is kept
+    # the same alternatives come from many pairs: judge each list once.  A
+    # filler once refused stays refused (passes only add shapes), so the
+    # refusals are remembered over the passes (reset by the caller).
+    variable refused
+    if {![info exists refused]} { set refused [dict create] }
     set out {}
+    set done [dict create]
+    set bylay [dict create]
+    foreach t $shapes {
+        set tl [lindex $t 0]
+        dict lappend bylay [expr {$tl in {ndiff pdiff nfet pfethvt} ? "diff" : $tl}] $t
+    }
     foreach alts $cand {
+        if {[dict exists $done $alts]} continue
+        dict set done $alts 1
         foreach f $alts {
+            if {[dict exists $refused $f]} continue
             lassign $f lay x1 y1 x2 y2 net
             set ok 1
-            foreach t $shapes {
+            # only LAY's shapes and, for poly, diffusion can object
+            set near {}
+            if {[dict exists $bylay $lay]} { set near [dict get $bylay $lay] }
+            if {$lay eq "poly" && [dict exists $bylay diff]} { lappend near {*}[dict get $bylay diff] }
+            foreach t $near {
                 lassign $t tl a1 b1 a2 b2 tn
                 if {$lay eq "poly" && $tl in {ndiff pdiff nfet pfethvt}} {
                     if {[near [list $a1 $b1 $a2 $b2] [list $x1 $y1 $x2 $y2] [dict get $k poly_diff_sp]]} { set ok 0; break }
@@ -905,6 +967,7 @@ proc batik::route::fill_notches {shapes ctx} {
                 if {[near [list $a1 $b1 $a2 $b2] [list $x1 $y1 $x2 $y2] [dict get $sp $lay]]} { set ok 0; break }
             }
             if {$ok} { lappend out $f; break }
+            dict set refused $f 1
         }
     }
     return $out
@@ -917,16 +980,29 @@ proc batik::route::fill_notches {shapes ctx} {
 # RECTS (NET's shapes on LAY) leave part of the gap open, so a gap that other
 # shapes close already gets nothing new.
 proc batik::route::notch_bars {lay x1 y1 x2 y2 net axis mw rects} {
+    # is any unit square of the gap outside RECTS?  Checked on the cells cut
+    # by the rect edges inside the gap (the same answer as square by square)
+    set cx [list $x1 $x2]; set cy [list $y1 $y2]
+    set in {}
+    foreach r $rects {
+        lassign $r a1 b1 a2 b2
+        if {$a2 <= $x1 || $a1 >= $x2 || $b2 <= $y1 || $b1 >= $y2} continue
+        lappend in $r
+        foreach v [list $a1 $a2] { if {$v > $x1 && $v < $x2} { lappend cx $v } }
+        foreach v [list $b1 $b2] { if {$v > $y1 && $v < $y2} { lappend cy $v } }
+    }
+    set cx [lsort -integer -unique $cx]; set cy [lsort -integer -unique $cy]
     set open 0
-    for {set x $x1} {$x < $x2 && !$open} {incr x} {
-        for {set y $y1} {$y < $y2} {incr y} {
-            set in 0
-            foreach r $rects {
+    foreach x [lrange $cx 0 end-1] {
+        foreach y [lrange $cy 0 end-1] {
+            set hit 0
+            foreach r $in {
                 lassign $r a1 b1 a2 b2
-                if {$x >= $a1 && $x < $a2 && $y >= $b1 && $y < $b2} { set in 1; break }
+                if {$x >= $a1 && $x < $a2 && $y >= $b1 && $y < $b2} { set hit 1; break }
             }
-            if {!$in} { set open 1; break }
+            if {!$hit} { set open 1; break }
         }
+        if {$open} break
     }
     if {!$open} { return {} }
     if {$axis eq "x"} {
