@@ -56,16 +56,17 @@ namespace eval batik::order {
     # sub-circuits so that their nets cross (eq2_1 did not route that way).
     proc order {netlist args} {
         set o [Order $netlist {*}$args]
-        if {[dict get $o exact] != 1} { return $o }
         set cc [clustered $netlist]
         if {$cc eq ""} { return $o }
         lassign [breaks_of $cc] pb nb
-        if {$pb + $nb != [dict get $o breaks]} { return $o }
+        # an exact order's breaks must be matched; a beam order's (not proven
+        # minimal) must not be exceeded
+        if {[dict get $o exact] == 1 ? $pb + $nb != [dict get $o breaks] : $pb + $nb > [dict get $o breaks]} { return $o }
         # kept only when it at least halves the span (an interleaving DP
         # order); for smaller gains the DP's order routed narrower (measured
         # on xnor2_1: span 31 -> 21 but 9 -> 11 sites)
         if {2 * [Span $cc {VPWR VGND}] > [Span [dict get $o columns] {VPWR VGND}]} { return $o }
-        return [dict merge $o [dict create columns $cc pbreaks $pb nbreaks $nb]]
+        return [dict merge $o [dict create columns $cc breaks [expr {$pb + $nb}] pbreaks $pb nbreaks $nb]]
     }
 
     proc Order {netlist args} {
@@ -409,8 +410,9 @@ namespace eval batik::order {
     # joined by no diffusion net other than the rails; each is ordered on its
     # own (exact DP) and the pieces are concatenated in the order and
     # orientation with the fewest breaks, then the least net span.  "" when
-    # there is one sub-circuit only.  The caller keeps it only if its breaks
-    # equal the whole-cell minimum.
+    # there is one sub-circuit only, or more than 6 (6! orders x 2^6 flips,
+    # about 3 s).  The caller keeps it only if its breaks equal the exact
+    # minimum, or do not exceed a beam search's.
     proc clustered {netlist {power {VPWR VGND}}} {
         set devs [dict get $netlist devices]
         set n [llength $devs]
@@ -449,7 +451,7 @@ namespace eval batik::order {
             if {$have != $need} { return "" }
         }
         set k [dict size $comps]
-        if {$k < 2 || $k > 5} { return "" }
+        if {$k < 2 || $k > 6} { return "" }
         set pieces {}
         dict for {r ds} $comps {
             set sub $netlist
@@ -457,7 +459,7 @@ namespace eval batik::order {
             lappend pieces [dict get [Order $sub -exact 1] columns]
         }
         set best ""; set bestb ""; set bests ""
-        foreach perm [Perms [lrange {0 1 2 3 4} 0 [expr {$k-1}]]] {
+        foreach perm [Perms [lrange {0 1 2 3 4 5} 0 [expr {$k-1}]]] {
             for {set m 0} {$m < (1 << $k)} {incr m} {
                 set cols {}; set i 0
                 foreach pi $perm {

@@ -874,6 +874,7 @@ proc batik::route::fill_notches {shapes ctx {new -1}} {
         set s [dict get $sp $lay]
         set n [llength $rs]
         set nw [dict get $isnew $key]
+        set memo [dict create]   ;# notch_bars per gap: many pairs share one
         # pairs closer than s in x only: sweep over the rects sorted by x1
         set ord {}; set i 0
         foreach r $rs { lappend ord [list $i [lindex $r 0]]; incr i }
@@ -905,7 +906,9 @@ proc batik::route::fill_notches {shapes ctx {new -1}} {
                         set c [expr {($f1 + $f2) / 2}]
                         set f1 [expr {max(min($ay1,$by1), $c - $mw/2)}]; set f2 [expr {$f1 + $mw}]
                     } else {
-                        set alt [notch_bars $lay $g1 $f1 $g2 $f2 $net x $mw $rs]
+                        set mk [list $g1 $f1 $g2 $f2 x]
+                    if {![dict exists $memo $mk]} { dict set memo $mk [notch_bars $lay $g1 $f1 $g2 $f2 $net x $mw $rs] }
+                    set alt [dict get $memo $mk]
                         set f1 [expr {min($ay1,$by1)}]; set f2 [expr {max($ay2,$by2)}]
                     }
                 }
@@ -919,7 +922,9 @@ proc batik::route::fill_notches {shapes ctx {new -1}} {
                         set c [expr {($f1 + $f2) / 2}]
                         set f1 [expr {max(min($ax1,$bx1), $c - $mw/2)}]; set f2 [expr {$f1 + $mw}]
                     } else {
-                        set alt [notch_bars $lay $f1 $g1 $f2 $g2 $net y $mw $rs]
+                        set mk [list $f1 $g1 $f2 $g2 y]
+                    if {![dict exists $memo $mk]} { dict set memo $mk [notch_bars $lay $f1 $g1 $f2 $g2 $net y $mw $rs] }
+                    set alt [dict get $memo $mk]
                         set f1 [expr {min($ax1,$bx1)}]; set f2 [expr {max($ax2,$bx2)}]
                     }
                 }

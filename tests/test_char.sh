@@ -26,12 +26,12 @@ if [ $stale = 1 ]; then
 fi
 
 # (0) the cell list is cells/*.spice, not the netlist directory's listing:
-# planted, a netlist directory that also holds the cells/wip/ netlists (as a
-# reused build/netlists does after a cell moved back to wip)
+# planted, a netlist directory that also holds a netlist of no library cell
+# (as a reused build/netlists does after a cell left cells/)
 want=$(ls cells/*.spice | xargs -n1 basename | sed 's/\.spice$//' | sort | xargs)
-mkdir -p $T/stale_nl; ln -sf $ROOT/cells/*.spice $ROOT/cells/wip/*.spice $T/stale_nl/
+mkdir -p $T/stale_nl; ln -sf $ROOT/cells/*.spice $ROOT/tests/cases/char/stale_1.spice $T/stale_nl/
 got=$(NETLIST_DIR=$ROOT/$T/stale_nl tclsh char/char.tcl -list 1 | xargs -n1 | sort | xargs)
-if [ "$got" = "$want" ]; then echo "ok char_cells_from_cells_dir: stale wip netlists ignored ($(echo $got | wc -w) cells)"
+if [ "$got" = "$want" ]; then echo "ok char_cells_from_cells_dir: stale netlist ignored ($(echo $got | wc -w) cells)"
 else echo "FAIL char_cells_from_cells_dir: got '$got', want '$want'"; fi
 
 # (a) OpenSTA

@@ -174,7 +174,7 @@ if {[llength $bad]} { fail order_random_vs_brute [join $bad "; "] } else { ok or
 # ---- bin/batik order: output, fallback message, input errors
 set out [exec $::ROOT/bin/batik order $::ROOT/tests/cases/order/nand2_cut.spice 2>@1]
 if {[string match "*breaks 1 (min over all orderings)*exact 1*" $out]} { ok cli_order } else { fail cli_order $out }
-catch {exec $::ROOT/bin/batik order $::ROOT/cells/wip/xor4_1.spice 2>@1} out
+catch {exec $::ROOT/bin/batik order $::ROOT/cells/xor4_1.spice 2>@1} out
 if {[string match "*heuristic*exact 0*" $out]} { ok cli_order_fallback_says_so } else { fail cli_order_fallback_says_so $out }
 file mkdir $::ROOT/build/tests
 set bad [file join $::ROOT build tests order_bad.spice]

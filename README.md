@@ -41,12 +41,11 @@ Stages of a cell (each one Magic, KLayout or ngspice process over all cells):
 ## Status
 
 Measured figures are in reports/ (cells.tsv, dml.tsv, corners.txt, block*.md).
-20 of the 21 requested cells pass every check (DRC, LVS, post-extraction
-functional proof, DML margin/retention, block pin access). Kept in
-`cells/wip/` (still simulated by tests/test_schematics.sh; the block uses hd
-substitutes for them):
-
-- `xor4_1` (30 devices): no layout attempt routes.
+All 21 requested cells pass every check (DRC, LVS, post-extraction
+functional proof, DML margin/retention, block pin access). `xor4_1` (30
+devices, three 2-input stages in a chain) is the largest; its order is a
+beam search (above 24 devices) replaced by the exact order of each stage
+concatenated, which has no more breaks and a third of the net span.
 
 Several XOR and DML cells need met1 for in-cell routing (column `met1_nets`
 of reports/cells.tsv); their pins are on li1 and met1. The router keeps met1
