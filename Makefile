@@ -116,6 +116,7 @@ test: setup
 bench: $(BUILD)/pex/ok
 	@tclsh bench/order_bench.tcl
 	@NETLIST_DIR=$(abspath $(BUILD)/netlists) bash char/bench.sh 7 reports/char_bench.txt
+	@bash bench/build_bench.sh reports/build_bench.txt
 
 # issue 9: the 20-gate DML NAND-NOR chain and the 3-to-8 decoder, placed,
 # routed, extracted and simulated across VDD -> reports/chain.md, reports/decoder.md

@@ -125,7 +125,7 @@ foreach f [lsort [glob -nocomplain $::ROOT/tests/cases/order/*.spice]] {
     set c [file rootname [file tail $f]]
     check_file $f [expr {[dict exists $expected $c] ? [dict get $expected $c] : ""}]
 }
-set cells [lsort [glob -nocomplain $::ROOT/cells/*.spice $::ROOT/cells/wip/*.spice]] ;# wip: schematics whose layouts do not route yet
+set cells [lsort [glob -nocomplain $::ROOT/cells/*.spice]]
 if {![llength $cells]} { puts "skip order_cells: no cells/*.spice" }
 foreach f $cells { check_file $f }
 
@@ -199,7 +199,6 @@ proc interleaved {cols} {
     return [expr {$runs > 2}]
 }
 set eqf [file join $::ROOT cells eq2_1.spice]
-if {![file exists $eqf]} { set eqf [file join $::ROOT cells wip eq2_1.spice] }
 set nl [batik::spice::read $eqf]
 set o [batik::order::order $nl]
 set d [batik::order::Order $nl]
@@ -208,4 +207,27 @@ if {[interleaved [dict get $o columns]] || [dict get $o breaks] != [dict get $d 
 } else { ok order_subcircuits_contiguous }
 if {[interleaved [dict get $d columns]]} { ok order_subcircuits_check_catches_dp_order } else {
     fail order_subcircuits_check_catches_dp_order "DP order no longer interleaves: the check shows nothing"
+}
+
+# ---- the same for a beam-search order (above exact_max_devices): xor4_1's
+# three stages (devices named Xs1*, Xs2*, Xs3*) must each stay in one run
+# of columns, with no more breaks than the beam order.  Shown to fail on the
+# beam order itself (batik::order::Order), which interleaves the stages.
+proc stage_runs {cols} {
+    set st {}
+    foreach c $cols {
+        set s [expr {[dict get $c p] ne {} ? [dict get $c p dev] : [dict get $c n dev]}]
+        regexp {^Xs(\d)} $s -> k
+        if {![llength $st] || [lindex $st end] != $k} { lappend st $k }
+    }
+    return [llength $st]
+}
+set nl [batik::spice::read [file join $::ROOT cells xor4_1.spice]]
+set o [batik::order::order $nl]
+set d [batik::order::Order $nl]
+if {[stage_runs [dict get $o columns]] == 3 && [dict get $o breaks] <= [dict get $d breaks] && [dict get $o exact] == 0} {
+    ok order_beam_stages_contiguous
+} else { fail order_beam_stages_contiguous "xor4_1: [stage_runs [dict get $o columns]] runs, breaks [dict get $o breaks] vs beam [dict get $d breaks]" }
+if {[stage_runs [dict get $d columns]] > 3} { ok order_beam_stages_check_catches_beam_order } else {
+    fail order_beam_stages_check_catches_beam_order "the beam order no longer interleaves: the check shows nothing"
 }

@@ -18,7 +18,8 @@ and reads numbers only from `batik/template.tcl` (`batik::t key ...`).
 | route.tcl    | grid router (Dijkstra) over li1, channel poly and met1 (fallback only): negotiated congestion, then sequential rip-up; polycont only in the npc band; pins to free track crossings, a layout kept only if each pin has a via site with a clear L1M1 pad and met1 exit (`pad_clear`) | placement -> wires, vias, pin points; error `{BATIK ROUTE NET}` |
 | pins.tcl     | li1 labels + ports on the routed track crossings (input/output by source/drain contact), VPWR/VGND on met1 rails, VPB nwell, VNB pwell | -> labels/ports |
 | views.tcl    | .mag, .gds (write_mag_gds: temp names, renamed at the end); LEF, extraction | cell -> files |
-| build.tcl    | `bin/batik build FILE -o DIR ?--no-met1?` inside Magic: read, order, fold, place, route (template `route attempts`), paint, pins, views. Writes DIR/NAME.mag, DIR/NAME.gds, DIR/NAME.route.txt with NAME = the .subckt name (batik__CELL), also the Magic/GDS cell name; nothing on error | FILE -> files |
+| build.tcl    | `bin/batik build FILE -o DIR ?--no-met1?` inside Magic: read, order, fold, place, route (template `route attempts`; attempts run ahead in `attempt.tcl` tclsh children while cores are idle, at most BATIK_JOBS, default nproc; the result is that of trying them in order), paint, pins, views. Writes DIR/NAME.mag, DIR/NAME.gds, DIR/NAME.route.txt with NAME = the .subckt name (batik__CELL), also the Magic/GDS cell name; nothing on error | FILE -> files |
+| attempt.tcl  | `tclsh batik/attempt.tcl IN I OUT`: one layout attempt (place + route + pin checks, pure Tcl) for build.tcl | attempt -> result dict file |
 
 ## Data contracts
 
