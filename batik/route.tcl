@@ -220,7 +220,6 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
         set seen [dict create]
         foreach sh [concat $fixed $new] { dict set seen $sh 1 }
         set nnew -1
-        variable refused [dict create]
         for {set pass 0} {$pass < 16} {incr pass} {
             set add {}
             foreach f [fill_notches [concat $fixed $new] $ctx $nnew] {
@@ -941,9 +940,9 @@ proc batik::route::fill_notches {shapes ctx {new -1}} {
     # candidate is a list of alternatives, the first one clear is kept
     # the same alternatives come from many pairs: judge each list once.  A
     # filler once refused stays refused (passes only add shapes), so the
-    # refusals are remembered over the passes (reset by the caller).
+    # refusals are remembered over the passes (reset by a first pass, NEW < 0).
     variable refused
-    if {![info exists refused]} { set refused [dict create] }
+    if {$new < 0 || ![info exists refused]} { set refused [dict create] }
     set out {}
     set done [dict create]
     set bylay [dict create]
