@@ -799,4 +799,48 @@ module batik__xor3_1 (
 endmodule
 `endcelldefine
 
+`celldefine
+module batik__xor4_1 (
+    A,
+    B,
+    C,
+    D,
+    X
+`ifdef USE_POWER_PINS
+    ,
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+    output X;
+`ifdef USE_POWER_PINS
+    input  VGND;
+    input  VNB;
+    input  VPB;
+    input  VPWR;
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+    wire pwrgood = 1'b1;
+`endif
+    assign X = pwrgood ? (A^B^C^D) : 1'bx;
+
+    specify
+        (A => X) = (0.6477, 0.5854);
+        (B => X) = (0.6613, 0.6001);
+        (C => X) = (0.4775, 0.4878);
+        (D => X) = (0.2301, 0.2351);
+    endspecify
+endmodule
+`endcelldefine
+
 `default_nettype wire

@@ -1,44 +1,44 @@
-# Block flow: batik_pcu (preview: 20 of the 21 batik cells)
+# Block flow: batik_pcu (every batik row cell)
 
-Written by `flow/report.sh` from the logs of `flow/run.sh batik` (2026-12-16T12:01:30Z, 8 cores, CPUs 0-7, load 4.23 3.58 3.87). Netlist `flow/block.v`. Sources: ORFS metrics (`build/block/logs/sky130hd/batik_pcu/batik/*.json`), sign-off logs in `build/block/signoff/batik/`.
+Written by `flow/report.sh` from the logs of `flow/run.sh batik` (2026-12-16T16:15:56Z, 8 cores, CPUs 0-7, load 4.13 3.78 3.75). Netlist `flow/block.v`. Sources: ORFS metrics (`build/block/logs/sky130hd/batik_pcu/batik/*.json`), sign-off logs in `build/block/signoff/batik/`.
 
 | measure | value |
 |---|---|
-| cell instances (stdcell, incl. taps, excl. fill) | 185 |
-| fill instances | 289 |
-| batik instances | 73 of 20 cell types |
-| sky130_fd_sc_hd instances in the netlist | 66 |
-| utilisation (cell area / core area) | 52.6 % |
-| core / die area | 3415.78 / 3889.39 um^2 |
-| routed wirelength (detailed route) | 1955 um |
+| cell instances (stdcell, incl. taps, excl. fill) | 180 |
+| fill instances | 293 |
+| batik instances | 76 of 21 cell types |
+| sky130_fd_sc_hd instances in the netlist | 58 |
+| utilisation (cell area / core area) | 52.9 % |
+| core / die area | 3415.78 / 3880.04 um^2 |
+| routed wirelength (detailed route) | 2055 um |
 | router DRC errors after detailed route | 0 |
 | DRC Magic drc(full) | 0 errors |
 | DRC KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 errors |
 | LVS (Magic extraction vs write_verilog -include_pwr_gnd, netgen) | match |
-| WNS tt (tt_025C_1v80, clock 10 ns, routed SPEF) | 0.0000 ns (worst setup slack 6.8343 ns, worst hold slack 0.6644 ns, TNS 0.0000) |
-| WNS ss (ss_100C_1v60, clock 10 ns, routed SPEF) | 0.0000 ns (worst setup slack 4.9750 ns, worst hold slack 1.2456 ns, TNS 0.0000) |
+| WNS tt (tt_025C_1v80, clock 10 ns, routed SPEF) | 0.0000 ns (worst setup slack 6.8248 ns, worst hold slack 0.6822 ns, TNS 0.0000) |
+| WNS ss (ss_100C_1v60, clock 10 ns, routed SPEF) | 0.0000 ns (worst setup slack 4.9981 ns, worst hold slack 1.2682 ns, TNS 0.0000) |
 
-Batik instances in the routed netlist: buf_1 4, dmlnand2b_1 5, dmlnand2b_2 5, dmlnand2bh_1 5, dmlnand2bh_2 5, dmlnor2a_1 3, dmlnor2a_2 3, dmlnor2af_1 3, dmlnor2af_2 2, dmlxor2a_1 2, dmlxor2b_1 2, eq2_1 4, gt1_1 8, inv_1 7, xnor2_1 3, xnor2_2 4, xnor3_1 2, xor2_1 2, xor2_2 2, xor3_1 2.
+Batik instances in the routed netlist: buf_1 4, dmlnand2b_1 5, dmlnand2b_2 5, dmlnand2bh_1 5, dmlnand2bh_2 5, dmlnor2a_1 3, dmlnor2a_2 3, dmlnor2af_1 3, dmlnor2af_2 2, dmlxor2a_1 2, dmlxor2b_1 2, eq2_1 4, gt1_1 8, inv_1 7, xnor2_1 3, xnor2_2 4, xnor3_1 2, xor2_1 2, xor2_2 2, xor3_1 2, xor4_1 3.
 
 ## Run time of each step (wall clock, seconds)
 
 | step | 8 cores, CPUs 0-7 |
 |---|---|
-| pin_access | 44.6 |
-| synth | 1.4 |
-| floorplan | 3.9 |
-| place | 5.2 |
-| cts | 8.9 |
-| route | 31.1 |
-| finish | 6.5 |
-| orfs_total | 77.6 |
+| pin_access | 45.3 |
+| synth | 1.2 |
+| floorplan | 3.5 |
+| place | 4.3 |
+| cts | 7.7 |
+| route | 32.7 |
+| finish | 6.4 |
+| orfs_total | 75.9 |
 | keep | 0.0 |
-| drc | 5.7 |
-| lvs | 2.4 |
+| drc | 6.1 |
+| lvs | 2.5 |
 | sta_tt | 0.6 |
-| sta_ss | 0.5 |
-| **total** (orfs_total + sign-off) | 131.4 |
+| sta_ss | 0.7 |
+| **total** (orfs_total + sign-off) | 131.1 |
 
 synth ... finish: sums of the ORFS sub-steps' `Elapsed time`; orfs_total: wall clock of the one `make` run (includes Makefile overhead).
 
-ORFS sub-steps of this run (from each log's `Elapsed time`, s): 1_1_yosys_canonicalize 0.21, 1_2_yosys 0.18, 1_synth 1.01, 2_1_floorplan 1.06, 2_2_floorplan_macro 0.93, 2_3_floorplan_tapcell 0.95, 2_4_floorplan_pdn 0.96, 3_1_place_gp_skip_io 1.02, 3_2_place_iop 0.93, 3_3_place_gp 1.20, 3_4_place_resized 1.07, 3_5_place_dp 0.95, 4_1_cts 8.92, 5_1_grt 8.23, 5_2_route 22.00, 5_3_fillcell 0.89, 6_1_fill 0.93, 6_1_merge 2.85, 6_report 2.72.
+ORFS sub-steps of this run (from each log's `Elapsed time`, s): 1_1_yosys_canonicalize 0.14, 1_2_yosys 0.14, 1_synth 0.93, 2_1_floorplan 0.95, 2_2_floorplan_macro 0.83, 2_3_floorplan_tapcell 0.78, 2_4_floorplan_pdn 0.91, 3_1_place_gp_skip_io 0.79, 3_2_place_iop 0.75, 3_3_place_gp 0.98, 3_4_place_resized 0.87, 3_5_place_dp 0.87, 4_1_cts 7.73, 5_1_grt 7.81, 5_2_route 24.06, 5_3_fillcell 0.83, 6_1_fill 0.83, 6_1_merge 2.95, 6_report 2.62.

@@ -10,11 +10,21 @@ Cin per input in subckt order (fF). Delay: first input -> output, mean of cell_r
 | inv_1 | `Y = !A` | A Y VGND VNB VPB VPWR | 3 (inv_1 3) | 0 | 2.6 | 126.6 (104.2) | 3.2 (2.7) | 0.122 / 9.5 | [png](../build/pictures/inv_1.png) |
 | buf_1 | `X = A` | A X VGND VNB VPB VPWR | 4 (buf_1 3) | 0 | 2.1 | 170.7 (145.3) | 9.4 (7.9) | 0.122 / 8.1 | [png](../build/pictures/buf_1.png) |
 | xor2_1 | `X = A^B` | A B X VGND VNB VPB VPWR | 8 (xor2_1 7) | 1 | 4.3/4.4 | 267.0 (197.8) | 14.0 (8.3) | 0.122 / 6.2 | [png](../build/pictures/xor2_1.png) |
-| xnor2_1 | `Y = !(A^B)` | A B Y VGND VNB VPB VPWR | 10 (xnor2_1 7) | 1 | 4.2/4.6 | 183.7 (163.2) | 8.7 (12.7) | 0.122 / 5.9 | [png](../build/pictures/xnor2_1.png) |
+| xor2_2 | `X = A^B` | A B X VGND VNB VPB VPWR | 13 (xor2_2 13) | 1 | 7.0/7.4 | 279.7 (188.9) | 26.3 (15.2) | 0.122 / 8.1 | [png](../build/pictures/xor2_2.png) |
+| xnor2_1 | `Y = !(A^B)` | A B Y VGND VNB VPB VPWR | 8 (xnor2_1 7) | 1 | 4.3/4.5 | 180.8 (163.2) | 8.4 (12.7) | 0.122 / 5.9 | [png](../build/pictures/xnor2_1.png) |
 | xnor2_2 | `Y = !(A^B)` | A B Y VGND VNB VPB VPWR | 15 (xnor2_2 13) | 1 | 7.2/7.6 | 168.9 (150.8) | 17.5 (24.8) | 0.122 / 7.8 | [png](../build/pictures/xnor2_2.png) |
+| xor3_1 | `X = A^B^C` | A B C X VGND VNB VPB VPWR | 16 (xor3_1 19) | 2 | 3.9/4.0/3.7 | 395.2 (362.0) | 19.5 (45.8) | 0.122 / 8.7 | [png](../build/pictures/xor3_1.png) |
+| xnor3_1 | `X = !(A^B^C)` | A B C X VGND VNB VPB VPWR | 16 (xnor3_1 18) | 2 | 4.1/3.7/3.7 | 469.4 (442.2) | 25.7 (44.6) | 0.122 / 8.8 | [png](../build/pictures/xnor3_1.png) |
+| xor4_1 | `X = A^B^C^D` | A B C D X VGND VNB VPB VPWR | 20 (xnor2_1+xnor2_1+xor2_1 21) | 4 (heuristic) | 3.7/4.0/4.3/4.6 | 616.6 (-) | 35.3 (-) | 0.122 / 6.2 | [png](../build/pictures/xor4_1.png) |
+| eq2_1 | `X = (A0==B0)&(A1==B1)` | A0 A1 B0 B1 X VGND VNB VPB VPWR | 21 (xor2_1+xor2_1+nor2_1 17) | 3 | 4.2/4.0/4.1/3.5 | 374.7 (-) | 21.5 (-) | 0.122 / 6.6 | [png](../build/pictures/eq2_1.png) |
 | gt1_1 | `X = A&!B` | A B X VGND VNB VPB VPWR | 6 (nor2b_1 5) | 0 | 1.8/2.7 | 216.0 (128.3) | 10.9 (5.2) | 0.122 / 6.4 | [png](../build/pictures/gt1_1.png) |
-| dmlnand2bh_2 | `Y = !(A&B) (static CLK=0)` | A B CLK Y VGND VNB VPB VPWR | 11 (nand2_2 5) | 0 | 4.7/4.4/4.3 | 200.6 (102.3) | 9.4 (4.3) | 0.122 / 12.2 | [png](../build/pictures/dmlnand2bh_2.png) |
+| dmlnand2bh_1 | `Y = !(A&B) (static CLK=0)` | A B CLK Y VGND VNB VPB VPWR | 9 (nand2_1 3) | 0 | 3.5/2.9/3.0 | 198.5 (115.9) | 6.9 (2.7) | 0.122 / 9.1 | [png](../build/pictures/dmlnand2bh_1.png) |
+| dmlnand2bh_2 | `Y = !(A&B) (static CLK=0)` | A B CLK Y VGND VNB VPB VPWR | 11 (nand2_2 5) | 0 | 4.7/4.4/4.1 | 200.7 (102.3) | 9.4 (4.3) | 0.122 / 12.2 | [png](../build/pictures/dmlnand2bh_2.png) |
 | dmlnand2b_1 | `Y = !(A&B) (static CLK=0)` | A B CLK Y VGND VNB VPB VPWR | 5 (nand2_1 3) | 0 | 2.4/2.2/1.1 | 161.2 (115.9) | 4.3 (2.7) | 0.122 / 9.1 | [png](../build/pictures/dmlnand2b_1.png) |
-| dmlnand2b_2 | `Y = !(A&B) (static CLK=0)` | A B CLK Y VGND VNB VPB VPWR | 8 (nand2_2 5) | 0 | 3.5/3.7/1.0 | 175.9 (102.3) | 7.3 (4.3) | 0.122 / 12.2 | [png](../build/pictures/dmlnand2b_2.png) |
+| dmlnand2b_2 | `Y = !(A&B) (static CLK=0)` | A B CLK Y VGND VNB VPB VPWR | 8 (nand2_2 5) | 0 | 3.5/3.7/1.1 | 175.9 (102.3) | 7.3 (4.3) | 0.122 / 12.2 | [png](../build/pictures/dmlnand2b_2.png) |
+| dmlnor2af_1 | `Y = !(A\|B) (static CLK=1)` | A B CLK Y VGND VNB VPB VPWR | 9 (nor2_1 3) | 0 | 2.8/3.0/2.5 | 306.2 (125.8) | 7.6 (5.1) | 0.122 / 6.6 | [png](../build/pictures/dmlnor2af_1.png) |
+| dmlnor2af_2 | `Y = !(A\|B) (static CLK=1)` | A B CLK Y VGND VNB VPB VPWR | 16 (nor2_2 5) | 0 | 5.0/5.1/4.2 | 394.5 (116.7) | 10.9 (9.7) | 0.122 / 8.4 | [png](../build/pictures/dmlnor2af_2.png) |
 | dmlnor2a_1 | `Y = !(A\|B) (static CLK=1)` | A B CLK Y VGND VNB VPB VPWR | 5 (nor2_1 3) | 0 | 2.1/2.2/0.9 | 247.4 (125.8) | 4.5 (5.1) | 0.122 / 6.6 | [png](../build/pictures/dmlnor2a_1.png) |
-| dmlnor2a_2 | `Y = !(A\|B) (static CLK=1)` | A B CLK Y VGND VNB VPB VPWR | 8 (nor2_2 5) | 0 | 3.4/3.3/0.8 | 327.6 (116.7) | 7.4 (9.7) | 0.122 / 8.4 | [png](../build/pictures/dmlnor2a_2.png) |
+| dmlnor2a_2 | `Y = !(A\|B) (static CLK=1)` | A B CLK Y VGND VNB VPB VPWR | 8 (nor2_2 5) | 0 | 3.4/3.3/0.9 | 327.7 (116.7) | 7.4 (9.7) | 0.122 / 8.4 | [png](../build/pictures/dmlnor2a_2.png) |
+| dmlxor2a_1 | `X = A^B (static CLK=1)` | A B CLK X VGND VNB VPB VPWR | 16 (xor2_1 7) | 2 | 4.6/3.7/1.0 | 410.1 (197.8) | 16.6 (8.3) | 0.122 / 6.2 | [png](../build/pictures/dmlxor2a_1.png) |
+| dmlxor2b_1 | `X = A^B (static CLK=0)` | A B CLK X VGND VNB VPB VPWR | 13 (xor2_1 7) | 2 | 5.9/4.6/1.0 | 273.7 (197.8) | 16.7 (8.3) | 0.122 / 6.2 | [png](../build/pictures/dmlxor2b_1.png) |
