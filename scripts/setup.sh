@@ -7,8 +7,16 @@ command -v gnuplot >/dev/null || need+=(gnuplot-nox)   # plots of make chain / m
 if [ ${#need[@]} -gt 0 ]; then
     echo "[setup] apt-get install ${need[*]}"
     SUDO=; [ "$(id -u)" -ne 0 ] && SUDO=sudo
-    $SUDO apt-get update -qq && $SUDO apt-get install -y -qq "${need[@]}"
+    # wait for another apt/dpkg run (a fresh machine may be installing at boot)
+    # instead of failing on its lock; a failed install stops the build here
+    apt="$SUDO apt-get -o DPkg::Lock::Timeout=600"
+    $apt update -qq && $apt install -y -qq "${need[@]}" \
+        || { echo "[setup] apt-get install ${need[*]} failed" >&2; exit 1; }
 fi
+for t in "${need[@]}"; do
+    case $t in tcl) b=tclsh ;; gnuplot-nox) b=gnuplot ;; *) b=$t ;; esac
+    command -v $b >/dev/null || { echo "[setup] $t did not install ($b not on PATH)" >&2; exit 1; }
+done
 for t in magic netgen klayout ngspice; do
     command -v $t >/dev/null || { echo "[setup] missing tool: $t" >&2; exit 1; }
 done
