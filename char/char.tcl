@@ -3,6 +3,7 @@
 #
 #   tclsh char/char.tcl [-cells "a b"] [-corners "tt_025C_1v80 ss_100C_1v60"]
 #                       [-n 7|5] [-jobs N] [-out build/char] [-pin CPUS] [-list 1]
+#                       [-group cell|all] [-threads T]
 #
 # Env: NETLIST_DIR (NAME.spice with .subckt batik__NAME; default cells/),
 #      MODELS (combined|binned), CHAR_N, JOBS.
@@ -304,7 +305,8 @@ proc collect {out cells corners n table resdir} {
 proc main {argv} {
     set table [read_cell_table]
     set opts [dict create -cells "" -corners [dict keys $::CORNERS] -n [env_or CHAR_N 7] \
-        -jobs [env_or JOBS [exec nproc]] -out [file join $::ROOT build char] -pin "" -list 0]
+        -jobs [env_or JOBS [exec nproc]] -out [file join $::ROOT build char] -pin "" -list 0 \
+        -group cell -threads 1]
     foreach {k v} $argv {
         if {![dict exists $opts $k]} { error "unknown option $k" }
         dict set opts $k $v
@@ -322,7 +324,8 @@ proc main {argv} {
     set jobs [expr {min([dict get $opts -jobs], [llength $cells])}]
     set run [file join $out decks]
     file mkdir $run
-    write_spiceinit $run
+    # -threads: ngspice's OpenMP threads (BSIM4 device evaluation) per process
+    write_spiceinit $run [dict get $opts -threads]
     # One deck per cell, at most JOBS running at once: ngspice's time steps
     # depend on which benches share a transient, so a grouping that followed
     # the core count would make the Liberty differ between machines.
@@ -334,6 +337,14 @@ proc main {argv} {
     set workers [expr {[llength $order] / 2}]
     set j 0
     foreach {c w} $order { set part($j) [list $c]; incr j }
+    # -group all: every cell in ONE ngspice session (one circuit per corner
+    # holding every bench), the literal single-session layout; measured by
+    # char/bench.sh against the per-cell processes (reports/char_bench.txt)
+    switch -- [dict get $opts -group] {
+        cell {}
+        all { set workers 1; set part(0) [lmap {c w} $order {set c}] }
+        default { error "char: -group must be cell or all" }
+    }
     set t0 [clock milliseconds]
     set pin [dict get $opts -pin]
     set names {}
