@@ -40,6 +40,12 @@ test: `tests/run tests/test_char.sh`.
   parsed once per session. `CHAR_ONEDECK=1` puts both corners in one circuit instead
   (same results within 0.3 %, about 2x slower because each transient also simulates the
   other corner's benches). Temperature: `option temp` before each corner's runs.
+* `char.tcl -group all -threads T` puts every cell into one ngspice process (the
+  literal "one session for all simulation"), with T OpenMP threads for the BSIM4
+  device evaluation. `make bench` measures it beside the per-cell processes
+  (`reports/char_bench.txt`, line `one_session`, stopped after 600 s): every transient
+  then steps all cells' benches at the pace of the busiest one, and the threads
+  cover only device evaluation, so it is far slower than one process per cell.
 
 ## Benches and measurements
 
