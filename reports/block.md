@@ -1,6 +1,6 @@
 # Block flow: batik_pcu (every batik row cell)
 
-Written by `flow/report.sh` from the logs of `flow/run.sh batik` (2026-12-16T16:15:56Z, 8 cores, CPUs 0-7, load 4.13 3.78 3.75). Netlist `flow/block.v`. Sources: ORFS metrics (`build/block/logs/sky130hd/batik_pcu/batik/*.json`), sign-off logs in `build/block/signoff/batik/`.
+Written by `flow/report.sh` from the logs of `flow/run.sh batik` (2026-12-16T18:09:35Z, 6 cores, CPUs 2-7, load 5.71 5.62 4.66). Netlist `flow/block.v`. Sources: ORFS metrics (`build/block/logs/sky130hd/batik_pcu/batik/*.json`), sign-off logs in `build/block/signoff/batik/`.
 
 | measure | value |
 |---|---|
@@ -22,23 +22,23 @@ Batik instances in the routed netlist: buf_1 4, dmlnand2b_1 5, dmlnand2b_2 5, dm
 
 ## Run time of each step (wall clock, seconds)
 
-| step | 8 cores, CPUs 0-7 |
+| step | 6 cores, CPUs 2-7 |
 |---|---|
-| pin_access | 45.3 |
-| synth | 1.2 |
-| floorplan | 3.5 |
-| place | 4.3 |
-| cts | 7.7 |
-| route | 32.7 |
-| finish | 6.4 |
-| orfs_total | 75.9 |
+| pin_access | 32.8 |
+| synth | 1.1 |
+| floorplan | 3.0 |
+| place | 4.0 |
+| cts | 7.8 |
+| route | 28.3 |
+| finish | 5.1 |
+| orfs_total | 65.7 |
 | keep | 0.0 |
-| drc | 6.1 |
-| lvs | 2.5 |
-| sta_tt | 0.6 |
-| sta_ss | 0.7 |
-| **total** (orfs_total + sign-off) | 131.1 |
+| drc | 4.6 |
+| lvs | 1.8 |
+| sta_tt | 0.4 |
+| sta_ss | 0.4 |
+| **total** (orfs_total + sign-off) | 105.7 |
 
 synth ... finish: sums of the ORFS sub-steps' `Elapsed time`; orfs_total: wall clock of the one `make` run (includes Makefile overhead).
 
-ORFS sub-steps of this run (from each log's `Elapsed time`, s): 1_1_yosys_canonicalize 0.14, 1_2_yosys 0.14, 1_synth 0.93, 2_1_floorplan 0.95, 2_2_floorplan_macro 0.83, 2_3_floorplan_tapcell 0.78, 2_4_floorplan_pdn 0.91, 3_1_place_gp_skip_io 0.79, 3_2_place_iop 0.75, 3_3_place_gp 0.98, 3_4_place_resized 0.87, 3_5_place_dp 0.87, 4_1_cts 7.73, 5_1_grt 7.81, 5_2_route 24.06, 5_3_fillcell 0.83, 6_1_fill 0.83, 6_1_merge 2.95, 6_report 2.62.
+ORFS sub-steps of this run (from each log's `Elapsed time`, s): 1_1_yosys_canonicalize 0.16, 1_2_yosys 0.15, 1_synth 0.78, 2_1_floorplan 0.87, 2_2_floorplan_macro 0.64, 2_3_floorplan_tapcell 0.79, 2_4_floorplan_pdn 0.73, 3_1_place_gp_skip_io 0.79, 3_2_place_iop 0.66, 3_3_place_gp 0.77, 3_4_place_resized 0.94, 3_5_place_dp 0.84, 4_1_cts 7.82, 5_1_grt 8.29, 5_2_route 19.38, 5_3_fillcell 0.68, 6_1_fill 0.61, 6_1_merge 2.36, 6_report 2.11.
