@@ -40,6 +40,10 @@ test: `tests/run tests/test_char.sh`.
   parsed once per session. `CHAR_ONEDECK=1` puts both corners in one circuit instead
   (same results within 0.3 %, about 2x slower because each transient also simulates the
   other corner's benches). Temperature: `option temp` before each corner's runs.
+* Solver: `build/models/common.spice` carries `.option klu` (models.tcl `klu_option`), so
+  every deck that includes it (char, func, dml, corners) solves with KLU instead of
+  ngspice's default Sparse 1.3: half the run time (char of 21 cells x 2 corners: 339 s
+  -> 188 s in CI on 6 cores, 488 s -> 337 s on 2; reports/ci.md), Liberty within 2 %.
 * `char.tcl -group all -threads T` puts every cell into one ngspice process (the
   literal "one session for all simulation"), with T OpenMP threads for the BSIM4
   device evaluation. `make bench` measures it beside the per-cell processes
