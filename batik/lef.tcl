@@ -22,7 +22,9 @@
 # that the written SIZE equals FIXED_BBOX.
 # Normalised so that regenerating gives byte-identical files: Magic's text is
 # kept, except that the RECTs under each LAYER line are sorted, and
-# trailing blanks are dropped.
+# trailing blanks are dropped. Magic's NOWIREEXTENSIONATPIN line is dropped:
+# the statement is obsolete since LEF 5.6 (readers warn, LEFPARS-2008) and
+# the file says VERSION 5.7.
 set ::batik_dir [file dirname [file normalize [info script]]]
 source [file join $::batik_dir template.tcl]
 
@@ -38,6 +40,7 @@ proc batik::lef::normalise {text} {
     }
     foreach line [split [string trimright $text "\n"] "\n"] {
         set line [string trimright $line]
+        if {[regexp {^\s*NOWIREEXTENSIONATPIN\M} $line]} continue
         if {[regexp {^\s*(RECT|POLYGON)\s} $line]} {
             lappend group $line
         } else {
