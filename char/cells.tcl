@@ -108,11 +108,19 @@ proc prech_state {info} {
 proc data_inputs {info} { return [lsearch -all -inline -not -exact [dict get $info inputs] CLK] }
 proc vectors {info} { return [lmap a [assignments [data_inputs $info]] {join [lmap {p v} $a {set v}] ""}] }
 
-# Arcs of a cell: list of dicts {pin v0 side sense when}.
+# Liberty condition of one input state {pin val ...}: "A&!B".
+proc state_when {side} {
+    return [join [lmap {k v} $side {expr {$v ? $k : "!$k"}}] &]
+}
+
+# Arcs of a cell: list of dicts {pin v0 side sense kind when}, one per
+# sensitising state: every assignment of the other inputs under which the
+# pin switches the output is simulated (an arc per state), so that the
+# Liberty can hold the worst of them (timing_groups below).
 #  pin   switching input; v0 its initial value (it toggles v0 -> !v0 -> v0)
 #  side  {pin val ...} for the other inputs (CLK at static level for data pins)
 #  sense positive_unate / negative_unate
-# Binate pins get one arc per sense (first sensitising side assignment).
+#  when  the state as a Liberty condition (the side inputs)
 # DML CLK: one arc, v0 = static level; side = the evaluating state (output
 # at the non-precharge value) nearest to pre = prech_state, the inputs'
 # state during precharge. The bench moves the inputs side -> pre -> side
@@ -147,34 +155,60 @@ proc cell_arcs {cell info} {
             }
             if {$best ne ""} {
                 lassign $best a sense
-                lappend arcs [dict create pin $p v0 $s side $a pre $pre sense $sense kind clk]
+                lappend arcs [dict create pin $p v0 $s side $a pre $pre sense $sense kind clk when [state_when $a]]
             }
             continue
         }
-        set seen {}
         foreach c $cands {
             lassign $c a sense
-            if {[dict exists $seen $sense]} continue
-            dict set seen $sense 1
-            lappend arcs [dict create pin $p v0 0 side $a sense $sense kind data]
+            lappend arcs [dict create pin $p v0 0 side $a sense $sense kind data when [state_when $a]]
         }
     }
-    # 'when' conditions: needed for binate pins, CLK arcs and DML data arcs
-    set out {}
+    return $arcs
+}
+
+# Liberty timing groups of a cell's per-state arcs: one group per (pin,
+# sense, kind) whose every table entry is the worst over its states (as hd
+# writes its XOR cells: one unconditional arc per pin and sense), so that a
+# timer never sees a state faster than the real worst. Static cells: no
+# `when`. DML cells: `when` = the group's states (CLK at its static level
+# for data arcs), OR-ed when there are several.
+# Returns a list of dicts {pin sense kind when members} (members: indices
+# into ARCS, in arc order).
+proc timing_groups {arcs static_clk} {
+    set keys {}
+    set i 0
     foreach a $arcs {
-        set p [dict get $a pin]
-        set n 0
-        foreach b $arcs { if {[dict get $b pin] eq $p} { incr n } }
-        set w ""
-        if {$n > 1 || [dict get $a kind] eq "clk" || $s ne "-"} {
-            set terms {}
-            foreach {k v} [dict get $a side] { lappend terms [expr {$v ? $k : "!$k"}] }
-            set w [join $terms &]
-        }
-        dict set a when $w
-        lappend out $a
+        dict lappend keys [list [dict get $a pin] [dict get $a sense] [dict get $a kind]] $i
+        incr i
+    }
+    set out {}
+    dict for {k m} $keys {
+        lassign $k pin sense kind
+        dict set g pin $pin; dict set g sense $sense; dict set g kind $kind; dict set g members $m
+        dict set g when [expr {$static_clk eq "-" ? "" : [when_or [lmap j $m {dict get [lindex $arcs $j] when}]]}]
+        lappend out $g
     }
     return $out
+}
+
+# internal_power groups: static cells one per pin, unconditional, the mean
+# over all of the pin's sensitising states (both senses: OpenSTA sums every
+# internal_power group of a related pin that has no `when`, so one group a
+# pin); DML cells as their timing groups, each under its `when`.
+proc power_groups {arcs static_clk} {
+    if {$static_clk ne "-"} { return [timing_groups $arcs $static_clk] }
+    set keys {}
+    set i 0
+    foreach a $arcs { dict lappend keys [dict get $a pin] $i; incr i }
+    set out {}
+    dict for {pin m} $keys { lappend out [dict create pin $pin sense "" kind data when "" members $m] }
+    return $out
+}
+
+proc when_or {states} {
+    if {[llength $states] == 1} { return [lindex $states 0] }
+    return [join [lmap w $states {string cat ( $w )}] |]
 }
 
 # hd Liberty index tables: dict hdcell -> {index_1 index_2 row0} of the

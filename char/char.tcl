@@ -51,13 +51,31 @@ proc pulse_alter {src a b T1 T2 ramp} {
     return "alter @$src\[pwl\]=\[ 0 $a [fmt ${T1}e-9] $a [fmt [expr {($T1+$ramp)*1e-9}]] $b [fmt [expr {$T2*1e-9}]] $b [fmt [expr {($T2+$ramp)*1e-9}]] $a \]\n"
 }
 
+# A unit of work is a cell ("xor4_1", every arc in one circuit) or one arc
+# of it ("xor4_1#5", the 6th of cell_arcs). make's runs give every arc its
+# own circuit: ngspice steps one transient for all the benches in it, so
+# each bench's edges shrink the steps of all the others and the cost grows
+# faster than the bench count (xor4_1, 4 table points at tt: 32 benches in
+# one circuit 38 s, one bench 0.5 s); and an arc's results then do not
+# depend on which other benches share its circuit. The leakage states go
+# with the cell or its first arc.
+proc unit_cell {u} { return [lindex [split $u #] 0] }
+proc unit_arc {u} { return [lindex [split $u #] 1] }
+proc unit_leak {u table} { return [expr {[unit_arc $u] eq "" || [unit_arc $u] == 0}] }
+proc cell_units {cell table} {
+    set n [llength [cell_arcs $cell [dict get $table $cell]]]
+    set r {}
+    for {set i 0} {$i < $n} {incr i} { lappend r $cell#$i }
+    return $r
+}
+
 # Benches of one cell at one corner: one DUT per arc, every input driven by
 # its own PWL source, own supply source and load capacitor. The table points
 # are visited by 'alter' of the load and of the input waveform between
 # transient runs (so each run simulates only one point per arc, with few
 # time points). Returns {netlist benches}; benches = list of
 # {k arcindex arc y0}.
-proc cell_benches {cell info corner kvar} {
+proc cell_benches {cell info corner kvar {only ""}} {
     upvar $kvar k
     lassign [dict get $::CORNERS $corner] p temp vdd
     set pins [subckt_pins $cell]
@@ -66,7 +84,10 @@ proc cell_benches {cell info corner kvar} {
     set net ""
     set benches {}
     set ai 0
+    set ai -1
     foreach arc [cell_arcs $cell $info] {
+        incr ai
+        if {$only ne "" && $ai != $only} continue
         incr k
         set pin [dict get $arc pin]; set v0 [dict get $arc v0]
         set side [dict get $arc side]
@@ -84,7 +105,6 @@ proc cell_benches {cell info corner kvar} {
         }
         append net "X$k $conn batik__${cell}_$p\nV$k v$k 0 $vdd\nCL$k o$k 0 1f\n"
         lappend benches [list $k $ai $arc $y0]
-        incr ai
     }
     return [list $net $benches]
 }
@@ -101,12 +121,14 @@ proc corner_control {corner cells table n benchesvar} {
     set h [expr {$vdd*[dict get $thr input_threshold_pct_rise]/100.0}]
     set ho [expr {$vdd*[dict get $thr output_threshold_pct_rise]/100.0}]
     set span [expr {([dict get $thr slew_upper_threshold_pct_rise]-[dict get $thr slew_lower_threshold_pct_rise])/100.0}]
-    set ctl "option temp=$temp\n"
+    # gmin at ngspice's default for the transients (the leakage states
+    # below lower it; set at every corner, whatever the last one left)
+    set ctl "option temp=$temp\noption gmin=$::TRAN_GMIN\n"
     # all cells of this worker share the index tables of their own hd
     # neighbour; points are visited by position (si, li)
     set nsl 0; set nld 0
     foreach cell $cells {
-        lassign [cell_indices [dict get $table $cell] $corner $n] i1 i2
+        lassign [cell_indices [dict get $table [unit_cell $cell]] $corner $n] i1 i2
         set idx($cell) [list $i1 $i2]
         set nsl [expr {max($nsl,[llength $i1])}]; set nld [expr {max($nld,[llength $i2])}]
     }
@@ -160,18 +182,21 @@ proc corner_control {corner cells table n benchesvar} {
             append ctl "destroy all\n"
         }
     }
-    # leakage: first bench of each cell, every input state, DC
+    # leakage: first bench of each cell, every input state, DC, with gmin
+    # far below the devices' own leakage (common.tcl LEAK_GMIN)
+    set cells [lmap u $cells {expr {[unit_leak $u $table] ? $u : [continue]}}]
     if {[env_or CHAR_NOLEAK 0]} { set cells {} }
+    if {[llength $cells]} { append ctl "option gmin=$::LEAK_GMIN\n" }
     foreach cell $cells {
         set b [lindex $B($corner,$cell) 0]
         set k [lindex $b 0]
         set st_i 0
-        foreach st [assignments [dict get $table $cell inputs]] {
+        foreach st [assignments [dict get $table [unit_cell $cell] inputs]] {
             foreach {q v} $st {
                 set lv [expr {$v ? $vdd : 0}]
                 append ctl "alter @VI${k}_$q\[pwl\]=\[ 0 $lv 1 $lv \]\n"
             }
-            append ctl "op\necho LEAK $cell $st_i \$&i(V$k)\ndestroy all\n"
+            append ctl "op\necho LEAK [unit_cell $cell] $st_i \$&i(V$k)\ndestroy all\n"
             incr st_i
         }
     }
@@ -200,12 +225,17 @@ proc write_deck {dir name cells corners n table} {
         lassign [dict get $::CORNERS $c] p temp vdd
         set body ""
         set geoms {}
-        foreach cell $cells {
+        set have {}
+        foreach u $cells {
+            set cell [unit_cell $u]
             set info [dict get $table $cell]
-            append body [::charmodels::netlist_for_corner [slurp [file join $::NETLIST_DIR $cell.spice]] $p geoms] \n
-            lassign [cell_benches $cell $info $c k] net benches
+            if {![dict exists $have $cell]} {
+                append body [::charmodels::netlist_for_corner [slurp [file join $::NETLIST_DIR $cell.spice]] $p geoms] \n
+                dict set have $cell 1
+            }
+            lassign [cell_benches $cell $info $c k [unit_arc $u]] net benches
             append body $net
-            set ::B($c,$cell) $benches
+            set ::B($c,$u) $benches
         }
         set mf [file join $dir ${name}_$p.models]
         spit $mf [::charmodels::geom_models $mdir $p $geoms]
@@ -240,7 +270,8 @@ proc collect {out cells corners n table resdir} {
     set missing 0
     foreach c $corners {
         lassign [dict get $::CORNERS $c] p temp V
-        foreach cell $cells {
+        foreach u $cells {
+            set cell [unit_cell $u]
             set info [dict get $table $cell]
             lassign [cell_indices $info $c $n] i1 i2
             set r [dict create cell $cell corner $c vdd $V temp $temp index_1 $i1 index_2 $i2 \
@@ -249,7 +280,7 @@ proc collect {out cells corners n table resdir} {
             set arcs {}
             set caps {}
             set mid [expr {[llength $i1]/2}]
-            foreach b $::B($c,$cell) {
+            foreach b $::B($c,$u) {
                 lassign $b k ai arc y0
                 set t {}
                 foreach kd {cell trans energy} { foreach dir {rise fall} { dict set t ${kd}_$dir {} } }
@@ -294,11 +325,40 @@ proc collect {out cells corners n table resdir} {
                 lappend lk [list $st $v]
                 incr st_i
             }
-            dict set r leakage $lk
-            spit [file join $resdir $c $cell.dict] $r
+            dict set r leakage [expr {[unit_leak $u $table] ? $lk : {}}]
+            if {[unit_arc $u] eq ""} {
+                spit [file join $resdir $c $cell.dict] $r
+            } else {
+                spit [file join $resdir $c $cell#[unit_arc $u].part] $r
+            }
         }
     }
     return $missing
+}
+
+# The parts of a cell run arc by arc (collect's NAME#K.part) into one
+# NAME.dict: arcs in cell_arcs order, every bench's pin capacitances, the
+# leakage states of the part that ran them.
+proc merge_parts {resdir corners table cell} {
+    set n [llength [cell_arcs $cell [dict get $table $cell]]]
+    foreach c $corners {
+        set r ""
+        set arcs {}; set caps {}; set lk {}
+        for {set i 0} {$i < $n} {incr i} {
+            set f [file join $resdir $c $cell#$i.part]
+            if {![file exists $f]} { error "char: no result part $f" }
+            set x [slurp $f]
+            if {$r eq ""} { set r $x }
+            lappend arcs {*}[dict get $x arcs]
+            dict for {p l} [dict get $x pincap] { foreach v $l { dict lappend caps $p $v } }
+            if {[llength [dict get $x leakage]]} { set lk [dict get $x leakage] }
+        }
+        dict set r arcs $arcs
+        dict set r pincap $caps
+        dict set r leakage $lk
+        spit [file join $resdir $c $cell.dict] $r
+        for {set i 0} {$i < $n} {incr i} { file delete [file join $resdir $c $cell#$i.part] }
+    }
 }
 
 # ---- main -------------------------------------------------------------------
@@ -321,17 +381,23 @@ proc main {argv} {
     set corners [dict get $opts -corners]
     set n [dict get $opts -n]
     set out [file normalize [dict get $opts -out]]
-    set jobs [expr {min([dict get $opts -jobs], [llength $cells])}]
+    set jobs [dict get $opts -jobs]
     set run [file join $out decks]
     file mkdir $run
     # -threads: ngspice's OpenMP threads (BSIM4 device evaluation) per process
     write_spiceinit $run [dict get $opts -threads]
-    # One deck per cell, at most JOBS running at once: ngspice's time steps
-    # depend on which benches share a transient, so a grouping that followed
-    # the core count would make the Liberty differ between machines.
+    # One deck per arc (unit_cell above), at most JOBS running at once, the
+    # heaviest first; -group all: every cell in one deck.
     set order {}
+    set split {}
+    set group [dict get $opts -group]
     foreach c $cells {
-        lappend order $c [expr {[device_count $c]*[llength [cell_arcs $c [dict get $table $c]]] + 1}]
+        set units [expr {$group eq "all" ? [list $c] : [cell_units $c $table]}]
+        if {[llength $units] > 1 || [unit_arc [lindex $units 0]] ne ""} { lappend split $c }
+        foreach u $units {
+            set na [expr {[unit_arc $u] eq "" ? [llength [cell_arcs $c [dict get $table $c]]] : 1}]
+            lappend order $u [expr {[device_count $c]*$na + 1}]
+        }
     }
     set order [lsort -decreasing -integer -stride 2 -index 1 $order]
     set workers [expr {[llength $order] / 2}]
@@ -340,7 +406,7 @@ proc main {argv} {
     # -group all: every cell in ONE ngspice session (one circuit per corner
     # holding every bench), the literal single-session layout; measured by
     # char/bench.sh against the per-cell processes (reports/char_bench.txt)
-    switch -- [dict get $opts -group] {
+    switch -- $group {
         cell {}
         all { set workers 1; set part(0) [lmap {c w} $order {set c}] }
         default { error "char: -group must be cell or all" }
@@ -354,20 +420,20 @@ proc main {argv} {
         job_start $run w$j "[expr {$pin ne {} ? "taskset -c $pin " : {}}]ngspice -b w$j.sp"
         lappend names w$j
     }
-    set jobs $workers
     set tgen [expr {([clock milliseconds]-$t0)/1000.0}]
     jobs_wait $run $names
     set tsim [expr {([clock milliseconds]-$t0)/1000.0}]
     set miss 0
     set bad 0
-    for {set j 0} {$j < $jobs} {incr j} {
+    for {set j 0} {$j < $workers} {incr j} {
         set log [slurp $run/w$j.log]
         if {[job_rc $run w$j] ne "0"} { puts stderr "w$j: ngspice exit [job_rc $run w$j]"; incr bad }
         incr miss [collect $log $part($j) $corners $n $table [file join $out results]]
     }
+    foreach c $split { merge_parts [file join $out results] $corners $table $c }
     set ttot [expr {([clock milliseconds]-$t0)/1000.0}]
-    set msg [format "char: %d cells x %d corners, %dx%d tables, %d ngspice processes: last started %.1f s, wall %.1f s, total %.1f s, %d failed measurements" \
-        [llength $cells] [llength $corners] $n $n $jobs $tgen $tsim $ttot $miss]
+    set msg [format "char: %d cells x %d corners, %dx%d tables, %d ngspice processes (%d at once): last started %.1f s, wall %.1f s, total %.1f s, %d failed measurements" \
+        [llength $cells] [llength $corners] $n $n $workers [expr {min($jobs, $workers)}] $tgen $tsim $ttot $miss]
     puts $msg
     spit [file join $out last_run.txt] "$msg\n"
     return [expr {$bad ? 1 : 0}]

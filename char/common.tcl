@@ -18,15 +18,27 @@ set ::CORNERS {
 }
 
 # Settle time after each input ramp of a char.tcl table point: S0 ns +
-# K ns/pF x load, set at the CI corner of the same process class (generous
-# for the weakest DML complementary networks: dmlnor2af_2's 2-stack of 0.42
-# pFETs into a drive-2 output needs 1.1 ns to finish a 20-80 % rise at ss
-# with the smallest load, so ss starts at 1.3 ns); any other corner scales both
-# by its hd neighbour's slowdown against that corner (cells.tcl hd_slowdown).
+# K ns/pF x load, set at the CI corner of the same process class, with room
+# for the slowest sensitising state of any cell: xor4_1's A falling with
+# B=1 C=D=0 ripples through all three stages, 50 % out after 0.62 ns at tt
+# and 0.99 ns at ss with the smallest load, 80 % some 0.06 / 0.09 ns later
+# (at tt 0.6 ns was too short), and dmlnor2af_2's 2-stack of 0.42 pFETs
+# into a drive-2 output needs 1.1 ns to finish a 20-80 % rise at ss. Any
+# other corner scales both by its hd neighbour's slowdown against that
+# corner (cells.tcl hd_slowdown).
 set ::SETTLE {
-    tt_025C_1v80 {0.6 120.0}
-    ss_100C_1v60 {1.3 220.0}
+    tt_025C_1v80 {1.0 120.0}
+    ss_100C_1v60 {1.6 220.0}
 }
+# gmin (S): ngspice puts it across every pn junction and, at its default
+# 1e-12 S, carries 1.8 pA per reverse-biased junction at 1.8 V: more than a
+# cell's real leakage (inv_1 at tt: 0.12 pA with A low). The leakage states
+# (DC op) run at LEAK_GMIN, where the result no longer depends on gmin
+# (1e-15 and 1e-18 agree within 3 % on inv_1, xor2_1, xor3_1, DML nand/nor,
+# both CI corners); transients keep the default.
+set ::TRAN_GMIN 1e-12
+set ::LEAK_GMIN 1e-18
+
 proc settle_ref {p} { return [expr {$p eq "ss" ? "ss_100C_1v60" : "tt_025C_1v80"}] }
 
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }

@@ -35,25 +35,22 @@ proc hd_header {corner} {
     return $r
 }
 
-# hd cell areas (for the area placeholder)
-proc hd_areas {corner} {
-    set r {}; set cur ""
-    set fh [open [hd_lib_file $corner]]
-    while {[gets $fh line] >= 0} {
-        if {[regexp {^\s*cell \("sky130_fd_sc_hd__(\w+)"\)} $line -> cur]} continue
-        if {$cur ne "" && [regexp {^\s*area\s*:\s*([0-9.]+)} $line -> a]} { dict set r $cur $a; set cur "" }
-    }
-    close $fh
-    return $r
-}
-
-proc cell_area {cell hd corner} {
-    # the layout's LEF SIZE (merged LEF named by BATIK_LEF, default lib/batik.lef)
+# Area = the LEF SIZE width x height of the cell's MACRO (merged LEF named
+# by BATIK_LEF, default lib/batik.lef).
+proc cell_area {cell} {
     set lef [env_or BATIK_LEF [file join $::ROOT lib batik.lef]]
-    if {[file exists $lef] && [regexp "MACRO batik__$cell\\s.*?SIZE\\s+(\[0-9.\]+)\\s+BY\\s+(\[0-9.\]+)" [slurp $lef] -> w h]} {
-        return [list [expr {$w*$h}] "LEF SIZE"]
+    lassign [lef_size $lef $cell] w h
+    return [expr {$w*$h}]
+}
+proc lef_size {lef cell} {
+    if {![file exists $lef]} { error "liberty: no LEF $lef (build it first: make lef)" }
+    set t [slurp $lef]
+    set i [string first "MACRO batik__$cell\n" $t]
+    set e [string first "END batik__$cell\n" $t [expr {max($i,0)}]]
+    if {$i < 0 || $e < 0 || ![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [string range $t $i $e] -> w h]} {
+        error "liberty: no SIZE for batik__$cell in $lef (build the LEF first: make lef)"
     }
-    error "liberty: no SIZE for batik__$cell in $lef (build the LEF first: make lef)"
+    return [list $w $h]
 }
 
 # Liberty function syntax: "X==Y" is not Liberty; write !(X^Y).
@@ -79,6 +76,8 @@ proc table {ind name tpl i1 i2 rows} {
 proc write_lib {corner resdir outdir} {
     lassign [dict get $::CORNERS $corner] p temp vdd
     set H [hd_header $corner]
+    # one slew limit for the whole file: the header's, on every pin
+    set mt [dict get $H default_max_transition]
     set thr [hd_thresholds $corner]
     # the library cells' results only: a reused build/ may hold stale ones
     set files {}
@@ -91,7 +90,14 @@ proc write_lib {corner resdir outdir} {
     set n ""
     set o "/* $lib.lib -- written by char/liberty.tcl from batik's own ngspice runs\n"
     append o "   (char/char.tcl: sky130 models, corner $p, [format %g $temp] C, [format %.2f $vdd] V).\n"
-    append o "   Header in the style of sky130_fd_sc_hd__$corner.lib. */\n"
+    append o "   Header in the style of sky130_fd_sc_hd__$corner.lib.\n"
+    append o "   Timing: one arc per input pin and sense; each entry is the worst over every input state\n"
+    append o "   in which that pin switches the output that way (all of them simulated).\n"
+    append o "   internal_power: energy per output edge from the supply charge in the edge window x VDD,\n"
+    append o "   minus C_load VDD^2 / 2 (the switching part, which the timer adds); mean over the states.\n"
+    append o "   Leakage: DC operating point per static input state, gmin [format %g $::LEAK_GMIN] S (char/README.md).\n"
+    append o "   DML cells (dont_use): leakage in static mode only; CLK arcs assume the data inputs\n"
+    append o "   move with CLK, as in a DML chain (comment at each DML output pin). */\n"
     append o "library (\"$lib\") {\n"
     append o "    technology(\"cmos\");\n    delay_model : \"table_lookup\";\n"
     append o "    bus_naming_style : \"%s\[%d\]\";\n"
@@ -125,7 +131,7 @@ proc write_lib {corner resdir outdir} {
             append o "    lu_table_template (\"$tpl\") {\n        variable_1 : \"input_net_transition\";\n        variable_2 : \"total_output_net_capacitance\";\n        index_1([lrow $i1]);\n        index_2([lrow $i2]);\n    }\n"
             append o "    power_lut_template (\"$ptpl\") {\n        variable_1 : \"input_transition_time\";\n        variable_2 : \"total_output_net_capacitance\";\n        index_1([lrow $i1]);\n        index_2([lrow $i2]);\n    }\n"
         }
-        append body [write_cell $r $corner $tpl $ptpl]
+        append body [write_cell $r $corner $tpl $ptpl $mt]
     }
     append o $body "}\n"
     file mkdir $outdir
@@ -133,24 +139,106 @@ proc write_lib {corner resdir outdir} {
     return [file join $outdir $lib.lib]
 }
 
-proc write_cell {r corner tpl ptpl} {
+# Element-wise reduction of equally shaped tables (lists of rows): max or
+# mean; a NaN (failed measurement) anywhere in a position gives NaN there.
+proc tab_reduce {tabs op} {
+    set out {}
+    set nr [llength [lindex $tabs 0]]
+    for {set i 0} {$i < $nr} {incr i} {
+        set row {}
+        set nc [llength [lindex $tabs 0 $i]]
+        for {set j 0} {$j < $nc} {incr j} {
+            set vs [lmap t $tabs {lindex $t $i $j}]
+            if {[has_nan [list $vs]]} { lappend row NaN; continue }
+            lappend row [expr {$op eq "max" ? [::tcl::mathfunc::max {*}$vs] : [::tcl::mathop::+ {*}$vs]/double([llength $vs])}]
+        }
+        lappend out $row
+    }
+    return $out
+}
+
+# Tables of a group of per-state arcs: timing entries the worst (max) over
+# the states, power entries their mean.
+proc group_tables {arcs g} {
+    set ms [lmap j [dict get $g members] {lindex $arcs $j}]
+    set t {}
+    foreach key {cell_rise cell_fall trans_rise trans_fall} { dict set t $key [tab_reduce [lmap a $ms {dict get $a tables $key}] max] }
+    foreach key {energy_rise energy_fall} { dict set t $key [tab_reduce [lmap a $ms {dict get $a tables $key}] mean] }
+    return $t
+}
+
+# Linear interpolation of Y over the ascending X at x (end segments extended).
+proc interp1 {xs ys x} {
+    set n [llength $xs]
+    set k 0
+    while {$k < $n-2 && $x > [lindex $xs $k+1]} { incr k }
+    set x0 [lindex $xs $k]; set x1 [lindex $xs $k+1]
+    set y0 [lindex $ys $k]; set y1 [lindex $ys $k+1]
+    return [expr {$y0 + ($y1-$y0)*($x-$x0)/($x1-$x0)}]
+}
+
+# max_capacitance of an output: the smallest load at which one of its
+# transition tables (TRANS: list of tables, rows per index_1 slew) reaches
+# MT, at every input slew the library allows (the table's slews up to MT,
+# and MT itself, interpolated between rows), found by linear interpolation
+# along the load axis; the largest load of the table when none reaches MT
+# there (the cell was not characterised beyond it). Rounded down to the
+# 1e-7 pF the file writes, so that the written limit stays on the safe side.
+proc max_cap {trans i1 i2 mt} {
+    set slews [lmap x $i1 {expr {$x <= $mt ? $x : [continue]}}]
+    if {$mt <= [lindex $i1 end]} { lappend slews $mt }
+    set best [lindex $i2 end]
+    foreach t $trans {
+        foreach s $slews {
+            # the row at slew s: interpolate every load column along index_1
+            set ncol [llength $i2]
+            set row {}
+            for {set j 0} {$j < $ncol} {incr j} { lappend row [interp1 $i1 [lmap r $t {lindex $r $j}] $s] }
+            if {[lindex $row 0] >= $mt} {
+                error "output transition [lindex $row 0] ns at the smallest load already exceeds max_transition $mt ns (slew $s ns)"
+            }
+            for {set j 1} {$j < $ncol} {incr j} {
+                if {[lindex $row $j] >= $mt} {
+                    set y0 [lindex $row $j-1]; set y1 [lindex $row $j]
+                    set x0 [lindex $i2 $j-1]; set x1 [lindex $i2 $j]
+                    set best [expr {min($best, $x0 + ($x1-$x0)*($mt-$y0)/($y1-$y0))}]
+                    break
+                }
+            }
+        }
+    }
+    return [expr {floor($best*1e7)/1e7}]
+}
+
+proc write_cell {r corner tpl ptpl mt} {
     set cell [dict get $r cell]
     set s [dict get $r static_clk]
     set out [dict get $r output]
     set i1 [dict get $r index_1]; set i2 [dict get $r index_2]
-    lassign [cell_area $cell [dict get $r hd] $corner] area asrc
+    set area [cell_area $cell]
     set o "\n    cell (\"batik__$cell\") {\n"
-    append o "        area : [format %.4f $area]; /* $asrc */\n"
-    # leakage per state; the cell value is the mean over static-mode states
+    append o "        area : [format %.4f $area]; /* LEF SIZE */\n"
+    # drives of one function share a footprint (OpenROAD may swap them)
+    append o "        cell_footprint : \"batik__[regsub {_\d+$} $cell {}]\";\n"
+    if {$s ne "-"} {
+        # a mapper reads the static-mode function and would leave CLK
+        # floating: DML cells are instantiated on purpose only (README)
+        append o "        dont_use : true;\n"
+    }
+    # Leakage per static state (DC op at LEAK_GMIN, common.tcl). DML cells:
+    # only the static-mode states (CLK at its static level); with CLK at the
+    # precharge level the precharge device fights the evaluating network in
+    # an unheaded/unfooted cell (dmlnand2b_1 at tt, A=B=0, CLK=1: ~0.3 mW),
+    # and that level belongs to the dynamic mode, whose energy the CLK arc's
+    # internal_power holds. cell_leakage_power is the mean of the listed states.
     set sum 0.0; set cnt 0
     set lk ""
     foreach l [dict get $r leakage] {
         lassign $l st v
+        if {$s ne "-" && [dict get $st CLK] != $s} continue
         if {[has_nan [list [list $v]]]} { puts stderr "$corner $cell: leakage for $st failed"; continue }
-        set terms {}
-        foreach {k b} $st { lappend terms [expr {$b ? $k : "!$k"}] }
-        append lk "        leakage_power () {\n            value : [lf $v];\n            when : \"[join $terms &]\";\n        }\n"
-        if {$s eq "-" || [dict get $st CLK] == $s} { set sum [expr {$sum+$v}]; incr cnt }
+        append lk "        leakage_power () {\n            value : [lf $v];\n            when : \"[state_when $st]\";\n        }\n"
+        set sum [expr {$sum+$v}]; incr cnt
     }
     append o "        cell_leakage_power : [lf [expr {$cnt ? $sum/$cnt : 0}]];\n$lk"
     foreach {pn type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
@@ -175,42 +263,62 @@ proc write_cell {r corner tpl ptpl} {
         append o "        pin (\"$pin\") {\n            direction : \"input\";\n"
         append o "            capacitance : [lf [expr {($rc+$fc)/2}]];\n            rise_capacitance : [lf $rc];\n            fall_capacitance : [lf $fc];\n"
         append o "            clock : \"false\";\n            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
-        append o "            max_transition : [lf [lindex $i1 end]];\n        }\n"
+        append o "            max_transition : [lf $mt];\n        }\n"
     }
+    set arcs [dict get $r arcs]
+    set tgroups [timing_groups $arcs $s]
+    set tt {}
+    set trans {}
+    foreach g $tgroups {
+        set t [group_tables $arcs $g]
+        lappend tt $t
+        foreach key {trans_rise trans_fall} {
+            if {![has_nan [dict get $t $key]]} { lappend trans [dict get $t $key] }
+        }
+    }
+    if {[catch {max_cap $trans $i1 $i2 $mt} mc]} { error "liberty: $corner $cell: $mc" }
     append o "        pin (\"$out\") {\n            direction : \"output\";\n"
     append o "            function : \"[lib_function [dict get $r function]]\";\n"
-    if {$s ne "-"} { append o "            /* DML: function in static mode (CLK held [expr {$s ? {high} : {low}}]); CLK arcs = dynamic-mode precharge/evaluate */\n" }
-    append o "            max_capacitance : [lf [lindex $i2 end]];\n            max_transition : [lf [lindex $i1 end]];\n"
+    if {$s ne "-"} {
+        append o "            /* DML: function in static mode (CLK held [expr {$s ? {high} : {low}}]). The CLK arcs are the dynamic mode's\n"
+        append o "               precharge and evaluate edges, measured with the data inputs moving with CLK (to a DML\n"
+        append o "               driver's precharge state and back); they hold only where the data inputs do that. */\n"
+    }
+    append o "            max_capacitance : [format %.7f $mc];\n            max_transition : [lf $mt];\n"
     append o "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n            power_down_function : \"(!VPWR + VGND)\";\n"
     set ind "                "
-    foreach a [dict get $r arcs] {
-        set t [dict get $a tables]
-        set w [dict get $a when]
+    foreach g [power_groups $arcs $s] {
+        set t [group_tables $arcs $g]
+        set w [dict get $g when]
         set pw ""
         foreach {grp key} {rise_power energy_rise fall_power energy_fall} {
-            if {[has_nan [dict get $t $key]]} { puts stderr "$corner $cell [dict get $a pin]: $grp dropped (failed measurement)"; continue }
+            if {[has_nan [dict get $t $key]]} { puts stderr "$corner $cell [dict get $g pin]: $grp dropped (failed measurement)"; continue }
             append pw [table $ind $grp $ptpl $i1 $i2 [dict get $t $key]]
         }
         if {$pw ne ""} {
-            append o "            internal_power () {\n                related_pin : \"[dict get $a pin]\";\n"
+            append o "            internal_power () {\n                related_pin : \"[dict get $g pin]\";\n"
             if {$w ne ""} { append o "                when : \"$w\";\n" }
             append o $pw "            }\n"
         }
+    }
+    foreach g $tgroups t $tt {
+        set w [dict get $g when]
         set tm ""
         foreach {dir} {rise fall} {
             if {[has_nan [dict get $t cell_$dir]] || [has_nan [dict get $t trans_$dir]]} {
-                puts stderr "$corner $cell [dict get $a pin] ([dict get $a sense] $w): cell_$dir/${dir}_transition dropped (failed measurement)"
+                puts stderr "$corner $cell [dict get $g pin] ([dict get $g sense] $w): cell_$dir/${dir}_transition dropped (failed measurement)"
                 continue
             }
             append tm [table $ind cell_$dir $tpl $i1 $i2 [dict get $t cell_$dir]]
             append tm [table $ind ${dir}_transition $tpl $i1 $i2 [dict get $t trans_$dir]]
         }
         if {$tm eq ""} continue
-        append o "            timing () {\n                related_pin : \"[dict get $a pin]\";\n"
-        append o "                timing_sense : \"[dict get $a sense]\";\n                timing_type : \"combinational\";\n"
-        if {$w ne ""} { append o "                when : \"$w\";\n                sdf_cond : \"[string map {& " && " ! ~} $w]\";\n" }
-        if {[dict get $a kind] eq "clk"} {
-            set pre [join [lmap {q b} [dict get $a pre] {expr {$b ? $q : "!$q"}}] &]
+        append o "            timing () {\n                related_pin : \"[dict get $g pin]\";\n"
+        append o "                timing_sense : \"[dict get $g sense]\";\n                timing_type : \"combinational\";\n"
+        if {$w ne ""} { append o "                when : \"$w\";\n                sdf_cond : \"[string map {& " && " | " || " ! ~} $w]\";\n" }
+        if {[dict get $g kind] eq "clk"} {
+            set a [lindex $arcs [lindex [dict get $g members] 0]]
+            set pre [state_when [dict get $a pre]]
             append o "                /* dynamic mode: CLK to precharge level and back to evaluate; the data inputs move with CLK to $pre (a DML driver's precharge state) and back */\n"
         }
         append o $tm "            }\n"

@@ -11,6 +11,7 @@
 # per cell; exit status 1 if any FAIL.
 source [file join [file dirname [info script]] char.tcl]
 source [file join [file dirname [info script]] libparse.tcl]
+source [file join [file dirname [info script]] liberty.tcl]
 
 proc recheck_main {argv} {
     set tol 0.10
@@ -44,7 +45,14 @@ proc recheck_main {argv} {
             set x2 [expr {([lindex $i2 $m-1]+[lindex $i2 $m])/2.0}]
             set ::IDX_OVERRIDE($cell,$c) [list [list $x1] [list $x2]]
             dict set pick $c $cell [list $chosen $x1 $x2]
-            if {$cell ni $cells} { lappend cells $cell }
+            # the states of the arc's group: one bench each (units cell#k)
+            set arcs [cell_arcs $cell [dict get $table $cell]]
+            foreach g [timing_groups $arcs [dict get $table $cell static_clk]] {
+                if {[dict get $g pin] eq [dict get $chosen related_pin] && [dict get $g sense] eq [dict get $chosen timing_sense]
+                        && [dict get $g when] eq [dict get $chosen when]} {
+                    foreach k [dict get $g members] { if {"$cell#$k" ni $cells} { lappend cells $cell#$k } }
+                }
+            }
         }
     }
     set out [file join $::ROOT build char recheck]
@@ -62,10 +70,20 @@ proc recheck_main {argv} {
     foreach c $corners {
         foreach cell [dict keys [dict get $pick $c]] {
             lassign [dict get $pick $c $cell] arc x1 x2
-            set r [slurp [file join $out results $c $cell.dict]]
+            # the Liberty arc is the worst over its states: every state of
+            # its (pin, sense) group was re-simulated; take the worst the same way
             set sim ""
-            foreach a [dict get $r arcs] {
-                if {[dict get $a pin] eq [dict get $arc related_pin] && [dict get $a when] eq [dict get $arc when]} { set sim $a; break }
+            set ra {}
+            set members {}
+            foreach u $cells {
+                if {[unit_cell $u] ne $cell} continue
+                set f [file join $out results $c $u.part]
+                if {![file exists $f]} continue
+                lappend members [llength $ra]
+                lappend ra {*}[dict get [slurp $f] arcs]
+            }
+            if {[llength $ra]} {
+                set sim [dict create tables [group_tables $ra [dict create members $members]]]
             }
             set what "[dict get $arc related_pin]->[dict get $arc pin][expr {[dict get $arc when] ne {} ? " when [dict get $arc when]" : {}}] slew [format %.4f $x1] load [format %.5f $x2]"
             if {$sim eq ""} { puts "FAIL recheck $c $cell: arc $what not re-simulated"; incr bad; continue }

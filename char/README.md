@@ -18,7 +18,8 @@ Cell list, functions, static CLK level and hd neighbour come from `cells/hd_neig
 | `corners_all.tcl` | `make corners`: every hd corner, one child per corner in parallel (`CORNER_JOBS`) → `build/corners/`, verdicts → `reports/corners_all.txt` |
 | `bench.sh` | `make bench`: wall time, all cores vs `taskset -c 0,1` → `reports/char_bench.txt` |
 
-Run: `tclsh char/char.tcl [-n 7|5] [-jobs N] [-cells "a b"]` then `tclsh char/liberty.tcl`;
+Run: `tclsh char/char.tcl [-n 7|5] [-jobs N] [-cells "a b"]` then `tclsh char/liberty.tcl`
+(`-n`: points per table axis, make's `CHAR_POINTS`; `-jobs`: processes at once, `CHAR_JOBS`);
 test: `tests/run tests/test_char.sh`.
 
 ## How the two CI corners share one ngspice session
@@ -35,7 +36,14 @@ test: `tests/run tests/test_char.sh`.
 * `reports/corners.txt`: inverter delays of the one-session method equal fresh loads of the
   kit library per corner (worst 0.0016 %); model load 0.01 s for both corners vs 2.8 s per
   corner for the kit library.
-* `char.tcl`: one ngspice process per worker; its driver deck `source`s one circuit per
+* `char.tcl`: one ngspice process per timing arc (126 for the 21 cells), `-jobs N` of
+  them at once (make: `CHAR_JOBS`, the core count). ngspice steps one transient for every
+  bench of a circuit, so each bench's edges shrink the steps of all the others and the
+  cost grows faster than the bench count (xor4_1, 4 table points at tt: 32 benches in one
+  circuit 38 s, 8 benches 6.9 s, one 0.47 s); with one bench a circuit an arc's figures
+  also no longer depend on which benches share its circuit. Char of the 21 cells at both
+  corners, with every sensitising state (126 arcs, 82 before): 108 s wall on 8 cores,
+  13.3 CPU-minutes. Each process's driver deck `source`s one circuit per
   corner, each including only its own corner's per-geometry cards, so every model card is
   parsed once per session. `CHAR_ONEDECK=1` puts both corners in one circuit instead
   (same results within 0.3 %, about 2x slower because each transient also simulates the
@@ -53,26 +61,63 @@ test: `tests/run tests/test_char.sh`.
 
 ## Benches and measurements
 
-* Arcs: for each input, side-input assignments from the function in the tsv; a binate
-  pin gets one arc per sense (`when` condition in the Liberty). DML cells: data arcs with
-  CLK at `static_clk`; one CLK→out arc (CLK static → precharge → static: the precharge
-  and the evaluate edge). As in a DML chain (the dynamic mode of char/dml.tcl), the data
+* Arcs: every sensitising state is simulated. For each data input, every assignment
+  of the other inputs (CLK at its static level in a DML cell) under which the input
+  switches the output is one bench (`cell_arcs`, cells.tcl): xor3_1 has 4 per input,
+  xor4_1 8, eq2_1 4. The Liberty holds one timing arc per pin and sense, as hd writes
+  its XOR cells, and each of its entries (cell_rise, cell_fall, both transitions) is
+  the worst (largest) over that sense's states (`timing_groups`, liberty.tcl
+  `group_tables`), so that a timer never sees a state faster than the real worst.
+  Static cells: no `when`; DML data arcs: `when` = their state (CLK at the static
+  level). tests/test_libtruth.tcl enumerates each function itself and checks that
+  every state has a group, was simulated, and lies at or under the table at every
+  entry. Cells with more than 8 arcs run one ngspice process per input pin (a fixed
+  rule, so the results do not depend on the core count; `merge_parts`).
+* DML CLK arc (one per cell): CLK static → precharge → static (the precharge and the
+  evaluate edge). As in a DML chain (the dynamic mode of char/dml.tcl), the data
   inputs move with CLK, on the same ramp, from the `when` state (evaluating to the
-  non-precharge value) to the precharge state of a DML driver (`prech_state`, cells.tcl:
-  Type-A inputs low, Type-B high) and back. Held at the `when` state, the evaluating
-  network of an unheaded/unfooted cell fights the precharge device and the output
-  stops part-way (dmlnand2b_1 tt, A=0 B=1 CLK=1: Y = 0.39 V DC).
+  non-precharge value) to the precharge state of a DML driver (`prech_state`,
+  cells.tcl: Type-A inputs low, Type-B high) and back. **The CLK arcs hold only
+  where the data inputs do that** (a DML gate driven by DML gates of the other type);
+  the Liberty says so at each DML output pin. Held at the `when` state instead, the
+  evaluating network of an unheaded/unfooted cell fights the precharge device and
+  the output stops part-way (dmlnand2b_1 tt, A=0 B=1 CLK=1: Y = 0.39 V DC).
 * One DUT per arc, every input on its own PWL source, own supply source, load capacitor.
   The 7x7 (or 5x5, `-n 5`) points of the hd neighbour's index tables (same corner; the last
   cell of an `a+b+c` neighbour) are visited by `alter` of loads and input waveforms between
   short transients (each run holds one point per arc).
 * Input ramp: linear, 20–80 % time = index_1 (thresholds read from the hd header: delay
   50 %, slew 20–80 %, derate 1). Delay 50 %→50 %.
-* Energy per output edge: supply charge over the edge window × VDD − ½ C_load VDD²
-  (the hd split; OpenSTA adds ½CV² per transition as switching power).
-* Pin capacitance: input-source charge over each edge / VDD, smallest load, middle slew.
-* Leakage: `op` per input state (all states, CLK included); `cell_leakage_power` is the
-  mean over static-mode states.
+* Energy convention (internal_power, pJ per output edge): the supply's charge over
+  the edge's window × VDD − ½ C_load VDD² (the hd split: OpenSTA adds ½CV² per
+  output transition as switching power, so the table holds the cell's own part, short
+  circuit and internal nodes, and may go negative where input charge returns to the
+  supply). Static cells: one internal_power group per input pin, no `when`, the mean
+  over all of that pin's sensitising states; DML cells: one per timing arc, under its
+  `when`.
+* Pin capacitance: input-source charge over each edge / VDD, smallest load, middle slew,
+  the mean over the pin's benches.
+* Leakage: a DC operating point (`op`) per input state, supply current × VDD. ngspice
+  puts `gmin` (default 1e-12 S) across every pn junction; at 1.8 V that is 1.8 pA per
+  reverse-biased junction, more than the devices leak (inv_1 at tt: 0.12 pA with A
+  low), so the default reports gmin, not the cell (and ss, at a lower VDD, came out
+  below tt). The leakage states therefore run at `gmin = 1e-18` (`LEAK_GMIN`,
+  common.tcl; the transients keep 1e-12): 1e-15 and 1e-18 agree within 3 % on
+  inv_1, xor2_1, xor3_1, dmlnand2b_1 and dmlnor2af_1 at both corners, so the figure
+  is the devices'. DML cells list only their static-mode states (CLK at its static
+  level): with CLK at the precharge level the precharge device fights the evaluating
+  network of an unheaded/unfooted cell (dmlnand2b_1 at tt, A=B=0, CLK=1: 0.3 mW),
+  which is dynamic-mode current, not leakage (its energy is in the CLK arc's
+  internal_power). `cell_leakage_power` is the mean over the listed states.
+* Limits: every pin's `max_transition` is the header's `default_max_transition` (the
+  hd header's, 1.5 ns at both CI corners). `max_capacitance` of an output is the
+  smallest load at which one of its transition tables reaches max_transition, at any
+  input slew the library allows (the table's slews up to max_transition, and
+  max_transition itself), by linear interpolation along the load axis, rounded down;
+  the table's largest load when no transition reaches the limit there.
+* Attributes: `cell_footprint "batik__FUNCTION"` (drives of one function share it, so
+  OpenROAD may swap them); DML cells `dont_use : true` (a mapper reads their
+  static-mode function and would leave CLK floating; instantiate them on purpose).
 * Settle time after each input ramp: `::SETTLE` (common.tcl), set at the CI corners; other
   corners scale it by the hd library's slowdown against the CI corner of their process
   class (`hd_slowdown`, cells.tcl; 1 at the CI corners).
@@ -82,7 +127,8 @@ test: `tests/run tests/test_char.sh`.
   tests/test_char.sh checks with OpenSTA that every DML cell is timed from CLK rise and
   fall (planted: tests/cases/char/no_clk_arc.lib).
 
-## Known limits
+## Area
 
-* Area: `build/cells/NAME/NAME.lef` SIZE when the layout exists, otherwise the hd
-  neighbour's area, marked `TODO placeholder` in the Liberty comment.
+`area` is the width × height of the cell's LEF SIZE (`BATIK_LEF`, make passes
+build/lef/batik.lef); the writer stops if a cell has no SIZE. tests/test_libtruth.tcl
+compares every cell of both files with the LEF.
