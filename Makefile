@@ -1,5 +1,7 @@
 # batik -- top-level build. Plain Make variables, as ORFS platforms do.
-#   make        set up, build every cell and every view, copy the small views to lib/
+#   make        set up, build every cell and every view into build/, then say
+#               whether the committed lib/ equals them (it writes no tracked file)
+#   make lib    copy the regenerated small views to lib/ (to commit them)
 #   make test   everything `make` builds, then every test (tests/run)
 PDK_ROOT  ?= /opt/pdk
 export PDK_ROOT
@@ -9,20 +11,35 @@ CELLS     := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
 # start the longest builds last
 BIGFIRST  := $(shell for f in cells/*.spice; do echo "$$(grep -ci '^[xm]' $$f) $$(basename $$f .spice)"; done | sort -k1,1nr -k2 | cut -d' ' -f2)
 NPROC     := $(shell nproc)
+# characterisation: CHAR_POINTS points per table axis (the hd neighbour's 7,
+# or 5 for a quicker look); CHAR_JOBS ngspice processes at once (one cell
+# each, so the results do not depend on it)
+CHAR_POINTS ?= 7
+CHAR_JOBS   ?= $(NPROC)
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the generator's own stages: a change to one of them rebuilds every cell
 GEN_TCL   := $(filter-out batik/lef.tcl batik/pex.tcl batik/rcx.tcl,$(wildcard batik/*.tcl))
 MAGS      := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/batik__$(c).mag)
+GDSS      := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/batik__$(c).gds)
 LIBS      := $(BUILD)/lib/batik__tt_025C_1v80.lib $(BUILD)/lib/batik__ss_100C_1v60.lib
 MAKEFLAGS += --no-print-directory
 # a failed stage leaves no half-written output behind
 .DELETE_ON_ERROR:
 
-.PHONY: all setup cells views lef pex liberty verilog lib report datasheet dml \
+.PHONY: all setup cells views lef pex liberty verilog gds lib libcheck report datasheet dml \
         block corners corners-report func test bench chain decoder clean ci-report
 all: setup
 	@$(MAKE) -j$(NPROC) cells
-	@$(MAKE) lib report
+	@$(MAKE) views
+	@$(MAKE) libcheck
+
+# every view of every cell, into build/ (one stage after the other: Magic
+# locks the .mag files it opens)
+views:
+	@$(MAKE) lef
+	@$(MAKE) pex
+	@$(MAKE) verilog
+	@$(MAKE) gds
 
 setup:
 	@bash scripts/setup.sh
@@ -58,14 +75,24 @@ $(BUILD)/pex/ok: $(MAGS) batik/pex.tcl batik/rcx.tcl | $(BUILD)/lef/batik.lef
 
 # Liberty at the two CI corners from ngspice on the extracted netlists
 liberty: $(LIBS)
-$(LIBS) &: $(BUILD)/pex/ok $(BUILD)/lef/batik.lef $(wildcard char/*.tcl) cells/hd_neighbours.tsv
+# (the scripts the char and Liberty stages source, as tests/test_char.sh lists them)
+CHAR_SRC  := char/char.tcl char/cells.tcl char/common.tcl char/models.tcl char/liberty.tcl
+$(LIBS) &: $(BUILD)/pex/ok $(BUILD)/lef/batik.lef $(CHAR_SRC) cells/hd_neighbours.tsv
 	@echo "[char] $(words $(CELLS)) cells x 2 corners"
-	@NETLIST_DIR=$(abspath $(BUILD)/netlists) BATIK_LEF=$(abspath $(BUILD)/lef/batik.lef) tclsh char/char.tcl -n 7
+	@NETLIST_DIR=$(abspath $(BUILD)/netlists) BATIK_LEF=$(abspath $(BUILD)/lef/batik.lef) tclsh char/char.tcl -n $(CHAR_POINTS) -jobs $(CHAR_JOBS)
 	@BATIK_LEF=$(abspath $(BUILD)/lef/batik.lef) tclsh char/liberty.tcl
 
 verilog: $(BUILD)/lib/batik.v
 $(BUILD)/lib/batik.v: $(LIBS) char/verilog.tcl
 	@tclsh char/verilog.tcl $@ -lib $(BUILD)/lib/batik__tt_025C_1v80.lib
+
+# one GDS of the library (ORFS ADDITIONAL_GDS), from the cells' own GDS
+gds: $(BUILD)/gds/batik.gds
+$(BUILD)/gds/batik.gds: $(MAGS) batik/gds.py
+	@mkdir -p $(BUILD)/gds
+	@klayout -b -r batik/gds.py -rd out=$(abspath $@) -rd cells="$(abspath $(GDSS))" > $(BUILD)/gds/gds.log 2>&1 \
+	  || { grep -h GDSERROR $(BUILD)/gds/gds.log; rm -f $@; exit 1; }
+	@echo "[gds] $@"
 
 # the small committed views: lib/ equals what this target regenerates
 lib: $(BUILD)/lef/batik.lef $(LIBS) $(BUILD)/lib/batik.v
@@ -73,18 +100,27 @@ lib: $(BUILD)/lef/batik.lef $(LIBS) $(BUILD)/lib/batik.v
 	@cp $(BUILD)/lef/batik.lef $(LIBS) $(BUILD)/lib/batik.v lib/
 	@echo "[lib] lib/batik.lef lib/batik.v lib/batik__*.lib"
 
+# does the committed lib/ equal the views just built? (as tests/test_lib.sh
+# judges: LEF exact, Liberty and Verilog within 2 %); says so, changes nothing
+libcheck:
+	@for p in "batik.lef 0" "batik__tt_025C_1v80.lib 0.02" "batik__ss_100C_1v60.lib 0.02" "batik.v 0.02"; do \
+	  set -- $$p; src=$(BUILD)/lef/$$1; case $$1 in *.lef) ;; *) src=$(BUILD)/lib/$$1 ;; esac; \
+	  if tclsh tests/libcmp.tcl lib/$$1 $$src $$2 >/dev/null; then echo "[lib] lib/$$1 = $$src"; \
+	  else echo "[lib] lib/$$1 differs from $$src: make lib, then commit lib/"; fi; done
+	@echo "[views] LEF build/lef/batik.lef, Liberty build/lib/batik__{tt_025C_1v80,ss_100C_1v60}.lib, Verilog build/lib/batik.v, GDS build/gds/batik.gds"
+
 # --- reports
 report:
 	@tclsh scripts/report.tcl > reports/cells.tsv.new && mv reports/cells.tsv.new reports/cells.tsv
 	@echo "[report] reports/cells.tsv"
 
-datasheet: lib
-	@tclsh scripts/datasheet.tcl -lib $(BUILD)/lib/batik__tt_025C_1v80.lib -lef lib/batik.lef -cells $(BUILD)/cells
+datasheet: $(BUILD)/lef/batik.lef $(LIBS)
+	@tclsh scripts/datasheet.tcl -lib $(BUILD)/lib/batik__tt_025C_1v80.lib -lef $(BUILD)/lef/batik.lef -cells $(BUILD)/cells
 
 dml: $(BUILD)/pex/ok
 	@tclsh char/dml.tcl -netlists $(abspath $(BUILD)/netlists)
 
-block: lib
+block: $(BUILD)/lef/batik.lef $(LIBS) $(BUILD)/gds/batik.gds
 	@bash flow/run.sh
 
 # every corner the hd library ships a Liberty for -> build/corners/ (not in CI),
@@ -109,13 +145,14 @@ test: setup
 	@scripts/stage.sh lef $(MAKE) lef
 	@scripts/stage.sh pex $(MAKE) pex
 	@scripts/stage.sh char $(MAKE) verilog
+	@scripts/stage.sh gds $(MAKE) gds
 	@NETLIST_DIR=$(abspath $(BUILD)/netlists) BATIK_LEF=$(abspath $(BUILD)/lef/batik.lef) tests/run
 
 # ordering time per cell; characterisation wall time on all cores and on 2
 # cores (the extracted netlists, as make test uses them) -> reports/char_bench.txt
 bench: $(BUILD)/pex/ok
 	@tclsh bench/order_bench.tcl
-	@NETLIST_DIR=$(abspath $(BUILD)/netlists) bash char/bench.sh 7 reports/char_bench.txt
+	@NETLIST_DIR=$(abspath $(BUILD)/netlists) bash char/bench.sh $(CHAR_POINTS) reports/char_bench.txt
 	@bash bench/build_bench.sh reports/build_bench.txt
 
 # issue 9: the 20-gate DML NAND-NOR chain and the 3-to-8 decoder, placed,

@@ -141,9 +141,10 @@ proc main {argv} {
     append t "Sites of [batik::t site] um; hd = nearest sky130_fd_sc_hd cell (a+b = the hd cells an hd netlist would use, widths summed).\n"
     append t "Liberty: [expr {$lib eq "" ? "none found (build/lib/*$corner*.lib)" : [file tail $libf]}]; hd: sky130_fd_sc_hd__$corner.lib.\n"
     append t "Cin per input in subckt order (fF). Delay: first input -> output, mean of cell_rise/cell_fall at the middle table index (slew, load given); "
-    append t "energy: same arc, mean of Liberty rise/fall internal energy at the middle index (fJ). hd figures: the hd cell's arc from the same pin at its own middle index.\n\n"
-    append t "| cell | function | pins | sites (hd) | breaks | Cin fF | delay ps (hd) | energy fJ (hd) | at slew ns / load fF | picture |\n"
-    append t "|---|---|---|---|---|---|---|---|---|---|\n"
+    append t "energy: same arc, mean of Liberty rise/fall internal energy at the middle index (fJ). hd figures: the hd cell's arc from the same pin at its own middle index.\n"
+    append t "Area um2 and leakage (cell_leakage_power, nW) from the Liberty (hd: one hd cell only); max load: the output's max_capacitance (fF), where its transition reaches max_transition.\n\n"
+    append t "| cell | function | pins | sites (hd) | area um2 (hd) | breaks | Cin fF | delay ps (hd) | energy fJ (hd) | at slew ns / load fF | leakage nW (hd) | max load fF | picture |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach r $rows {
         set n [dict get $r cell]
         set hd [dict get $r hd_cell]
@@ -165,16 +166,27 @@ proc main {argv} {
             lappend cin [fmt $c [expr {$lib eq "" ? 1 : [dict get $lib units cap_pf] * 1e3}]]
         }
         lassign [arcfig $lib batik__$n [lindex $ins 0]] d e s l
-        set hdd -; set hde -
+        set hdd -; set hde -; set hda -; set hdl -
         if {[llength [split $hd +]] == 1} {
             lassign [arcfig $hdlib sky130_fd_sc_hd__$hd [lindex $ins 0]] hdd hde
+            set hit [expr {$hdlib eq "" ? "" : [batik::lib::cell $hdlib sky130_fd_sc_hd__$hd]}]
+            if {$hit ne ""} {
+                set hda [fmt [batik::lib::attr $hit area] 1 %.2f]
+                set hdl [fmt [batik::lib::attr $hit cell_leakage_power] 1 %.4f]
+            }
+        }
+        set area -; set leak -; set maxc -
+        if {$it ne ""} {
+            set area [fmt [batik::lib::attr $it area] 1 %.2f]
+            set leak [fmt [batik::lib::attr $it cell_leakage_power] 1 %.4f]
+            set maxc [fmt [batik::lib::attr [batik::lib::pin $it [dict get $r output]] max_capacitance] [expr {[dict get $lib units cap_pf] * 1e3}]]
         }
         set png [file join $pdir $n.png]
         set pic [expr {[file exists $png] ? "\[png\]([relpath [file dirname $out] $png])" : "-"}]
         set f "[dict get $r output] = [dict get $r function]"
         if {[dict get $r static_clk] ne "-"} { append f " (static CLK=[dict get $r static_clk])" }
-        append t "| $n | `[string map {| \\|} $f]` | [join $pins { }] | [sites $w] ($hd [sites $hw]) | [breaks $spice] |"
-        append t " [join $cin /] | $d ($hdd) | $e ($hde) | $s / $l | $pic |\n"
+        append t "| $n | `[string map {| \\|} $f]` | [join $pins { }] | [sites $w] ($hd [sites $hw]) | $area ($hda) | [breaks $spice] |"
+        append t " [join $cin /] | $d ($hdd) | $e ($hde) | $s / $l | $leak ($hdl) | $maxc | $pic |\n"
     }
     file mkdir [file dirname $out]
     set fh [open $out.tmp w]; fconfigure $fh -translation lf

@@ -10,12 +10,15 @@ the usual dual-graph Euler path.
 
 ## Set-up (a fresh machine)
 
-    make          # installs what is missing, builds every cell and view, copies lib/
+    make          # installs what is missing, builds every cell and view into build/,
+                  # says whether the committed lib/ equals them; writes no tracked file
     make test     # rebuilds everything into build/, runs every test; ends with
                   # "N passed, N failed, N skipped"
 
-`.ci/run` runs `make setup` and `make test`. `make test` never writes lib/: it
-regenerates into build/ and tests/test_lib.sh compares the two. Tools expected on PATH: magic,
+`.ci/run` runs `make setup` and `make test`. Neither `make` nor `make test` writes
+lib/: they regenerate into build/ and tests/test_lib.sh compares the two; `make lib`
+copies build/'s views to lib/ when they are meant to change (then commit them).
+Tools expected on PATH: magic,
 netgen, klayout, ngspice, openroad/sta, iverilog; the kit in `$PDK_ROOT`
 (default /opt/pdk). Only Debian packages are installed by `make setup`.
 
@@ -23,6 +26,8 @@ netgen, klayout, ngspice, openroad/sta, iverilog; the kit in `$PDK_ROOT`
 
     bin/batik order FILE.spice          # column order, flips, break count
     bin/batik build FILE.spice -o DIR   # paint, route, pin: DIR/*.mag, *.gds
+    make gds         # build/gds/batik.gds: one GDS of every cell (ORFS ADDITIONAL_GDS)
+    make lib         # copy build/'s LEF, Liberty, Verilog to lib/ (to commit)
     make report      # reports/cells.tsv (after make test: DRC/LVS columns)
     make datasheet   # reports/datasheet.md, pictures in build/pictures/
     make dml         # reports/dml.tsv: DML precharge margin, retention, dyn. delay/energy
@@ -36,8 +41,9 @@ netgen, klayout, ngspice, openroad/sta, iverilog; the kit in `$PDK_ROOT`
 
 Stages of a cell (each one Magic, KLayout or ngspice process over all cells):
 `cells` (bin/batik build) -> `lef` -> `pex` (R+C extraction) -> `liberty`
-(ngspice, tt_025C_1v80 and ss_100C_1v60 in one session per worker) -> `verilog`
--> `lib` (copies to lib/).
+(ngspice, tt_025C_1v80 and ss_100C_1v60 in one session per process, one process
+per timing arc, `CHAR_JOBS` = the core count at once; `CHAR_POINTS` = 7 points per
+table axis) -> `verilog` -> `gds`. `make lib` copies the small views to lib/.
 
 ## Status
 
@@ -68,12 +74,40 @@ drops a via partly over one.
     reports/    short generated reports
     scripts/    set-up and report helpers
 
+## Views, one path each
+
+| view | path | from |
+|---|---|---|
+| LEF | `lib/batik.lef` | committed; `make` regenerates build/lef/batik.lef |
+| Liberty, typical | `lib/batik__tt_025C_1v80.lib` | committed; build/lib/ |
+| Liberty, slow | `lib/batik__ss_100C_1v60.lib` | committed; build/lib/ |
+| Verilog (specify blocks) | `lib/batik.v` | committed; build/lib/ |
+| GDS | `build/gds/batik.gds` | `make` (GDS is never committed) |
+
+tests/test_lib.sh holds lib/ equal to what `make` regenerates (LEF exactly,
+Liberty and Verilog within 2 %); `make` prints whether they are equal.
+
 ## Using batik cells in an ORFS design
 
-See flow/README.md ("Using batik cells in your own ORFS design"): set
-`ADDITIONAL_LEFS += lib/batik.lef`, `ADDITIONAL_LIBS += lib/batik__tt_025C_1v80.lib`
-and `ADDITIONAL_GDS += ` the cells' GDS from `make` (build/cells/*/*.gds; GDS is
-never committed), and instantiate `batik__NAME` cells structurally.
+In your design's `config.mk` (sky130hd platform; batik cells stand on its
+`unithd` rows between its tap cells):
+
+    export ADDITIONAL_LEFS += $(BATIK)/lib/batik.lef
+    export ADDITIONAL_LIBS += $(BATIK)/lib/batik__tt_025C_1v80.lib
+    export ADDITIONAL_GDS  += $(BATIK)/build/gds/batik.gds
+
+ORFS reads ADDITIONAL_LIBS into Yosys and ABC beside the platform's Liberty, so
+synthesis maps RTL onto batik's static cells wherever ABC finds them better on
+the Liberty's area and delay (see flow/README.md for what it picks). The DML
+cells are `dont_use : true` in the Liberty: their function there is the
+static-mode one, and a mapper that chose them would leave CLK floating. Use a
+DML cell on purpose, by instantiating `batik__dml...` in structural Verilog,
+with CLK tied to its static level (Type-A `dmlnor2a*`, `dmlxor2a_1`: 1; Type-B
+`dmlnand2b*`, `dmlxor2b_1`: 0) for static mode, or on a clock for dynamic mode;
+keep it from the resizer with `set_dont_touch` (flow/keep.tcl). Its CLK arcs
+assume that the data inputs move with CLK, as in a DML chain (char/README.md).
+For timing at the slow corner read `lib/batik__ss_100C_1v60.lib` with the hd
+`ss_100C_1v60` Liberty (flow/sta.tcl).
 
 ## Tool substitutions
 

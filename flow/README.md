@@ -59,18 +59,18 @@ power pins in the odb and the powered netlist, and LVS fails on VDD/VSS.
 
 ## Using batik cells in your own ORFS design
 
-Give ORFS batik's three views through the platform's ADDITIONAL_* variables in
-your `config.mk` (sky130hd platform: batik cells are 2.72 um high on the `unithd`
-site, with met1 rails VPWR/VGND, and the platform's tap cells stand in their rows;
-batik cells have no taps of their own):
+The same paths as README.md ("Views, one path each"), through the platform's
+ADDITIONAL_* variables in your `config.mk` (sky130hd platform: batik cells are
+2.72 um high on the `unithd` site, with met1 rails VPWR/VGND, and the platform's
+tap cells stand in their rows; batik cells have no taps of their own):
 
-    export ADDITIONAL_LEFS += $(BATIK_LEF)   # LEF of the batik cells (CLASS CORE, SITE unithd)
-    export ADDITIONAL_LIBS += $(BATIK_LIB)   # Liberty: build/lib/batik__tt_025C_1v80.lib
-    export ADDITIONAL_GDS  += $(BATIK_GDS)   # GDS of the batik cells, for the final merge
+    export ADDITIONAL_LEFS += $(BATIK)/lib/batik.lef
+    export ADDITIONAL_LIBS += $(BATIK)/lib/batik__tt_025C_1v80.lib
+    export ADDITIONAL_GDS  += $(BATIK)/build/gds/batik.gds     # from `make` (make gds)
 
-The GDS merge fails if a LEF macro has no GDS cell, so give all three for the same
-set of cells. For sign-off at the slow corner use `build/lib/batik__ss_100C_1v60.lib`
-with the hd `ss_100C_1v60` Liberty (see `flow/sta.tcl`).
+The GDS merge fails if a LEF macro has no GDS cell; build/gds/batik.gds holds every
+cell of lib/batik.lef (tests/test_gds.sh). For sign-off at the slow corner use
+`lib/batik__ss_100C_1v60.lib` with the hd `ss_100C_1v60` Liberty (see `flow/sta.tcl`).
 
 The cells (module `batik__NAME`, pins as in `cells/NAME.spice`; functions in
 `cells/hd_neighbours.tsv`):
@@ -84,12 +84,15 @@ The cells (module `batik__NAME`, pins as in `cells/NAME.spice`; functions in
 | DML xor2 | dmlxor2a_1 (Type-A), dmlxor2b_1 (Type-B) |
 | basic | inv_1, buf_1 |
 
-Yosys maps behavioural RTL to hd cells only; to use batik cells, instantiate them in
-structural Verilog (or give a structural netlist as `SYNTH_NETLIST_FILES`). Keep
-them from being resized away by marking the instances dont_touch (see `keep.tcl`,
-as a `PRE_FLOORPLAN_TCL` hook). For static-mode DML, tie each CLK to its static level
-(Type-A 1, Type-B 0); a real clock on CLK gives dynamic mode, whose precharge/evaluate
-arcs the Liberty models on the CLK pin.
+Synthesis: ORFS hands ADDITIONAL_LIBS to Yosys and ABC with the platform's Liberty,
+so ABC maps behavioural RTL onto batik's static cells where its area and delay model
+prefers them. The DML cells are `dont_use : true` (ABC reads their static-mode
+function and would leave CLK floating): instantiate them in structural Verilog, tie
+each CLK to its static level for static mode (Type-A 1, Type-B 0) or drive it with a
+clock for dynamic mode, whose precharge/evaluate arcs the Liberty models on the CLK
+pin (valid when the data inputs move with CLK, as in a DML chain). Keep hand-placed
+instances from being resized away by marking them dont_touch (see `keep.tcl`, as a
+`PRE_FLOORPLAN_TCL` hook).
 
 `make lvs` of ORFS does not work on sky130hd; use `flow/signoff_lvs.sh RESULTS_DIR OUTDIR TOP`
 (Magic extraction + netgen), and `flow/signoff_drc.sh GDS OUTDIR TOP` for DRC.
