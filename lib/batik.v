@@ -33,7 +33,7 @@ module batik__buf_1 (
     assign X = pwrgood ? (A) : 1'bx;
 
     specify
-        (A +=> X) = (0.1698, 0.1717);
+        (A +=> X) = (0.1699, 0.1716);
     endspecify
 endmodule
 `endcelldefine
@@ -72,9 +72,9 @@ module batik__dmlnand2b_1 (
     assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.1652, 0.1571);
+        (A -=> Y) = (0.1651, 0.1571);
         (B -=> Y) = (0.1722, 0.1566);
-        (CLK -=> Y) = (0.1666, 0.0890);
+        (CLK -=> Y) = (0.1666, 0.0889);
     endspecify
 endmodule
 `endcelldefine
@@ -195,9 +195,9 @@ module batik__dmlnand2bh_2 (
     assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.1721, 0.2293);
+        (A -=> Y) = (0.1721, 0.2292);
         (B -=> Y) = (0.1862, 0.2318);
-        (CLK -=> Y) = (0.1836, 0.1174);
+        (CLK -=> Y) = (0.1835, 0.1174);
     endspecify
 endmodule
 `endcelldefine
@@ -237,7 +237,7 @@ module batik__dmlnor2a_1 (
 
     specify
         (A -=> Y) = (0.4144, 0.0805);
-        (B -=> Y) = (0.4004, 0.0780);
+        (B -=> Y) = (0.4003, 0.0779);
         (CLK -=> Y) = (0.1740, 0.0788);
     endspecify
 endmodule
@@ -278,8 +278,8 @@ module batik__dmlnor2a_2 (
 
     specify
         (A -=> Y) = (0.5879, 0.0674);
-        (B -=> Y) = (0.5675, 0.0672);
-        (CLK -=> Y) = (0.2246, 0.0678);
+        (B -=> Y) = (0.5674, 0.0671);
+        (CLK -=> Y) = (0.2246, 0.0677);
     endspecify
 endmodule
 `endcelldefine
@@ -318,9 +318,9 @@ module batik__dmlnor2af_1 (
     assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.5194, 0.0930);
-        (B -=> Y) = (0.4983, 0.0887);
-        (CLK -=> Y) = (0.2062, 0.0984);
+        (A -=> Y) = (0.5196, 0.0931);
+        (B -=> Y) = (0.4982, 0.0888);
+        (CLK -=> Y) = (0.2062, 0.0983);
     endspecify
 endmodule
 `endcelldefine
@@ -359,8 +359,8 @@ module batik__dmlnor2af_2 (
     assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.7074, 0.0816);
-        (B -=> Y) = (0.6805, 0.0735);
+        (A -=> Y) = (0.7075, 0.0815);
+        (B -=> Y) = (0.6804, 0.0736);
         (CLK -=> Y) = (0.2684, 0.0827);
     endspecify
 endmodule
@@ -400,9 +400,9 @@ module batik__dmlxor2a_1 (
     assign X = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (A^B)) : 1'bx;
 
     specify
-        (A => X) = (0.6157, 0.2046);
-        (B => X) = (0.6032, 0.2131);
-        (CLK -=> X) = (0.2411, 0.2182);
+        (A => X) = (0.6157, 0.2073);
+        (B => X) = (0.6032, 0.2157);
+        (CLK -=> X) = (0.2410, 0.2183);
     endspecify
 endmodule
 `endcelldefine
@@ -441,9 +441,9 @@ module batik__dmlxor2b_1 (
     assign X = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (A^B)) : 1'bx;
 
     specify
-        (A => X) = (0.2929, 0.2546);
-        (B => X) = (0.2855, 0.2493);
-        (CLK -=> X) = (0.2647, 0.0979);
+        (A => X) = (0.2928, 0.2547);
+        (B => X) = (0.2855, 0.2495);
+        (CLK -=> X) = (0.2650, 0.0979);
     endspecify
 endmodule
 `endcelldefine
@@ -484,10 +484,10 @@ module batik__eq2_1 (
     assign X = pwrgood ? ((A0==B0)&(A1==B1)) : 1'bx;
 
     specify
-        (A0 => X) = (0.4245, 0.3248);
-        (A1 => X) = (0.3954, 0.3002);
-        (B0 => X) = (0.4076, 0.2835);
-        (B1 => X) = (0.3790, 0.2654);
+        (A0 => X) = (0.4268, 0.3248);
+        (A1 => X) = (0.3957, 0.3002);
+        (B0 => X) = (0.4097, 0.2835);
+        (B1 => X) = (0.3792, 0.2655);
     endspecify
 endmodule
 `endcelldefine
@@ -525,7 +525,7 @@ module batik__gt1_1 (
 
     specify
         (A +=> X) = (0.2375, 0.1945);
-        (B -=> X) = (0.2005, 0.0789);
+        (B -=> X) = (0.2005, 0.0788);
     endspecify
 endmodule
 `endcelldefine
@@ -597,8 +597,8 @@ module batik__xnor2_1 (
     assign Y = pwrgood ? (!(A^B)) : 1'bx;
 
     specify
-        (A => Y) = (0.2464, 0.1152);
-        (B => Y) = (0.2614, 0.1238);
+        (A => Y) = (0.2463, 0.1153);
+        (B => Y) = (0.2615, 0.1238);
     endspecify
 endmodule
 `endcelldefine
@@ -636,7 +636,7 @@ module batik__xnor2_2 (
 
     specify
         (A => Y) = (0.2271, 0.1107);
-        (B => Y) = (0.2474, 0.1213);
+        (B => Y) = (0.2475, 0.1213);
     endspecify
 endmodule
 `endcelldefine
@@ -675,9 +675,9 @@ module batik__xnor3_1 (
     assign X = pwrgood ? (!(A^B^C)) : 1'bx;
 
     specify
-        (A => X) = (0.5098, 0.4291);
-        (B => X) = (0.4946, 0.3906);
-        (C => X) = (0.3084, 0.1448);
+        (A => X) = (0.5099, 0.4291);
+        (B => X) = (0.4947, 0.3907);
+        (C => X) = (0.3103, 0.1448);
     endspecify
 endmodule
 `endcelldefine
@@ -714,7 +714,7 @@ module batik__xor2_1 (
     assign X = pwrgood ? (A^B) : 1'bx;
 
     specify
-        (A => X) = (0.2779, 0.2561);
+        (A => X) = (0.2779, 0.2562);
         (B => X) = (0.2558, 0.2425);
     endspecify
 endmodule
@@ -752,8 +752,8 @@ module batik__xor2_2 (
     assign X = pwrgood ? (A^B) : 1'bx;
 
     specify
-        (A => X) = (0.2675, 0.2919);
-        (B => X) = (0.2326, 0.2779);
+        (A => X) = (0.2675, 0.2920);
+        (B => X) = (0.2327, 0.2779);
     endspecify
 endmodule
 `endcelldefine
@@ -792,9 +792,9 @@ module batik__xor3_1 (
     assign X = pwrgood ? (A^B^C) : 1'bx;
 
     specify
-        (A => X) = (0.3917, 0.3987);
-        (B => X) = (0.3970, 0.4131);
-        (C => X) = (0.2161, 0.2672);
+        (A => X) = (0.3917, 0.4646);
+        (B => X) = (0.3970, 0.4809);
+        (C => X) = (0.2162, 0.2674);
     endspecify
 endmodule
 `endcelldefine
@@ -835,10 +835,10 @@ module batik__xor4_1 (
     assign X = pwrgood ? (A^B^C^D) : 1'bx;
 
     specify
-        (A => X) = (0.6477, 0.5854);
-        (B => X) = (0.6613, 0.6001);
-        (C => X) = (0.4775, 0.4878);
-        (D => X) = (0.2301, 0.2351);
+        (A => X) = (0.6477, 0.6898);
+        (B => X) = (0.6613, 0.6962);
+        (C => X) = (0.4775, 0.4883);
+        (D => X) = (0.2302, 0.2353);
     endspecify
 endmodule
 `endcelldefine
