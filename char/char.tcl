@@ -386,7 +386,7 @@ proc main {argv} {
     file mkdir $run
     # -threads: ngspice's OpenMP threads (BSIM4 device evaluation) per process
     write_spiceinit $run [dict get $opts -threads]
-    # One deck per arc (unit_cell above), at most JOBS running at once, the
+    # One deck per arc (see unit_cell), at most JOBS running at once, the
     # heaviest first; -group all: every cell in one deck.
     set order {}
     set split {}
@@ -405,7 +405,7 @@ proc main {argv} {
     foreach {c w} $order { set part($j) [list $c]; incr j }
     # -group all: every cell in ONE ngspice session (one circuit per corner
     # holding every bench), the literal single-session layout; measured by
-    # char/bench.sh against the per-cell processes (reports/char_bench.txt)
+    # char/bench.sh against the per-arc processes (reports/char_bench.txt)
     switch -- $group {
         cell {}
         all { set workers 1; set part(0) [lmap {c w} $order {set c}] }

@@ -54,10 +54,10 @@ test: `tests/run tests/test_char.sh`.
   -> 188 s in CI on 6 cores, 488 s -> 337 s on 2; reports/ci.md), Liberty within 2 %.
 * `char.tcl -group all -threads T` puts every cell into one ngspice process (the
   literal "one session for all simulation"), with T OpenMP threads for the BSIM4
-  device evaluation. `make bench` measures it beside the per-cell processes
+  device evaluation. `make bench` measures it beside the per-arc processes
   (`reports/char_bench.txt`, line `one_session`, stopped after 600 s): every transient
   then steps all cells' benches at the pace of the busiest one, and the threads
-  cover only device evaluation, so it is far slower than one process per cell.
+  cover only device evaluation, so it is far slower than one process per arc.
 
 ## Benches and measurements
 
