@@ -12,8 +12,8 @@ CELLS     := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
 BIGFIRST  := $(shell for f in cells/*.spice; do echo "$$(grep -ci '^[xm]' $$f) $$(basename $$f .spice)"; done | sort -k1,1nr -k2 | cut -d' ' -f2)
 NPROC     := $(shell nproc)
 # characterisation: CHAR_POINTS points per table axis (the hd neighbour's 7,
-# or 5 for a quicker look); CHAR_JOBS ngspice processes at once (one cell
-# each, so the results do not depend on it)
+# or 5 for a quicker look); CHAR_JOBS ngspice processes at once (one timing
+# arc each, so the results do not depend on it)
 CHAR_POINTS ?= 7
 CHAR_JOBS   ?= $(NPROC)
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -100,13 +100,10 @@ lib: $(BUILD)/lef/batik.lef $(LIBS) $(BUILD)/lib/batik.v
 	@cp $(BUILD)/lef/batik.lef $(LIBS) $(BUILD)/lib/batik.v lib/
 	@echo "[lib] lib/batik.lef lib/batik.v lib/batik__*.lib"
 
-# does the committed lib/ equal the views just built? (as tests/test_lib.sh
-# judges: LEF exact, Liberty and Verilog within 2 %); says so, changes nothing
+# does the committed lib/ equal the views just built? tests/test_lib.sh's
+# verdicts; says so, changes nothing
 libcheck:
-	@for p in "batik.lef 0" "batik__tt_025C_1v80.lib 0.02" "batik__ss_100C_1v60.lib 0.02" "batik.v 0.02"; do \
-	  set -- $$p; src=$(BUILD)/lef/$$1; case $$1 in *.lef) ;; *) src=$(BUILD)/lib/$$1 ;; esac; \
-	  if tclsh tests/libcmp.tcl lib/$$1 $$src $$2 >/dev/null; then echo "[lib] lib/$$1 = $$src"; \
-	  else echo "[lib] lib/$$1 differs from $$src: make lib, then commit lib/"; fi; done
+	@bash tests/test_lib.sh | sed 's/^/[lib] /'
 	@echo "[views] LEF build/lef/batik.lef, Liberty build/lib/batik__{tt_025C_1v80,ss_100C_1v60}.lib, Verilog build/lib/batik.v, GDS build/gds/batik.gds"
 
 # --- reports

@@ -185,17 +185,16 @@ proc timing_groups {arcs static_clk} {
     set out {}
     dict for {k m} $keys {
         lassign $k pin sense kind
-        dict set g pin $pin; dict set g sense $sense; dict set g kind $kind; dict set g members $m
-        dict set g when [expr {$static_clk eq "-" ? "" : [when_or [lmap j $m {dict get [lindex $arcs $j] when}]]}]
-        lappend out $g
+        set w [expr {$static_clk eq "-" ? "" : [when_or [lmap j $m {dict get [lindex $arcs $j] when}]]}]
+        lappend out [dict create pin $pin sense $sense kind $kind when $w members $m]
     }
     return $out
 }
 
 # internal_power groups: static cells one per pin, unconditional, the mean
-# over all of the pin's sensitising states (both senses: OpenSTA sums every
-# internal_power group of a related pin that has no `when`, so one group a
-# pin); DML cells as their timing groups, each under its `when`.
+# over all of the pin's sensitising states of both senses (one group a pin,
+# as hd writes its XOR cells); DML cells as their timing groups, each under
+# its `when`.
 proc power_groups {arcs static_clk} {
     if {$static_clk ne "-"} { return [timing_groups $arcs $static_clk] }
     set keys {}

@@ -83,7 +83,6 @@ proc cell_benches {cell info corner kvar {only ""}} {
     set e [cell_expr $info]
     set net ""
     set benches {}
-    set ai 0
     set ai -1
     foreach arc [cell_arcs $cell $info] {
         incr ai
@@ -389,14 +388,12 @@ proc main {argv} {
     # One deck per arc (see unit_cell), at most JOBS running at once, the
     # heaviest first; -group all: every cell in one deck.
     set order {}
-    set split {}
     set group [dict get $opts -group]
     foreach c $cells {
-        set units [expr {$group eq "all" ? [list $c] : [cell_units $c $table]}]
-        if {[llength $units] > 1 || [unit_arc [lindex $units 0]] ne ""} { lappend split $c }
-        foreach u $units {
-            set na [expr {[unit_arc $u] eq "" ? [llength [cell_arcs $c [dict get $table $c]]] : 1}]
-            lappend order $u [expr {[device_count $c]*$na + 1}]
+        if {$group eq "all"} {
+            lappend order $c [expr {[device_count $c]*[llength [cell_arcs $c [dict get $table $c]]] + 1}]
+        } else {
+            foreach u [cell_units $c $table] { lappend order $u [expr {[device_count $c] + 1}] }
         }
     }
     set order [lsort -decreasing -integer -stride 2 -index 1 $order]
@@ -430,7 +427,7 @@ proc main {argv} {
         if {[job_rc $run w$j] ne "0"} { puts stderr "w$j: ngspice exit [job_rc $run w$j]"; incr bad }
         incr miss [collect $log $part($j) $corners $n $table [file join $out results]]
     }
-    foreach c $split { merge_parts [file join $out results] $corners $table $c }
+    if {$group ne "all"} { foreach c $cells { merge_parts [file join $out results] $corners $table $c } }
     set ttot [expr {([clock milliseconds]-$t0)/1000.0}]
     set msg [format "char: %d cells x %d corners, %dx%d tables, %d ngspice processes (%d at once): last started %.1f s, wall %.1f s, total %.1f s, %d failed measurements" \
         [llength $cells] [llength $corners] $n $n $workers [expr {min($jobs, $workers)}] $tgen $tsim $ttot $miss]

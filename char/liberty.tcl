@@ -157,13 +157,14 @@ proc tab_reduce {tabs op} {
     return $out
 }
 
-# Tables of a group of per-state arcs: timing entries the worst (max) over
-# the states, power entries their mean.
-proc group_tables {arcs g} {
+# Tables of a group of per-state arcs: timing entries (cell_*, trans_*) the
+# worst (max) over the states; with KIND power, the energy entries, their mean.
+proc group_tables {arcs g {kind timing}} {
     set ms [lmap j [dict get $g members] {lindex $arcs $j}]
+    set keys [expr {$kind eq "power" ? {energy_rise energy_fall} : {cell_rise cell_fall trans_rise trans_fall}}]
+    set op [expr {$kind eq "power" ? "mean" : "max"}]
     set t {}
-    foreach key {cell_rise cell_fall trans_rise trans_fall} { dict set t $key [tab_reduce [lmap a $ms {dict get $a tables $key}] max] }
-    foreach key {energy_rise energy_fall} { dict set t $key [tab_reduce [lmap a $ms {dict get $a tables $key}] mean] }
+    foreach key $keys { dict set t $key [tab_reduce [lmap a $ms {dict get $a tables $key}] $op] }
     return $t
 }
 
@@ -288,7 +289,7 @@ proc write_cell {r corner tpl ptpl mt} {
     append o "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n            power_down_function : \"(!VPWR + VGND)\";\n"
     set ind "                "
     foreach g [power_groups $arcs $s] {
-        set t [group_tables $arcs $g]
+        set t [group_tables $arcs $g power]
         set w [dict get $g when]
         set pw ""
         foreach {grp key} {rise_power energy_rise fall_power energy_fall} {

@@ -8,25 +8,13 @@
 # arc search.
 set ::BATIK_VERILOG_NOMAIN 1
 source [file join $::ROOT char verilog.tcl]   ;# batik::lib (Liberty reader)
+source [file join $::ROOT char cells.tcl]      ;# read_cell_table, slurp, spit
+source [file join $::ROOT char libparse.tcl]   ;# lib_interp
 
-proc lt_slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-proc lt_spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
-
-# cells/hd_neighbours.tsv -> dict cell -> {function static_clk output inputs}
+# the library cells of cells/hd_neighbours.tsv: dict cell -> {function static_clk output inputs ...}
 proc lt_table {} {
-    set r {}
-    set cols {}
-    foreach line [split [lt_slurp [file join $::ROOT cells hd_neighbours.tsv]] \n] {
-        if {[string trim $line] eq "" || [string match "#*" $line]} continue
-        set f [split $line \t]
-        if {$cols eq ""} { set cols $f; continue }
-        set row {}
-        foreach k $cols v $f { dict set row $k $v }
-        if {![file exists [file join $::ROOT cells [dict get $row cell].spice]]} continue
-        dict set row inputs [split [dict get $row inputs] ,]
-        dict set r [dict get $row cell] $row
-    }
-    return $r
+    set t [read_cell_table]
+    return [dict filter $t script {c -} {expr {$c in [library_cells $t]}}]
 }
 
 # The cell's function at one assignment (dict pin -> 0/1): the function
@@ -88,11 +76,11 @@ proc lt_cells {lib} {
     return [lmap {- c} [regexp -all -inline {cell \("batik__(\w+)"\)} [dict get $lib text]] {set c}]
 }
 proc lt_cell {lib cell} { return [batik::lib::cell $lib batik__$cell] }
-# a table group's {index_1 index_2 rows}
+# a table group's {index_1 index_2 values} (values: rows), as lib_interp takes it
 proc lt_tab {items} {
     set r {}
     foreach k {index_1 index_2} { dict set r $k [split [string map {" " ""} [lindex [batik::lib::find $items complex $k] 0 2 0]] ,] }
-    dict set r rows [lmap x [lindex [batik::lib::find $items complex values] 0 2] {split [string map {" " ""} $x] ,}]
+    dict set r values [lmap x [lindex [batik::lib::find $items complex values] 0 2] {split [string map {" " ""} $x] ,}]
     return $r
 }
 # output pin groups of a cell: list of {name items}
@@ -118,26 +106,12 @@ proc lt_timing {pitems {group timing}} {
     }
     return $r
 }
-proc lt_interp {tab x1 x2} {
-    set i1 [dict get $tab index_1]; set i2 [dict get $tab index_2]; set v [dict get $tab rows]
-    set a [lt_seg $i1 $x1]; set b [lt_seg $i2 $x2]
-    set u [expr {($x1-[lindex $i1 $a])/([lindex $i1 $a+1]-[lindex $i1 $a])}]
-    set w [expr {($x2-[lindex $i2 $b])/([lindex $i2 $b+1]-[lindex $i2 $b])}]
-    return [expr {(1-$u)*(1-$w)*[lindex $v $a $b] + (1-$u)*$w*[lindex $v $a $b+1]
-                  + $u*(1-$w)*[lindex $v $a+1 $b] + $u*$w*[lindex $v $a+1 $b+1]}]
-}
-proc lt_seg {idx x} {
-    set n [llength $idx]
-    for {set i 0} {$i < $n-2} {incr i} { if {$x < [lindex $idx $i+1]} { return $i } }
-    return [expr {$n-2}]
-}
-
 # ---- checks ------------------------------------------------------------------
 # LEF SIZE of every MACRO batik__NAME: dict NAME -> {w h}
 proc lt_lef_sizes {lef} {
     set r {}
     set cur ""
-    foreach line [split [lt_slurp $lef] \n] {
+    foreach line [split [slurp $lef] \n] {
         if {[regexp {^MACRO batik__(\S+)} $line -> cur]} continue
         if {$cur ne "" && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $line -> w h]} { dict set r $cur [list $w $h]; set cur "" }
     }
@@ -220,7 +194,7 @@ proc lt_check_limits {lib cells} {
                     set slews [lmap s [dict get $tab index_1] {expr {$s <= $mt ? $s : [continue]}}]
                     lappend slews $mt
                     foreach s $slews {
-                        set v [lt_interp $tab $s $mc]
+                        set v [lib_interp $tab $s $mc]
                         if {$v > $mt * (1 + 1e-6)} {
                             lappend f [format "%s %s: %s from %s at max_capacitance %s pF, slew %s ns: %.4f ns > max_transition %s" \
                                 $c $p $n [dict get $a related] $mc $s $v $mt]
@@ -290,7 +264,7 @@ proc lt_check_states {lib table res} {
             if {$sim eq ""} { lappend f "$what: not simulated"; continue }
             foreach {ln rn} $map {
                 if {![dict exists $g tables $ln]} { lappend f "$what: no $ln"; continue }
-                set lv [dict get $g tables $ln rows]
+                set lv [dict get $g tables $ln values]
                 set sv [dict get $sim tables $rn]
                 set bad ""
                 foreach lr $lv sr $sv {

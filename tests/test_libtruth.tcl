@@ -29,7 +29,7 @@ proc results {corner} {
     set r {}
     foreach c [dict keys $::table] {
         set f [file join $::ROOT build char results $corner $c.dict]
-        if {[file exists $f]} { dict set r $c [lt_slurp $f] }
+        if {[file exists $f]} { dict set r $c [slurp $f] }
     }
     return $r
 }
@@ -59,7 +59,7 @@ foreach {tag dir lef} [list build build/lib build/lef/batik.lef committed lib li
 set ftt [file join $::ROOT build lib batik__tt_025C_1v80.lib]
 set fss [file join $::ROOT build lib batik__ss_100C_1v60.lib]
 if {![file exists $ftt] || ![file exists $fss]} { fail planted "no build/lib"; return }
-set TT [lt_slurp $ftt]; set SS [lt_slurp $fss]
+set TT [slurp $ftt]; set SS [slurp $fss]
 
 # text of one cell's group in a Liberty text: {start end} (end = its "}")
 proc cell_span {text cell} {
@@ -82,7 +82,7 @@ proc value_in {text cell re} {
     regexp $re [string range $text $s $e] -> v
     return $v
 }
-proc lib_of {name text} { lt_spit [file join $::T $name.lib] $text; return [lt_open [file join $::T $name.lib]] }
+proc lib_of {name text} { spit [file join $::T $name.lib] $text; return [lt_open [file join $::T $name.lib]] }
 set lef [file join $::ROOT build lef batik.lef]
 
 # area: 2/2.72 of the LEF (the old height bug), and one 0.005 um width step
@@ -102,7 +102,6 @@ set sub [dict filter $table key xor3_1]
 expect planted_leak_1001nW [lt_check_leakage [lib_of leak1 [plant_leak $TT xor3_1 1001.0]] $sub] fail
 expect planted_leak_999nW_passes [lt_check_leakage [lib_of leak2 [plant_leak $TT xor3_1 999.0]] $sub] pass
 # a DML contention state (CLK at the precharge level) listed again
-set st [lt_slurp $ftt]
 set dsub [dict filter $table key dmlnand2b_1]
 expect planted_leak_dml_dynamic_state [lt_check_leakage [lib_of leak3 [plant $TT dmlnand2b_1 {when : "([^"]*)"} "!A&!B&CLK"]] $dsub] fail
 # ss just below tt fails; equal passes
@@ -146,7 +145,7 @@ if {[llength $drop] != [llength $arcs] - 1} { fail planted_state_not_simulated "
 }
 # the state whose cell_rise sets entry (3,3) of A's positive_unate group
 set g [lindex [lsearch -all -inline -regexp [lt_timing [lindex [lt_outputs [lt_cell $ltt xor3_1]] 0 1]] {related A sense positive_unate}] 0]
-set lv [lindex [dict get $g tables cell_rise rows] 3 3]
+set lv [lindex [dict get $g tables cell_rise values] 3 3]
 set k 0
 foreach a $arcs {
     if {[dict get $a pin] eq "A" && [dict get $a sense] eq "positive_unate"} {

@@ -71,8 +71,8 @@ test: `tests/run tests/test_char.sh`.
   Static cells: no `when`; DML data arcs: `when` = their state (CLK at the static
   level). tests/test_libtruth.tcl enumerates each function itself and checks that
   every state has a group, was simulated, and lies at or under the table at every
-  entry. Cells with more than 8 arcs run one ngspice process per input pin (a fixed
-  rule, so the results do not depend on the core count; `merge_parts`).
+  entry. Each state runs in an ngspice process of its own (see below); `merge_parts`
+  joins a cell's parts into one result.
 * DML CLK arc (one per cell): CLK static → precharge → static (the precharge and the
   evaluate edge). As in a DML chain (the dynamic mode of char/dml.tcl), the data
   inputs move with CLK, on the same ramp, from the `when` state (evaluating to the
