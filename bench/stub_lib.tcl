@@ -4,7 +4,9 @@
 # static clock level in hd_neighbours.tsv (the same drive preferred); its cell
 # group is copied under the new name with the area of CELL's LEF SIZE.
 # For placement and routing only: OpenROAD needs a Liberty cell per master.
-proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+# lef_size: the MACRO's own SIZE (a whole-file non-greedy pattern read the
+# height as "2", the Liberty area bug of issue 15)
+source [file join [file dirname [info script]] .. char liberty.tcl]
 lassign $argv libf tsv leff outf
 set cells [lrange $argv 4 end]
 set lib [slurp $libf]
@@ -31,7 +33,6 @@ proc groups {lib} {
     return $r
 }
 set g [groups $lib]
-set lef [slurp $leff]
 set head [string range $lib 0 [expr {[string first "\n    cell (" $lib] - 1}]]
 regsub {library \("([^"]+)"\)} $head {library ("batik_bench_stub")} head
 set out "/* stand-in cell groups written by bench/stub_lib.tcl for placement only */\n$head\n"
@@ -46,9 +47,8 @@ foreach c $cells {
         if {$donor eq "" || [lindex [split $dc _] end] eq $drive} { set donor $d }
     }
     if {$donor eq ""} { puts stderr "$c: no library cell with function $want"; exit 1 }
-    if {![regexp "MACRO batik__$c\\s.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+)" $lef -> w h]} {
-        puts stderr "$c: no SIZE in $leff"; exit 1
-    }
+    if {[catch {lef_size $leff $c} wh]} { puts stderr "$c: $wh"; exit 1 }
+    lassign $wh w h
     set t [dict get $g $donor]
     set t [string map [list "\"$donor\"" "\"batik__$c\""] $t]
     regsub {area : [0-9.]+;} $t "area : [format %.4f [expr {$w*$h}]];" t
