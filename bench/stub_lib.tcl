@@ -33,7 +33,8 @@ proc groups {lib} {
     return $r
 }
 set g [groups $lib]
-set head [string range $lib 0 [expr {[string first "\n    cell (" $lib] - 1}]]
+regexp -indices {\n\s*cell \(} $lib first
+set head [string range $lib 0 [expr {[lindex $first 0] - 1}]]
 regsub {library \("([^"]+)"\)} $head {library ("batik_bench_stub")} head
 set out "/* stand-in cell groups written by bench/stub_lib.tcl for placement only */\n$head\n"
 foreach c $cells {

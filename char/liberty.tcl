@@ -10,13 +10,33 @@
 # not copied text). Cells: function, area, pg pins, pin capacitances, NLDM
 # cell_rise/cell_fall/rise_transition/fall_transition, internal_power
 # (rise/fall_power) and leakage_power per input state.
-# Area: from build/cells/NAME/NAME.lef (SIZE) when the layout exists; else a
-# placeholder, the area of the hd neighbour (sum for "a+b+c"), marked TODO.
-# A table with a failed measurement is left out (and listed on stderr).
+# Area: the LEF SIZE (BATIK_LEF). A table with a failed measurement is left
+# out (and listed on stderr).
+# Compact, so that lib/ stays small: each distinct pair of index vectors is
+# one template and the tables name it (no index lines of their own); table
+# entries carry 4 significant digits (at most 7 decimals, the old
+# resolution), timing entries rounded up so that a table never drops below
+# what was simulated, the others to nearest; a table on one line; 2 spaces
+# a level.
 source [file join [file dirname [info script]] cells.tcl]
 
 proc lf {x} { return [format %.7f $x] }
 proc lrow {l} { return "\"[join [lmap x $l {lf $x}] {, }]\"" }
+
+# A table entry: 4 significant digits, at most 7 decimals, at least one;
+# DIR up rounds toward +inf (timing), near to nearest.
+proc tnum {x {dir near}} {
+    if {$x == 0} { return 0.0 }
+    set d [expr {min(7, max(1, 3 - int(floor(log10(abs($x))))))}]
+    set sc [expr {10.0**$d}]
+    set v [expr {$dir eq "up" ? ceil($x*$sc - 1e-6)/$sc : round($x*$sc)/$sc}]
+    set t [format %.${d}f $v]
+    regsub {(\.\d*?[1-9])0+$|(\.0)0+$} $t {\1\2} t
+    return $t
+}
+proc trow {l dir} { return "\"[join [lmap x $l {tnum $x $dir}] ,]\"" }
+# A table rounded as it is written (rows of numbers).
+proc tround {rows dir} { return [lmap r $rows {lmap x $r {tnum $x $dir}}] }
 
 # Header values of the hd Liberty of CORNER.
 proc hd_header {corner} {
@@ -65,12 +85,11 @@ proc has_nan {rows} {
     return 0
 }
 
-proc table {ind name tpl i1 i2 rows} {
-    set s "$ind$name (\"$tpl\") {\n"
-    append s "$ind    index_1([lrow $i1]);\n$ind    index_2([lrow $i2]);\n"
-    set vr [lmap r $rows {lrow $r}]
-    append s "$ind    values([join $vr ", \\\n$ind        "]);\n$ind}\n"
-    return $s
+# A table group: the indices come from its template; ROWS as written
+# (tround), all on one line, a quoted string per index_1 row.
+proc table {ind name tpl rows} {
+    set vr [lmap r $rows {string cat \" [join $r ,] \"}]
+    return "$ind$name (\"$tpl\") {\n$ind    values([join $vr ,]);\n$ind}\n"
 }
 
 proc write_lib {corner resdir outdir} {
@@ -117,23 +136,29 @@ proc write_lib {corner resdir outdir} {
         set v [expr {$pn in {VGND VNB} ? 0.0 : $vdd}]
         append o "    voltage_map(\"$pn\", [format %.4f $v]);\n"
     }
-    # templates (each table carries its own index values)
+    # one template pair per distinct pair of index vectors (the hd
+    # neighbours'), named after the first neighbour that has it
     set seen {}
     set body ""
     foreach f $files {
         set r [slurp $f]
-        set cell [dict get $r cell]
         set i1 [dict get $r index_1]; set i2 [dict get $r index_2]
-        set tpl "batik_${p}_[llength $i1]x[llength $i2]"
-        set ptpl "batik_pwr_[llength $i1]x[llength $i2]"
-        if {![dict exists $seen $tpl]} {
-            dict set seen $tpl 1
+        if {![dict exists $seen [list $i1 $i2]]} {
+            set nb [lindex [split [dict get $r hd] +] end]
+            set tpl "batik_${p}_$nb"; set ptpl "batik_pwr_${p}_$nb"
+            dict set seen [list $i1 $i2] [list $tpl $ptpl]
             append o "    lu_table_template (\"$tpl\") {\n        variable_1 : \"input_net_transition\";\n        variable_2 : \"total_output_net_capacitance\";\n        index_1([lrow $i1]);\n        index_2([lrow $i2]);\n    }\n"
             append o "    power_lut_template (\"$ptpl\") {\n        variable_1 : \"input_transition_time\";\n        variable_2 : \"total_output_net_capacitance\";\n        index_1([lrow $i1]);\n        index_2([lrow $i2]);\n    }\n"
         }
+        lassign [dict get $seen [list $i1 $i2]] tpl ptpl
         append body [write_cell $r $corner $tpl $ptpl $mt]
     }
     append o $body "}\n"
+    # 2 spaces a level (the text above is written with 4)
+    set o [join [lmap l [split $o \n] {
+        regexp {^( *)(.*)$} $l -> sp rest
+        string cat [string repeat " " [expr {[string length $sp]/2}]] $rest
+    }] \n]
     file mkdir $outdir
     spit [file join $outdir $lib.lib] $o
     return [file join $outdir $lib.lib]
@@ -271,7 +296,10 @@ proc write_cell {r corner tpl ptpl mt} {
     set tt {}
     set trans {}
     foreach g $tgroups {
-        set t [group_tables $arcs $g]
+        # rounded up as written; max_capacitance is read from these
+        set t [dict map {key rows} [group_tables $arcs $g] {
+            expr {[has_nan $rows] ? $rows : [tround $rows up]}
+        }]
         lappend tt $t
         foreach key {trans_rise trans_fall} {
             if {![has_nan [dict get $t $key]]} { lappend trans [dict get $t $key] }
@@ -294,7 +322,7 @@ proc write_cell {r corner tpl ptpl mt} {
         set pw ""
         foreach {grp key} {rise_power energy_rise fall_power energy_fall} {
             if {[has_nan [dict get $t $key]]} { puts stderr "$corner $cell [dict get $g pin]: $grp dropped (failed measurement)"; continue }
-            append pw [table $ind $grp $ptpl $i1 $i2 [dict get $t $key]]
+            append pw [table $ind $grp $ptpl [tround [dict get $t $key] near]]
         }
         if {$pw ne ""} {
             append o "            internal_power () {\n                related_pin : \"[dict get $g pin]\";\n"
@@ -310,8 +338,8 @@ proc write_cell {r corner tpl ptpl mt} {
                 puts stderr "$corner $cell [dict get $g pin] ([dict get $g sense] $w): cell_$dir/${dir}_transition dropped (failed measurement)"
                 continue
             }
-            append tm [table $ind cell_$dir $tpl $i1 $i2 [dict get $t cell_$dir]]
-            append tm [table $ind ${dir}_transition $tpl $i1 $i2 [dict get $t trans_$dir]]
+            append tm [table $ind cell_$dir $tpl [dict get $t cell_$dir]]
+            append tm [table $ind ${dir}_transition $tpl [dict get $t trans_$dir]]
         }
         if {$tm eq ""} continue
         append o "            timing () {\n                related_pin : \"[dict get $g pin]\";\n"

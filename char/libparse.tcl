@@ -2,7 +2,8 @@
 #   lib_arcs FILE ?GROUP? -> dict cell -> list of arcs
 #     GROUP timing (default) or internal_power (tables rise_power/fall_power)
 #     arc = dict pin related_pin when timing_sense tables
-#     tables = dict NAME {index_1 index_2 values(rows)}
+#     tables = dict NAME {index_1 index_2 values(rows)}; a table without
+#     index lines takes them from its lu_table_template/power_lut_template
 proc lib_arcs {file {group timing}} {
     set fh [open $file]; set t [read $fh]; close $fh
     regsub -all {\\\n} $t { } t
@@ -10,6 +11,7 @@ proc lib_arcs {file {group timing}} {
     set r {}
     set stack {}
     set cell ""; set pin ""; set arc {}; set tab ""; set tdata {}
+    set tpls {}; set tpl ""
     foreach line [split $t \n] {
         set line [string trim $line]
         if {$line eq ""} continue
@@ -17,13 +19,17 @@ proc lib_arcs {file {group timing}} {
             set arg [string trim $arg {" }]
             lappend stack $g
             switch $g {
+                lu_table_template - power_lut_template { set tab $g; set tpl $arg; set tdata {} }
                 cell { set cell $arg }
                 pin { set pin $arg }
                 timing - internal_power {
                     if {$g eq $group} { set arc [dict create pin $pin related_pin "" when "" timing_sense "" tables {}] }
                 }
                 cell_rise - cell_fall - rise_transition - fall_transition - rise_power - fall_power {
-                    if {[lindex $stack end-1] eq $group} { set tab $g; set tdata {} }
+                    if {[lindex $stack end-1] eq $group} {
+                        set tab $g
+                        set tdata [expr {[dict exists $tpls $arg] ? [dict get $tpls $arg] : {}}]
+                    }
                 }
             }
             continue
@@ -33,7 +39,11 @@ proc lib_arcs {file {group timing}} {
             set stack [lrange $stack 0 end-1]
             if {$g eq $group} { dict lappend r $cell $arc }
             if {$tab ne "" && $g eq $tab} {
-                dict set arc tables $tab $tdata
+                if {$g in {lu_table_template power_lut_template}} {
+                    dict set tpls $tpl $tdata
+                } else {
+                    dict set arc tables $tab $tdata
+                }
                 set tab ""
             }
             continue

@@ -44,7 +44,15 @@ proc batik::lib::open_lib {file} {
     if {[regexp {voltage_unit\s*:\s*"?([0-9.]+)\s*([m]?)V"?} $head -> v u]} {
         set volt [expr {$v * ($u eq "m" ? 1e-3 : 1.0)}]
     }
-    return [dict create text $t units [dict create time_ns $time cap_pf $cap volt $volt]]
+    # table templates: name -> {index_1 LIST index_2 LIST} (a table without
+    # index lines takes its template's)
+    set tpls {}
+    foreach {- name body} [regexp -all -inline {(?:lu_table_template|power_lut_template)\s*\(\s*"?(\w+)"?\s*\)\s*\{([^\}]*)\}} $t] {
+        foreach ax {1 2} {
+            if {[regexp "index_$ax\\s*\\(\\s*\"(\[^\"\]*)\"" $body -> v]} { dict set tpls $name index_$ax [split [string map {" " ""} $v] ,] }
+        }
+    }
+    return [dict create text $t units [dict create time_ns $time cap_pf $cap volt $volt] templates $tpls]
 }
 
 proc batik::lib::tokens {text} {
@@ -148,18 +156,23 @@ proc batik::lib::mid {tab} {
     set row [lindex $rows [expr {[llength $rows] / 2}]]
     return [lindex $row [expr {[llength $row] / 2}]]
 }
-# The axis value at the middle index (axis 1 or 2), "" if none.
-proc batik::lib::midindex {tab axis} {
+# The axis value at the middle index (axis 1 or 2), "" if none; TPL: the
+# table's template ({index_1 .. index_2 ..}) for a table without index lines.
+proc batik::lib::midindex {tab axis {tpl ""}} {
     set v [lindex [find $tab complex index_$axis] 0 2 0]
-    if {$v eq ""} { return "" }
-    set l [split [string map {" " ""} $v] ,]
+    if {$v ne ""} {
+        set l [split [string map {" " ""} $v] ,]
+    } elseif {[dict exists $tpl index_$axis]} {
+        set l [dict get $tpl index_$axis]
+    } else { return "" }
     return [lindex $l [expr {[llength $l] / 2}]]
 }
 
 # Arcs of a cell: list of dicts {out O related P sense S rise R fall F
 #   erise ER efall EF slew X load L} (times in library units, "" if absent);
-# first timing group per (out, related).
-proc batik::lib::arcs {items} {
+# first timing group per (out, related). LIB (open_lib) gives the templates
+# of tables without index lines.
+proc batik::lib::arcs {items {lib ""}} {
     set r {}
     foreach g [find $items group pin] {
         set out [lindex $g 2 0]
@@ -170,10 +183,13 @@ proc batik::lib::arcs {items} {
             set rp [attr $tb related_pin]
             if {$rp eq "" || [dict exists $seen $rp]} continue
             dict set seen $rp 1
-            set cr [lindex [find $tb group cell_rise] 0 3]
+            set crg [lindex [find $tb group cell_rise] 0]
+            set cr [lindex $crg 3]
             set cf [lindex [find $tb group cell_fall] 0 3]
+            set tpl {}
+            if {$lib ne "" && [dict exists $lib templates [lindex $crg 2 0]]} { set tpl [dict get $lib templates [lindex $crg 2 0]] }
             set d [dict create out $out related $rp sense [attr $tb timing_sense] \
-                rise [mid $cr] fall [mid $cf] slew [midindex $cr 1] load [midindex $cr 2] \
+                rise [mid $cr] fall [mid $cf] slew [midindex $cr 1 $tpl] load [midindex $cr 2 $tpl] \
                 erise "" efall ""]
             foreach pg [find $body group internal_power] {
                 set pb [lindex $pg 3]

@@ -33,7 +33,7 @@ module batik__buf_1 (
     assign X = pwrgood ? (A) : 1'bx;
 
     specify
-        (A +=> X) = (0.1699, 0.1716);
+        (A +=> X) = (0.1699, 0.1717);
     endspecify
 endmodule
 `endcelldefine
@@ -72,8 +72,8 @@ module batik__dmlnand2b_1 (
     assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.1651, 0.1571);
-        (B -=> Y) = (0.1722, 0.1566);
+        (A -=> Y) = (0.1652, 0.1572);
+        (B -=> Y) = (0.1722, 0.1567);
         (CLK -=> Y) = (0.1666, 0.0889);
     endspecify
 endmodule
@@ -113,8 +113,8 @@ module batik__dmlnand2b_2 (
     assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.1393, 0.2125);
-        (B -=> Y) = (0.1362, 0.2142);
+        (A -=> Y) = (0.1394, 0.2125);
+        (B -=> Y) = (0.1363, 0.2142);
         (CLK -=> Y) = (0.1400, 0.1087);
     endspecify
 endmodule
@@ -195,9 +195,9 @@ module batik__dmlnand2bh_2 (
     assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.1721, 0.2292);
-        (B -=> Y) = (0.1862, 0.2318);
-        (CLK -=> Y) = (0.1835, 0.1174);
+        (A -=> Y) = (0.1721, 0.2293);
+        (B -=> Y) = (0.1862, 0.2319);
+        (CLK -=> Y) = (0.1836, 0.1174);
     endspecify
 endmodule
 `endcelldefine
@@ -238,7 +238,7 @@ module batik__dmlnor2a_1 (
     specify
         (A -=> Y) = (0.4144, 0.0805);
         (B -=> Y) = (0.4003, 0.0779);
-        (CLK -=> Y) = (0.1740, 0.0788);
+        (CLK -=> Y) = (0.1741, 0.0788);
     endspecify
 endmodule
 `endcelldefine
@@ -277,7 +277,7 @@ module batik__dmlnor2a_2 (
     assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.5879, 0.0674);
+        (A -=> Y) = (0.5880, 0.0674);
         (B -=> Y) = (0.5674, 0.0671);
         (CLK -=> Y) = (0.2246, 0.0677);
     endspecify
@@ -319,7 +319,7 @@ module batik__dmlnor2af_1 (
 
     specify
         (A -=> Y) = (0.5196, 0.0931);
-        (B -=> Y) = (0.4982, 0.0888);
+        (B -=> Y) = (0.4983, 0.0888);
         (CLK -=> Y) = (0.2062, 0.0983);
     endspecify
 endmodule
@@ -359,7 +359,7 @@ module batik__dmlnor2af_2 (
     assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.7075, 0.0815);
+        (A -=> Y) = (0.7076, 0.0815);
         (B -=> Y) = (0.6804, 0.0736);
         (CLK -=> Y) = (0.2684, 0.0827);
     endspecify
@@ -400,9 +400,9 @@ module batik__dmlxor2a_1 (
     assign X = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (A^B)) : 1'bx;
 
     specify
-        (A => X) = (0.6157, 0.2073);
+        (A => X) = (0.6157, 0.2074);
         (B => X) = (0.6032, 0.2157);
-        (CLK -=> X) = (0.2410, 0.2183);
+        (CLK -=> X) = (0.2411, 0.2184);
     endspecify
 endmodule
 `endcelldefine
@@ -441,9 +441,9 @@ module batik__dmlxor2b_1 (
     assign X = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (A^B)) : 1'bx;
 
     specify
-        (A => X) = (0.2928, 0.2547);
-        (B => X) = (0.2855, 0.2495);
-        (CLK -=> X) = (0.2650, 0.0979);
+        (A => X) = (0.2929, 0.2547);
+        (B => X) = (0.2856, 0.2495);
+        (CLK -=> X) = (0.2651, 0.0979);
     endspecify
 endmodule
 `endcelldefine
@@ -485,9 +485,9 @@ module batik__eq2_1 (
 
     specify
         (A0 => X) = (0.4268, 0.3248);
-        (A1 => X) = (0.3957, 0.3002);
-        (B0 => X) = (0.4097, 0.2835);
-        (B1 => X) = (0.3792, 0.2655);
+        (A1 => X) = (0.3958, 0.3003);
+        (B0 => X) = (0.4098, 0.2836);
+        (B1 => X) = (0.3793, 0.2655);
     endspecify
 endmodule
 `endcelldefine
@@ -524,8 +524,8 @@ module batik__gt1_1 (
     assign X = pwrgood ? (A&!B) : 1'bx;
 
     specify
-        (A +=> X) = (0.2375, 0.1945);
-        (B -=> X) = (0.2005, 0.0788);
+        (A +=> X) = (0.2375, 0.1946);
+        (B -=> X) = (0.2006, 0.0788);
     endspecify
 endmodule
 `endcelldefine
@@ -597,7 +597,7 @@ module batik__xnor2_1 (
     assign Y = pwrgood ? (!(A^B)) : 1'bx;
 
     specify
-        (A => Y) = (0.2463, 0.1153);
+        (A => Y) = (0.2464, 0.1153);
         (B => Y) = (0.2615, 0.1238);
     endspecify
 endmodule
@@ -635,8 +635,8 @@ module batik__xnor2_2 (
     assign Y = pwrgood ? (!(A^B)) : 1'bx;
 
     specify
-        (A => Y) = (0.2271, 0.1107);
-        (B => Y) = (0.2475, 0.1213);
+        (A => Y) = (0.2271, 0.1108);
+        (B => Y) = (0.2476, 0.1214);
     endspecify
 endmodule
 `endcelldefine
@@ -675,9 +675,9 @@ module batik__xnor3_1 (
     assign X = pwrgood ? (!(A^B^C)) : 1'bx;
 
     specify
-        (A => X) = (0.5099, 0.4291);
-        (B => X) = (0.4947, 0.3907);
-        (C => X) = (0.3103, 0.1448);
+        (A => X) = (0.5099, 0.4292);
+        (B => X) = (0.4947, 0.3908);
+        (C => X) = (0.3103, 0.1449);
     endspecify
 endmodule
 `endcelldefine
@@ -714,8 +714,8 @@ module batik__xor2_1 (
     assign X = pwrgood ? (A^B) : 1'bx;
 
     specify
-        (A => X) = (0.2779, 0.2562);
-        (B => X) = (0.2558, 0.2425);
+        (A => X) = (0.2779, 0.2563);
+        (B => X) = (0.2559, 0.2426);
     endspecify
 endmodule
 `endcelldefine
@@ -752,8 +752,8 @@ module batik__xor2_2 (
     assign X = pwrgood ? (A^B) : 1'bx;
 
     specify
-        (A => X) = (0.2675, 0.2920);
-        (B => X) = (0.2327, 0.2779);
+        (A => X) = (0.2675, 0.2921);
+        (B => X) = (0.2328, 0.2780);
     endspecify
 endmodule
 `endcelldefine
@@ -792,9 +792,9 @@ module batik__xor3_1 (
     assign X = pwrgood ? (A^B^C) : 1'bx;
 
     specify
-        (A => X) = (0.3917, 0.4646);
-        (B => X) = (0.3970, 0.4809);
-        (C => X) = (0.2162, 0.2674);
+        (A => X) = (0.3918, 0.4646);
+        (B => X) = (0.3971, 0.4809);
+        (C => X) = (0.2163, 0.2675);
     endspecify
 endmodule
 `endcelldefine
@@ -835,9 +835,9 @@ module batik__xor4_1 (
     assign X = pwrgood ? (A^B^C^D) : 1'bx;
 
     specify
-        (A => X) = (0.6477, 0.6898);
-        (B => X) = (0.6613, 0.6962);
-        (C => X) = (0.4775, 0.4883);
+        (A => X) = (0.6478, 0.6899);
+        (B => X) = (0.6614, 0.6962);
+        (C => X) = (0.4776, 0.4884);
         (D => X) = (0.2302, 0.2353);
     endspecify
 endmodule

@@ -72,7 +72,7 @@ proc arcfig {lib cellname pin} {
     if {$lib eq ""} { return {- - - -} }
     set it [batik::lib::cell $lib $cellname]
     if {$it eq ""} { return {- - - -} }
-    set arcs [batik::lib::arcs $it]
+    set arcs [batik::lib::arcs $it $lib]
     set a ""
     foreach x $arcs { if {[dict get $x related] eq $pin} { set a $x; break } }
     if {$a eq ""} { set a [lindex $arcs 0] }

@@ -76,10 +76,20 @@ proc lt_cells {lib} {
     return [lmap {- c} [regexp -all -inline {cell \("batik__(\w+)"\)} [dict get $lib text]] {set c}]
 }
 proc lt_cell {lib cell} { return [batik::lib::cell $lib batik__$cell] }
-# a table group's {index_1 index_2 values} (values: rows), as lib_interp takes it
-proc lt_tab {items} {
+# a table group ({group NAME {TEMPLATE} ITEMS}) as {index_1 index_2 values}
+# (values: rows), as lib_interp takes it; indices from the group or else
+# from its template in LIB
+proc lt_tab {lib g} {
+    set items [lindex $g 3]
     set r {}
-    foreach k {index_1 index_2} { dict set r $k [split [string map {" " ""} [lindex [batik::lib::find $items complex $k] 0 2 0]] ,] }
+    foreach k {index_1 index_2} {
+        set v [lindex [batik::lib::find $items complex $k] 0 2 0]
+        if {$v ne ""} {
+            dict set r $k [split [string map {" " ""} $v] ,]
+        } else {
+            dict set r $k [dict get $lib templates [lindex $g 2 0] $k]
+        }
+    }
     dict set r values [lmap x [lindex [batik::lib::find $items complex values] 0 2] {split [string map {" " ""} $x] ,}]
     return $r
 }
@@ -91,15 +101,15 @@ proc lt_outputs {items} {
     }
     return $r
 }
-# timing groups of an output pin: list of dicts {related sense when tables}
-proc lt_timing {pitems {group timing}} {
+# timing (or GROUP) groups of an output pin: list of dicts {related sense when tables}
+proc lt_timing {lib pitems {group timing}} {
     set r {}
     foreach tg [batik::lib::find $pitems group $group] {
         set b [lindex $tg 3]
         set t {}
         foreach n {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
             set g [lindex [batik::lib::find $b group $n] 0]
-            if {$g ne ""} { dict set t $n [lt_tab [lindex $g 3]] }
+            if {$g ne ""} { dict set t $n [lt_tab $lib $g] }
         }
         lappend r [dict create related [batik::lib::attr $b related_pin] sense [batik::lib::attr $b timing_sense] \
             when [batik::lib::attr $b when] tables $t]
@@ -187,7 +197,7 @@ proc lt_check_limits {lib cells} {
             lassign $o p pit
             set mc [batik::lib::attr $pit max_capacitance]
             if {![string is double -strict $mc] || $mc <= 0} { lappend f "$c $p: max_capacitance '$mc'"; continue }
-            foreach a [lt_timing $pit] {
+            foreach a [lt_timing $lib $pit] {
                 foreach n {rise_transition fall_transition} {
                     if {![dict exists $a tables $n]} continue
                     set tab [dict get $a tables $n]
@@ -239,8 +249,8 @@ proc lt_check_states {lib table res} {
         set row [dict get $table $c]
         set it [lt_cell $lib $c]
         set o [lindex [lt_outputs $it] 0 1]
-        set tg [lt_timing $o]
-        set pg [lt_timing $o internal_power]
+        set tg [lt_timing $lib $o]
+        set pg [lt_timing $lib $o internal_power]
         foreach st [lt_states $row] {
             lassign $st p sense state
             set full [dict merge $state [list $p 0]]

@@ -64,8 +64,8 @@ set TT [slurp $ftt]; set SS [slurp $fss]
 # text of one cell's group in a Liberty text: {start end} (end = its "}")
 proc cell_span {text cell} {
     set s [string first "cell (\"batik__$cell\")" $text]
-    set e [string first "\n    cell (" $text [expr {$s+1}]]
-    if {$e < 0} { set e [string last "\n\}" $text] }
+    if {![regexp -start [expr {$s+1}] -indices {\n\s*cell \(} $text m]} { set m [list [string last "\n\}" $text]] }
+    set e [lindex $m 0]
     return [list $s $e]
 }
 # replace the first match of RE (one capture: the number) inside CELL by NEW
@@ -116,7 +116,7 @@ set pick ""
 foreach c $cells {
     set o [lindex [lt_outputs [lt_cell $ltt $c]] 0 1]
     set mc [batik::lib::attr $o max_capacitance]
-    set last [lindex [dict get [lindex [lt_timing $o] 0] tables rise_transition index_2] end]
+    set last [lindex [dict get [lindex [lt_timing $ltt $o] 0] tables rise_transition index_2] end]
     if {$mc < 0.999*$last} { set pick $c; break }
 }
 if {$pick eq ""} { fail planted_max_cap "no output limited by its transition" } else {
@@ -144,17 +144,18 @@ if {[llength $drop] != [llength $arcs] - 1} { fail planted_state_not_simulated "
     expect planted_state_not_simulated [lt_check_states $ltt $x3 [dict create xor3_1 [dict replace [dict get $R xor3_1] arcs $drop]]] fail
 }
 # the state whose cell_rise sets entry (3,3) of A's positive_unate group
-set g [lindex [lsearch -all -inline -regexp [lt_timing [lindex [lt_outputs [lt_cell $ltt xor3_1]] 0 1]] {related A sense positive_unate}] 0]
+# (the slowest; the table holds it rounded up to the digits written)
+set g [lindex [lsearch -all -inline -regexp [lt_timing $ltt [lindex [lt_outputs [lt_cell $ltt xor3_1]] 0 1]] {related A sense positive_unate}] 0]
 set lv [lindex [dict get $g tables cell_rise values] 3 3]
-set k 0
+set k -1; set best -1e9; set i 0
 foreach a $arcs {
     if {[dict get $a pin] eq "A" && [dict get $a sense] eq "positive_unate"} {
         set sv [lindex [dict get $a tables cell_rise] 3 3]
-        if {abs($sv - $lv) < 1e-6} break
+        if {$sv > $best} { set best $sv; set k $i }
     }
-    incr k
+    incr i
 }
-if {$k >= [llength $arcs]} { fail planted_table_below_state "no state gives A positive cell_rise(3,3) = $lv" } else {
+if {$k < 0 || $lv < $best || $lv > $best * 1.001} { fail planted_table_below_state "A positive cell_rise(3,3): table $lv, slowest state $best" } else {
     proc bump {arcs k v} {
         set a [lindex $arcs $k]
         set t [dict get $a tables cell_rise]

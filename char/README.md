@@ -127,6 +127,21 @@ test: `tests/run tests/test_char.sh`.
   tests/test_char.sh checks with OpenSTA that every DML cell is timed from CLK rise and
   fall (planted: tests/cases/char/no_clk_arc.lib).
 
+## File format (lib/ is committed: kept small)
+
+* Each distinct pair of index vectors (an hd neighbour's) is one `lu_table_template` and
+  one `power_lut_template` carrying the indices; tables name their template and carry
+  no index lines. A table is one line, a quoted string per index_1 row. 2 spaces a level.
+* Table entries: 4 significant digits (at most 7 decimals). Run to run, the simulation
+  reproduces its figures to about that: a fresh clone's characterisation, whose
+  extracted netlists list the parasitics in another order, agreed with this one within
+  1e-4 relative on 99.9 % of the entries above 1e-3 and within 1.2e-3 on all. Timing
+  entries are rounded up (a table never drops below what was simulated; max_capacitance
+  is computed from the rounded transitions), power entries to nearest. Scalars (pin
+  capacitance, leakage, limits) keep 7 decimals.
+* Size: 274 kB (tt) and 270 kB (ss), from 541 kB each written the old way (every table
+  with its own index lines, 7 decimals, rows on their own lines, 4 spaces a level).
+
 ## Area
 
 `area` is the width × height of the cell's LEF SIZE (`BATIK_LEF`, make passes
