@@ -289,7 +289,7 @@ else
 fi
 tclsh scripts/datasheet.tcl -out "$W/datasheet2.md" -cells "$CELLDIR" -lef "$W/lef1/batik.lef" -pictures "$W/pictures" -norender >/dev/null 2>&1
 cmp -s "$W/datasheet.md" "$W/datasheet2.md" && echo "ok datasheet regenerates identically" || echo "FAIL datasheet differs between runs"
-tclsh scripts/datasheet.tcl -out "$W/datasheet_empty.md" -lef /nonexistent.lef -cells /nonexistent -lib /nonexistent.lib -norender >"$W/datasheet_empty.log" 2>&1 \
+tclsh scripts/datasheet.tcl -out "$W/datasheet_empty.md" -lef /nonexistent.lef -cells /nonexistent -lib /nonexistent.lib -pictures /nonexistent -norender >"$W/datasheet_empty.log" 2>&1 \
     && grep -q '^| inv_1 .* | - |$' "$W/datasheet_empty.md" && echo "ok datasheet with every input missing gives -" \
     || echo "FAIL datasheet with missing inputs: $(tail -1 "$W/datasheet_empty.log")"
 lap "$t" datasheet
