@@ -109,7 +109,8 @@ libcheck:
 # --- reports
 report:
 	@tclsh scripts/report.tcl > reports/cells.tsv.new && mv reports/cells.tsv.new reports/cells.tsv
-	@echo "[report] reports/cells.tsv"
+	@tclsh scripts/unmet.tcl reports/cells.tsv > reports/unmet.tsv.new && mv reports/unmet.tsv.new reports/unmet.tsv
+	@echo "[report] reports/cells.tsv, reports/unmet.tsv"
 
 datasheet: $(BUILD)/lef/batik.lef $(LIBS)
 	@tclsh scripts/datasheet.tcl -lib $(BUILD)/lib/batik__tt_025C_1v80.lib -lef $(BUILD)/lef/batik.lef -cells $(BUILD)/cells

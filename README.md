@@ -28,7 +28,8 @@ netgen, klayout, ngspice, openroad/sta, iverilog; the kit in `$PDK_ROOT`
     bin/batik build FILE.spice -o DIR   # paint, route, pin: DIR/*.mag, *.gds
     make gds         # build/gds/batik.gds: one GDS of every cell (ORFS ADDITIONAL_GDS)
     make lib         # copy build/'s LEF, Liberty, Verilog to lib/ (to commit)
-    make report      # reports/cells.tsv (after make test: DRC/LVS columns)
+    make report      # reports/cells.tsv (after make test: DRC/LVS columns) and
+                     # reports/unmet.tsv, the one list of figures not yet met
     make datasheet   # reports/datasheet.md, pictures in build/pictures/
     make dml         # reports/dml.tsv: DML precharge margin, retention, dyn. delay/energy
     make block       # flow/run.sh: the OpenROAD block and its sign-off -> reports/block.md
@@ -48,6 +49,10 @@ table axis) -> `verilog` -> `gds`. `make lib` copies the small views to lib/.
 ## Status
 
 Measured figures are in reports/ (cells.tsv, dml.tsv, corners.txt, block*.md).
+The figures promised and not yet met (each cell no wider, no slower, no
+hungrier than its hd neighbour) are one list, `reports/unmet.tsv` (written by
+`make report`, held to the build by tests/test_unmet.sh, printed by tests/run
+just before its closing line); no release is cut while it holds a row.
 All 21 requested cells pass every check (DRC, LVS, post-extraction
 functional proof, DML margin/retention, block pin access). `xor4_1` (30
 devices, three 2-input stages in a chain) is the largest; its order is a
