@@ -35,7 +35,7 @@ for n in sorted(names - set(sizes)):
     faults.append("GDS cell %s is no LEF MACRO" % n)
 
 
-def texts(layout, cell, li):
+def texts(cell, li):
     return sorted((t.string, t.x, t.y) for t in
                   (s.text for s in cell.shapes(li).each(db.Shapes.STexts)))
 
@@ -59,7 +59,7 @@ for f in cells.split():
         x = ra ^ rb
         if not x.is_empty():
             faults.append("%s: layer %d/%d differs from %s (%.4f um2)" % (n, l, d, f, x.area() * lib.dbu ** 2))
-        if texts(lib, mc, lib.layer(l, d)) != texts(own, top, own.layer(l, d)):
+        if texts(mc, lib.layer(l, d)) != texts(top, own.layer(l, d)):
             faults.append("%s: labels on %d/%d differ from %s" % (n, l, d, f))
     if n in sizes:
         # the cell's extent on areaid.standardc (81/4), its placement box
