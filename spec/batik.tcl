@@ -1,0 +1,83 @@
+# spec/batik.tcl -- the numbers batik promises, in one place.
+#
+# Every flow file reads its value from here (Tcl: `source spec/batik.tcl`,
+# then `spec KEY ...`; shell and Make: `tclsh spec/get.tcl KEY ...`), or
+# tests/test_spec.sh compares the value the flow actually used (the routed
+# block's 6_final.sdc, its SPEF files, the Liberty headers, the char and
+# test settings) with this file. Change a promise here, nowhere else.
+#
+# It is plain Tcl with no side effect but the dict ::spec and the proc
+# spec, so that tclsh, Magic, OpenSTA and OpenROAD can all source it.
+set ::spec {
+    ci_corners {tt_025C_1v80 ss_100C_1v60}
+    corner {
+        tt_025C_1v80 {process tt temperature 25 vdd 1.80 rc nom}
+        ss_100C_1v60 {process ss temperature 100 vdd 1.60 rc max}
+    }
+    rc {
+        nom rules.openrcx.sky130A.nom.calibre
+        max rules.openrcx.sky130A.max.calibre
+    }
+    sdc {
+        clock_port clk
+        clock_period 10.0
+        input_delay 2.0
+        output_delay 2.0
+        input_transition 0.1
+        output_load 0.01
+    }
+    derate {
+        late 1.05
+        early 0.95
+    }
+    limits {
+        max_transition 1.5
+        max_capacitance 0.13
+        max_fanout 10
+    }
+    tol {
+        resim 0.10
+        regeneration 0.02
+        retention 0.10
+        swing 0.90
+    }
+    char {
+        points 7
+    }
+    seeds {
+        orfs 42
+        tests 20261216
+    }
+    ci {
+        time_limit_s 3600
+        cores 2
+    }
+}
+# Units: ns, pF, as the Liberty files (time_unit 1ns, capacitive_load_unit
+# 1 pf). What each value means and who uses it:
+#   ci_corners        the two corners CI characterises and times (char/, flow/sta.tcl)
+#   corner C rc       the RC corner C's block timing reads: its SPEF is extracted
+#                     with OpenRCX from rc(RC), a rules file of the kit's
+#                     libs.tech/openlane (flow/rcx.tcl); slow cells with max RC
+#   sdc               flow/block.sdc: clock on clock_port, IO delays, the input
+#                     transition on every input, the load on every output
+#   derate            set_timing_derate on cell and net delays, late (setup)
+#                     and early (hold) paths (flow/block.sdc)
+#   limits            set_max_transition, set_max_capacitance, set_max_fanout
+#                     on the design (flow/block.sdc); max_transition is also
+#                     the Liberty's default_max_transition and the last slew
+#                     index; max_capacitance is the char table's last load
+#   tol resim         a table entry re-simulated (char/recheck.tcl, tests/test_char.sh)
+#   tol regeneration  a regenerated Liberty/Verilog figure against lib/ and a
+#                     regenerated figure against reports/unmet.tsv
+#   tol retention     DML output sag over the held evaluation phase, in VDD
+#   tol swing         a logic level: above swing x VDD (1), below (1 - swing) x VDD (0)
+#   char points       points per Liberty table axis (Makefile CHAR_POINTS)
+#   seeds             OR_SEED of the ORFS flows; srand of every random test
+#   ci time_limit_s   .ci/run on 2 cores, from start to the closing line
+
+# spec KEY ?KEY ...? -- one value, e.g. `spec sdc clock_period`.
+proc spec {args} {
+    if {![dict exists $::spec {*}$args]} { error "spec/batik.tcl has no [join $args { }]" }
+    return [dict get $::spec {*}$args]
+}
