@@ -11,10 +11,10 @@ CELLS     := $(sort $(basename $(notdir $(wildcard cells/*.spice))))
 # start the longest builds last
 BIGFIRST  := $(shell for f in cells/*.spice; do echo "$$(grep -ci '^[xm]' $$f) $$(basename $$f .spice)"; done | sort -k1,1nr -k2 | cut -d' ' -f2)
 NPROC     := $(shell nproc)
-# characterisation: CHAR_POINTS points per table axis (the hd neighbour's 7,
-# or 5 for a quicker look); CHAR_JOBS ngspice processes at once (one timing
-# arc each, so the results do not depend on it)
-CHAR_POINTS ?= 7
+# characterisation: CHAR_POINTS points per table axis (spec/batik.tcl's char
+# points: the hd neighbour's 7; 5 for a quicker look); CHAR_JOBS ngspice
+# processes at once (one timing arc each, so the results do not depend on it)
+CHAR_POINTS ?= $(shell tclsh spec/get.tcl char points)
 CHAR_JOBS   ?= $(NPROC)
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the generator's own stages: a change to one of them rebuilds every cell
@@ -23,6 +23,11 @@ MAGS      := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/batik__$(c).mag)
 GDSS      := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/batik__$(c).gds)
 LIBS      := $(BUILD)/lib/batik__tt_025C_1v80.lib $(BUILD)/lib/batik__ss_100C_1v60.lib
 MAKEFLAGS += --no-print-directory
+# the run's start (.ci/run sets it first): tests/run holds the whole run to the
+# spec's CI time limit
+ifndef BATIK_T0
+export BATIK_T0 := $(shell date +%s)
+endif
 # a failed stage leaves no half-written output behind
 .DELETE_ON_ERROR:
 

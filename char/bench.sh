@@ -15,7 +15,7 @@ ncells=$(tclsh char/char.tcl -list 1 | wc -w) || exit 1
 {
 echo "# char_bench.txt -- written by char/bench.sh ($(date -u '+%Y-%m-%d %H:%M UTC'), commit $(git describe --always --dirty))"
 echo "# tclsh char/char.tcl -n $N: $ncells cells (cells/*.spice), tt_025C_1v80 + ss_100C_1v60, one ngspice session per process"
-echo "# netlists: ${NETLIST_DIR:-cells}"
+echo "# netlists: ${NETLIST_DIR:-build/netlists}"
 echo "# machine: $(nproc) cores, $(grep -m1 'model name' /proc/cpuinfo | cut -d: -f2 | sed 's/^ *//'), shared: load = 1-min load average before each run"
 } > $out.new
 run() {  # label jobs cpus(empty = all)

@@ -5,7 +5,7 @@
 #                       [-n 7|5] [-jobs N] [-out build/char] [-pin CPUS] [-list 1]
 #                       [-group cell|all] [-threads T]
 #
-# Env: NETLIST_DIR (NAME.spice with .subckt batik__NAME; default cells/),
+# Env: NETLIST_DIR (NAME.spice with .subckt batik__NAME; default build/netlists),
 #      MODELS (combined|binned), CHAR_N, JOBS.
 #
 # Cells are split over JOBS ngspice processes (default nproc). Each process

@@ -8,13 +8,16 @@ proc env_or {name default} {
     return $default
 }
 set ::PDK_ROOT [env_or PDK_ROOT /opt/pdk]
-# NETLIST_DIR: NAME.spice files whose top subckt is batik__NAME (default cells/)
-set ::NETLIST_DIR [file normalize [env_or NETLIST_DIR [file join $::ROOT cells]]]
+# NETLIST_DIR: NAME.spice files whose top subckt is batik__NAME (default
+# build/netlists, the extracted ones: a figure of the schematic says nothing
+# of the layout; point it at cells/ on purpose for a schematic run)
+set ::NETLIST_DIR [file normalize [env_or NETLIST_DIR [file join $::ROOT build netlists]]]
 
-# The CI corners: name -> {process temperature voltage}
-set ::CORNERS {
-    tt_025C_1v80 {tt 25 1.80}
-    ss_100C_1v60 {ss 100 1.60}
+# The CI corners: name -> {process temperature voltage}, from spec/batik.tcl
+source [file join $::ROOT spec batik.tcl]
+set ::CORNERS {}
+foreach c [spec ci_corners] {
+    dict set ::CORNERS $c [list [spec corner $c process] [spec corner $c temperature] [spec corner $c vdd]]
 }
 
 # Settle time after each input ramp of a char.tcl table point: S0 ns +

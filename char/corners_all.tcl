@@ -5,8 +5,8 @@
 #
 #   tclsh char/corners_all.tcl ?-jobs N? ?-n 7|5? ?-corners "c1 c2"? ?-out DIR? ?-report FILE?
 # Writes OUT/corners_all.txt (and FILE): pass/fail per corner, wall time, cores.
-# NETLIST_DIR / BATIK_LEF default to build/netlists, build/lef/batik.lef when
-# present (else cells/ and hd areas, as char.tcl/liberty.tcl do).
+# NETLIST_DIR defaults to build/netlists (common.tcl), BATIK_LEF to
+# build/lef/batik.lef when present (liberty.tcl says what it uses without).
 #
 # Reuses char/char.tcl and char/liberty.tcl unchanged: their corner table
 # ::CORNERS (common.tcl) only lists the two CI corners, so each per-corner
@@ -77,9 +77,8 @@ if {$corners eq ""} {
 }
 set out [file normalize [dict get $opts -out]]
 # netlists and LEF as `make liberty` uses them, when built (children inherit env)
-if {[env_or NETLIST_DIR ""] eq "" && [file isdirectory [file join $::ROOT build netlists]]} { set ::env(NETLIST_DIR) [file join $::ROOT build netlists] }
 if {[env_or BATIK_LEF ""] eq "" && [file exists [file join $::ROOT build lef batik.lef]]} { set ::env(BATIK_LEF) [file join $::ROOT build lef batik.lef] }
-puts "corners: netlists [env_or NETLIST_DIR [file join $::ROOT cells]]"
+puts "corners: netlists $::NETLIST_DIR"
 file mkdir $out
 set procs [lsort -unique [lmap c $corners {lindex [corner_triple $c] 0}]]
 set t0 [clock milliseconds]
@@ -108,7 +107,7 @@ set msg [format "corners: %d corners, %dx%d tables, %d in parallel on %d cores: 
 puts $msg
 set rep "# corners_all.txt -- written by char/corners_all.tcl ([clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1])\n"
 append rep "# every corner sky130_fd_sc_hd ships a Liberty for -> $out/batik__<corner>.lib\n"
-append rep "# netlists: [env_or NETLIST_DIR [file join $::ROOT cells]]; [llength [library_cells [read_cell_table]]] cells; one child (one ngspice process) per corner\n"
+append rep "# netlists: $::NETLIST_DIR; [llength [library_cells [read_cell_table]]] cells; one child (one ngspice process) per corner\n"
 append rep "# pass = child exit 0, Liberty written with no failed measurement, OpenSTA reads it without warning/error\n"
 append rep "# char_wall_s: that corner's char.tcl wall time (its cells one after another)\n"
 append rep [format "%-16s %-4s %8s  %s\n" corner pass char_wall_s why] $rows $msg \n

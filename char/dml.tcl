@@ -49,9 +49,14 @@ set ::DMLC {
     ss_100C_1v60 {ss 100 1.60}
     ss_100C_1v40 {ss 100 1.40}
 }
-set ::MARGIN_CORNERS {tt_025C_1v80 ss_100C_1v60}
+# spec/batik.tcl: the CI corners; retention = the largest sag allowed over the
+# held evaluation phase and swing = the logic level a precharge-margin
+# vector must reach, both in VDD (cells.tcl sources common.tcl, which sources it)
+set ::MARGIN_CORNERS [spec ci_corners]
+set ::RET_TOL [spec tol retention]
+set ::SWING [spec tol swing]
 set ::RET_CORNERS {ss_100C_1v60 ss_100C_1v40}
-set ::ED_CORNERS {tt_025C_1v80 ss_100C_1v60}
+set ::ED_CORNERS [spec ci_corners]
 
 proc f {x} { return [format %.6g $x] }
 
@@ -350,7 +355,7 @@ proc build_deck {units load iters hold} {
                 if {$it == 0} { append ctl "let w_$U = hi_$U\n" } else { append ctl "let w_$U = (lo_$U + hi_$U)/2\n" }
                 append ctl "let pw_$U = w_$U - [f $tr]\nlet ta_$U = [f [expr {$td+$tr/2+$DML(Ts)}]] + w_$U\nlet tb_$U = [f [expr {$td+$tr/2+$DML(Tev)}]] + w_$U\n"
                 append ctl "alter @VCK_$U\[pulse\] = \[ [f $ev] [f $pr] [f $td] [f $tr] [f $tr] \$&pw_$U 1 \]\n"
-                set thr [f [expr {0.1*$vdd}]]
+                set thr [f [expr {(1.0-$::SWING)*$vdd}]]
                 set okx {}
                 foreach vv [dict get $m vecs] {
                     lassign $vv v fv
@@ -396,9 +401,9 @@ proc build_deck {units load iters hold} {
         set j [dict get $m j]; set vdd [dict get $m vdd]
         append ctl "meas tran rmin_$j min v(y_$j) from=$from to=[f $tend]\nmeas tran rmax_$j max v(y_$j) from=$from to=[f $tend]\nmeas tran rend_$j find v(y_$j) at=[f $tend]\nmeas tran rst_$j find v(y_$j) at=$from\n"
         if {[dict get $m pv]} {
-            append ctl "meas tran rfail_$j when v(y_$j)=[f [expr {0.9*$vdd}]] fall=1 td=$from\n"
+            append ctl "meas tran rfail_$j when v(y_$j)=[f [expr {(1.0-$::RET_TOL)*$vdd}]] fall=1 td=$from\n"
         } else {
-            append ctl "meas tran rfail_$j when v(y_$j)=[f [expr {0.1*$vdd}]] rise=1 td=$from\n"
+            append ctl "meas tran rfail_$j when v(y_$j)=[f [expr {$::RET_TOL*$vdd}]] rise=1 td=$from\n"
         }
     }
     append ctl "destroy all\n"
@@ -533,9 +538,9 @@ proc main {argv} {
             if {![dict exists $o rmin_$j2]} { dict set R $key ${pre}dev NaN; continue }
             set ext [expr {[dict get $m pv] ? [dict get $o rmin_$j2] : [dict get $o rmax_$j2]}]
             set dev [expr {abs($ext - [dict get $m pv]*$vdd)}]
-            # first time the output is more than 10 % VDD off its rail ('' = never)
+            # first time the output is more than RET_TOL x VDD off its rail ('' = never)
             set fail [expr {[dict exists $o rfail_$j2] ? [dict get $o rfail_$j2] : ""}]
-            if {[dict exists $o rst_$j2] && abs([dict get $o rst_$j2] - [dict get $m pv]*$vdd) > 0.1*$vdd} { set fail [expr {$::DML(td)+$::DML(tr)/2+$::DML(tpre)+100e-12}] }
+            if {[dict exists $o rst_$j2] && abs([dict get $o rst_$j2] - [dict get $m pv]*$vdd) > $::RET_TOL*$vdd} { set fail [expr {$::DML(td)+$::DML(tr)/2+$::DML(tpre)+100e-12}] }
             # worst over the vectors
             if {![dict exists $R $key ${pre}dev] || $dev > [dict get $R $key ${pre}dev]} {
                 dict set R $key ${pre}dev $dev
@@ -572,7 +577,7 @@ proc main {argv} {
             set row [list $c $cn $vdd [format %.2f [expr {$load*1e15}]] [{*}$fmt [{*}$get $g margin]]]
             if {$cn in $::RET_CORNERS && ![string match fault_* $c]} {
                 set dev [{*}$get $g dev]
-                set ok [expr {$dev ne "" && $dev ne "NaN" && $dev <= 0.1*$vdd ? "yes" : "no"}]
+                set ok [expr {$dev ne "" && $dev ne "NaN" && $dev <= $::RET_TOL*$vdd ? "yes" : "no"}]
                 set nf [{*}$get $g nk_fail]
                 lappend row [format %.0f [expr {$hold*1e9}]] [{*}$fmt [{*}$get $g ext] %.4f] [{*}$fmt [expr {$dev eq "" ? "" : $dev*1e3}]] $ok \
                     [{*}$fmt [{*}$get $g nk_ext] %.4f] [{*}$fmt [expr {[{*}$get $g nk_dev] eq "" ? "" : [{*}$get $g nk_dev]*1e3}]] \
@@ -587,8 +592,8 @@ proc main {argv} {
     set seqs [join [lrange $DML(seq) 1 end] ,]
     set head "# reports/dml.tsv -- written by char/dml.tcl (issue 6); netlists: $::NETLIST_DIR
 # load: [format %.3f [expr {$load*1e15}]] fF on the output = 4 x A-pin capacitance of sky130_fd_sc_hd__inv_1 ([format %.4f $invcap] pF, kit tt Liberty). Ideal PWL sources, [f [expr {$DML(tr)*1e12}]] ps 0-100 % ramps, on CLK and inputs.
-# precharge_margin_ps: bisection ([expr {[dict get $opts -iters]}] halvings of \[[f [expr {$DML(tr)*1e12}]], [f [expr {$DML(Wmax)*1e12}]]\] ps; '-' = fails even at the upper bound) on the CLK precharge pulse width (50 %-50 %); before it the inputs hold a vector whose output is the evaluated (non-precharge) value, they switch to the test vector at the precharge edge; pass = for EVERY vector the output is within 10 % VDD of the right rail [f [expr {$DML(Tev)*1e9}]] ns after the evaluation edge, and vectors whose right value is the precharge value also [f [expr {$DML(Ts)*1e12}]] ps after it.
-# retention: precharge [f [expr {$DML(tpre)*1e9}]] ns, then the evaluation phase held retention_held_ns with each input vector that leaves the output on the precharged side (worst vector reported); worst_v = min (Type-A) / max (Type-B) of the output from 0.1 ns after the evaluation edge; ok = within 10 % VDD. nokeeper_*: the same cell with its complementary network removed (test-only copy, generated); fail_ns = time from the evaluation edge until the output is first more than 10 % VDD off its rail ('none' = never in the held time; 0.1 = already at the first sample, 0.1 ns after the edge).
+# precharge_margin_ps: bisection ([expr {[dict get $opts -iters]}] halvings of \[[f [expr {$DML(tr)*1e12}]], [f [expr {$DML(Wmax)*1e12}]]\] ps; '-' = fails even at the upper bound) on the CLK precharge pulse width (50 %-50 %); before it the inputs hold a vector whose output is the evaluated (non-precharge) value, they switch to the test vector at the precharge edge; pass = for EVERY vector the output is within [format %.0f [expr {(1.0-$::SWING)*100}]] % VDD of the right rail [f [expr {$DML(Tev)*1e9}]] ns after the evaluation edge, and vectors whose right value is the precharge value also [f [expr {$DML(Ts)*1e12}]] ps after it.
+# retention: precharge [f [expr {$DML(tpre)*1e9}]] ns, then the evaluation phase held retention_held_ns with each input vector that leaves the output on the precharged side (worst vector reported); worst_v = min (Type-A) / max (Type-B) of the output from 0.1 ns after the evaluation edge; ok = within [format %.0f [expr {$::RET_TOL*100}]] % VDD. nokeeper_*: the same cell with its complementary network removed (test-only copy, generated); fail_ns = time from the evaluation edge until the output is first more than [format %.0f [expr {$::RET_TOL*100}]] % VDD off its rail ('none' = never in the held time; 0.1 = already at the first sample, 0.1 ns after the edge).
 # delay/energy: input sequence A B = [join $DML(seq) ,] (first = warm-up cycle), one operation per period [f [expr {$DML(T)*1e9}]] ns, N = $DML(N); dynamic: CLK precharge first half, evaluation second half (duty 50 %); the inputs behave like outputs of DML drivers of the other type: during precharge they sit at the precharge state (Type-A cell: all low, Type-B: all high; dmlxor2a_1: 01, the first vector that leaves the output at its precharge value) and switch to the cycle's vector at the evaluation edge, together with CLK; dyn_delay = worst CLK(evaluation edge, 50 %) to output 50 % over the evaluating cycles; static (CLK held at its static level) and hd: worst input 50 % to output 50 % over the switching cycles. energy = VDD/N * integral of the cell's VPWR current over the N operations (paper 000 Eq. 1); dyn_clk_energy = energy delivered by the CLK source per cycle (not in dyn_energy); input-source energy not included.
 # simulation: [llength $cells] cells[expr {[llength $faults] ? " + [llength $faults] planted fault(s)" : ""}], $jobs ngspice process(es), each ONE circuit with all corners (models parsed once per process), wall [format %.1f $tsim] s"
     set outf [dict get $opts -out]

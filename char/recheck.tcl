@@ -3,7 +3,8 @@
 # re-simulated at a point between the table indices (slew and load midway
 # between index 3 and 4 of 7, or 2 and 3 of 5) and its cell_rise and
 # cell_fall must agree with the bilinear interpolation of the Liberty table
-# within TOL (default 10 %). All corners run in one ngspice session.
+# within TOL (default spec/batik.tcl's tol resim, 10 %). All corners run in
+# one ngspice session.
 #
 #   tclsh char/recheck.tcl [-tol 0.10] CORNER=LIBFILE ...
 #
@@ -14,7 +15,7 @@ source [file join [file dirname [info script]] libparse.tcl]
 source [file join [file dirname [info script]] liberty.tcl]
 
 proc recheck_main {argv} {
-    set tol 0.10
+    set tol [spec tol resim]
     set libs {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
@@ -22,6 +23,8 @@ proc recheck_main {argv} {
         lassign [split $a =] c f
         dict set libs $c $f
     }
+    # the tolerance this run judges by (tests/test_spec.sh reads it back)
+    puts "# recheck tol $tol"
     set table [read_cell_table]
     set corners [dict keys $libs]
     # pick arc and point per cell and corner from the Liberty under test

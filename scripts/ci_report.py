@@ -14,12 +14,12 @@ def parse(path):
         m = re.match(r'ci host: (.*)', line)
         if m: d['host'] = m.group(1)
         m = re.match(r'stage (\S+)\s+(ok|FAIL)\s+(\d+)s', line)
-        if not m:  # tests/run: "test_x.sh   12 ok   0 FAIL   0 skip    34s"
-            m2 = re.match(r'(test_\S+)\s+(\d+) ok\s+(\d+) FAIL\s+(\d+) skip\s+(\d+)s', line)
+        if not m:  # tests/run: "test_x.sh   12 ok   0 FAIL    34s"
+            m2 = re.match(r'(test_\S+)\s+(\d+) ok\s+(\d+) FAIL\s+(\d+)s', line)
             if m2:
                 res = 'ok' if m2.group(3) == '0' else 'FAIL'
-                m = (m2.group(1), res, m2.group(5),
-                     f'{m2.group(2)} ok, {m2.group(3)} FAIL, {m2.group(4)} skip')
+                m = (m2.group(1), res, m2.group(4),
+                     f'{m2.group(2)} ok, {m2.group(3)} FAIL')
         else:
             m = (m.group(1), m.group(2), m.group(3), '')
         if m:

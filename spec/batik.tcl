@@ -65,8 +65,8 @@ set ::spec {
 #                     and early (hold) paths (flow/block.sdc)
 #   limits            set_max_transition, set_max_capacitance, set_max_fanout
 #                     on the design (flow/block.sdc); max_transition is also
-#                     the Liberty's default_max_transition and the last slew
-#                     index; max_capacitance is the char table's last load
+#                     the Liberty's default_max_transition, and every char
+#                     table's slew axis reaches it (no allowed slew extrapolated)
 #   tol resim         a table entry re-simulated (char/recheck.tcl, tests/test_char.sh)
 #   tol regeneration  a regenerated Liberty/Verilog figure against lib/ and a
 #                     regenerated figure against reports/unmet.tsv

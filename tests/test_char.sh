@@ -2,17 +2,17 @@
 # tests/test_char.sh -- Liberty from batik's own ngspice runs (issue 5).
 #  (a) OpenSTA reads both CI-corner Liberty files without error or warning
 #  (b) re-check: per cell one arc re-simulated between table indices agrees
-#      with the table's bilinear interpolation within 10 % (both corners,
+#      with the table's bilinear interpolation within spec tol resim (both corners,
 #      one ngspice session)
 #  (c) a copy with delays halved is caught by (b)
 # The Liberty is regenerated (char/char.tcl + char/liberty.tcl) when missing
-# or older than a netlist. NETLIST_DIR selects the netlists (default cells/).
+# or older than a netlist. NETLIST_DIR selects the netlists (default build/netlists).
 cd "$(dirname "$0")/.." || exit 2
 ROOT=$PWD
 LIBDIR=build/lib
-CORNERS="tt_025C_1v80 ss_100C_1v60"
+CORNERS=$(tclsh spec/get.tcl ci_corners)
 T=build/tests/char; rm -rf $T; mkdir -p $T
-NL=${NETLIST_DIR:-cells}
+NL=${NETLIST_DIR:-build/netlists}
 
 stale=0
 for c in $CORNERS; do

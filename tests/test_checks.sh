@@ -1,7 +1,7 @@
 #!/bin/bash
 # tests/test_checks.sh -- the sign-off check harness (check/) on a known-good
 # hand-painted inverter, on planted faults, and on every generator-built cell.
-# Prints "ok NAME" / "FAIL NAME: why" / "skip NAME: why" (counted by tests/run)
+# Prints "ok NAME" / "FAIL NAME: why" (counted by tests/run)
 # and "# time STAGE Ns" lines.
 #
 # Known good: tests/cases/layout/paint_inv.tcl + inv.spice must give Magic DRC
@@ -55,7 +55,8 @@ BATIK_JOBS="$jobs" BATIK_OUT=$W/dmg magic_run check/damage.tcl >"$W/damage.log" 
 lap "$t" damage
 grep -q '^DAMAGEDONE' "$W/damage.log" || echo "FAIL damage: run did not finish (see $W/damage.log)"
 grep '^DAMAGEERROR' "$W/damage.log" | sed 's/^/FAIL damage: /'
-grep '^DAMAGE [a-z]* - ' "$W/damage.log" | sed 's/^DAMAGE /skip damage_/'
+# a planted fault that could not be made tests nothing: a failure
+grep '^DAMAGE [a-z]* - ' "$W/damage.log" | sed 's/^DAMAGE \([a-z]*\) - /FAIL damage_\1: not made, /'
 cp "$INV" "$W/dmg/inv__dmg_width.mag"          # same layout, schematic W changed
 sed 's/W=0.65/W=0.70/' "$INVSCH" >"$W/dmg/inv_width.spice"
 
@@ -134,7 +135,7 @@ done
 
 # --- verdicts: built cells
 if [ ${#built[@]} -eq 0 ]; then
-    echo "skip built_cells: no build/cells/*/*.mag yet"
+    echo "FAIL built_cells: no build/cells/*/*.mag (make cells first)"
 else
     for m in "${built[@]}"; do
         n=$(basename "$m" .mag)

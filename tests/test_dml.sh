@@ -1,7 +1,7 @@
 #!/bin/sh
 # tests/test_dml.sh -- DML dynamic-mode checks (issue 6), via char/dml.tcl:
 #  - every DML cell: precharge margin found (finite) at tt_025C_1v80 and
-#    ss_100C_1v60; retention within 10 % VDD over the held evaluation phase at
+#    ss_100C_1v60; retention within spec tol retention (10 % VDD) over the held evaluation phase at
 #    ss_100C_1v60 and ss_100C_1v40;
 #  - the keeper shown: char/dml.tcl also holds a copy of each cell with its
 #    complementary network cut; for Type-A cells (output held high) the same
@@ -11,7 +11,7 @@
 #    A copy off its rail at once has lost its precharge device too: a FAIL.
 #  - planted fault tests/cases/dml/bad_dmlnand2b_1.spice (CLK and A swapped):
 #    must be caught (no precharge width gives the right output for every vector).
-# Env: NETLIST_DIR (default cells/), DML_JOBS (default 2), DML_ITERS (default 7).
+# Env: NETLIST_DIR (default build/netlists), DML_JOBS (default 2), DML_ITERS (default 7).
 # Prints ok/FAIL per line; exit 1 on any FAIL.
 cd "$(dirname "$0")/.." || exit 2
 out=build/dml_test

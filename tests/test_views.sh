@@ -3,7 +3,7 @@
 # datasheet) and their checks (check/lefpins.py, check/notkit.py), on the
 # hand-painted inverter (tests/cases/layout/paint_inv.tcl) and on every
 # generator-built cell (build/cells/NAME/batik__NAME.{mag,gds}) when present.
-# Prints "ok NAME" / "FAIL NAME: why" / "skip NAME: why" and "# time" lines.
+# Prints "ok NAME" / "FAIL NAME: why" and "# time" lines.
 #
 #  - LEF (batik/lef.tcl) regenerates byte-identically (two runs, cmp);
 #    LEF SIZE = FIXED_BBOX of the .mag; pins on li1 with OBS present.
@@ -58,7 +58,7 @@ for m in "$CELLDIR"/*/batik__*.mag; do
     m=$(realpath "$m"); g=$(realpath "$g")
     MAGS+=("$m"); GDSS+=("$g"); SCHS+=("$ROOT/cells/$d.spice")
 done
-[ ${#MAGS[@]} -eq 1 ] && echo "skip built_cells: no build/cells/NAME/batik__NAME.mag yet (inverter only)"
+[ ${#MAGS[@]} -eq 1 ] && echo "FAIL built_cells: no build/cells/NAME/batik__NAME.mag (make cells first)"
 
 # --- 1. LEF, twice
 t=$(now)

@@ -1,12 +1,14 @@
 # tests/unmetcmp.tcl LISTED MEASURED ?TOL? -- the committed unmet list
 # (reports/unmet.tsv) against one regenerated from the build: every figure
 # unmet now must be listed (with the same target, its measured value within
-# TOL, default 2 %, as test_lib.sh allows regenerated figures; widths in
+# TOL, default spec/batik.tcl's tol regeneration, as test_lib.sh allows
+# regenerated figures; widths in
 # sites exactly), and every
 # listed figure must still be unmet (else the row is stale). Prints one
 # line per fault and exits 1 on any; "SAME N rows" otherwise.
+source [file join [file dirname [file normalize [info script]]] .. spec batik.tcl]
 lassign $argv a b tol
-if {$tol eq ""} { set tol 0.02 }
+if {$tol eq ""} { set tol [spec tol regeneration] }
 proc rows {f} {
     set fh [open $f]; set t [split [string trim [read $fh]] \n]; close $fh
     set r {}

@@ -13,7 +13,8 @@ the usual dual-graph Euler path.
     make          # installs what is missing, builds every cell and view into build/,
                   # says whether the committed lib/ equals them; writes no tracked file
     make test     # rebuilds everything into build/, runs every test; ends with
-                  # "N passed, N failed, N skipped"
+                  # "N passed, N failed" (there is no skip: a test that prints
+                  # one fails); writes no tracked file
 
 `.ci/run` runs `make setup` and `make test`. Neither `make` nor `make test` writes
 lib/: they regenerate into build/ and tests/test_lib.sh compares the two; `make lib`
@@ -21,6 +22,19 @@ copies build/'s views to lib/ when they are meant to change (then commit them).
 Tools expected on PATH: magic,
 netgen, klayout, ngspice, openroad/sta, iverilog; the kit in `$PDK_ROOT`
 (default /opt/pdk). Only Debian packages are installed by `make setup`.
+
+## The spec: what batik promises, in one file
+
+`spec/batik.tcl` holds every number the project promises: the two CI corners
+and the RC corner each is timed with, the block's SDC values (clock period, IO
+delays, input transition, output load), the timing derates, the design limits
+(max transition, capacitance, fanout), the tolerances (re-simulation,
+regeneration, DML retention, logic swing), the Liberty table size, the seeds
+and the CI time limit. Tcl reads it with `source spec/batik.tcl; spec KEY ...`,
+shell and Make with `tclsh spec/get.tcl KEY ...`. The flow reads its values
+from it, and tests/test_spec.sh reads back what the build and the flow actually
+used (the Liberty headers, the routed block's SDC and SPEF, the tolerances the
+tests judged by) and compares; a planted copy with one value changed must fail.
 
 ## Commands
 
