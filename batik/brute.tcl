@@ -1,8 +1,9 @@
 # batik/brute.tcl -- independent brute-force oracle for the break minimum.
 # Used by the tests only.  Shares no code with order.tcl on purpose.
 #
-#   batik::brute::min_breaks NETLIST ?-budget SECONDS? ?-bound K?
+#   batik::brute::min_breaks NETLIST ?-nodes N? ?-bound K?
 #       -> minimum P+N breaks
+#   batik::brute::nodes -> search nodes the last min_breaks visited
 #
 # -bound K: the caller holds a solution with K breaks that it has checked
 # itself; the search then only looks for something strictly better and
@@ -21,20 +22,27 @@
 # those devices form at least that many runs, and runs after the prefix are
 # separated by breaks.  A column identical to one already tried at the same
 # position is skipped.
-# With -budget the search stops after that many seconds and raises an error
-# with errorcode {BATIK BRUTE BUDGET}.
+# A search node is one call of Permute (one column prefix, pruned or not).
+# With -nodes N the search stops when it would visit node N+1 and raises an
+# error with errorcode {BATIK BRUTE NODES}: a bound by count, so a run either
+# finishes or fails the same way on every machine and load.
 
 namespace eval batik::brute {
     variable best
-    variable deadline
-    variable calls
+    variable maxnodes
+    variable calls 0
 
     proc min_breaks {netlist args} {
         variable best
-        variable deadline
+        variable maxnodes
         variable calls
-        set budget [expr {[dict exists $args -budget] ? [dict get $args -budget] : 0}]
-        set deadline [expr {$budget > 0 ? [clock milliseconds] + int($budget * 1000) : 0}]
+        foreach k [dict keys $args] {
+            if {$k ni {-nodes -bound}} { error "brute force: unknown option $k" }
+        }
+        set maxnodes [expr {[dict exists $args -nodes] ? [dict get $args -nodes] : 0}]
+        if {![string is integer -strict $maxnodes] || $maxnodes < 0} {
+            error "brute force: -nodes must be a count >= 0 (0: no bound), not '$maxnodes'"
+        }
         set calls 0
         # gate -> {pdevs ndevs}; device = {A B} (upper-case diffusion nets)
         set byGate [dict create]
@@ -88,6 +96,13 @@ namespace eval batik::brute {
                 Pairings $rest $c
             }
         }
+    }
+
+    # search nodes the last min_breaks visited (as many as it needs to finish
+    # when it returned; the bound + 1 when it raised BATIK BRUTE NODES)
+    proc nodes {} {
+        variable calls
+        return $calls
     }
 
     proc Range {n} {
@@ -167,10 +182,10 @@ namespace eval batik::brute {
 
     proc Permute {left ps ns} {
         variable best
-        variable deadline
+        variable maxnodes
         variable calls
-        if {$deadline && [incr calls] % 2000 == 0 && [clock milliseconds] > $deadline} {
-            return -code error -errorcode {BATIK BRUTE BUDGET} "brute force: time budget exceeded"
+        if {[incr calls] > $maxnodes && $maxnodes} {
+            return -code error -errorcode {BATIK BRUTE NODES} "brute force: node bound $maxnodes exceeded"
         }
         set lb [expr {[Least $ps] + [Least $ns]}]
         if {$lb >= $best} { return }

@@ -12,6 +12,17 @@
 source [file join [file dirname [info script]] lib.tcl]
 foreach s {spice graph order brute} { source [file join $::ROOT batik $s.tcl] }
 
+# The oracle's bound, in search nodes (batik/brute.tcl -nodes; a count, so
+# the verdict does not depend on the machine or its load). Measured
+# (batik::brute::nodes, Dec 2026): xor4_1 134858 (the most), case24_xor3_static
+# 85014, dmlxor2a_1 1786, eq2_1 1492, dmlxor2b_1 1166, xnor3_1 1133, xor3_1
+# 539, case16 450, every other cell and case 124 or fewer, the random
+# netlists below (seeded from spec seeds tests) at most 213. 1000000 leaves a
+# factor of 7 over xor4_1 (some 40 s of search at its rate); a cell that
+# needs more fails order_brute_CELL with the bound named, and the bound is
+# raised here with the new measurement.
+set BRUTE_NODES 1000000
+
 # Expected minima of the project's own cases (from the construction of each
 # case; the oracle is asked as well).
 set expected {
@@ -96,7 +107,7 @@ proc check_file {file {expect ""}} {
         fail "order_recount_$c" "reported [dict get $o pbreaks]+[dict get $o nbreaks]=[dict get $o breaks], recounted $pb+$nb"
     } else { ok "order_recount_$c" }
     if {$o ne $o2} { fail "order_deterministic_$c" "two runs differ" } else { ok "order_deterministic_$c" }
-    if {[catch {batik::brute::min_breaks $nl -budget 300} bmin]} {
+    if {[catch {batik::brute::min_breaks $nl -nodes $::BRUTE_NODES} bmin]} {
         fail "order_brute_$c" "oracle: $bmin"
     } elseif {$bmin != [dict get $o breaks]} {
         fail "order_brute_$c" "order [dict get $o breaks], brute-force minimum $bmin"
@@ -108,7 +119,7 @@ proc check_file {file {expect ""}} {
     if {$expect ne ""} {
         check "order_expected_$c" {dict get $o breaks} $expect
     }
-    puts "# $c: $nd devices, [llength [dict get $o columns]] columns, breaks [dict get $o breaks] (P $pb N $nb), exact [dict get $o exact], brute $bmin, order [expr {$us/1000}] ms"
+    puts "# $c: $nd devices, [llength [dict get $o columns]] columns, breaks [dict get $o breaks] (P $pb N $nb), exact [dict get $o exact], brute $bmin in [batik::brute::nodes] nodes, order [expr {$us/1000}] ms"
 }
 
 # ---- graph
@@ -126,8 +137,20 @@ foreach f [lsort [glob -nocomplain $::ROOT/tests/cases/order/*.spice]] {
     check_file $f [expr {[dict exists $expected $c] ? [dict get $expected $c] : ""}]
 }
 set cells [lsort [glob -nocomplain $::ROOT/cells/*.spice]]
-if {![llength $cells]} { puts "skip order_cells: no cells/*.spice" }
+if {![llength $cells]} { fail order_cells "no cells/*.spice" }
 foreach f $cells { check_file $f }
+
+# ---- the oracle's node bound is real: a cell stops with BATIK BRUTE NODES
+# one node short of what it needs, and finishes at exactly that count
+set nl [batik::spice::read $::ROOT/cells/dmlxor2a_1.spice]
+set bmin [batik::brute::min_breaks $nl]
+set need [batik::brute::nodes]
+set rc [catch {batik::brute::min_breaks $nl -nodes [expr {$need - 1}]} msg opts]
+if {$rc && [dict get $opts -errorcode] eq {BATIK BRUTE NODES}} {
+    ok brute_nodes_bound_stops
+} else { fail brute_nodes_bound_stops "-nodes [expr {$need - 1}] (needs $need): rc $rc, $msg" }
+check brute_nodes_bound_enough {list [batik::brute::min_breaks $nl -nodes $need] [batik::brute::nodes]} [list $bmin $need]
+check_error brute_nodes_not_seconds {batik::brute::min_breaks $nl -budget 300} "*unknown option -budget*"
 
 # ---- planted pair: the edit must change the minimum
 set a [dict get [batik::order::order [batik::spice::read $::ROOT/tests/cases/order/nand2.spice]] breaks]
@@ -144,9 +167,11 @@ set nl [batik::spice::read $::ROOT/tests/cases/order/case24_xor3_static.spice]
 check order_24_forced_exact {dict get [batik::order::order $nl -exact 1] breaks} 3
 
 # ---- random small netlists: order (exact) == brute; beam never below
-expr {srand(20261216)}
+source [file join $::ROOT spec batik.tcl]
+expr {srand([spec seeds tests])}
 proc rnd {n} { expr {int(rand() * $n)} }
 set bad {}
+set maxrnd 0
 for {set k 0} {$k < 80} {incr k} {
     set devs {}
     set nd [expr {2 + [rnd 7]}]
@@ -159,7 +184,8 @@ for {set k 0} {$k < 80} {incr k} {
     }
     set nl [dict create cell r$k devices $devs]
     set o [batik::order::order $nl -exact 1]
-    set bm [batik::brute::min_breaks $nl]
+    if {[catch {batik::brute::min_breaks $nl -nodes $BRUTE_NODES} bm]} { lappend bad "r$k: oracle: $bm"; continue }
+    set maxrnd [expr {max($maxrnd, [batik::brute::nodes])}]
     if {[catch {recount $nl $o} pn]} { lappend bad "r$k: $pn"; continue }
     if {[dict get $o breaks] != $bm || [tcl::mathop::+ {*}$pn] != $bm} {
         lappend bad "r$k: order [dict get $o breaks] recount $pn brute $bm"
@@ -170,6 +196,7 @@ for {set k 0} {$k < 80} {incr k} {
     }
 }
 if {[llength $bad]} { fail order_random_vs_brute [join $bad "; "] } else { ok order_random_vs_brute }
+puts "# random netlists: the oracle needed at most $maxrnd nodes"
 
 # ---- bin/batik order: output, fallback message, input errors
 set out [exec $::ROOT/bin/batik order $::ROOT/tests/cases/order/nand2_cut.spice 2>@1]
