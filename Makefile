@@ -149,7 +149,7 @@ test: setup
 # ordering time per cell; characterisation wall time on all cores and on 2
 # cores (the extracted netlists, as make test uses them) -> reports/char_bench.txt
 bench: $(BUILD)/pex/ok
-	@tclsh bench/order_bench.tcl
+	@tclsh bench/order_bench.tcl reports/order_bench.txt
 	@NETLIST_DIR=$(abspath $(BUILD)/netlists) bash char/bench.sh $(CHAR_POINTS) reports/char_bench.txt
 	@bash bench/build_bench.sh reports/build_bench.txt
 

@@ -34,7 +34,7 @@ netgen, klayout, ngspice, openroad/sta, iverilog; the kit in `$PDK_ROOT`
     make dml         # reports/dml.tsv: DML precharge margin, retention, dyn. delay/energy
     make block       # flow/run.sh: the OpenROAD block and its sign-off -> reports/block.md
     make corners     # Liberty at every hd corner -> build/corners/, reports/corners_all.txt
-    make bench       # ordering time per cell, 16/24-device cases; char wall time all vs 2 cores -> reports/char_bench.txt;
+    make bench       # ordering time per cell, 16/24-device cases -> reports/order_bench.txt; char wall time all vs 2 cores -> reports/char_bench.txt;
                      # cell build time, all vs 2 cores, per cell -> reports/build_bench.txt
     make chain       # 20-gate DML NAND-NOR chain vs hd: ORFS, Magic R+C, ngspice VDD sweep -> reports/chain.md
     make decoder     # 3-to-8 decoders (hd, batik static, DML B-A/A-B) the same way -> reports/decoder.md
