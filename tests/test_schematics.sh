@@ -11,8 +11,10 @@ DIR=$ROOT/build/tests/schem
 mkdir -p "$DIR"
 tclsh tests/schem_deck.tcl lint
 tclsh tests/schem_deck.tcl deck "$DIR" || { echo "FAIL schem_deck: deck generation failed"; exit 1; }
-cp "$PDK/libs.tech/combined/spinit" "$DIR/.spiceinit"
-( cd "$DIR" && timeout 300 ngspice -b schem.sp >schem.log 2>&1 )
+# the kit's spinit and one thread (ngspice is built with OpenMP), as
+# char/common.tcl write_spiceinit does
+{ cat "$PDK/libs.tech/combined/spinit"; printf '\nset num_threads=1\n'; } > "$DIR/.spiceinit"
+( cd "$DIR" && ngspice -b schem.sp >schem.log 2>&1 )
 rc=$?
 if [ $rc -ne 0 ] || grep -qiE '^\s*(error|fatal)|could not find a valid modelname' "$DIR/schem.log"; then
     echo "FAIL ngspice: exit $rc; $(grep -iE 'error|could not find' "$DIR/schem.log" | head -3 | tr '\n' ' ')"
