@@ -5,8 +5,9 @@
 # Usage: bash char/bench.sh [N] [OUT]   (N: table size 7|5; OUT default
 # reports/char_bench.txt). NETLIST_DIR as for char/char.tcl (make bench: the
 # extracted netlists). Results go to build/char/bench_*, not build/char/results.
-# A third run puts every cell in one ngspice session (char.tcl -group all),
-# stopped after ONE_SESSION_CAP_S (600) seconds.
+# A third run puts every cell in one ngspice session (char.tcl -group all,
+# one thread), limited by count: only the first ONE_SESSION_POINTS (default 2)
+# table points of each corner (char.tcl -points K).
 cd "$(dirname "$0")/.." || exit 2
 N=${1:-7}
 out=${2:-reports/char_bench.txt}
@@ -30,29 +31,33 @@ run() {  # label jobs cpus(empty = all)
     return $rc
 }
 # The literal single-session layout: every cell in ONE ngspice process (one
-# circuit per corner holding every bench), all cores as OpenMP threads. It is
-# stopped after CAP seconds; the report gives the table points it finished.
+# circuit per corner holding every bench), one thread like every ngspice run.
+# Limited by a count of table points, not by time: the first K points of
+# each corner (char.tcl -points K, no leakage states). The report gives the
+# wall time for those 2K points, the seconds per point and the time for all
+# 2*N*N points at that rate. The first points have the smallest slews and
+# loads (the shortest transients) and the wall time includes the deck
+# generation and the model parse of both corners: the rate is a sample, not
+# a bound either way.
 one_session() {
-    local dir=build/char/bench_one_session cap=${ONE_SESSION_CAP_S:-600} load=$(cut -d' ' -f1 /proc/loadavg)
-    local t0 t1 pid waited=0 capped=0 pts total=$((2*N*N))
+    local dir=build/char/bench_one_session k=${ONE_SESSION_POINTS:-2} load=$(cut -d' ' -f1 /proc/loadavg)
+    local t0 t1 rc wall pts total=$((2*N*N))
     rm -rf $dir; t0=$(date +%s.%N)
-    setsid tclsh char/char.tcl -n $N -group all -threads $(nproc) -out $dir > $dir.log 2>&1 &
-    pid=$!
-    while kill -0 $pid 2>/dev/null && [ $waited -lt $cap ]; do sleep 1; waited=$((waited+1)); done
-    if kill -0 $pid 2>/dev/null; then kill -- -$pid 2>/dev/null; capped=1; fi
-    wait $pid 2>/dev/null
+    tclsh char/char.tcl -n $N -group all -points $k -out $dir > $dir.log 2>&1
+    rc=$?
     t1=$(date +%s.%N)
-    pts=$(grep -c '^POINT' $dir/decks/w0.log 2>/dev/null)
-    printf "%-10s jobs  1 cpus all   wall_s %7.1f load %5.2f | one ngspice session, %d OpenMP threads: %d of %d table points (%s)%s\n" \
-        one_session $(echo "$t1 - $t0" | bc) $load $(nproc) ${pts:-0} $total \
-        "$([ $capped = 1 ] && echo "stopped at the ${cap} s cap" || tail -1 $dir.log)" \
-        "$([ "${pts:-0}" -gt 0 ] && [ $capped = 1 ] && awk -v w=$waited -v p=$pts -v t=$total 'BEGIN{printf ", %.0f s for all at that rate", w*t/p}')" >> $out.new
+    wall=$(echo "$t1 - $t0" | bc)
+    pts=$(grep -c '^POINT' $dir/decks/w0/w0.log 2>/dev/null)
+    printf "%-10s jobs  1 cpus all   wall_s %7.1f rc %d load %5.2f | one ngspice session, 1 thread: %d of %d table points (the first %d of each corner), %s\n" \
+        one_session $wall $rc $load ${pts:-0} $total $k \
+        "$([ "${pts:-0}" -gt 0 ] && awk -v w=$wall -v p=$pts -v t=$total 'BEGIN{printf "%.1f s per point, %.0f s for all at that rate", w/p, w*t/p}' || echo "no point finished: $(tail -1 $dir.log)")" >> $out.new
+    return $rc
 }
 mkdir -p build/char "$(dirname $out)"
 run all_cores $(nproc) "" || fail=1
 run two_cores 2 0,1 || fail=1
-one_session
-awk -v t=$TARGET_S '$1=="two_cores" { printf "target: two CI corners, whole set, under %d s on 2 cores: %.1f s, %s\n", t, $7, ($7 < t ? "met" : "not met") }' $out.new >> $out.new
+one_session || fail=1
+awk -v t=$TARGET_S '$1=="two_cores" { printf "target: two CI corners, whole set, under %d s on 2 cores: %.1f s, %s\n", t, $7, ($7 < t && $9 == 0 ? "met" : "not met") }' $out.new >> $out.new
 mv $out.new $out
 cat $out
 [ -z "$fail" ]

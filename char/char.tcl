@@ -3,7 +3,7 @@
 #
 #   tclsh char/char.tcl [-cells "a b"] [-corners "tt_025C_1v80 ss_100C_1v60"]
 #                       [-n 7|5] [-jobs N] [-out build/char] [-pin CPUS] [-list 1]
-#                       [-group cell|all] [-threads T]
+#                       [-group cell|all] [-points K]
 #
 # Env: NETLIST_DIR (NAME.spice with .subckt batik__NAME; default cells/),
 #      MODELS (combined|binned), CHAR_N, JOBS.
@@ -18,6 +18,12 @@
 # v0 -> !v0 -> v0, side inputs held at sensitising levels. Plus one DC bench
 # per input state for leakage.
 # Results: OUT/results/<corner>/<cell>.dict (read by char/liberty.tcl).
+# Every ngspice process runs with one thread, in its own run folder
+# OUT/decks/wJ/ (decks, .spiceinit, log).
+# -points K (char/bench.sh): each corner runs only its first K table points
+# (slew-major order) and no leakage state: a sample of the table work of a
+# known size, with results for those points only (the others are not
+# counted as failed measurements).
 source [file join [file dirname [info script]] cells.tcl]
 
 # Stimulus timing (ns) for one table point at CORNER (TABLE: the cell table):
@@ -111,7 +117,7 @@ proc cell_benches {cell info corner kvar {only ""}} {
 # Control text of one corner: for every (slew, load) point alter the loads
 # and input waveforms of all benches, run one transient, measure; then the
 # leakage states by 'op'.
-proc corner_control {corner cells table n benchesvar} {
+proc corner_control {corner cells table n benchesvar {points 0}} {
     upvar $benchesvar B
     lassign [dict get $::CORNERS $corner] p temp vdd
     set thr [hd_thresholds $corner]
@@ -134,8 +140,10 @@ proc corner_control {corner cells table n benchesvar} {
     set sv {}
     foreach cell $cells { foreach b $B($corner,$cell) { set k [lindex $b 0]; lappend sv v([dict get [lindex $b 2] pin]_$k) v(o$k) i(V$k) i(VI${k}_[dict get [lindex $b 2] pin]) } }
     for {set i 0} {$i < [llength $sv]} {incr i 40} { append ctl "save [join [lrange $sv $i [expr {$i+39}]]]\n" }
+    set npt 0
     for {set si 0} {$si < $nsl} {incr si} {
         for {set li 0} {$li < $nld} {incr li} {
+            if {$points > 0 && [incr npt] > $points} break
             # the window must suit the slowest point of any cell here
             set T3max 0
             foreach cell $cells {
@@ -184,7 +192,7 @@ proc corner_control {corner cells table n benchesvar} {
     # leakage: first bench of each cell, every input state, DC, with gmin
     # far below the devices' own leakage (common.tcl LEAK_GMIN)
     set cells [lmap u $cells {expr {[unit_leak $u $table] ? $u : [continue]}}]
-    if {[env_or CHAR_NOLEAK 0]} { set cells {} }
+    if {[env_or CHAR_NOLEAK 0] || $points > 0} { set cells {} }
     if {[llength $cells]} { append ctl "option gmin=$::LEAK_GMIN\n" }
     foreach cell $cells {
         set b [lindex $B($corner,$cell) 0]
@@ -210,7 +218,7 @@ proc corner_control {corner cells table n benchesvar} {
 # CHAR_ONEDECK=1 instead puts all corners into a single circuit (one model
 # parse for all corners; each run then also simulates the other corners'
 # idle benches).
-proc write_deck {dir name cells corners n table} {
+proc write_deck {dir name cells corners n table {points 0}} {
     set mdir [ensure_models [lsort -unique [lmap c $corners {lindex [dict get $::CORNERS $c] 0}]]]
     set onedeck [env_or CHAR_ONEDECK 0]
     # chgtol: the default 1e-14 C exempts fF nodes from the truncation-error
@@ -245,7 +253,7 @@ proc write_deck {dir name cells corners n table} {
             spit [file join $dir ${name}_$c.cir] "$cir$body.end\n"
             set src "source [file join $dir ${name}_$c.cir]\n"
         }
-        append ctl "echo CORNER $c\n$src[corner_control $c $cells $table $n ::B]"
+        append ctl "echo CORNER $c\n$src[corner_control $c $cells $table $n ::B $points]"
     }
     set f [file join $dir $name.sp]
     if {$onedeck} {
@@ -257,7 +265,7 @@ proc write_deck {dir name cells corners n table} {
 }
 
 # Parse one worker's output into result dicts.
-proc collect {out cells corners n table resdir} {
+proc collect {out cells corners n table resdir {points 0}} {
     set cur ""; set pt ""
     set vals {}
     foreach line [split $out \n] {
@@ -298,7 +306,11 @@ proc collect {out cells corners n table resdir} {
                                         d - t { set v [expr {$v*1e9}] }
                                         e { set v [expr {-$v*$V*1e12 - 0.5*$load*$V*$V}] }
                                     }
-                                } else { set v NaN; incr missing }
+                                } else {
+                                    set v NaN
+                                    # a point -points left out is not a failure
+                                    if {$points <= 0 || $si*[llength $i2] + $li < $points} { incr missing }
+                                }
                                 lappend row($pre,$dir) $v
                             }
                         }
@@ -365,7 +377,7 @@ proc main {argv} {
     set table [read_cell_table]
     set opts [dict create -cells "" -corners [dict keys $::CORNERS] -n [env_or CHAR_N 7] \
         -jobs [env_or JOBS [exec nproc]] -out [file join $::ROOT build char] -pin "" -list 0 \
-        -group cell -threads 1]
+        -group cell -points 0]
     foreach {k v} $argv {
         if {![dict exists $opts $k]} { error "unknown option $k" }
         dict set opts $k $v
@@ -383,8 +395,8 @@ proc main {argv} {
     set jobs [dict get $opts -jobs]
     set run [file join $out decks]
     file mkdir $run
-    # -threads: ngspice's OpenMP threads (BSIM4 device evaluation) per process
-    write_spiceinit $run [dict get $opts -threads]
+    set points [dict get $opts -points]
+    if {![string is integer -strict $points] || $points < 0} { error "char: -points must be a count >= 0 (0: every point)" }
     # One deck per arc (see unit_cell), at most JOBS running at once, the
     # heaviest first; -group all: every cell in one deck.
     set order {}
@@ -413,9 +425,10 @@ proc main {argv} {
     set names {}
     for {set j 0} {$j < $workers} {incr j} {
         jobs_wait $run $names [expr {$jobs-1}]   ;# a free slot
-        write_deck $run w$j $part($j) $corners $n $table
-        job_start $run w$j "[expr {$pin ne {} ? "taskset -c $pin " : {}}]ngspice -b w$j.sp"
-        lappend names w$j
+        # each worker in its own run folder with its own .spiceinit (one thread)
+        write_deck [worker_dir $run w$j] w$j $part($j) $corners $n $table $points
+        job_start $run w$j/w$j "[expr {$pin ne {} ? "taskset -c $pin " : {}}]ngspice -b w$j.sp"
+        lappend names w$j/w$j
     }
     set tgen [expr {([clock milliseconds]-$t0)/1000.0}]
     jobs_wait $run $names
@@ -423,14 +436,15 @@ proc main {argv} {
     set miss 0
     set bad 0
     for {set j 0} {$j < $workers} {incr j} {
-        set log [slurp $run/w$j.log]
-        if {[job_rc $run w$j] ne "0"} { puts stderr "w$j: ngspice exit [job_rc $run w$j]"; incr bad }
-        incr miss [collect $log $part($j) $corners $n $table [file join $out results]]
+        set log [slurp $run/w$j/w$j.log]
+        if {[job_rc $run w$j/w$j] ne "0"} { puts stderr "w$j: ngspice exit [job_rc $run w$j/w$j]"; incr bad }
+        incr miss [collect $log $part($j) $corners $n $table [file join $out results] $points]
     }
     if {$group ne "all"} { foreach c $cells { merge_parts [file join $out results] $corners $table $c } }
     set ttot [expr {([clock milliseconds]-$t0)/1000.0}]
-    set msg [format "char: %d cells x %d corners, %dx%d tables, %d ngspice processes (%d at once): last started %.1f s, wall %.1f s, total %.1f s, %d failed measurements" \
-        [llength $cells] [llength $corners] $n $n $workers [expr {min($jobs, $workers)}] $tgen $tsim $ttot $miss]
+    set msg [format "char: %d cells x %d corners, %dx%d tables%s, %d ngspice processes (%d at once): last started %.1f s, wall %.1f s, total %.1f s, %d failed measurements" \
+        [llength $cells] [llength $corners] $n $n [expr {$points > 0 ? ", first $points points per corner only" : ""}] \
+        $workers [expr {min($jobs, $workers)}] $tgen $tsim $ttot $miss]
     puts $msg
     spit [file join $out last_run.txt] "$msg\n"
     return [expr {$bad ? 1 : 0}]

@@ -45,11 +45,24 @@ proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
 
 # .spiceinit for a run directory: the kit's spinit, one thread per process
-# (parallelism comes from running one ngspice per core).
-proc write_spiceinit {dir {threads 1}} {
+# (parallelism comes from running one ngspice per core). ngspice is built
+# with OpenMP here and uses more than one thread unless num_threads says 1,
+# so every directory ngspice runs in gets this file.
+proc write_spiceinit {dir} {
     set t [slurp [file join $::PDK_ROOT sky130A libs.tech combined spinit]]
-    append t "\nset num_threads=$threads\n"
+    append t "\nset num_threads=1\n"
     spit [file join $dir .spiceinit] $t
+}
+
+# worker_dir RUN NAME -> RUN/NAME, emptied and holding its own .spiceinit:
+# the run folder of one parallel worker (its decks, log and status files),
+# shared with no other worker.
+proc worker_dir {run name} {
+    set d [file join $run $name]
+    file delete -force $d
+    file mkdir $d
+    write_spiceinit $d
+    return $d
 }
 
 # Ensure build/models holds the corner-suffixed models; returns the dir.
@@ -85,10 +98,13 @@ proc meas_values {out} {
 
 # Background jobs: job_start runs the shell command CMD in DIR, its output in
 # DIR/NAME.log, its exit status in DIR/NAME.done when it ends (the .done
-# file is the only signal: no pids to reap).
+# file is the only signal: no pids to reap). NAME may name a sub-folder
+# (w3/w3: a worker's own run folder, worker_dir): CMD then runs in it.
 proc job_start {dir name cmd} {
+    set wd [file join $dir [file dirname $name]]
+    set b [file tail $name]
     file delete -force $dir/$name.log $dir/$name.done
-    exec sh -c "cd '$dir' && { $cmd ; } > $name.log 2>&1; echo \$? > $name.done" &
+    exec sh -c "cd '$wd' && { $cmd ; } > $b.log 2>&1; echo \$? > $b.done" &
 }
 # How many of the jobs NAMES in DIR are still running.
 proc jobs_running {dir names} {

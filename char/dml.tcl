@@ -484,7 +484,6 @@ proc main {argv} {
     set hold [expr {[dict get $opts -hold_us]*1e-6}]
     set run [file normalize [dict get $opts -run]]
     file mkdir $run
-    write_spiceinit $run
     set jobs [expr {max(1,min([dict get $opts -jobs], [llength $cells]))}]
     # split: cells round-robin by cost (xor cells are larger); faults to the last worker
     set cost {}
@@ -504,9 +503,10 @@ proc main {argv} {
     set names {}
     for {set j 0} {$j < $jobs} {incr j} {
         set units($j) [make_units $part($j) $fpart($j) $table]
-        set meta($j) [write_worker $run w$j $units($j) $load $iters $hold]
-        job_start $run w$j "ngspice -b w$j.sp"
-        lappend names w$j
+        # each worker in its own run folder with its own .spiceinit (one thread)
+        set meta($j) [write_worker [worker_dir $run w$j] w$j $units($j) $load $iters $hold]
+        job_start $run w$j/w$j "ngspice -b w$j.sp"
+        lappend names w$j/w$j
     }
     jobs_wait $run $names
     set tsim [expr {([clock milliseconds]-$t0)/1000.0}]
@@ -514,8 +514,8 @@ proc main {argv} {
     set R {}
     set bad 0
     for {set j 0} {$j < $jobs} {incr j} {
-        if {[job_rc $run w$j] ne "0"} { puts stderr "w$j: ngspice exit [job_rc $run w$j] (see $run/w$j.log)"; incr bad }
-        set o [parse_out [slurp $run/w$j.log]]
+        if {[job_rc $run w$j/w$j] ne "0"} { puts stderr "w$j: ngspice exit [job_rc $run w$j/w$j] (see $run/w$j/w$j.log)"; incr bad }
+        set o [parse_out [slurp $run/w$j/w$j.log]]
         foreach m [dict get $meta($j) margin] {
             set U [dict get $m U]
             set key [list [dict get $m unit] [dict get $m corner]]

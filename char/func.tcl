@@ -326,13 +326,13 @@ proc main {argv} {
     }
     set run [file join $out run]
     file mkdir $run
-    write_spiceinit $run
     set names {}
     for {set j 0} {$j < $jobs} {incr j} {
         if {![llength $part($j)]} continue
-        write_worker $run w$j $part($j) $table $mdir
-        job_start $run w$j "ngspice -b w$j.sp"
-        lappend names w$j
+        # each worker in its own run folder with its own .spiceinit (one thread)
+        write_worker [worker_dir $run w$j] w$j $part($j) $table $mdir
+        job_start $run w$j/w$j "ngspice -b w$j.sp"
+        lappend names w$j/w$j
     }
     # Icarus meanwhile
     set ver [run_verilog $out $vfile $duts $table]
@@ -341,7 +341,7 @@ proc main {argv} {
     set sp {}
     for {set j 0} {$j < $jobs} {incr j} {
         if {![llength $part($j)]} continue
-        dict for {c m} [parse_spice [slurp $run/w$j.log]] { dict for {id v} $m { dict set sp $c $id $v } }
+        dict for {c m} [parse_spice [slurp $run/w$j/w$j.log]] { dict for {id v} $m { dict set sp $c $id $v } }
     }
     # compare
     set bad [expr {[info exists ::fault_bad] ? $::fault_bad : 0}]

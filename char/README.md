@@ -52,12 +52,17 @@ test: `tests/run tests/test_char.sh`.
   every deck that includes it (char, func, dml, corners) solves with KLU instead of
   ngspice's default Sparse 1.3: half the run time (char of 21 cells x 2 corners: 339 s
   -> 188 s in CI on 6 cores, 488 s -> 337 s on 2; reports/ci.md), Liberty within 2 %.
-* `char.tcl -group all -threads T` puts every cell into one ngspice process (the
-  literal "one session for all simulation"), with T OpenMP threads for the BSIM4
-  device evaluation. `make bench` measures it beside the per-arc processes
-  (`reports/char_bench.txt`, line `one_session`, stopped after 600 s): every transient
-  then steps all cells' benches at the pace of the busiest one, and the threads
-  cover only device evaluation, so it is far slower than one process per arc.
+* Every ngspice process runs with one thread (`set num_threads=1` in the `.spiceinit`
+  of its run folder, common.tcl `write_spiceinit`: this ngspice is built with OpenMP
+  and otherwise takes 2 threads), and each parallel worker of char.tcl, func.tcl and
+  dml.tcl has its own run folder (`decks/wJ/`, `run/wJ/`: common.tcl `worker_dir`).
+* `char.tcl -group all` puts every cell into one ngspice process (the literal "one
+  session for all simulation"). `make bench` measures it beside the per-arc processes
+  (`reports/char_bench.txt`, line `one_session`), limited by count: `-points K` runs
+  only the first K table points of each corner (char/bench.sh `ONE_SESSION_POINTS`,
+  default 2), and the report gives the wall time, the seconds per point and the time
+  for all points at that rate. Every transient then steps all cells' benches at the
+  pace of the busiest one, so it is far slower than one process per arc.
 
 ## Benches and measurements
 
