@@ -67,7 +67,15 @@ proc batik::attempt {nl fc att} {
 # first that routes.  Attempts are independent, so when cores are idle they
 # run ahead in tclsh children (at most BATIK_JOBS, default nproc; a new one
 # starts only while fewer processes are runnable than cores).  The result
-# is the same as trying them one after the other.
+# is the same as trying them one after the other, whatever the core count
+# and whichever child finishes first: each attempt is a pure function of
+# (NL, FC, ATT) (routing's shuffles are seeded by the attempt's own try
+# number), results are taken strictly in index order, and the first one
+# that is not "fail" ends the list; later children are killed and their
+# results never read.  Only the next result needed can stop the build: a
+# child that died later in the list is an error only if its attempt is
+# reached, as it would be in the serial run.  Each child has its own run
+# folder (TMP/INDEX/).
 proc batik::run_attempts {nl fc atts} {
     set n [llength $atts]
     set ncpu [batik::ncpu]
@@ -91,25 +99,29 @@ proc batik::run_attempts {nl fc atts} {
     set rc [catch {
         while {1} {
             # collect the results that are ready, in order
-            while {[llength $out] < $n && [file exists $tmp/[llength $out].res]} {
+            while {[llength $out] < $n && [file exists $tmp/[llength $out]/res]} {
                 set i [llength $out]
-                set fh [open $tmp/$i.res]; set r [read $fh]; close $fh
+                set fh [open $tmp/$i/res]; set r [read $fh]; close $fh
                 lappend out $r
                 dict unset pids $i
                 if {[dict get $r status] ne "fail"} break
             }
             if {[llength $out] && [dict get [lindex $out end] status] ne "fail"} break
             if {[llength $out] == $n} break
-            foreach {i pid} $pids {
-                if {[file exists $tmp/$i.res]} continue
-                if {![file exists /proc/$pid] || [batik::zombie $pid]} {
+            # the next result needed: its child must still be alive
+            set i [llength $out]
+            if {[dict exists $pids $i] && ![file exists $tmp/$i/res]} {
+                set pid [dict get $pids $i]
+                # (it may have written its result and ended since the check above)
+                if {(![file exists /proc/$pid] || [batik::zombie $pid]) && ![file exists $tmp/$i/res]} {
                     catch {exec kill $pid}
                     error "attempt child $i (pid $pid) died without a result"
                 }
             }
             while {$next < $n && [dict size $pids] < $jmax
                    && ([dict size $pids] == 0 || [batik::runnable] < $ncpu)} {
-                set pid [exec tclsh $child $tmp/in $next $tmp/$next.res >@stdout 2>@stderr &]
+                file mkdir $tmp/$next
+                set pid [exec tclsh $child $tmp/in $next $tmp/$next/res >@stdout 2>@stderr &]
                 dict set pids $next $pid
                 incr next
             }
