@@ -3,11 +3,13 @@
 # met, is what the build measures now: scripts/report.tcl's table from
 # build/ (widths from the routed cells, delay and energy from build/lib),
 # scripts/unmet.tcl's rows from it, compared by tests/unmetcmp.tcl (every
-# unmet figure listed, nothing listed that is met, values within 2 %).
+# unmet figure listed, nothing listed that is met, values within spec/batik.tcl's
+# tol regeneration, 2 %).
 # The targets of make bench come from the committed reports/order_bench.txt
 # and reports/char_bench.txt (scripts/unmet.tcl reads their target lines).
 # Planted: the list without one row, with a met figure added, with one
-# measured value 3 % off, must each fail; the list itself must pass. A bench
+# measured value 1.5 x the spec's regeneration tolerance off (3 %), and one
+# 0.5 x inside it (must pass), must each be judged so; the list itself must pass. A bench
 # report whose target is missed (ordering 99.9 s, char 9999.9 s) must give a
 # row of issue 16 that the committed list lacks (or lists with another
 # measured value, when the target is missed now); a bench report without its
@@ -23,7 +25,16 @@ n=$(($(wc -l < $T/unmet.tsv) - 1))
 # planted copies of the list
 head -1 reports/unmet.tsv > $T/less.tsv; tail -n +3 reports/unmet.tsv >> $T/less.tsv
 cp reports/unmet.tsv $T/stale.tsv; printf 'xor3_1 width (sites)\t<= 19 (hd xor3_1)\t16\t22\n' >> $T/stale.tsv
-awk -F'\t' 'BEGIN{OFS="\t"} NR==2 {$3=$3*1.03} {print}' reports/unmet.tsv > $T/off.tsv
+# one figure (not a width: widths compare exactly) 1.5 x the tolerance off
+# must fail, 0.5 x off must pass
+tol=$(tclsh spec/get.tcl tol regeneration)
+scale() { awk -F'\t' -v f="$1" 'BEGIN{OFS="\t"} NR > 1 && !d && $1 !~ /\(sites\)/ {$3 = $3 * f; d = 1} {print}' reports/unmet.tsv; }
+scale "$(echo "1 + 1.5 * $tol" | bc -l)" > $T/off.tsv
+scale "$(echo "1 + 0.5 * $tol" | bc -l)" > $T/near.tsv
+if [ "$n" -gt 0 ]; then
+    out=$(tclsh tests/unmetcmp.tcl $T/near.tsv $T/unmet.tsv) && echo "ok unmet_within_tolerance_passes: one value 0.5 x tol ($tol) off" \
+        || echo "FAIL unmet_within_tolerance_passes: $(echo "$out" | head -1)"
+fi
 for p in less stale off; do
     if [ "$n" -eq 0 ] && [ $p != stale ]; then continue; fi
     if out=$(tclsh tests/unmetcmp.tcl $T/$p.tsv $T/unmet.tsv); then echo "FAIL planted_unmet_$p: not caught"
