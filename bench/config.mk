@@ -6,6 +6,11 @@
 # instance is dont_touch (bench/keep.tcl, which also keeps every signal net
 # from buffering, so the routed circuit is the one bench/gen.tcl wrote).
 BENCH_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+# ORFS's only seed (detailed_route -or_seed), from spec/batik.tcl (seeds orfs)
+export OR_SEED := $(shell tclsh $(BENCH_DIR)/../spec/get.tcl seeds orfs)
+ifeq ($(strip $(OR_SEED)),)
+  $(error bench/config.mk: no seeds orfs in spec/batik.tcl)
+endif
 
 export DESIGN_NAME     = $(BENCH_TOP)
 export DESIGN_NICKNAME = bench

@@ -12,6 +12,18 @@
 # BATIK_VARIANT=hd: flow/block_hd.v, the same logic in sky130_fd_sc_hd cells
 #   only (smoke test of the pipeline, no batik view needed).
 BATIK_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+# the project's promised numbers: block.sdc sources this file (ORFS copies the
+# SDC into its results directory, so the path travels in the environment)
+export BATIK_SPEC ?= $(abspath $(BATIK_FLOW)/../spec/batik.tcl)
+BATIK_SPEC_GET := tclsh $(dir $(BATIK_SPEC))get.tcl
+# ORFS's only seed (detailed_route -or_seed, scripts/detail_route.tcl)
+export OR_SEED := $(shell $(BATIK_SPEC_GET) seeds orfs)
+ifeq ($(strip $(OR_SEED)),)
+  $(error flow/config.mk: no seeds orfs in $(BATIK_SPEC))
+endif
+# ORFS greps "-period N" out of SDC_FILE for Yosys/ABC; block.sdc's period is
+# [spec ...], so give it the number (Yosys does not run here: the netlist is copied)
+export ABC_CLOCK_PERIOD_IN_PS := $(shell $(BATIK_SPEC_GET) sdc clock_period)
 
 export DESIGN_NAME     = batik_pcu
 export DESIGN_NICKNAME = batik_pcu
