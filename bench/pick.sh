@@ -16,7 +16,7 @@ if [ "${v%(kept)}" != "$v" ] && [ -s "$V/pick.env" ] && [ "$V/pick.env" -nt "$V/
     . "$V/pick.env"; echo "PICK ok $BENCH_HEADED $BENCH_FOOTED (kept)"; exit 0
 fi
 . "$V/views.env"
-BATIK_LEF="$BENCH_LEF" timeout 600 openroad -no_splash -exit "$root/flow/pin_access.tcl" >"$V/pin_access.log" 2>&1
+BATIK_LEF="$BENCH_LEF" openroad -no_splash -exit "$root/flow/pin_access.tcl" >"$V/pin_access.log" 2>&1
 bad=$(grep -o 'No access point for [^ ]* (batik__[a-z0-9_]*)' "$V/pin_access.log" | sed 's/.*(batik__\(.*\))/\1/' | sort -u | tr '\n' ' ')
 grep -q '^PINACCESS' "$V/pin_access.log" || { echo "PICK FAIL pin access check did not run (see $V/pin_access.log)"; exit 1; }
 pick() { for c in "$@"; do case " $bad " in *" $c "*) ;; *) echo $c; return;; esac; done; }

@@ -46,7 +46,7 @@ count() { grep -oE '^ *(batik__|sky130_fd_sc_hd__)(dml|inv|gt1|nand|nor)[A-Za-z0
 if diff <(count "$D/$top.v") <(count "$RES/6_final.v") >"$D/keep.diff"; then step keep ok "$t0" "logic instances unchanged"
 else step keep FAIL "$t0" "$(tr '\n' ' ' <"$D/keep.diff")"; fi
 t0=$(now)
-BENCH_GDS="$RES/6_final.gds" BENCH_TOP=$top BENCH_OUT="$D/pex" timeout 1200 \
+BENCH_GDS="$RES/6_final.gds" BENCH_TOP=$top BENCH_OUT="$D/pex" \
     magic -dnull -noconsole -rcfile "$RC" "$here/pex.tcl" </dev/null >"$D/pex.log" 2>&1
 grep -q '^PEX ok' "$D/pex.log" || step pex FAIL "$t0" "$(grep '^PEX' "$D/pex.log")"
 cp "$D/pex/$top.pex.spice" "$D/$top.pex.spice"

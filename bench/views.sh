@@ -46,7 +46,7 @@ for c in "${wip[@]}"; do [ "$out/cells/$c/batik__$c.mag" -nt "$out/views.env" ] 
 if [ ${#wip[@]} -gt 0 ]; then
     mkdir -p "$out/lef"
     mags=""; for c in "${wip[@]}"; do mags+=" $out/cells/$c/batik__$c.mag"; done
-    (cd "$out/lef" && BATIK_CELLS="$mags" BATIK_OUT="$out/lef" timeout 600 magic -dnull -noconsole -rcfile "$RC" \
+    (cd "$out/lef" && BATIK_CELLS="$mags" BATIK_OUT="$out/lef" magic -dnull -noconsole -rcfile "$RC" \
         "$root/batik/lef.tcl" </dev/null >"$out/lef/lef.log" 2>&1)
     [ -s "$out/lef/batik.lef" ] || { echo "VIEWS FAIL LEF of ${wip[*]} (see $out/lef/lef.log)"; exit 1; }
     # the merged LEF repeats the header (SITE ...): keep only the MACROs for ADDITIONAL_LEFS

@@ -14,9 +14,9 @@ deck=$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 [ -f "$gds" ] || { echo "DRC ERROR no GDS '$1'"; exit 2; }
 rm -f "$out/klayout.lyrdb" "$out/magic_drc.log" "$out/klayout.log"
 t0=$(date +%s.%N)
-( cd "$out" && BATIK_GDS=$gds BATIK_TOP=$top timeout 1800 magic -dnull -noconsole -rcfile "$RC" \
+( cd "$out" && BATIK_GDS=$gds BATIK_TOP=$top magic -dnull -noconsole -rcfile "$RC" \
     "$here/drc_magic.tcl" </dev/null >"$out/magic_drc.log" 2>&1; date +%s.%N >"$out/magic.t1" ) &
-( timeout 1800 klayout -b -r "$deck" -rd input="$gds" -rd top_cell="$top" -rd report="$out/klayout.lyrdb" \
+( klayout -b -r "$deck" -rd input="$gds" -rd top_cell="$top" -rd report="$out/klayout.lyrdb" \
     -rd feol=1 -rd beol=1 -rd offgrid=1 >"$out/klayout.log" 2>&1; echo $? >"$out/klayout.rc"; date +%s.%N >"$out/klayout.t1" ) &
 wait
 rc=0

@@ -18,7 +18,7 @@ RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 [ -f "$res/6_final.gds" ] && [ -f "$res/6_final.odb" ] || { echo "LVS ERROR no 6_final.gds/.odb in $res"; exit 2; }
 rm -f "$out"/pwr.v "$out/$top.spice" "$out"/lvs.txt "$out"/lvs.json
 t0=$(date +%s.%N)
-BATIK_ODB=$res/6_final.odb BATIK_OUT=$out timeout 600 openroad -no_splash -exit "$here/pwr_netlist.tcl" >"$out/pwr_netlist.log" 2>&1
+BATIK_ODB=$res/6_final.odb BATIK_OUT=$out openroad -no_splash -exit "$here/pwr_netlist.tcl" >"$out/pwr_netlist.log" 2>&1
 [ -s "$out/pwr.v" ] || { echo "LVS ERROR write_verilog failed (see $out/pwr_netlist.log)"; exit 2; }
 if [ -n "$BATIK_LVS_PLANT" ]; then
     # planted fault (tests): the reference swaps the D nets of two flops, named
@@ -39,7 +39,7 @@ print("LVS PLANT swapped D of %s (%s) and %s (%s)" % (a, da.group(1), b, db.grou
 PY
 fi
 BATIK_GDS=$res/6_final.gds BATIK_TOP=$top BATIK_OUT=$out \
-    timeout 900 magic -dnull -noconsole -rcfile "$RC" "$here/extract.tcl" </dev/null >"$out/extract.log" 2>&1
+    magic -dnull -noconsole -rcfile "$RC" "$here/extract.tcl" </dev/null >"$out/extract.log" 2>&1
 grep -q '^EXTRACT ok' "$out/extract.log" || { echo "LVS ERROR extraction: $(grep '^EXTRACT' "$out/extract.log")"; exit 2; }
 t1=$(date +%s.%N)
 # schematics of every cell master the powered netlist uses
@@ -50,7 +50,7 @@ for c in $(grep -o '^ *batik__[A-Za-z0-9_]*' "$out/pwr.v" | sort -u); do
     spice="$spice $f"
 done
 (cd "$out" && BATIK_LAYOUT=$out/$top.spice BATIK_PWRV=$out/pwr.v BATIK_SPICE="$spice" \
-    BATIK_TOP=$top BATIK_REPORT=$out/lvs.txt timeout 900 netgen -batch source "$here/lvs_netgen.tcl" \
+    BATIK_TOP=$top BATIK_REPORT=$out/lvs.txt netgen -batch source "$here/lvs_netgen.tcl" \
     </dev/null >"$out/netgen.log" 2>&1)
 [ -f "$out/lvs.json" ] || { [ -f "$out/lvs.txt.json" ] && mv "$out/lvs.txt.json" "$out/lvs.json"; }
 t2=$(date +%s.%N)

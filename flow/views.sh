@@ -16,7 +16,7 @@ _first() { for f in "$@"; do [ -s "$f" ] && { echo "$f"; return; }; done; }
 if [ -z "$BATIK_LEF" ] && [ "${BATIK_MAKE_LEF:-0}" = 1 ] && ls "$root"/build/cells/*/*.mag >/dev/null 2>&1; then
     mkdir -p "$root/build/block/lef"
     BATIK_CELLS="$(ls "$root"/build/cells/*/*.mag | tr '\n' ' ')" BATIK_OUT="$root/build/block/lef" \
-        timeout 600 magic -dnull -noconsole -rcfile "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc" \
+        magic -dnull -noconsole -rcfile "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc" \
         "$root/batik/lef.tcl" </dev/null >"$root/build/block/lef/lef.log" 2>&1
     [ -s "$root/build/block/lef/batik.lef" ] && BATIK_LEF=$root/build/block/lef/batik.lef
 fi
