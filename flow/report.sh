@@ -1,16 +1,16 @@
 #!/bin/bash
-# flow/report.sh -- writes reports/block.md (variant batik) or reports/block_hd.md
-# (variant hd) from the logs of the last flow/run.sh: ORFS metrics JSON
+# flow/report.sh -- writes build/block/block.md (variant batik) or build/block/block_hd.md
+# (variant hd; `make block` copies it to reports/) from the logs of the last flow/run.sh: ORFS metrics JSON
 # (cell count, utilisation, routed wirelength), the sign-off logs (DRC, LVS,
-# STA at tt and ss) and the step times (times.tsv of every run of the variant,
+# STA at each CI corner with the spec values it used, the spec check) and the step times (times.tsv of every run of the variant,
 # e.g. build/block/signoff/batik and build/block/signoff/batik-2cpu).
 #   flow/report.sh [batik|hd [SIGNOFF_DIR_NAME [OUT.md]]]
 # The time table has one column per run of the same variant and netlist
 # (build/block/signoff/VARIANT*, e.g. VARIANT-2cpu from BATIK_TAG=2cpu).
 here=$(cd "$(dirname "$0")" && pwd); root=$(dirname "$here")
 variant=${1:-batik}; sdir=${2:-$variant}
-out=${3:-$root/reports/block.md}
-[ -n "$3" ] || [ "$variant" = batik ] || out=$root/reports/block_$variant.md
+out=${3:-$root/build/block/block.md}
+[ -n "$3" ] || [ "$variant" = batik ] || out=$root/build/block/block_$variant.md
 mkdir -p "$(dirname "$out")"
 python3 - "$root" "$variant" "$out" "$sdir" <<'PY'
 import json, os, re, sys, glob
@@ -60,10 +60,56 @@ for tool in ('magic', 'klayout'):
 lvs = rd(os.path.join(S, 'lvs.log'))
 m = re.search(r'^LVS batik_pcu (.*)$', lvs, re.M)
 L.append('| LVS (Magic extraction vs write_verilog -include_pwr_gnd, netgen) | %s |' % (m.group(1)[:300] if m else 'not run'))
-for c, lib in (('tt', 'tt_025C_1v80'), ('ss', 'ss_100C_1v60')):
-    m = re.search(r'^STA %s wns (\S+) tns (\S+) setup (\S+) hold (\S+)' % c, rd(os.path.join(S, 'sta_%s.log' % c)), re.M)
-    L.append('| WNS %s (%s, clock 10 ns, routed SPEF) | %s |' % (c, lib,
-             '%s ns (worst setup slack %s ns, worst hold slack %s ns, TNS %s)' % (m.group(1), m.group(3), m.group(4), m.group(2)) if m else 'not run'))
+# STA at each CI corner (flow/sta.tcl logs: the corner, SPEF, period, derates, limits it used)
+import subprocess
+def spec(*k):
+    try: return subprocess.run(['tclsh', os.path.join(root, 'spec/get.tcl')] + list(k), capture_output=True, text=True).stdout.strip()
+    except Exception: return '?'
+for C in spec('ci_corners').split():
+    p = spec('corner', C, 'process')
+    log = rd(os.path.join(S, 'sta_%s.log' % p))
+    m = re.search(r'^STA %s (ok|FAIL) period (\S+) setup (\S+) hold (\S+) wns (\S+) tns (\S+) critical (\S+) slew (\d+) cap (\d+) fanout (\d+)(.*)$' % p, log, re.M)
+    spef = re.search(r'^STA %s spef (\S+).*$' % p, log, re.M)
+    der = re.search(r'^STA %s derate (.*)$' % p, log, re.M)
+    if m:
+        an = re.search(r'^STA %s check annotation \S+ (.*)$' % p, log, re.M)
+        nd = re.search(r'; (\d+) nets with parasitics\)', spef.group(0) if spef else '')
+        dl = ', '.join(re.findall(r'set_timing_derate (-\w+ [0-9.]+)', der.group(1))) if der else 'none found'
+        if der and 'applied from spec' in der.group(1): dl = der.group(1).split(': ', 1)[-1]
+        L.append('| STA %s (%s, SPEF `%s`, RC corner %s) | **%s**: worst setup slack %s ns, worst hold slack %s ns (WNS %s, TNS %s) at clock %s ns, derates %s%s; critical period %s ns; violations: max transition %s, max capacitance %s, max fanout %s%s; parasitics: %s nets from the SPEF, %s |' % (
+            p, C, os.path.basename(spef.group(1)) if spef else 'none', spec('corner', C, 'rc'), m.group(1), m.group(3), m.group(4), m.group(5), m.group(6),
+            m.group(2), dl, ' (applied from the spec)' if der and 'applied from spec' in der.group(1) else '',
+            m.group(7), m.group(8), m.group(9), m.group(10), m.group(11),
+            nd.group(1) if nd else '?', an.group(1) if an else 'annotation not checked'))
+    else:
+        L.append('| STA %s (%s) | not run |' % (p, C))
+    for f, want in (('0.99', 'fail'), ('1.01', 'pass')):
+        l2 = rd(os.path.join(S, 'sta_%s_%sx.log' % (p, f)))
+        m2 = re.search(r'^STA %s (ok|FAIL) period (\S+) setup (\S+)' % p, l2, re.M)
+        if m2:
+            L.append('| STA %s at %sx the critical period (must %s) | %s at %s ns (worst setup slack %s ns) |' % (p, f, want, m2.group(1), m2.group(2), m2.group(3)))
+sc = rd(os.path.join(S, 'spec_check.log'))
+if sc:
+    nok, nf = len(re.findall(r'^ok ', sc, re.M)), len(re.findall(r'^FAIL ', sc, re.M))
+    L.append('| values used vs spec/batik.tcl (`flow/spec_check.tcl`) | %d as spec, %d not%s |' % (nok, nf,
+             (': ' + ', '.join(re.findall(r'^FAIL (\S+):', sc, re.M))) if nf else ''))
+L.append('')
+# the spec values the STA runs used
+L.append('Constraints (from `spec/batik.tcl`; each checked against the routed `6_final.sdc` and the SDC each STA run wrote, `flow/spec_check.tcl`): '
+         'clock `%s` period %s ns, input/output delay %s / %s ns, input transition %s ns on every input, output load %s pF, '
+         'derates late %s / early %s (cell and net delays), design limits max transition %s ns, max capacitance %s pF, max fanout %s; '
+         'RC corners: %s (OpenRCX, the kit\'s rules in `libs.tech/openlane/`); router seed (OR_SEED) %s.' % (
+         spec('sdc', 'clock_port'), spec('sdc', 'clock_period'), spec('sdc', 'input_delay'), spec('sdc', 'output_delay'),
+         spec('sdc', 'input_transition'), spec('sdc', 'output_load'), spec('derate', 'late'), spec('derate', 'early'),
+         spec('limits', 'max_transition'), spec('limits', 'max_capacitance'), spec('limits', 'max_fanout'),
+         ', '.join('%s on %s (`%s`)' % (C, spec('corner', C, 'rc'), spec('rc', spec('corner', C, 'rc'))) for C in spec('ci_corners').split()),
+         spec('seeds', 'orfs')))
+if sc:
+    L.append('')
+    L.append('Spec check:')
+    L.append('')
+    for l in sc.splitlines():
+        if l.startswith(('ok ', 'FAIL ')): L.append('    ' + l)
 L.append('')
 if batik:
     L.append('Batik instances in the routed netlist: ' + ', '.join('%s %d' % (k[7:], n) for k, n in sorted(batik.items())) + '.')
