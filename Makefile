@@ -27,7 +27,7 @@ MAKEFLAGS += --no-print-directory
 .DELETE_ON_ERROR:
 
 .PHONY: all setup cells views lef pex liberty verilog gds lib libcheck report datasheet dml \
-        block corners corners-report func test bench chain decoder clean ci-report
+        block block-hd corners corners-report func test bench chain decoder clean ci-report
 all: setup
 	@$(MAKE) -j$(NPROC) cells
 	@$(MAKE) views
@@ -118,8 +118,12 @@ datasheet: $(BUILD)/lef/batik.lef $(LIBS)
 dml: $(BUILD)/pex/ok
 	@tclsh char/dml.tcl -netlists $(abspath $(BUILD)/netlists)
 
+# the routed block (flow/run.sh writes only build/block/), then its report to
+# reports/ (copied also when a step failed: the report says which; make fails)
 block: $(BUILD)/lef/batik.lef $(LIBS) $(BUILD)/gds/batik.gds
-	@bash flow/run.sh
+	@bash flow/run.sh batik; rc=$$?; cp $(BUILD)/block/block.md reports/block.md && echo "[block] reports/block.md"; exit $$rc
+block-hd:
+	@bash flow/run.sh hd; rc=$$?; cp $(BUILD)/block/block_hd.md reports/block_hd.md && echo "[block] reports/block_hd.md"; exit $$rc
 
 # every corner the hd library ships a Liberty for -> build/corners/ (not in CI),
 # CORNER_JOBS corners at a time; verdicts and wall time -> reports/corners_all.txt

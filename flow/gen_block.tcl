@@ -25,8 +25,11 @@
 #   tclsh flow/gen_block.tcl -subst "eq2_1 xor4_1" -o FILE
 #     writes only the batik variant to FILE, with the cells named replaced by
 #     their hd substitutes (a preview while some batik views are missing).
+#   tclsh flow/gen_block.tcl -dir DIR
+#     writes block.v and block_hd.v into DIR instead of flow/ (tests/test_block.sh
+#     compares build/block/gen/ with the committed files; it writes no tracked file).
 set here [file dirname [file normalize [info script]]]
-set subst {}; set only ""
+set subst {}; set only ""; set outdir $here
 # cells of the table whose schematic is not in the library (cells/wip/ holds
 # schematics whose layouts are not yet clean) always get their hd substitute
 set fh [open [file join $here .. cells hd_neighbours.tsv]]
@@ -36,7 +39,7 @@ foreach line [lrange [split [read $fh] \n] 1 end] {
 }
 close $fh
 foreach {k v} $argv {
-    switch -- $k { -subst { lappend subst {*}$v } -o { set only $v } default { error "unknown option $k" } }
+    switch -- $k { -subst { lappend subst {*}$v } -o { set only $v } -dir { set outdir $v } default { error "unknown option $k" } }
 }
 
 set insts {}   ;# {cell name {pin net ...}}
@@ -210,8 +213,9 @@ proc emit {file variant} {
 }
 # nets named like outputs are internal wires; outputs are the registered copies
 if {$only ne ""} { emit $only batik; exit 0 }
-emit $here/block.v batik
-emit $here/block_hd.v hd
+file mkdir $outdir
+emit [file join $outdir block.v] batik
+emit [file join $outdir block_hd.v] hd
 # count
 set n [dict create]
 foreach it $insts { dict incr n [lindex $it 0] }

@@ -1,18 +1,23 @@
 #!/bin/bash
 # tests/test_block.sh -- the block flow (flow/run.sh) and its sign-off.
-# Prints ok/FAIL/skip lines (tests/run counts them). Runs:
+# Prints ok/FAIL lines (tests/run counts them). Writes only under build/. Runs:
 #  - flow/block.v uses every batik row cell (cells/hd_neighbours.tsv) >= 2 times,
-#    and flow/gen_block.tcl regenerates flow/block.v and flow/block_hd.v unchanged;
+#    and flow/gen_block.tcl, writing into build/block/gen/, regenerates
+#    flow/block.v and flow/block_hd.v unchanged;
 #  - flow/sim_block.sh: both netlists compute the unit (Icarus), and a planted
 #    input swap in a copy is caught;
-#  - flow/run.sh: ORFS floorplan..finish, kept batik instances, Magic + KLayout DRC,
-#    Magic/netgen LVS, OpenSTA tt and ss, reports/block.md; every step must pass;
+#  - flow/run.sh batik: ORFS floorplan..finish, kept batik instances, Magic + KLayout DRC,
+#    Magic/netgen LVS, OpenRCX per RC corner, OpenSTA at each CI corner as a gate,
+#    the clock at 0.99x / 1.01x the critical period (must fail / pass), the
+#    values used against spec/batik.tcl, build/block/block.md; every step must pass;
 #  - planted faults on the routed block: a met1 spacing cut (both DRC decks must
-#    count it) and two swapped flop inputs in the LVS reference (must mismatch).
-# Variant: batik when batik's LEF, Liberty (tt, ss) and GDS are all found
-# (flow/views.sh; BATIK_LEF/BATIK_LIB/BATIK_LIB_SS/BATIK_GDS override), else the
-# hd-only smoke variant, with a "skip" line for the batik block.
-# BATIK_BLOCK_VARIANT=batik|hd forces one.
+#    count it), two swapped flop inputs in the LVS reference (must mismatch),
+#    constraints STA must fail (hold, transition, capacitance, fanout), and
+#    records flow/spec_check.tcl must fail (period, RC pairing, derate, input
+#    transition, router seed).
+# Always the batik block: batik's LEF, Liberty (tt, ss) and GDS must be found
+# (flow/views.sh; BATIK_LEF/BATIK_LIB/BATIK_LIB_SS/BATIK_GDS override); if any is
+# missing, that is a FAIL.
 cd "$(dirname "$0")/.." || exit 2
 root=$PWD
 fails=0
@@ -25,16 +30,13 @@ for c in $(ls cells/*.spice | xargs -n1 basename | sed 's/\.spice$//'); do   # e
     n=$(echo "$cnt" | awk -v c="batik__$c" '$2==c{print $1}')
     [ "${n:-0}" -ge 2 ] && ok "block.v uses batik__$c x$n" || bad "block.v uses batik__$c ${n:-0} times (< 2)"
 done
-tmp=$(mktemp -d)
-cp flow/block.v flow/block_hd.v "$tmp/"
-tclsh flow/gen_block.tcl >/dev/null
-if cmp -s flow/block.v "$tmp/block.v" && cmp -s flow/block_hd.v "$tmp/block_hd.v"; then
-    ok "flow/gen_block.tcl regenerates block.v and block_hd.v unchanged"
-else
-    bad "flow/block.v or block_hd.v differ from flow/gen_block.tcl's output"
-    cp "$tmp/block.v" "$tmp/block_hd.v" flow/
-fi
-rm -rf "$tmp"
+gen=build/block/gen
+rm -rf $gen
+tclsh flow/gen_block.tcl -dir $gen >/dev/null
+for f in block.v block_hd.v; do
+    if cmp -s flow/$f $gen/$f; then ok "flow/gen_block.tcl regenerates flow/$f unchanged ($gen/$f)"
+    else bad "flow/$f differs from flow/gen_block.tcl's output $gen/$f"; fi
+done
 # the logic: both netlists against the unit's definition; and a planted swap
 # of gt1_1's inputs in a copy must be caught
 while read -r tag n st rest; do
@@ -49,16 +51,11 @@ else
     bad "planted gt1_1 A/B swap not caught by the logic check"
 fi
 
-# --- the flow
+# --- the flow: always the batik block
 BATIK_MAKE_LEF=1 . flow/views.sh
-variant=${BATIK_BLOCK_VARIANT:-}
-if [ -z "$variant" ]; then
-    if [ $BATIK_VIEWS_OK = 1 ]; then variant=batik
-    else
-        echo "skip block batik: batik views incomplete ($(echo $BATIK_VIEWS_WHY | wc -w) missing: $(echo $BATIK_VIEWS_WHY | cut -c1-120)...)"
-        variant=hd
-    fi
-fi
+variant=batik
+if [ $BATIK_VIEWS_OK = 1 ]; then ok "batik views complete (LEF, Liberty tt and ss, GDS of every cell)"
+else bad "batik views incomplete ($(echo $BATIK_VIEWS_WHY | wc -w) missing: $(echo $BATIK_VIEWS_WHY | cut -c1-200))"; fi
 out=build/block/test_$variant.log
 flow/run.sh "$variant" >"$out" 2>&1
 rc=$?
@@ -66,14 +63,18 @@ while read -r tag name st t rest; do
     [ "$tag" = STEP ] || continue
     if [ "$st" = ok ]; then ok "block $variant $name ($t) $rest"; else bad "block $variant $name ($t) $rest"; fi
 done <"$out"
-grep -q '^STEP sta_ss' "$out" || bad "block $variant: flow stopped early (see $out)"
+for s in rcx_nom rcx_max sta_tt sta_ss limit_tt_0.99x_fails limit_tt_1.01x_passes limit_ss_0.99x_fails limit_ss_1.01x_passes spec; do
+    grep -q "^STEP $s " "$out" || bad "block $variant: no step $s (flow stopped early? see $out)"
+done
 [ $rc = 0 ] || bad "block $variant: flow/run.sh exited $rc (see $out)"
-rep=reports/block.md; [ $variant = batik ] || rep=reports/block_$variant.md
-[ -s $rep ] && grep -q 'LVS' $rep && ok "block $variant report $rep" || bad "block $variant: no report $rep"
+rep=build/block/block.md
+[ -s $rep ] && grep -q 'LVS' $rep && grep -q 'STA ss' $rep && ok "block $variant report $rep" || bad "block $variant: no report $rep"
 
 # --- planted faults on the routed block
 res=build/block/results/sky130hd/batik_pcu/$variant
+sig=build/block/signoff/$variant
 pl=build/block/signoff/$variant-planted
+rm -rf $pl
 if [ -f $res/6_final.gds ]; then
     mkdir -p $pl
     klayout -b -r flow/damage_gds.py -rd input=$root/$res/6_final.gds -rd output=$root/$pl/damaged.gds \
@@ -91,5 +92,52 @@ if [ -f $res/6_final.gds ]; then
         || bad "planted LVS fault not caught (exit $lvs_rc): $(grep '^LVS' $pl/lvs.log | cut -c1-200)"
 else
     bad "block $variant: no routed GDS for the planted faults"
+fi
+
+# STA is a gate: the routed SDC plus a 5 ns hold uncertainty and limits no
+# cell meets must fail at tt on exactly hold, transition, capacitance and fanout
+if [ -f $res/6_final.sdc ] && [ -f $res/6_final.nom.spef ]; then
+    mkdir -p $pl
+    { cat $res/6_final.sdc
+      echo "set_clock_uncertainty -hold 5.0 [get_clocks clk]"
+      echo "set_max_transition 0.001 [current_design]"
+      echo "set_max_capacitance 0.0001 [current_design]"
+      echo "set_max_fanout 1 [current_design]"; } >$pl/limits.sdc
+    HDL=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib
+    BATIK_CORNER=tt_025C_1v80 BATIK_LABEL=tt_planted BATIK_LIBS="$HDL/sky130_fd_sc_hd__tt_025C_1v80.lib $BATIK_LIB" \
+        BATIK_V=$res/6_final.v BATIK_SDC=$pl/limits.sdc BATIK_SPEF=$res/6_final.nom.spef BATIK_TOP=batik_pcu BATIK_OUT=$pl \
+        sta -no_init -exit flow/sta.tcl >$pl/sta_tt_planted.log 2>&1
+    src=$?
+    v=$(grep -E '^STA tt (ok|FAIL) ' $pl/sta_tt_planted.log)
+    [ $src = 1 ] && [ "${v%failed: hold_slack, max_transition, max_capacitance, max_fanout}" != "$v" ] \
+        && ok "planted hold uncertainty and tight limits fail STA (exit $src): ${v#STA tt }" \
+        || bad "planted hold uncertainty and tight limits: STA exit $src, '${v:-no verdict}' (see $pl/sta_tt_planted.log)"
+else
+    bad "block $variant: no routed SDC/SPEF for the planted STA case"
+fi
+
+# flow/spec_check.tcl on planted records: each must fail on its value, and only there
+plant_spec() {   # plant_spec WHAT EXPECTED_FAIL NAME=PATH ...
+    local what=$1 want=$2; shift 2
+    tclsh flow/spec_check.tcl $res $sig "$@" >$pl/spec_$want.log 2>&1
+    local src=$? f
+    f=$(grep '^FAIL ' $pl/spec_$want.log | cut -d: -f1 | sed 's/^FAIL //' | tr '\n' ' ')
+    [ $src = 1 ] && [ "$f" = "$want " ] && ok "planted $what caught by spec_check: $(grep "^FAIL $want:" $pl/spec_$want.log | cut -c1-200)" \
+        || bad "planted $what: spec_check exit $src, FAIL lines '$f' (want only $want; see $pl/spec_$want.log)"
+}
+if [ -f $res/6_final.sdc ] && [ -f $sig/sta_tt.log ]; then
+    mkdir -p $pl
+    sed -E 's/^(create_clock .*-period )[0-9.]+/\110.1/' $res/6_final.sdc >$pl/period.sdc
+    plant_spec "6_final.sdc with the period 10.1" spec_clock_period 6_final.sdc=$pl/period.sdc
+    sed -E 's/^(set_timing_derate .*-late )[0-9.]+/\11.0000/' $sig/sta_ss.sdc >$pl/derate.sdc
+    plant_spec "sta_ss.sdc with derate late 1.0" spec_derate_late sta_ss.sdc=$pl/derate.sdc
+    awk '/^set_input_transition/ && !d {d=1; next} {print}' $res/6_final.sdc >$pl/transition.sdc
+    plant_spec "6_final.sdc without one set_input_transition" spec_input_transition 6_final.sdc=$pl/transition.sdc
+    sed -E 's/^(STA tt spef .*6_final\.)nom\.spef/\1max.spef/' $sig/sta_tt.log >$pl/sta_tt_max.log
+    plant_spec "sta_tt.log claiming the max SPEF for tt" spec_rc_tt_025C_1v80 sta_tt.log=$pl/sta_tt_max.log
+    sed -E 's/-or_seed [0-9]+/-or_seed 1/' build/block/logs/sky130hd/batik_pcu/$variant/5_2_route.log >$pl/route_seed.log
+    plant_spec "5_2_route.log with -or_seed 1" spec_or_seed 5_2_route.log=$pl/route_seed.log
+else
+    bad "block $variant: no routed SDC / STA log for the planted spec_check cases"
 fi
 exit $fails

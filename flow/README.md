@@ -15,15 +15,18 @@ whole pipeline without batik views.
 
 ## Running it
 
-    flow/run.sh [batik|hd]       # whole flow + sign-off + report
+    flow/run.sh [batik|hd]       # whole flow + sign-off + report (build/block/block.md)
+    make block                   # the same for batik, then the report to reports/block.md
     tests/run tests/test_block.sh
     BATIK_TAG=2cpu taskset -c 0,1 flow/run.sh batik   # another timing column in the report
 
-Without an argument `run.sh` takes `batik` when `flow/views.sh` finds LEF, Liberty
-(tt and ss) and GDS for all 21 cells (defaults: `build/lef/batik.lef` or `lib/batik.lef`,
-else `build/cells/*/*.lef`; `build/lib/batik__{tt_025C_1v80,ss_100C_1v60}.lib`;
-`build/gds/batik.gds`, else `build/cells/*/*.gds`), else the hd smoke variant. Set
-`BATIK_LEF`, `BATIK_LIB`, `BATIK_LIB_SS`, `BATIK_GDS` to point elsewhere.
+`run.sh` runs `batik` unless told `hd`; it stops with `STEP views FAIL` unless
+`flow/views.sh` finds LEF, Liberty (tt and ss) and GDS for all 21 cells (defaults:
+`build/lef/batik.lef` or `lib/batik.lef`, else `build/cells/*/*.lef`;
+`build/lib/batik__{tt_025C_1v80,ss_100C_1v60}.lib`; `build/gds/batik.gds`, else
+`build/cells/*/*.gds`). There is no silent fallback to the hd smoke variant
+(`tests/test_block.sh` always runs batik). Set `BATIK_LEF`, `BATIK_LIB`,
+`BATIK_LIB_SS`, `BATIK_GDS` to point elsewhere.
 `BATIK_NETLIST=file.v` runs another netlist of `batik_pcu` (views are then checked
 only for the cells it uses), e.g. a preview while some cells are missing:
 `tclsh flow/gen_block.tcl -subst "eq2_1 xor4_1" -o build/block/preview.v`
@@ -32,22 +35,36 @@ only for the cells it uses), e.g. a preview while some cells are missing:
 
 | file | what it does |
 |---|---|
-| `config.mk` | ORFS design config (`DESIGN_CONFIG`); `BATIK_VARIANT=batik` (default) or `hd` |
+| `config.mk` | ORFS design config (`DESIGN_CONFIG`); `BATIK_VARIANT=batik` (default) or `hd`; exports `BATIK_SPEC` (spec/batik.tcl, for block.sdc) and `OR_SEED` = spec(seeds orfs), ORFS's only seed (`detailed_route -or_seed`) |
 | `block.v`, `block_hd.v`, `gen_block.tcl` | the structural netlists and their generator |
-| `block.sdc` | clock `clk` 10 ns, 2 ns input/output delays |
+| `block.sdc` | every value from `spec/batik.tcl`: clock on spec(sdc clock_port) with spec(sdc clock_period), input/output delays, input transition on every input (the clock port too: its slew enters the propagated clock tree), output load, `set_timing_derate` late/early on cell and net delays (spec derate), `set_max_transition/capacitance/fanout` on the design (spec limits). ORFS copies it into its results directory, so it finds the spec through `BATIK_SPEC` (else beside itself); `write_sdc` keeps all of it in `6_final.sdc` |
 | `keep.tcl` | `PRE_FLOORPLAN_TCL`: power pins connected, then every netlist instance except flops and tie cells `dont_touch` |
 | `views.sh` | finds batik's LEF, Liberty and GDS; checks that all 21 cells are in each |
 | `run.sh` | one ORFS `make` (synth = netlist copy, floorplan, place, CTS, route, finish/GDS merge), then the checks below, each timed |
 | `signoff_drc.sh`, `drc_magic.tcl` | Magic `drc(full)` (counted from `drc listall why`) and the kit's KLayout deck (`sky130A_mr.drc`, feol+beol+offgrid, lyrdb items counted) on `6_final.gds` |
 | `signoff_lvs.sh`, `pwr_netlist.tcl`, `extract.tcl`, `lvs_netgen.tcl` | `write_verilog -include_pwr_gnd` of `6_final.odb`; Magic `gds read`, power ports from the GDS pin labels (VDD/VSS), `extract all`, `ext2spice lvs`; netgen against the powered netlist with the kit's hd spice and batik's hand-written `cells/*.spice`; judged by `check/lvs_judge.tcl` |
-| `sta.tcl` | OpenSTA, one fresh process per corner: hd + batik Liberty at tt_025C_1v80 and ss_100C_1v60, routed SPEF; prints WNS/TNS/worst slacks |
-| `report.sh` | `reports/block.md` (`reports/block_hd.md` for the smoke variant) from the run's logs |
+| `rcx.tcl` | OpenRCX on `6_final.odb` for one RC corner with the kit's rules file spec(rc RC) from `libs.tech/openlane/` (R and C from the rules, no `-lef_res`): `6_final.nom.spef`, `6_final.max.spef` |
+| `sta.tcl` | OpenSTA, one fresh process per CI corner (spec ci_corners): hd + batik Liberty of that corner (name and nominal PVT checked), `6_final.sdc`, the SPEF of the corner's RC corner (tt on nom, ss on max); a gate: FAIL (exit 1) on worst setup or hold slack < 0, any max transition / capacitance / fanout violation, or a driven net without parasitics; `BATIK_PERIOD` redefines the clock period (the 0.99x / 1.01x runs); writes the constraints it timed with (`sta_P.sdc`) and the worst paths (`sta_P.rpt`) |
+| `spec_check.tcl` | `tclsh flow/spec_check.tcl RESULTS SIGNOFF [NAME=PATH ...]`: each value the flow used (6_final.sdc, each sta_P.sdc, the SPEF each STA read and the rules it was extracted with, each corner's Liberty, the router's `-or_seed`) against spec/batik.tcl, one `ok spec_NAME` / `FAIL spec_NAME` line each; NAME=PATH feeds planted copies |
+| `report.sh` | `build/block/block.md` (`block_hd.md` for the smoke variant) from the run's logs, with the spec values used; `make block` / `make block-hd` copy it to `reports/` |
 | `pin_access.tcl` | seconds-fast pre-check: OpenROAD's router pin access on every batik cell (upright and mirrored, between hd taps); run first in the batik variant |
 | `sim_block.sh` | Icarus logic check of both netlists against the unit's definition (batik cells modelled from `cells/hd_neighbours.tsv`, hd cells from the kit's Verilog) |
 | `damage_gds.py` | planted met1 spacing fault for the test |
 
 Everything the flow writes goes to `build/block/` (ORFS `WORK_HOME`; sign-off in
-`build/block/signoff/VARIANT/`). Nothing routed is committed.
+`build/block/signoff/VARIANT/`); `tests/test_block.sh` writes no tracked file
+(`gen_block.tcl -dir build/block/gen` is compared with the committed netlists).
+Nothing routed is committed. No tool runs under a time limit.
+
+## Sign-off steps after ORFS (each a `STEP` line of `run.sh`)
+
+| step | passes when |
+|---|---|
+| `rcx_nom`, `rcx_max` | OpenRCX wrote the SPEF of each RC corner a CI corner names |
+| `sta_tt`, `sta_ss` | `flow/sta.tcl` gives `ok`: setup and hold slack >= 0, no limit violation, every driven net annotated (unannotated drivers that drive nothing, such as CTS's `clkload` cells and the unused tie outputs, are listed, not failed), no OpenSTA warning in the log |
+| `limit_P_0.99x_fails` | STA with the clock at 0.99 x the critical period (period - worst setup slack of `sta_P`) fails, on setup slack alone |
+| `limit_P_1.01x_passes` | STA at 1.01 x the critical period passes |
+| `spec` | `flow/spec_check.tcl` finds every value as spec/batik.tcl promises |
 
 Why no synthesis: `SYNTH_NETLIST_FILES` is the structural netlist, so ORFS copies it
 to `1_2_yosys.v` and Yosys never maps anything; `keep.tcl` then stops `remove_buffers`,
