@@ -1,44 +1,77 @@
 # Block flow: batik_pcu (every batik row cell)
 
-Written by `flow/report.sh` from the logs of `flow/run.sh batik` (2026-12-17T01:56:10Z, 8 cores, CPUs 0-7, load 4.23 3.43 2.98). Netlist `flow/block.v`. Sources: ORFS metrics (`build/block/logs/sky130hd/batik_pcu/batik/*.json`), sign-off logs in `build/block/signoff/batik/`.
+Written by `flow/report.sh` from the logs of `flow/run.sh batik` (2026-12-17T03:12:13Z, 4 cores, CPUs 0-7, load 8.23 5.47 3.59). Netlist `flow/block.v`. Sources: ORFS metrics (`build/block/logs/sky130hd/batik_pcu/batik/*.json`), sign-off logs in `build/block/signoff/batik/`.
 
 | measure | value |
 |---|---|
-| cell instances (stdcell, incl. taps, excl. fill) | 180 |
-| fill instances | 293 |
+| cell instances (stdcell, incl. taps, excl. fill) | 183 |
+| fill instances | 291 |
 | batik instances | 76 of 21 cell types |
-| sky130_fd_sc_hd instances in the netlist | 58 |
-| utilisation (cell area / core area) | 52.9 % |
+| sky130_fd_sc_hd instances in the netlist | 61 |
+| utilisation (cell area / core area) | 53.2 % |
 | core / die area | 3415.78 / 3880.04 um^2 |
-| routed wirelength (detailed route) | 2055 um |
+| routed wirelength (detailed route) | 2087 um |
 | router DRC errors after detailed route | 0 |
 | DRC Magic drc(full) | 0 errors |
 | DRC KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 errors |
 | LVS (Magic extraction vs write_verilog -include_pwr_gnd, netgen) | match |
-| WNS tt (tt_025C_1v80, clock 10 ns, routed SPEF) | 0.0000 ns (worst setup slack 6.8248 ns, worst hold slack 0.6823 ns, TNS 0.0000) |
-| WNS ss (ss_100C_1v60, clock 10 ns, routed SPEF) | 0.0000 ns (worst setup slack 4.9961 ns, worst hold slack 1.2659 ns, TNS 0.0000) |
+| STA tt (tt_025C_1v80, SPEF `6_final.nom.spef`, RC corner nom) | **ok**: worst setup slack 6.7371 ns, worst hold slack 0.6261 ns (WNS 0.0000, TNS 0.0000) at clock 10.0000 ns, derates -early 0.9500, -late 1.0500; critical period 3.2629 ns; violations: max transition 0, max capacitance 0, max fanout 0; parasitics: 152 nets from the SPEF, 4 unannotated drivers, 0 of them with loads, 4 driving nothing (clkload0/X, clkload1/X, tie_clk/LO, tie_clkb/HI); 0 partially unannotated |
+| STA tt at 0.99x the critical period (must fail) | FAIL at 3.2303 ns (worst setup slack -0.0326 ns) |
+| STA tt at 1.01x the critical period (must pass) | ok at 3.2955 ns (worst setup slack 0.0326 ns) |
+| STA ss (ss_100C_1v60, SPEF `6_final.max.spef`, RC corner max) | **ok**: worst setup slack 4.7132 ns, worst hold slack 1.1654 ns (WNS 0.0000, TNS 0.0000) at clock 10.0000 ns, derates -early 0.9500, -late 1.0500; critical period 5.2868 ns; violations: max transition 0, max capacitance 0, max fanout 0; parasitics: 152 nets from the SPEF, 4 unannotated drivers, 0 of them with loads, 4 driving nothing (clkload0/X, clkload1/X, tie_clk/LO, tie_clkb/HI); 0 partially unannotated |
+| STA ss at 0.99x the critical period (must fail) | FAIL at 5.2339 ns (worst setup slack -0.0529 ns) |
+| STA ss at 1.01x the critical period (must pass) | ok at 5.3397 ns (worst setup slack 0.0529 ns) |
+| values used vs spec/batik.tcl (`flow/spec_check.tcl`) | 16 as spec, 0 not |
+
+Constraints (from `spec/batik.tcl`; each checked against the routed `6_final.sdc` and the SDC each STA run wrote, `flow/spec_check.tcl`): clock `clk` period 10.0 ns, input/output delay 2.0 / 2.0 ns, input transition 0.1 ns on every input, output load 0.01 pF, derates late 1.05 / early 0.95 (cell and net delays), design limits max transition 1.5 ns, max capacitance 0.13 pF, max fanout 10; RC corners: tt_025C_1v80 on nom (`rules.openrcx.sky130A.nom.calibre`), ss_100C_1v60 on max (`rules.openrcx.sky130A.max.calibre`) (OpenRCX, the kit's rules in `libs.tech/openlane/`); router seed (OR_SEED) 42.
+
+Spec check:
+
+    ok spec_clock_port: used clk (6_final.sdc); clk (sta_tt.sdc); clk (sta_ss.sdc), spec clk
+    ok spec_clock_period: used 10.0000 (6_final.sdc); 10.0000 (sta_tt.sdc); 10.0000 (sta_ss.sdc), spec 10.0
+    ok spec_input_delay: used 2.0000 on 16 of 16 inputs (6_final.sdc); 2.0000 on 16 of 16 inputs (sta_tt.sdc); 2.0000 on 16 of 16 inputs (sta_ss.sdc), spec 2.0
+    ok spec_output_delay: used 2.0000 on 10 of 10 outputs (6_final.sdc); 2.0000 on 10 of 10 outputs (sta_tt.sdc); 2.0000 on 10 of 10 outputs (sta_ss.sdc), spec 2.0
+    ok spec_input_transition: used 0.1000 on 17 of 17 inputs (6_final.sdc); 0.1000 on 17 of 17 inputs (sta_tt.sdc); 0.1000 on 17 of 17 inputs (sta_ss.sdc), spec 0.1
+    ok spec_output_load: used 0.0100 on 10 of 10 outputs (6_final.sdc); 0.0100 on 10 of 10 outputs (sta_tt.sdc); 0.0100 on 10 of 10 outputs (sta_ss.sdc), spec 0.01
+    ok spec_derate_late: used cell 1.0500, net 1.0500 (6_final.sdc); cell 1.0500, net 1.0500 (sta_tt.sdc); cell 1.0500, net 1.0500 (sta_ss.sdc), spec 1.05
+    ok spec_derate_early: used cell 0.9500, net 0.9500 (6_final.sdc); cell 0.9500, net 0.9500 (sta_tt.sdc); cell 0.9500, net 0.9500 (sta_ss.sdc), spec 0.95
+    ok spec_max_transition: used 1.5000 (6_final.sdc); 1.5000 (sta_tt.sdc); 1.5000 (sta_ss.sdc), spec 1.5
+    ok spec_max_capacitance: used 0.1300 (6_final.sdc); 0.1300 (sta_tt.sdc); 0.1300 (sta_ss.sdc), spec 0.13
+    ok spec_max_fanout: used 10.0000 (6_final.sdc); 10.0000 (sta_tt.sdc); 10.0000 (sta_ss.sdc), spec 10
+    ok spec_rc_tt_025C_1v80: used 6_final.nom.spef extracted with rules.openrcx.sky130A.nom.calibre (rcx_nom.log), read by sta_tt.log, spec rc nom = rules.openrcx.sky130A.nom.calibre
+    ok spec_rc_ss_100C_1v60: used 6_final.max.spef extracted with rules.openrcx.sky130A.max.calibre (rcx_max.log), read by sta_ss.log, spec rc max = rules.openrcx.sky130A.max.calibre
+    ok spec_corner_tt_025C_1v80: used 2 Liberty files, each tt_025C_1v80 (sta_tt.log), spec temperature 25 vdd 1.80
+    ok spec_corner_ss_100C_1v60: used 2 Liberty files, each ss_100C_1v60 (sta_ss.log), spec temperature 100 vdd 1.60
+    ok spec_or_seed: used 42 (detailed_route -or_seed, 5_2_route.log), spec 42
 
 Batik instances in the routed netlist: buf_1 4, dmlnand2b_1 5, dmlnand2b_2 5, dmlnand2bh_1 5, dmlnand2bh_2 5, dmlnor2a_1 3, dmlnor2a_2 3, dmlnor2af_1 3, dmlnor2af_2 2, dmlxor2a_1 2, dmlxor2b_1 2, eq2_1 4, gt1_1 8, inv_1 7, xnor2_1 3, xnor2_2 4, xnor3_1 2, xor2_1 2, xor2_2 2, xor3_1 2, xor4_1 3.
 
 ## Run time of each step (wall clock, seconds)
 
-| step | 8 cores, CPUs 0-7 |
+| step | 4 cores, CPUs 0-7 |
 |---|---|
-| pin_access | 41.6 |
-| synth | 1.3 |
-| floorplan | 3.3 |
-| place | 4.2 |
-| cts | 8.1 |
-| route | 31.2 |
-| finish | 6.5 |
-| orfs_total | 77.1 |
+| pin_access | 24.1 |
+| synth | 0.8 |
+| floorplan | 2.4 |
+| place | 3.4 |
+| cts | 5.2 |
+| route | 21.5 |
+| finish | 4.5 |
+| orfs_total | 54.6 |
 | keep | 0.0 |
-| drc | 6.5 |
-| lvs | 2.7 |
-| sta_tt | 0.6 |
-| sta_ss | 0.6 |
-| **total** (orfs_total + sign-off) | 129.1 |
+| drc | 5.1 |
+| lvs | 1.8 |
+| rcx_nom | 0.2 |
+| rcx_max | 0.2 |
+| sta_tt | 0.4 |
+| sta_ss | 0.4 |
+| limit_tt_0.99x_fails | 0.4 |
+| limit_tt_1.01x_passes | 0.4 |
+| limit_ss_0.99x_fails | 0.4 |
+| limit_ss_1.01x_passes | 0.4 |
+| spec | 0.0 |
+| **total** (orfs_total + sign-off) | 88.4 |
 
 synth ... finish: sums of the ORFS sub-steps' `Elapsed time`; orfs_total: wall clock of the one `make` run (includes Makefile overhead).
 
-ORFS sub-steps of this run (from each log's `Elapsed time`, s): 1_1_yosys_canonicalize 0.18, 1_2_yosys 0.18, 1_synth 0.96, 2_1_floorplan 1.06, 2_2_floorplan_macro 0.74, 2_3_floorplan_tapcell 0.75, 2_4_floorplan_pdn 0.77, 3_1_place_gp_skip_io 0.88, 3_2_place_iop 0.77, 3_3_place_gp 0.80, 3_4_place_resized 0.95, 3_5_place_dp 0.79, 4_1_cts 8.08, 5_1_grt 7.31, 5_2_route 23.02, 5_3_fillcell 0.84, 6_1_fill 0.77, 6_1_merge 3.12, 6_report 2.65.
+ORFS sub-steps of this run (from each log's `Elapsed time`, s): 1_1_yosys_canonicalize 0.12, 1_2_yosys 0.12, 1_synth 0.60, 2_1_floorplan 0.70, 2_2_floorplan_macro 0.55, 2_3_floorplan_tapcell 0.57, 2_4_floorplan_pdn 0.55, 3_1_place_gp_skip_io 0.65, 3_2_place_iop 0.55, 3_3_place_gp 0.70, 3_4_place_resized 0.76, 3_5_place_dp 0.69, 4_1_cts 5.16, 5_1_grt 6.81, 5_2_route 14.13, 5_3_fillcell 0.57, 6_1_fill 0.60, 6_1_merge 1.97, 6_report 1.93.

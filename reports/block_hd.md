@@ -1,41 +1,74 @@
 # Block flow: batik_pcu (hd-only smoke variant)
 
-Written by `flow/report.sh` from the logs of `flow/run.sh hd` (2026-12-16T03:25:35Z, 8 cores, CPUs 0-7, load 9.74 9.38 8.14). Netlist `flow/block_hd.v`. Sources: ORFS metrics (`build/block/logs/sky130hd/batik_pcu/hd/*.json`), sign-off logs in `build/block/signoff/hd/`.
+Written by `flow/report.sh` from the logs of `flow/run.sh hd` (2026-12-17T03:11:07Z, 4 cores, CPUs 0-7, load 7.29 4.66 3.21). Netlist `flow/block_hd.v`. Sources: ORFS metrics (`build/block/logs/sky130hd/batik_pcu/hd/*.json`), sign-off logs in `build/block/signoff/hd/`.
 
 | measure | value |
 |---|---|
-| cell instances (stdcell, incl. taps, excl. fill) | 177 |
-| fill instances | 266 |
+| cell instances (stdcell, incl. taps, excl. fill) | 180 |
+| fill instances | 269 |
 | batik instances | 0 of 0 cell types |
-| sky130_fd_sc_hd instances in the netlist | 146 |
-| utilisation (cell area / core area) | 55.3 % |
+| sky130_fd_sc_hd instances in the netlist | 149 |
+| utilisation (cell area / core area) | 55.0 % |
 | core / die area | 2805.19 / 3219.43 um^2 |
-| routed wirelength (detailed route) | 1642 um |
+| routed wirelength (detailed route) | 1732 um |
 | router DRC errors after detailed route | 0 |
 | DRC Magic drc(full) | 0 errors |
 | DRC KLayout sky130A_mr.drc (feol, beol, offgrid) | 0 errors |
 | LVS (Magic extraction vs write_verilog -include_pwr_gnd, netgen) | match |
-| WNS tt (tt_025C_1v80, clock 10 ns, routed SPEF) | 0.0000 ns (worst setup slack 6.8229 ns, worst hold slack 0.6413 ns, TNS 0.0000) |
-| WNS ss (ss_100C_1v60, clock 10 ns, routed SPEF) | 0.0000 ns (worst setup slack 5.6944 ns, worst hold slack 1.2778 ns, TNS 0.0000) |
+| STA tt (tt_025C_1v80, SPEF `6_final.nom.spef`, RC corner nom) | **ok**: worst setup slack 6.7277 ns, worst hold slack 0.5738 ns (WNS 0.0000, TNS 0.0000) at clock 10.0000 ns, derates -early 0.9500, -late 1.0500; critical period 3.2723 ns; violations: max transition 0, max capacitance 0, max fanout 0; parasitics: ? nets from the SPEF, 2 unannotated drivers, 0 of them with loads, 2 driving nothing (clkload0/X, clkload1/X); 0 partially unannotated |
+| STA tt at 0.99x the critical period (must fail) | FAIL at 3.2396 ns (worst setup slack -0.0327 ns) |
+| STA tt at 1.01x the critical period (must pass) | ok at 3.3050 ns (worst setup slack 0.0327 ns) |
+| STA ss (ss_100C_1v60, SPEF `6_final.max.spef`, RC corner max) | **ok**: worst setup slack 5.4063 ns, worst hold slack 1.1537 ns (WNS 0.0000, TNS 0.0000) at clock 10.0000 ns, derates -early 0.9500, -late 1.0500; critical period 4.5937 ns; violations: max transition 0, max capacitance 0, max fanout 0; parasitics: ? nets from the SPEF, 2 unannotated drivers, 0 of them with loads, 2 driving nothing (clkload0/X, clkload1/X); 0 partially unannotated |
+| STA ss at 0.99x the critical period (must fail) | FAIL at 4.5478 ns (worst setup slack -0.0459 ns) |
+| STA ss at 1.01x the critical period (must pass) | ok at 4.6396 ns (worst setup slack 0.0459 ns) |
+| values used vs spec/batik.tcl (`flow/spec_check.tcl`) | 16 as spec, 0 not |
+
+Constraints (from `spec/batik.tcl`; each checked against the routed `6_final.sdc` and the SDC each STA run wrote, `flow/spec_check.tcl`): clock `clk` period 10.0 ns, input/output delay 2.0 / 2.0 ns, input transition 0.1 ns on every input, output load 0.01 pF, derates late 1.05 / early 0.95 (cell and net delays), design limits max transition 1.5 ns, max capacitance 0.13 pF, max fanout 10; RC corners: tt_025C_1v80 on nom (`rules.openrcx.sky130A.nom.calibre`), ss_100C_1v60 on max (`rules.openrcx.sky130A.max.calibre`) (OpenRCX, the kit's rules in `libs.tech/openlane/`); router seed (OR_SEED) 42.
+
+Spec check:
+
+    ok spec_clock_port: used clk (6_final.sdc); clk (sta_tt.sdc); clk (sta_ss.sdc), spec clk
+    ok spec_clock_period: used 10.0000 (6_final.sdc); 10.0000 (sta_tt.sdc); 10.0000 (sta_ss.sdc), spec 10.0
+    ok spec_input_delay: used 2.0000 on 16 of 16 inputs (6_final.sdc); 2.0000 on 16 of 16 inputs (sta_tt.sdc); 2.0000 on 16 of 16 inputs (sta_ss.sdc), spec 2.0
+    ok spec_output_delay: used 2.0000 on 10 of 10 outputs (6_final.sdc); 2.0000 on 10 of 10 outputs (sta_tt.sdc); 2.0000 on 10 of 10 outputs (sta_ss.sdc), spec 2.0
+    ok spec_input_transition: used 0.1000 on 17 of 17 inputs (6_final.sdc); 0.1000 on 17 of 17 inputs (sta_tt.sdc); 0.1000 on 17 of 17 inputs (sta_ss.sdc), spec 0.1
+    ok spec_output_load: used 0.0100 on 10 of 10 outputs (6_final.sdc); 0.0100 on 10 of 10 outputs (sta_tt.sdc); 0.0100 on 10 of 10 outputs (sta_ss.sdc), spec 0.01
+    ok spec_derate_late: used cell 1.0500, net 1.0500 (6_final.sdc); cell 1.0500, net 1.0500 (sta_tt.sdc); cell 1.0500, net 1.0500 (sta_ss.sdc), spec 1.05
+    ok spec_derate_early: used cell 0.9500, net 0.9500 (6_final.sdc); cell 0.9500, net 0.9500 (sta_tt.sdc); cell 0.9500, net 0.9500 (sta_ss.sdc), spec 0.95
+    ok spec_max_transition: used 1.5000 (6_final.sdc); 1.5000 (sta_tt.sdc); 1.5000 (sta_ss.sdc), spec 1.5
+    ok spec_max_capacitance: used 0.1300 (6_final.sdc); 0.1300 (sta_tt.sdc); 0.1300 (sta_ss.sdc), spec 0.13
+    ok spec_max_fanout: used 10.0000 (6_final.sdc); 10.0000 (sta_tt.sdc); 10.0000 (sta_ss.sdc), spec 10
+    ok spec_rc_tt_025C_1v80: used 6_final.nom.spef extracted with rules.openrcx.sky130A.nom.calibre (rcx_nom.log), read by sta_tt.log, spec rc nom = rules.openrcx.sky130A.nom.calibre
+    ok spec_rc_ss_100C_1v60: used 6_final.max.spef extracted with rules.openrcx.sky130A.max.calibre (rcx_max.log), read by sta_ss.log, spec rc max = rules.openrcx.sky130A.max.calibre
+    ok spec_corner_tt_025C_1v80: used 1 Liberty files, each tt_025C_1v80 (sta_tt.log), spec temperature 25 vdd 1.80
+    ok spec_corner_ss_100C_1v60: used 1 Liberty files, each ss_100C_1v60 (sta_ss.log), spec temperature 100 vdd 1.60
+    ok spec_or_seed: used 42 (detailed_route -or_seed, 5_2_route.log), spec 42
 
 ## Run time of each step (wall clock, seconds)
 
-| step | 8 cores, CPUs 0-7 | 2 cores, CPUs 0,1 |
-|---|---|---|
-| synth | 0.9 | 1.7 |
-| floorplan | 2.6 | 4.2 |
-| place | 3.1 | 4.9 |
-| cts | 5.1 | 7.2 |
-| route | 14.3 | 22.0 |
-| finish | 5.1 | 6.3 |
-| orfs_total | 48.2 | 73.5 |
-| keep | 0.0 | 0.0 |
-| drc | 5.4 | 7.4 |
-| lvs | 1.6 | 2.3 |
-| sta_tt | 0.4 | 0.7 |
-| sta_ss | 0.5 | 0.6 |
-| **total** (orfs_total + sign-off) | 56.1 | 84.5 |
+| step | 4 cores, CPUs 0-7 |
+|---|---|
+| synth | 0.9 |
+| floorplan | 2.5 |
+| place | 3.5 |
+| cts | 5.0 |
+| route | 10.8 |
+| finish | 4.5 |
+| orfs_total | 45.3 |
+| keep | 0.0 |
+| drc | 5.0 |
+| lvs | 1.8 |
+| rcx_nom | 0.2 |
+| rcx_max | 0.2 |
+| sta_tt | 0.4 |
+| sta_ss | 0.4 |
+| limit_tt_0.99x_fails | 0.4 |
+| limit_tt_1.01x_passes | 0.4 |
+| limit_ss_0.99x_fails | 0.4 |
+| limit_ss_1.01x_passes | 0.4 |
+| spec | 0.0 |
+| **total** (orfs_total + sign-off) | 54.9 |
 
 synth ... finish: sums of the ORFS sub-steps' `Elapsed time`; orfs_total: wall clock of the one `make` run (includes Makefile overhead).
 
-ORFS sub-steps of this run (from each log's `Elapsed time`, s): 1_1_yosys_canonicalize 0.13, 1_2_yosys 0.11, 1_synth 0.70, 2_1_floorplan 0.76, 2_2_floorplan_macro 0.51, 2_3_floorplan_tapcell 0.62, 2_4_floorplan_pdn 0.68, 3_1_place_gp_skip_io 0.69, 3_2_place_iop 0.55, 3_3_place_gp 0.69, 3_4_place_resized 0.60, 3_5_place_dp 0.58, 4_1_cts 5.09, 5_1_grt 5.04, 5_2_route 8.53, 5_3_fillcell 0.70, 6_1_fill 0.75, 6_1_merge 2.17, 6_report 2.19.
+ORFS sub-steps of this run (from each log's `Elapsed time`, s): 1_1_yosys_canonicalize 0.15, 1_2_yosys 0.14, 1_synth 0.61, 2_1_floorplan 0.74, 2_2_floorplan_macro 0.55, 2_3_floorplan_tapcell 0.63, 2_4_floorplan_pdn 0.62, 3_1_place_gp_skip_io 0.71, 3_2_place_iop 0.55, 3_3_place_gp 0.79, 3_4_place_resized 0.77, 3_5_place_dp 0.64, 4_1_cts 5.04, 5_1_grt 3.53, 5_2_route 6.72, 5_3_fillcell 0.58, 6_1_fill 0.56, 6_1_merge 1.96, 6_report 1.94.
