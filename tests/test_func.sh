@@ -1,7 +1,7 @@
 #!/bin/bash
 # tests/test_func.sh -- functional proof after extraction (issue 5 item 4).
 # char/func.tcl: every cell's netlist (NETLIST_DIR, default build/netlists =
-# extracted with R and C; cells/ with "skip" lines when absent) under an
+# extracted with R and C; a missing one is a FAIL) under an
 # exhaustive input sequence at tt_025C_1v80 and ss_100C_1v60 in one ngspice
 # session per worker, against the Verilog model in Icarus, bit by bit, with
 # every sample within 10 % of VDD of a rail (stated swing: 90 % for all cells).

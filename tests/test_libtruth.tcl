@@ -14,7 +14,8 @@ set T [file join $::ROOT build tests libtruth]
 file mkdir $T
 set table [lt_table]
 set cells [dict keys $table]
-set corners {tt_025C_1v80 ss_100C_1v60}
+source [file join $::ROOT spec batik.tcl]
+set corners [spec ci_corners]
 
 # expect NAME FAULTS ?WANT? -- WANT pass (no fault) or fail (some fault)
 proc expect {name faults {want pass}} {

@@ -14,7 +14,8 @@
 #  - the routed block (test_block): clock, IO delays, input transition,
 #    output load, derates, limits, each corner's RC pairing and SPEF, the
 #    ORFS seed (flow/spec_check.tcl).
-# Planted: a copy of each record with one value changed must fail.
+# Planted: a copy of each record with one value changed must fail (the
+# block's records: in tests/test_block.sh, beside the run that wrote them).
 cd "$(dirname "$0")/.." || exit 2
 T=build/tests/spec; rm -rf $T; mkdir -p $T
 run() { tclsh tests/specused.tcl "$@"; }
@@ -53,6 +54,12 @@ need $F func && { run func $F; sed 's/swing [0-9.]*,/swing 0.80,/' $F >$T/func.t
                   sed 's/corners ([^)]*)/corners (tt_025C_1v80)/' $F >$T/func1.txt; planted func_corners run func $T/func1.txt; }
 D=build/dml_test/dml.tsv
 need $D dml && { run dml $D; sed 's/ok = within [0-9.]* % VDD/ok = within 11 % VDD/' $D >$T/dml.tsv; planted tol_retention run dml $T/dml.tsv; }
+
+# --- the routed block: the SDC it was routed and timed with, each corner's
+# SPEF and its RC rules, each corner's Liberty, the ORFS seed
+# (flow/spec_check.tcl; its planted records are cases of tests/test_block.sh)
+res=build/block/results/sky130hd/batik_pcu/batik; sig=build/block/signoff/batik
+need $res/6_final.sdc block && need $sig/sta_tt.log block_sta && tclsh flow/spec_check.tcl $res $sig
 
 # --- the CI time limit
 lim=$(tclsh spec/get.tcl ci time_limit_s)
