@@ -46,7 +46,9 @@ tests judged by) and compares; a planted copy with one value changed must fail.
                      # reports/unmet.tsv, the one list of figures not yet met
     make datasheet   # reports/datasheet.md, pictures in build/pictures/
     make dml         # reports/dml.tsv: DML precharge margin, retention, dyn. delay/energy
-    make block       # flow/run.sh: the OpenROAD block and its sign-off -> reports/block.md
+    make block       # flow/run.sh: the OpenROAD block and its sign-off (DRC, LVS, STA gate at
+                     # both corners on their own RC corner, spec check) -> reports/block.md
+    make block-hd    # the same logic in hd cells only -> reports/block_hd.md
     make corners     # Liberty at every hd corner -> build/corners/, reports/corners_all.txt
     make bench       # ordering time per cell, 16/24-device cases -> reports/order_bench.txt; char wall time all vs 2 cores -> reports/char_bench.txt;
                      # cell build time, all vs 2 cores, per cell -> reports/build_bench.txt
@@ -56,8 +58,9 @@ tests judged by) and compares; a planted copy with one value changed must fail.
 
 Stages of a cell (each one Magic, KLayout or ngspice process over all cells):
 `cells` (bin/batik build) -> `lef` -> `pex` (R+C extraction) -> `liberty`
-(ngspice, tt_025C_1v80 and ss_100C_1v60 in one session per process, one process
-per timing arc, `CHAR_JOBS` = the core count at once; `CHAR_POINTS` = 7 points per
+(ngspice, the spec's CI corners tt_025C_1v80 and ss_100C_1v60 in one session per
+process, one thread and one run folder per process, one process per timing arc,
+`CHAR_JOBS` = the core count at once; `CHAR_POINTS` = the spec's 7 points per
 table axis) -> `verilog` -> `gds`. `make lib` copies the small views to lib/.
 
 ## Status
@@ -66,7 +69,14 @@ Measured figures are in reports/ (cells.tsv, dml.tsv, corners.txt, block*.md).
 The figures promised and not yet met (each cell no wider, no slower, no
 hungrier than its hd neighbour) are one list, `reports/unmet.tsv` (written by
 `make report`, held to the build by tests/test_unmet.sh, printed by tests/run
-just before its closing line); no release is cut while it holds a row.
+just before its closing line); no release is cut while it holds a row. The
+targets of `make bench` (ordering time, characterisation wall time) join that
+list when missed. Nothing else is skipped: tests/run fails a test that prints
+`skip`, and `make test` fails if a test changes a tracked file or the run
+exceeds the spec's CI time limit. Limits are counts, never seconds (the
+brute-force oracle by search nodes, the one-session bench by table points);
+every ngspice run has one thread, every random test and the ORFS runs a fixed
+seed from the spec.
 All 21 requested cells pass every check (DRC, LVS, post-extraction
 functional proof, DML margin/retention, block pin access). `xor4_1` (30
 devices, three 2-input stages in a chain) is the largest; its order is a
