@@ -15,7 +15,8 @@ foreach s {template spice graph order} { source [file join $ROOT batik $s.tcl] }
 set out [expr {[llength $argv] ? [lindex $argv 0] : [file join $ROOT reports order_bench.txt]}]
 # the target (issue 16: the old test_order gate order_16_under_2s, now a figure)
 set TARGET_CASE case16_dml_xor2_a_footed_buf
-set TARGET_S 2.0
+source [file join $ROOT spec batik.tcl]
+set TARGET_S [spec bench order_16_s]
 
 proc bench {file} {
     set nl [batik::spice::read $file]

@@ -1,7 +1,8 @@
 #!/bin/bash
 # char/bench.sh -- wall time of characterising every library cell at the two
 # CI corners, on all cores and on two cores (taskset -c 0,1). Part of
-# `make bench` (issue 5: target under 10 min on 2 cores; reported, not judged).
+# `make bench` (target: spec/batik.tcl's bench char_2core_s on 2 cores; a
+# miss is a row of reports/unmet.tsv, scripts/unmet.tcl).
 # Usage: bash char/bench.sh [N] [OUT]   (N: table size 7|5; OUT default
 # reports/char_bench.txt). NETLIST_DIR as for char/char.tcl (make bench: the
 # extracted netlists). Results go to build/char/bench_*, not build/char/results.
@@ -11,7 +12,7 @@
 cd "$(dirname "$0")/.." || exit 2
 N=${1:-7}
 out=${2:-reports/char_bench.txt}
-TARGET_S=600
+TARGET_S=$(tclsh spec/get.tcl bench char_2core_s) || exit 1   # the promise, in spec/batik.tcl
 ncells=$(tclsh char/char.tcl -list 1 | wc -w) || exit 1
 {
 echo "# char_bench.txt -- written by char/bench.sh ($(date -u '+%Y-%m-%d %H:%M UTC'), commit $(git describe --always --dirty))"

@@ -52,6 +52,10 @@ set ::spec {
         time_limit_s 3600
         cores 2
     }
+    bench {
+        order_16_s 2
+        char_2core_s 600
+    }
 }
 # Units: ns, pF, as the Liberty files (time_unit 1ns, capacitive_load_unit
 # 1 pf). What each value means and who uses it:
@@ -75,6 +79,10 @@ set ::spec {
 #   char points       points per Liberty table axis (Makefile CHAR_POINTS)
 #   seeds             OR_SEED of the ORFS flows; srand of every random test
 #   ci time_limit_s   .ci/run on 2 cores, from start to the closing line
+#   bench             targets of make bench, figures of the unmet list when
+#                     missed: the 16-device ordering case exact within
+#                     order_16_s (bench/order_bench.tcl); both CI corners'
+#                     Liberty within char_2core_s on 2 cores (char/bench.sh)
 
 # spec KEY ?KEY ...? -- one value, e.g. `spec sdc clock_period`.
 proc spec {args} {

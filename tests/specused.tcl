@@ -10,6 +10,8 @@
 #   tclsh tests/specused.tcl func FILE         char/func.tcl's last_run.txt: corners, swing
 #   tclsh tests/specused.tcl dml FILE          char/dml.tcl's table header: retention and
 #                                              the margin's logic level (tol swing)
+#   tclsh tests/specused.tcl bench FILE        reports/order_bench.txt or char_bench.txt: the
+#                                              target make bench judged by (spec bench)
 #   tclsh tests/specused.tcl citime LINE       scripts/ci_time.sh's verdict line: its limit
 #
 # Prints "ok spec_NAME: used X, spec Y" or "FAIL spec_NAME: used X, spec Y (FILE)";
@@ -70,6 +72,15 @@ switch -- $kind {
         same tol_retention_dml [expr {[string is double -strict $r] ? $r / 100.0 : $r}] [spec tol retention] $a
         set m [grab {output is within ([0-9.]+) % VDD of the right rail} $t]
         same tol_swing_dml_margin [expr {[string is double -strict $m] ? 1.0 - $m / 100.0 : $m}] [spec tol swing] $a
+    }
+    bench {
+        # the targets make bench judged its figures by (committed reports)
+        set t [slurp $a]
+        if {[regexp {order_bench} $a]} {
+            same bench_order_16_s [grab {^target: the 16-device case \(\S+\) exact in under ([0-9.]+) s:} $t] [spec bench order_16_s] $a
+        } else {
+            same bench_char_2core_s [grab {^target: two CI corners, whole set, under ([0-9.]+) s on 2 cores:} $t] [spec bench char_2core_s] $a
+        }
     }
     citime {
         same ci_time_limit [grab {limit (\d+) s} $a] [spec ci time_limit_s] "scripts/ci_time.sh"

@@ -9,6 +9,7 @@
 #  - the re-simulation tolerance char/recheck.tcl judged by (test_char);
 #  - the corners and logic level of the functional proof (test_func);
 #  - the retention tolerance and margin level of the DML bench (test_dml);
+#  - the targets of make bench as its committed reports state them;
 #  - the CI time limit scripts/ci_time.sh judges by (at the limit passes,
 #    one second over fails);
 #  - the routed block (test_block): clock, IO delays, input transition,
@@ -60,6 +61,12 @@ need $D dml && { run dml $D; sed 's/ok = within [0-9.]* % VDD/ok = within 11 % V
 # (flow/spec_check.tcl; its planted records are cases of tests/test_block.sh)
 res=build/block/results/sky130hd/batik_pcu/batik; sig=build/block/signoff/batik
 need $res/6_final.sdc block && need $sig/sta_tt.log block_sta && tclsh flow/spec_check.tcl $res $sig
+
+# --- the targets make bench judged its figures by (the committed reports)
+for b in order char; do
+    f=reports/${b}_bench.txt
+    need $f bench_$b && { run bench $f; sed 's/^\(target: .* under \)[0-9.]*\( s\)/\1999\2/' $f >$T/${b}_bench.txt; planted bench_$b run bench $T/${b}_bench.txt; }
+done
 
 # --- the CI time limit
 lim=$(tclsh spec/get.tcl ci time_limit_s)
