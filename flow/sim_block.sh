@@ -4,7 +4,8 @@
 # stages, against the unit's definition (parity, a==b, a>b, zero, self-check).
 # batik cells get behavioural models written here from the function column of
 # cells/hd_neighbours.tsv (CLK ignored: static mode); hd cells use the kit's
-# Verilog (FUNCTIONAL). Prints "SIM NETLIST ok N" or "SIM NETLIST FAIL ...".
+# Verilog (FUNCTIONAL). The random vectors start from spec/batik.tcl's seeds
+# tests. Prints "SIM NETLIST ok N" or "SIM NETLIST FAIL ...".
 #   flow/sim_block.sh [block.v ...]        (default: flow/block.v flow/block_hd.v)
 here=$(cd "$(dirname "$0")" && pwd); root=$(dirname "$here")
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
@@ -24,6 +25,7 @@ module tb;
                  .pdhi(pdhi), .err(err), .eq(eq), .gt(gt), .za(za), .zb(zb));
   reg [7:0] ha [0:2]; reg [7:0] hb [0:2];
   integer i, bad = 0, n = 0;
+  integer seed = `SEED;   // spec/batik.tcl seeds tests
   reg [9:0] want, got;
   initial begin
     for (i = 0; i < 4000; i = i + 1) begin
@@ -39,7 +41,7 @@ module tb;
         end
       end
       ha[1] = ha[0]; hb[1] = hb[0];
-      a = $random; b = $random;
+      a = $random(seed); b = $random(seed);
       if (i % 7 == 0) b = a;
       if (i % 7 == 1) b = a ^ (8'h1 << (i % 8));
       if (i % 11 == 0) a = 0;
@@ -51,11 +53,12 @@ module tb;
   end
 endmodule
 TB
+seed=$(tclsh "$root/spec/get.tcl" seeds tests) || exit 1
 rc=0
 files=("$@"); [ ${#files[@]} -gt 0 ] || files=("$here/block.v" "$here/block_hd.v")
 for v in "${files[@]}"; do
     n=$(basename "$v" .v)
-    if ! iverilog -g2005 -DFUNCTIONAL -DUNIT_DELAY=#0 -o "$out/$n.vvp" -I "$hdv" "$out/tb.v" "$v" \
+    if ! iverilog -g2005 -DFUNCTIONAL -DUNIT_DELAY=#0 -DSEED=$seed -o "$out/$n.vvp" -I "$hdv" "$out/tb.v" "$v" \
         "$out/batik_models.v" "$hdv/primitives.v" "$hdv/sky130_fd_sc_hd.v" >"$out/$n.compile.log" 2>&1; then
         echo "SIM $n FAIL compile: $(grep -m2 -i error "$out/$n.compile.log" | tr '\n' ' ')"; rc=1; continue
     fi

@@ -50,7 +50,6 @@ set ::spec {
     }
     ci {
         time_limit_s 3600
-        cores 2
     }
     bench {
         order_16_s 2
