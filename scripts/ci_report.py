@@ -3,7 +3,7 @@
 `bash .ci/run` (build/ci.log) on 8 cores and, if given, on 2 cores
 (`taskset -c 0,1 bash .ci/run`), plus the damage table from the test outputs.
 Every figure is read from the logs; nothing is typed in."""
-import re, sys, glob, os
+import re, sys, glob, os, subprocess
 
 def parse(path):
     d = {'host': '?', 'stages': {}, 'order': [], 'total': None, 'result': None}
@@ -47,7 +47,9 @@ def main():
             out.append(f'- {lab}: {d["host"]}; total {fmt(d["total"])}; `{d["result"]}`')
         else:
             out.append(f'- {lab}: no log given')
-    out += ['', 'Limit: 60 minutes on 2 cores (`taskset -c 0,1 bash .ci/run`).', '',
+    lim = int(subprocess.check_output(['tclsh', os.path.join(os.path.dirname(__file__), '..', 'spec', 'get.tcl'),
+                                       'ci', 'time_limit_s'], text=True))
+    out += ['', 'Limit: %s on 2 cores (`taskset -c 0,1 bash .ci/run`; spec/batik.tcl ci time_limit_s).' % fmt(lim), '',
             '| stage | result | run A | run B | detail |', '|---|---|---|---|---|']
     for st in d8['order']:
         r, t, det = d8['stages'][st]
