@@ -19,6 +19,8 @@ set ::CORNERS {}
 foreach c [spec ci_corners] {
     dict set ::CORNERS $c [list [spec corner $c process] [spec corner $c temperature] [spec corner $c vdd]]
 }
+# a logic level, in VDD: 1 above SWING, 0 below 1 - SWING (func.tcl, dml.tcl)
+set ::SWING [spec tol swing]
 
 # Settle time after each input ramp of a char.tcl table point: S0 ns +
 # K ns/pF x load, set at the CI corner of the same process class, with room

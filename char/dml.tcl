@@ -50,11 +50,10 @@ set ::DMLC {
     ss_100C_1v40 {ss 100 1.40}
 }
 # spec/batik.tcl: the CI corners; retention = the largest sag allowed over the
-# held evaluation phase and swing = the logic level a precharge-margin
-# vector must reach, both in VDD (cells.tcl sources common.tcl, which sources it)
+# held evaluation phase, in VDD (a precharge-margin vector must reach
+# common.tcl's ::SWING)
 set ::MARGIN_CORNERS [spec ci_corners]
 set ::RET_TOL [spec tol retention]
-set ::SWING [spec tol swing]
 set ::RET_CORNERS {ss_100C_1v60 ss_100C_1v40}
 set ::ED_CORNERS [spec ci_corners]
 

@@ -11,9 +11,8 @@ DIR=$ROOT/build/tests/schem
 mkdir -p "$DIR"
 tclsh tests/schem_deck.tcl lint
 tclsh tests/schem_deck.tcl deck "$DIR" || { echo "FAIL schem_deck: deck generation failed"; exit 1; }
-# the kit's spinit and one thread (ngspice is built with OpenMP), as
-# char/common.tcl write_spiceinit does
-{ cat "$PDK/libs.tech/combined/spinit"; printf '\nset num_threads=1\n'; } > "$DIR/.spiceinit"
+# the kit's spinit and one thread (ngspice is built with OpenMP)
+echo "source char/common.tcl; write_spiceinit {$DIR}" | tclsh
 ( cd "$DIR" && ngspice -b schem.sp >schem.log 2>&1 )
 rc=$?
 if [ $rc -ne 0 ] || grep -qiE '^\s*(error|fatal)|could not find a valid modelname' "$DIR/schem.log"; then
