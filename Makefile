@@ -32,7 +32,7 @@ endif
 .DELETE_ON_ERROR:
 
 .PHONY: all setup cells views lef pex liberty verilog gds lib libcheck report datasheet dml \
-        block block-hd corners corners-report func test bench chain decoder clean ci-report
+        block block-hd corners corners-report func test bench vs-hd chain decoder clean ci-report
 all: setup
 	@$(MAKE) -j$(NPROC) cells
 	@$(MAKE) views
@@ -57,6 +57,9 @@ $(BUILD)/cells/$(1)/batik__$(1).mag: cells/$(1).spice $(GEN_TCL) bin/batik
 	@t0=$$$$(date +%s); bin/batik build $$< -o $(BUILD)/cells/$(1) && echo "[built] $(1) in $$$$(( $$$$(date +%s) - t0 )) s"
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULE,$(c))))
+# a cell's GDS comes with its .mag (bin/batik build writes both)
+$(GDSS): %.gds: %.mag
+	@test -f $@ || { echo "no $@ (bin/batik build wrote none)"; exit 1; }
 
 # --- views, each stage one Magic process over all cells (run them one after
 # the other: Magic locks the .mag files it opens)
@@ -115,7 +118,8 @@ libcheck:
 report:
 	@tclsh scripts/report.tcl > reports/cells.tsv.new && mv reports/cells.tsv.new reports/cells.tsv
 	@tclsh scripts/unmet.tcl reports/cells.tsv > reports/unmet.tsv.new && mv reports/unmet.tsv.new reports/unmet.tsv
-	@echo "[report] reports/cells.tsv, reports/unmet.tsv"
+	@tclsh scripts/width.tcl > reports/width.tsv.new && mv reports/width.tsv.new reports/width.tsv
+	@echo "[report] reports/cells.tsv, reports/unmet.tsv, reports/width.tsv"
 
 datasheet: $(BUILD)/lef/batik.lef $(LIBS)
 	@tclsh scripts/datasheet.tcl -lib $(BUILD)/lib/batik__tt_025C_1v80.lib -lef $(BUILD)/lef/batik.lef -cells $(BUILD)/cells
@@ -156,11 +160,19 @@ test: setup
 	@NETLIST_DIR=$(abspath $(BUILD)/netlists) BATIK_LEF=$(abspath $(BUILD)/lef/batik.lef) tests/run
 
 # ordering time per cell; characterisation wall time on all cores and on 2
-# cores (the extracted netlists, as make test uses them) -> reports/char_bench.txt
-bench: $(BUILD)/pex/ok
+# cores (the extracted netlists, as make test uses them) -> reports/char_bench.txt;
+# then the static cells of bench/vs_hd.tsv beside their hd neighbours, both
+# extracted from GDS and simulated the same way -> reports/vs_hd.tsv (vs-hd alone:
+# make vs-hd; then make report for reports/unmet.tsv)
+VSHD_CELLS := $(shell awk -F'\t' '!/^\#/ && $$1 != "cell" && NF {print $$1}' bench/vs_hd.tsv)
+VSHD_GDS   := $(foreach c,$(VSHD_CELLS),$(BUILD)/cells/$(c)/batik__$(c).gds)
+bench: $(BUILD)/pex/ok $(VSHD_GDS)
 	@tclsh bench/order_bench.tcl reports/order_bench.txt
 	@NETLIST_DIR=$(abspath $(BUILD)/netlists) bash char/bench.sh $(CHAR_POINTS) reports/char_bench.txt
 	@bash bench/build_bench.sh reports/build_bench.txt
+	@tclsh bench/vs_hd.tcl -out reports/vs_hd.tsv
+vs-hd: $(VSHD_GDS)
+	@tclsh bench/vs_hd.tcl -out reports/vs_hd.tsv
 
 # issue 9: the 20-gate DML NAND-NOR chain and the 3-to-8 decoder, placed,
 # routed, extracted and simulated across VDD -> reports/chain.md, reports/decoder.md

@@ -1,13 +1,19 @@
 # batik/build.tcl -- top-level cell build, run inside Magic batch mode:
 #
-#   BATIK_ARGS="FILE.spice DIR ?--no-met1?" magic -dnull -noconsole -rcfile .../sky130A.magicrc batik/build.tcl
+#   BATIK_ARGS="FILE.spice DIR ?--allow-met1? ?--sites N?" magic -dnull -noconsole -rcfile .../sky130A.magicrc batik/build.tcl
 #
 # Reads the .subckt, orders the columns, folds, places, routes, pins and
 # paints it, and writes DIR/NAME.mag, DIR/NAME.gds and DIR/NAME.route.txt
 # (NAME = the .subckt name, e.g. batik__inv_1, also the Magic/GDS cell name).
-# Layout attempts in the order of the template's `route attempts` list
-# {MET1 SPREAD EXTRA} until one routes: MET1 1 allows met1 wires (reported in
-# NAME.route.txt), SPREAD um is added to every gate gap, EXTRA sites to W.
+# Candidate orders: the ordering's own, and for a cell of at most template
+# `order alt_max_devices` devices every other order with as few breaks (up to
+# `order alternatives` of them, narrowest placement first).  Layout attempts
+# {CANDIDATE MET1 SPREAD EXTRA}, one per candidate and entry of the template's
+# `route attempts` list {MET1 SPREAD EXTRA}, are tried narrowest first until
+# one routes: MET1 1 allows met1 wires, only when the schematic asks for them
+# ("* batik: allow-met1") or --allow-met1 is given; SPREAD um is added to
+# every gate gap, EXTRA sites to W.  --sites N tries N sites wide only (a
+# test hook: one site too few must fail, and say so).
 # Errors print "batik: MESSAGE" on stderr and exit 1; no output is written.
 set ::batik_dir [file dirname [file normalize [info script]]]
 foreach f {template spice graph order fold place paint route pins views} {
@@ -29,12 +35,84 @@ proc batik::build_order {nl} {
     return [dict create columns $cols breaks -1 exact 0]
 }
 
-# attempt NL FC ATT -> dict: status ok (pl rt) | fail (lastfail lastnet) |
-# error (msg opts), and log (lines for NAME.route.txt).  Pure Tcl, so the
+# candidates NL ORD -> {FCS INFO}: the finger-column lists to try, the
+# ordering's own first, then (small cells) the other orders with as few
+# breaks, narrowest placement first (then least net span, then enumeration
+# order), at most template `order alternatives` in all; INFO: log lines.
+proc batik::candidates {nl ord {nodes ""}} {
+    if {$nodes eq ""} { set nodes [batik::t order alt_nodes] }
+    set fc0 [batik::fold::fold $nl $ord]
+    set ndev [llength [dict get $nl devices]]
+    if {$ndev > [batik::t order alt_max_devices]} {
+        return [list [list $fc0] [list "orders: the ordering's own ($ndev devices)"]]
+    }
+    set site [dict get [batik::place::K] site]
+    set seen [dict create [batik::candkey $fc0] 1]
+    set ranked {}
+    set i 0
+    # the fingers' own orders (NL is prefolded) ...
+    set alts [batik::order::alternatives $nl [dict get $ord breaks] -nodes $nodes]
+    foreach cols $alts { lappend ranked {*}[batik::cand_rank $nl [batik::fold::fold $nl [dict create columns $cols]] [incr i] seen] }
+    # ... and, for a netlist with folded devices, the devices' orders with
+    # each device's fingers side by side (one pad run each, as hd folds)
+    set nl1 [dict get $nl unfolded]
+    set nalt1 0
+    if {[llength [dict get $nl1 devices]] != $ndev} {
+        set o1 [batik::order::order $nl1]
+        set alts1 [batik::order::alternatives $nl1 [dict get $o1 breaks] -nodes $nodes]
+        set nalt1 [llength $alts1]
+        foreach cols $alts1 { lappend ranked {*}[batik::cand_rank $nl1 [batik::fold::fold $nl1 [dict create columns $cols] 0] [incr i] seen] }
+    }
+    set fcs [list $fc0]
+    # narrowest first, then fewest pad runs, least net span, enumeration
+    # order; at most order alt_per_width of one width, so that wider orders
+    # with fewer pad runs (fingers side by side) are tried too
+    set perw [dict create]
+    foreach e [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 [lsort -integer -index 3 $ranked]]]] {
+        if {[llength $fcs] >= [batik::t order alternatives]} break
+        set w [lindex $e 0]
+        if {[dict exists $perw $w] && [dict get $perw $w] >= [batik::t order alt_per_width]} continue
+        dict incr perw $w
+        lappend fcs [lindex $e 4]
+    }
+    return [list $fcs [list "orders: the ordering's own and [expr {[llength $fcs] - 1}] of [expr {[llength $alts] + $nalt1}] with as few breaks"]]
+}
+
+# cand_rank NL FC I SEENV -> {} or {{W RUNS SPAN I FC}} for a new candidate
+proc batik::cand_rank {nl fc i seenv} {
+    upvar 1 $seenv seen
+    set key [batik::candkey $fc]
+    if {[dict exists $seen $key]} { return {} }
+    dict set seen $key 1
+    set w [expr {[dict get [batik::place::place $nl $fc 0 0] W] / [dict get [batik::place::K] site]}]
+    set runs 0; set prev ""
+    foreach c $fc { set g [string toupper [dict get $c gate]]; if {$g ne $prev} { incr runs }; set prev $g }
+    return [list [list $w $runs [batik::order::Span $fc {VPWR VGND}] $i $fc]]
+}
+
+# candkey FC -> a key equal for a finger-column list and its mirror image
+proc batik::candkey {fc} {
+    set a {}; set b {}
+    foreach c $fc {
+        lappend a [dict get $c gate]
+        foreach r {p n} { set s [dict get $c $r]; lappend a [expr {$s eq "" ? "-" : "[dict get $s dev]:[string toupper [dict get $s left]]:[dict get $s w]"}] }
+    }
+    foreach c [lreverse $fc] {
+        lappend b [dict get $c gate]
+        foreach r {p n} { set s [dict get $c $r]; lappend b [expr {$s eq "" ? "-" : "[dict get $s dev]:[string toupper [dict get $s right]]:[dict get $s w]"}] }
+    }
+    return [lindex [lsort [list $a $b]] 0]
+}
+
+# attempt NL FCS ATT -> dict: status ok (pl rt) | fail (lastfail lastnet) |
+# error (msg opts), and log (lines for NAME.route.txt).  FCS: the candidate
+# finger-column lists; ATT {CANDIDATE MET1 SPREAD EXTRA}.  Pure Tcl, so the
 # attempts can also run in tclsh children (batik/attempt.tcl).
-proc batik::attempt {nl fc att} {
-    lassign $att m1 spread extra
-    set pl [batik::place::place $nl $fc $spread $extra]
+proc batik::attempt {nl fcs att} {
+    lassign $att ci m1 spread extra jog
+    set fc [lindex $fcs $ci]
+    set pl [batik::place::place $nl $fc $spread $extra $jog]
+    set att [lrange $att 1 end]
     set log {}
     # the router steers met1 off every pin's landing via; an attempt
     # whose met1 still blocks a pin is rejected
@@ -44,26 +122,29 @@ proc batik::attempt {nl fc att} {
             if {[lrange $ec 0 1] ne {BATIK ROUTE}} {
                 return [dict create status error msg $rt opts $opts log $log]
             }
-            lappend log "attempt met1=$m1 spread=$spread extra=$extra pinkeep=$keep: $rt"
+            lappend log "attempt order=$ci met1=$m1 spread=$spread extra=$extra jog=$jog pinkeep=$keep: $rt[expr {[lindex $ec 3] eq "1" ? " (far off: given up)" : ""}]"
             set lastfail $rt
             set lastnet [lindex $ec 2]
+            # an attempt given up as far off is not retried without the
+            # pins' keep-outs (those retries never came close either)
+            if {[lindex $ec 3] eq "1"} break
             continue
         }
         set rt [batik::route::pin_repick $rt $pl]
         set blk [batik::route::pin_blocked $rt $pl]
         if {$blk ne ""} {
-            lappend log "attempt met1=$m1 spread=$spread extra=$extra pinkeep=$keep: met1 blocks pin access of [join $blk ,]"
+            lappend log "attempt order=$ci met1=$m1 spread=$spread extra=$extra jog=$jog pinkeep=$keep: met1 blocks pin access of [join $blk ,]"
             set lastfail "met1 blocks the access via of pin [lindex $blk 0]"
             set lastnet [lindex $blk 0]
             continue
         }
-        lappend log "attempt met1=$m1 spread=$spread extra=$extra: routed"
-        return [dict create status ok pl $pl rt $rt log $log]
+        lappend log "attempt order=$ci met1=$m1 spread=$spread extra=$extra jog=$jog: routed"
+        return [dict create status ok pl $pl rt $rt log $log att [list $ci $m1 $spread $extra $jog]]
     }
     return [dict create status fail lastfail $lastfail lastnet $lastnet log $log]
 }
 
-# run_attempts NL FC ATTS -> the results of ATTS in order, up to and with the
+# run_attempts NL FCS ATTS -> the results of ATTS in order, up to and with the
 # first that routes.  Attempts are independent, so when cores are idle they
 # run ahead in tclsh children (at most BATIK_JOBS, default nproc; a new one
 # starts only while fewer processes are runnable than cores).  The result
@@ -77,6 +158,7 @@ proc batik::attempt {nl fc att} {
 # reached, as it would be in the serial run.  Each child has its own run
 # folder (TMP/INDEX/).
 proc batik::run_attempts {nl fc atts} {
+    # (FC: the candidate list, passed whole to every attempt)
     set n [llength $atts]
     set ncpu [batik::ncpu]
     set jmax [expr {[info exists ::env(BATIK_JOBS)] ? $::env(BATIK_JOBS) : $ncpu}]
@@ -148,38 +230,99 @@ proc batik::zombie {pid} {
     return [expr {[lindex [split [string range $l [string last ) $l] end] " "] 1] eq "Z"}]
 }
 
+# plan NL ORD ALLOWM1 ONLY -> {FCS ATTS CINFO ALL0}: the candidate orders,
+# the layout attempts {CANDIDATE MET1 SPREAD EXTRA JOG} narrowest first
+# (li1-only before met1, straight gates before jogged ones, fewer extra
+# sites first -- room spread between the gates routes more often than room
+# at the ends --, candidates in rank order, the template's order last), log
+# lines, and every attempt's width (ONLY: try that many sites only)
+proc batik::plan {nl ord allowm1 only} {
+    # a large cell allowed met1 tries fewer orders (each one's failed
+    # attempts cost most of its build time), from a smaller search
+    set big [expr {$allowm1 && [llength [dict get $nl devices]] > [batik::t route li_try_max_devices]}]
+    lassign [batik::candidates $nl $ord [batik::t order [expr {$big ? "alt_nodes_m1" : "alt_nodes"}]]] fcs cinfo
+    if {$big} {
+        set fcs [lrange $fcs 0 [expr {[batik::t order alternatives_m1] - 1}]]
+        set cinfo [list "[lindex $cinfo 0]; the first [llength $fcs] kept (met1 allowed, [llength [dict get $nl devices]] devices)"]
+    }
+    set site [dict get [batik::place::K] site]
+    set ndev [llength [dict get $nl devices]]
+    set all {}; set all0 {}
+    set ci 0
+    foreach fc $fcs {
+        set ai 0
+        foreach att [batik::t route attempts] {
+            lassign $att m1 spread extra
+            if {$m1 && !$allowm1} { incr ai; continue }
+            set w [expr {[dict get [batik::place::place $nl $fc $spread $extra] W] / $site}]
+            foreach jog {0 1} {
+                # met1 wires need no jogged gates; a cell allowed met1 is
+                # tried on li1 alone only when small (route
+                # li_try_max_devices): larger ones have never routed so, and
+                # each failed attempt costs most of a build's time
+                if {$m1 && $jog} continue
+                if {!$m1 && $allowm1 && $ndev > [batik::t route li_try_max_devices]} continue
+                lappend all0 [list $w]
+                if {$only eq "" || $w == $only} { lappend all [list $w $m1 $jog $extra $ci $ai [list $ci $m1 $spread $extra $jog]] }
+            }
+            incr ai
+        }
+        incr ci
+    }
+    set atts {}
+    foreach e [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 [lsort -integer -index 3 [lsort -integer -index 4 [lsort -integer -index 5 $all]]]]]] {
+        lappend atts [lindex $e 6]
+    }
+    return [list $fcs $atts $cinfo $all0]
+}
+
 proc batik::build {file dir} {
-    set nl [batik::spice::read $file]
+    set nl [batik::fold::prefold [batik::spice::read $file]]
     set name [dict get $nl name]
     set ord [batik::build_order $nl]
-    set fc [batik::fold::fold $nl $ord]
-    set atts {}
-    foreach att [batik::t route attempts] {
-        if {[lindex $att 0] && [info exists ::batik::opt_nomet1] && $::batik::opt_nomet1} continue
-        lappend atts $att
-    }
+    set allowm1 [expr {[dict get $nl allow_met1] || ([info exists ::batik::opt_allowm1] && $::batik::opt_allowm1)}]
+    set only [expr {[info exists ::batik::opt_sites] ? $::batik::opt_sites : ""}]
+    lassign [batik::plan $nl $ord $allowm1 $only] fcs atts cinfo all0
     if {$atts eq ""} {
+        if {$only ne ""} {
+            set wmin [lindex [lsort -integer [lmap e $all0 {lindex $e 0}]] 0]
+            return -code error -errorcode {BATIK ROUTE} "cell [dict get $nl cell]: cannot route in $only sites on [expr {$allowm1 ? "li1 and met1" : "li1 alone"}]: no placement is $only sites wide (the narrowest is $wmin)"
+        }
         return -code error -errorcode {BATIK ROUTE} "cell [dict get $nl cell]: no layout attempt allowed"
     }
-    set log {}
+    set log $cinfo
     set done 0
-    foreach r [batik::run_attempts $nl $fc $atts] {
+    foreach r [batik::run_attempts $nl $fcs $atts] {
         lappend log {*}[dict get $r log]
         switch -- [dict get $r status] {
             error { return -options [dict get $r opts] [dict get $r msg] }
             fail { set lastfail [dict get $r lastfail]; set lastnet [dict get $r lastnet] }
-            ok { set pl [dict get $r pl]; set rt [dict get $r rt]; set done 1 }
+            ok { set pl [dict get $r pl]; set rt [dict get $r rt]; set watt [dict get $r att]; set done 1 }
         }
     }
     if {!$done} {
         # the attempts, for the user who must now change the schematic or table
         foreach l $log { puts stderr "batik: [dict get $nl cell]: $l" }
+        set where [expr {$only ne "" ? " in $only sites" : ""}]
+        set how [expr {$allowm1 ? "on li1 and met1" : "on li1 alone (the schematic does not allow met1: '* batik: allow-met1')"}]
         return -code error -errorcode [list BATIK ROUTE $lastnet] \
-            "cell [dict get $nl cell]: $lastfail"
+            "cell [dict get $nl cell]: $lastfail$where $how"
     }
     set sites [expr {[dict get $pl W] / [dict get [batik::place::K] site]}]
     set m1nets [dict get $rt met1]
+    if {[llength $m1nets] && !$allowm1} {
+        return -code error -errorcode [list BATIK ROUTE [lindex $m1nets 0]] "cell [dict get $nl cell]: net [lindex $m1nets 0] routed on met1, which the schematic does not allow"
+    }
+    # where the width comes from (reports/width.tsv): the order's diffusion
+    # pitches, what the pad chain added, what routing added
+    lassign $watt wci wm1 wspread wextra wjog
+    set p0 [batik::place::place $nl [lindex $fcs $wci] 0 0 $wjog]
+    set wplace [expr {[dict get $p0 W] / [dict get [batik::place::K] site]}]
+    set pt [dict get $pl pitches]
     set rep "cell $name\nsites $sites\nbreaks [dict get $ord breaks]\nmet1 [expr {[llength $m1nets] ? [join $m1nets ,] : "none"}]\n"
+    append rep "width order [dict get $pl Word] place $wplace final $sites spread $wspread extra $wextra\n"
+    append rep "pitches columns [llength [dict get $pl gx]] contacted [dict get $pt cont] uncontacted [dict get $pt unc] breaks [dict get $pt brk] steps [dict get $pt step]\n"
+    append rep "winner order $wci met1 $wm1 jog $wjog\n"
     if {[llength $m1nets]} {
         append rep "note: li1+poly could not route this cell; met1 used for nets [join $m1nets ,]\n"
     }
@@ -202,13 +345,21 @@ proc batik::build {file dir} {
 if {![info exists ::env(BATIK_NORUN)]} {
     set a [expr {[info exists ::env(BATIK_ARGS)] ? $::env(BATIK_ARGS) : ""}]
     if {[llength $a] < 2} {
-        puts stderr "batik: build.tcl needs BATIK_ARGS=\"FILE.spice DIR ?--no-met1?\""
+        puts stderr "batik: build.tcl needs BATIK_ARGS=\"FILE.spice DIR ?--allow-met1? ?--sites N?\""
         exit 2
     }
-    set ::batik::opt_nomet1 0
-    foreach o [lrange $a 2 end] {
+    set ::batik::opt_allowm1 0
+    set opts [lrange $a 2 end]
+    for {set i 0} {$i < [llength $opts]} {incr i} {
+        set o [lindex $opts $i]
         switch -- $o {
-            --no-met1 { set ::batik::opt_nomet1 1 }
+            --allow-met1 { set ::batik::opt_allowm1 1 }
+            --sites {
+                set ::batik::opt_sites [lindex $opts [incr i]]
+                if {![string is integer -strict $::batik::opt_sites] || $::batik::opt_sites < 1} {
+                    puts stderr "batik: --sites needs a whole number of sites, not '$::batik::opt_sites'"; exit 2
+                }
+            }
             default { puts stderr "batik: unknown build option $o"; exit 2 }
         }
     }

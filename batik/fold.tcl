@@ -10,6 +10,8 @@
 # left/right so consecutive fingers share diffusion.  When the device shares
 # diffusion with its right neighbour in the ordering and k is even (which
 # would end on the wrong net), k is raised by one so the sharing is kept.
+# (With KEEPSHARE 0 the finger count is left even: a device's fingers
+# stay side by side under one pad run and the sharing becomes a break.)
 # The two devices of a paired column are split into the same number of
 # columns when the narrower row can afford it (w/k >= row wmin); otherwise
 # the row with fewer fingers leaves its trailing columns empty.
@@ -17,7 +19,7 @@
 # Magic shadows Tcl's array/clock with its own commands; use the originals.
 if {[info commands ::tcl_array] ne ""} { interp alias {} ::batik::fold::array {} ::tcl_array }
 namespace eval batik::fold {
-    namespace export fold
+    namespace export fold prefold
 
     # narrowest finger: the row minimum, but not below the periphery
     # transistor width rule (device fin_wmin) for a device that is split
@@ -45,7 +47,45 @@ namespace eval batik::fold {
         return $out
     }
 
-    proc fold {netlist order} {
+    # prefold NETLIST -> NETLIST with every device wider than its row's hmax
+    # (or written with nf/m > 1) split into k = max(nf*m, ceil(w*m / hmax))
+    # parallel devices NAME_f1..NAME_fk of equal width (on wgrid, summing to
+    # the written total), so that the ordering places the fingers itself:
+    # it may then share a finger's ends with either neighbour, where folding
+    # after ordering must add a finger to keep the sharing (2 -> 3)
+    proc prefold {netlist} {
+        set out {}
+        foreach d [dict get $netlist devices] {
+            set r [dict get $d type]
+            if {$r ni {p n}} { lappend out $d; continue }
+            set wt [expr {[dict get $d w] * [dict get $d m]}]
+            set k [ceildiv $wt [batik::t rows $r hmax]]
+            set nf [expr {[dict get $d nf] * [dict get $d m]}]
+            if {$nf > $k} { set k $nf }
+            if {$k == 1} { dict set d w $wt; dict set d m 1; dict set d nf 1; lappend out $d; continue }
+            set i 0
+            foreach w [split_w $wt $k] {
+                set f $d
+                dict set f name "[dict get $d name]_f[incr i]"
+                dict set f w $w; dict set f m 1; dict set f nf 1
+                lappend out $f
+            }
+        }
+        dict set netlist unfolded $netlist
+        dict set netlist devices $out
+        return $netlist
+    }
+
+    # nextdev COLS I ROW -> the slot of ROW in the first column after I that has one
+    proc nextdev {cols i r} {
+        for {set j [expr {$i + 1}]} {$j < [llength $cols]} {incr j} {
+            set s [dict get [lindex $cols $j] $r]
+            if {$s ne ""} { return $s }
+        }
+        return ""
+    }
+
+    proc fold {netlist order {keepshare 1}} {
         set devs [dict create]
         foreach d [dict get $netlist devices] { dict set devs [dict get $d name] $d }
         set cols [dict get $order columns]
@@ -94,7 +134,7 @@ namespace eval batik::fold {
             # parity: keep right-hand sharing
             foreach r {p n} {
                 set kk [dict get $k $r]
-                if {$kk > 1 && $kk % 2 == 0 && [dict exists $share $r,$i]
+                if {$keepshare && $kk > 1 && $kk % 2 == 0 && [dict exists $share $r,$i]
                     && [dict get $w $r] / double($kk + 1) >= [fwmin $r] - 1e-9} {
                     dict set k $r [incr kk]
                 }
@@ -108,11 +148,25 @@ namespace eval batik::fold {
                 if {$kk > 0} {
                     set ws [split_w [dict get $w $r] $kk]
                     set L [dict get $s left]; set R [dict get $s right]
+                    # an even finger count ends on the net it starts with:
+                    # without KEEPSHARE take as that outer net the one the
+                    # row's previous device ends on, else one the next
+                    # device can start with (fingers side by side, as hd)
+                    if {!$keepshare && $kk % 2 == 0} {
+                        set pe [expr {[info exists lastend($r)] ? $lastend($r) : ""}]
+                        set nx [nextdev $cols $i $r]
+                        if {[string equal -nocase $pe $R] || (![string equal -nocase $pe $L]
+                                && $nx ne "" && [lsearch -nocase [list [dict get $nx left] [dict get $nx right]] $R] >= 0
+                                && [lsearch -nocase [list [dict get $nx left] [dict get $nx right]] $L] < 0)} {
+                            set t $L; set L $R; set R $t
+                        }
+                    }
                     for {set f 0} {$f < $kk} {incr f} {
                         if {$f % 2 == 0} { set a $L; set b $R } else { set a $R; set b $L }
                         lappend list [dict create dev [dict get $s dev] left $a right $b w [lindex $ws $f]]
                     }
                 }
+                if {[llength $list]} { set lastend($r) [dict get [lindex $list end] right] }
                 while {[llength $list] < $kmax} { lappend list {} }
                 dict set fins $r $list
             }

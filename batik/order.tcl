@@ -479,3 +479,114 @@ namespace eval batik::order {
         return $best
     }
 }
+
+# alternatives NETLIST BREAKS -nodes N -> list of COLUMNS: every column order
+# with BREAKS (P+N) breaks at most, over all pairings, orders and flips,
+# one of each mirror pair, in a fixed enumeration order.  The ordering DP
+# keeps one order among equals; the layout stage ranks these by the width
+# and routing they allow.  A search node is one column prefix; past N nodes
+# the search stops with what it has (a bound by count: the same list on
+# every machine).
+namespace eval batik::order {
+    proc alternatives {netlist maxb args} {
+        set opt [dict merge {-nodes 200000} $args]
+        variable A_devs; variable A_res; variable A_keys; variable A_nodes; variable A_max
+        set A_devs {}
+        foreach d [dict get $netlist devices] {
+            if {[dict get $d type] in {p n}} { lappend A_devs $d }
+        }
+        set A_res {}; set A_keys [dict create]; set A_nodes 0; set A_max [dict get $opt -nodes]
+        # interchangeable devices (row, gate, {d s}, w, nf, m) go in file order
+        set cls {}
+        foreach d $A_devs {
+            set ds [lsort [list [string toupper [dict get $d d]] [string toupper [dict get $d s]]]]
+            lappend cls [list [dict get $d type] [string toupper [dict get $d g]] $ds [dict get $d w] [dict get $d nf] [dict get $d m]]
+        }
+        set used [lrepeat [llength $A_devs] 0]
+        ADfs $used $cls {} "" "" 0 $maxb
+        return $A_res
+    }
+
+    # one column more: gate G's pair, or a single device of the row that
+    # has more of G left
+    proc ADfs {used cls cols pend nend b maxb} {
+        variable A_devs; variable A_res; variable A_keys; variable A_nodes; variable A_max
+        if {[incr A_nodes] > $A_max} { return }
+        set nd [llength $A_devs]
+        if {[lsearch -exact $used 0] < 0} {
+            set key [AKey $cols]; set mkey [AKey [Mirror $cols]]
+            if {![dict exists $A_keys $key] && ![dict exists $A_keys $mkey]} {
+                dict set A_keys $key 1
+                lappend A_res $cols
+            }
+            return
+        }
+        # remaining per gate and row
+        set rem [dict create]
+        for {set i 0} {$i < $nd} {incr i} {
+            if {[lindex $used $i]} continue
+            set d [lindex $A_devs $i]
+            dict incr rem "[string toupper [dict get $d g]],[dict get $d type]"
+        }
+        set gates {}
+        foreach d $A_devs { lappend gates [string toupper [dict get $d g]] }
+        foreach g [lsort -unique $gates] {
+            set rp [expr {[dict exists $rem $g,p] ? [dict get $rem $g,p] : 0}]
+            set rn [expr {[dict exists $rem $g,n] ? [dict get $rem $g,n] : 0}]
+            if {$rp + $rn == 0} continue
+            set ps [ACands $used $cls $g p]
+            set ns [ACands $used $cls $g n]
+            set opts {}
+            if {$rp > 0 && $rn > 0} { foreach a $ps { foreach c $ns { lappend opts [list $a $c] } } }
+            if {$rp > $rn} { foreach a $ps { lappend opts [list $a ""] } }
+            if {$rn > $rp} { foreach c $ns { lappend opts [list "" $c] } }
+            foreach o $opts {
+                lassign $o ip in
+                foreach fp [expr {$ip eq "" ? {0} : {0 1}}] {
+                    foreach fn [expr {$in eq "" ? {0} : {0 1}}] {
+                        set col [dict create gate $g p {} n {}]
+                        set nb $b; set pe $pend; set ne $nend; set u $used
+                        foreach {row i f} [list p $ip $fp n $in $fn] {
+                            if {$i eq ""} continue
+                            set d [lindex $A_devs $i]
+                            set l [dict get $d d]; set r [dict get $d s]
+                            if {$f} { set t $l; set l $r; set r $t }
+                            dict set col $row [dict create dev [dict get $d name] left $l right $r]
+                            set e [expr {$row eq "p" ? $pe : $ne}]
+                            if {$e ne "" && $e ne [string toupper $l]} { incr nb }
+                            if {$row eq "p"} { set pe [string toupper $r] } else { set ne [string toupper $r] }
+                            lset u $i 1
+                        }
+                        if {$nb > $maxb} continue
+                        ADfs $u $cls [concat $cols [list $col]] $pe $ne $nb $maxb
+                    }
+                }
+            }
+        }
+    }
+
+    # unplaced devices of gate G in ROW, the first of each class only
+    proc ACands {used cls g row} {
+        variable A_devs
+        set seen {}; set out {}
+        for {set i 0} {$i < [llength $A_devs]} {incr i} {
+            if {[lindex $used $i]} continue
+            set c [lindex $cls $i]
+            if {[lindex $c 0] ne $row || [lindex $c 1] ne $g || $c in $seen} continue
+            lappend seen $c; lappend out $i
+        }
+        return $out
+    }
+
+    proc AKey {cols} {
+        set k {}
+        foreach c $cols {
+            lappend k [dict get $c gate]
+            foreach row {p n} {
+                set s [dict get $c $row]
+                lappend k [expr {$s eq "" ? "-" : "[dict get $s dev]:[string toupper [dict get $s left]]"}]
+            }
+        }
+        return $k
+    }
+}

@@ -31,7 +31,12 @@ proc batik::paint::paint {name pl rt} {
     bx $pi [expr {-[$u [batik::t rail li_half]]}] [expr {$W-$pi}] [$u [batik::t layout pwell_y1]]
     ::magic::paint pwell
     set all [concat [dict get $pl shapes] [dict get $rt shapes]]
-    foreach layers {{ndiff pdiff} {nfet pfethvt} {poly} {li} {ndiffc pdiffc polycont mcon} {metal1}} {
+    # the kit's standard-cell transistor types (what Magic makes of a gate
+    # inside areaid.sc when it reads hd's GDS) are locked against painting;
+    # batik's cells are standard cells and draw them, so Magic's DRC holds
+    # them to the standard-cell rules (licon.11: 0.05 contact to gate) as hd
+    foreach r {n p} { tech unlock [batik::t rows $r magic] }
+    foreach layers [list {ndiff pdiff} [list [batik::t rows n magic] [batik::t rows p magic]] {poly} {li} {ndiffc pdiffc polycont mcon} {metal1}] {
         foreach s $all {
             lassign $s lay x1 y1 x2 y2
             if {$lay ni $layers} continue

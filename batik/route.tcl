@@ -48,6 +48,7 @@ proc batik::route::near {a b s} {
 }
 
 proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
+    variable MK [dict create]
     variable L2name
     set k [batik::place::K]
     set W [dict get $pl W]; set H [dict get $pl H]
@@ -55,12 +56,13 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
     set hw(0) [expr {[dict get $k li_w] / 2}]
     set hw(1) [expr {[dict get $k poly_w] / 2}]
     set hw(2) [expr {[dict get $k li_w] / 2}]
+    set hw(9) 0
     set sp(0) [dict get $k li_space]
     set sp(1) [dict get $k poly_space]
     set sp(2) [dict get $k m1_space]
     set mg(0) [dict get $k m_li]; set mg(1) [dict get $k m_poly]; set mg(2) [dict get $k m_met1]
     set wt(0) [batik::t route cost_li]; set wt(1) [batik::t route cost_poly]; set wt(2) [batik::t route cost_met1]
-    set cpc [batik::t route cost_pc]; set cmc [batik::t route cost_mcon]
+    set cpc [batik::t route cost_pc]; set cmc [batik::t route cost_mcon]; set cdc [batik::t route cost_dc]
 
     # ---- grid
     set xst [batik::place::u [batik::t route xstep]]
@@ -69,6 +71,11 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
     for {set x 0} {$x <= $W} {incr x $xst} { lappend xs $x }
     for {set y 0} {$y <= $H} {incr y $yst} { lappend ys $y }
     lappend ys $H $pcy
+    # the pad row: polycont centres from pc_ymin to pc_ymax (the diffusion
+    # spacings of each place decide which are usable)
+    set pa [batik::place::u [batik::t layout pc_ymin]]; set pb [batik::place::u [batik::t layout pc_ymax]]
+    for {set y $pa} {$y <= $pb} {incr y [expr {max(1, ($pb - $pa) / 4)}]} { lappend ys $y }
+    lappend ys $pb
     foreach g [dict get $pl gx] {
         foreach d {-12 -6 0 6 12} { lappend xs [expr {$g + $d}] }
     }
@@ -81,6 +88,18 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
         lassign $t net kind lay x1 y1 x2 y2
         lappend xs [expr {($x1 + $x2) / 2}]
         lappend ys [expr {($y1 + $y2) / 2}]
+        if {$lay eq "dcon"} { lappend xs $x1 $x2; lappend ys $y1 $y2 }
+    }
+    # the closest legal li wire beside each fixed li shape and the cell-edge
+    # margin: a coarse grid alone misses the tight fits a dense cell needs
+    set lw2 [expr {[dict get $k li_w] / 2}]
+    set lsp [expr {[dict get $k li_space] + $lw2}]
+    lappend xs [expr {[dict get $k m_li] + $lw2}] [expr {$W - [dict get $k m_li] - $lw2}]
+    foreach s [dict get $pl shapes] {
+        lassign $s lay x1 y1 x2 y2
+        if {$lay ne "li"} continue
+        lappend xs [expr {$x1 - $lsp}] [expr {$x2 + $lsp}] [expr {$x1 + $lw2}] [expr {$x2 - $lw2}]
+        lappend ys [expr {$y1 - $lsp}] [expr {$y2 + $lsp}] [expr {$y1 + $lw2}] [expr {$y2 - $lw2}]
     }
     set xs [lsort -integer -unique [lmap x $xs {expr {$x >= 0 && $x <= $W ? $x : [continue]}}]]
     set ys [lsort -integer -unique [lmap y $ys {expr {$y >= 0 && $y <= $H ? $y : [continue]}}]]
@@ -93,7 +112,7 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
     set fixed {}
     foreach s [dict get $pl shapes] {
         lassign $s lay x1 y1 x2 y2 net
-        if {$lay in {ndiff pdiff nfet pfethvt}} { lappend diffs [list $x1 $y1 $x2 $y2 [expr {$lay in {ndiff nfet} ? "n" : "p"}]] }
+        if {$lay in [list ndiff pdiff [batik::t rows n magic] [batik::t rows p magic]]} { lappend diffs [list $x1 $y1 $x2 $y2 [expr {$lay in [list ndiff [batik::t rows n magic]] ? "n" : "p"}]] }
         lappend fixed $s
     }
     # static blocks: sb(node)=1
@@ -131,8 +150,10 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
     set railc [dict create]
     foreach t [dict get $pl terms] {
         lassign $t net kind lay x1 y1 x2 y2
-        set L [lsearch -exact $L2name $lay]
-        if {$kind in {rail railed}} {
+        # dcon: a diffusion contact the router places (layer 9: the cut
+        # sites on the segment; no wire runs on it)
+        set L [expr {$lay eq "dcon" ? 9 : [lsearch -exact $L2name $lay]}]
+        if {$kind eq "rail"} {
             dict lappend railc $net [list $L $x1 $y1 $x2 $y2]
         } else {
             dict lappend comps $net [list [list $L $x1 $y1 $x2 $y2]]
@@ -141,6 +162,23 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
     dict for {net rl} $railc {
         set cl [expr {[dict exists $comps $net] ? [dict get $comps $net] : {}}]
         dict set comps $net [linsert $cl 0 $rl]
+    }
+    # a diffusion contact's cut costs more the further it sits from the row's
+    # outer (rail-side) end of its segment: wires then pass inside it
+    set dcin [dict create]
+    set wdi [batik::t route cost_dc_inset]
+    foreach t [dict get $pl terms] {
+        lassign $t net kind lay x1 y1 x2 y2
+        if {$lay ne "dcon"} continue
+        for {set ix 0} {$ix < $NX} {incr ix} {
+            set x [lindex $xs $ix]
+            if {$x < $x1 || $x > $x2} continue
+            for {set iy 0} {$iy < $NY} {incr iy} {
+                set y [lindex $ys $iy]
+                if {$y < $y1 || $y > $y2} continue
+                dict set dcin [expr {$iy*$NX+$ix}] [expr {$wdi * ($y1 < $pcy ? $y - $y1 : $y2 - $y)}]
+            }
+        }
     }
     set ports [dict get $pl ports]
     foreach p $ports {
@@ -166,6 +204,9 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
     set pcy0 [batik::place::u [batik::t layout pc_ymin]]
     set pcy1 [batik::place::u [batik::t layout pc_ymax]]
     set pcx0 [expr {[dict get $k m_poly] + $pcp_x}]
+    # a pad whose npc leaves the cell's npc band keeps that npc half the
+    # npc spacing from the cell's sides (see template.tcl)
+    set pcxe [expr {max($pcx0, ([dict get $k npc_space] + 1) / 2 + [dict get $k licon] / 2 + [dict get $k npc_enc_pcon])}]
     set mcx0 [expr {[dict get $k m_met1] + $mcp_x}]
     # static: a polycont pad/cut too close to diffusion (layer 3)
     foreach d $diffs {
@@ -180,28 +221,51 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
                 set y [lindex $ys $iy]
                 if {$y <= $y1 - $by || $y >= $y2 + $by} continue
                 set sb([expr {(3*$NY+$iy)*$NX+$ix}]) 1
+                set sb([expr {(8*$NY+$iy)*$NX+$ix}]) 1
             }
         }
     }
-    set chy0 [batik::place::u [batik::t route chan_y0]]
-    set chy1 [batik::place::u [batik::t route chan_y1]]
+    # the pad row's band: a horizontal li wire whose centre lies strictly
+    # between the closest legal wire below an up-down pad and above a
+    # left-right one costs cost_li_chan_h a unit, so wires run clear of the
+    # pads and leave the row to them
+    set chy0 [expr {$pcy - $hcut - [dict get $k li_enc_licon_1d] - [dict get $k li_space] - [dict get $k li_w] / 2 + 1}]
+    set chy1 [expr {$pcy + $hcut + [dict get $k li_space] + [dict get $k li_w] / 2 - 1}]
     set chh [batik::t route cost_li_chan_h]
-    set resv {}
-    foreach g [dict get $pl gnets] p [dict get $pl px] { lappend resv $g $p }
-    set padpitch [expr {2 * $pcp_x + [dict get $k poly_space]}]
-    set ctx [dict create resv $resv padpitch $padpitch pcl_x $pcl_x pcl_y $pcl_y pcp_x $pcp_x pcp_y $pcp_y lcb $lcb \
-                mcp_x $mcp_x mcp_y $mcp_y mcb $mcb pcy0 $pcy0 pcy1 $pcy1 pcx0 $pcx0 mcx0 $mcx0 \
+    set ctx [dict create lcs [dict get $k licon_space] mcs [dict get $k mcon_space] pcl_x $pcl_x pcl_y $pcl_y pcp_x $pcp_x pcp_y $pcp_y lcb $lcb \
+                mcp_x $mcp_x mcp_y $mcp_y mcb $mcb pcy0 $pcy0 pcy1 $pcy1 pcx0 $pcx0 pcxe $pcxe mcx0 $mcx0 \
                 chy0 $chy0 chy1 $chy1 chh $chh xs $xs ys $ys NX $NX NY $NY nL $nL pci $pci pcy $pcy W $W H $H \
-                usem1 $usem1 pinkeep $pinkeep cpc $cpc cmc $cmc k $k]
+                ncols [llength [dict get $pl gx]] usem1 $usem1 pinkeep $pinkeep cpc $cpc cmc $cmc cdc $cdc dcin $dcin k $k]
     foreach v {hw sp mg wt} { dict set ctx ${v}l [array get $v] }
     dict set ctx sb [array get sb]
     dict set ctx diffs $diffs
+    # the grid rows where a polycont or a diffusion licon may sit (1 per row)
+    set vrows {}
+    foreach y $ys {
+        set v [expr {$y >= $pcy0 && $y <= $pcy1}]
+        if {!$v} {
+            foreach t [dict get $pl terms] {
+                lassign $t net kind lay x1 y1 x2 y2
+                if {$lay eq "dcon" && $y >= $y1 && $y <= $y2} { set v 1; break }
+            }
+        }
+        lappend vrows $v
+    }
+    dict set ctx vrows $vrows
+    # the search's static tables (batik::route::tables)
+    set ctx [dict merge $ctx [tables $ctx]]
     # the fixed shapes' occupancy is the same for every route_all try
     foreach s $fixed { mark occ0 $s $ctx }
     dict set ctx occ0 [array get occ0]
 
     set res [route_all $ctx $fixed $comps $nets $ports]
-    if {[lindex $res 0] ne "ok"} {
+    # BATIK_DEBUG_NEG=FILE: the shapes the negotiated routing ended with,
+    # when it failed (the state to look at, before the fallbacks)
+    if {[info exists ::env(BATIK_DEBUG_NEG)] && [lindex $res 0] ne "ok"} {
+        set fh [open $::env(BATIK_DEBUG_NEG) w]; foreach s [lindex $res 2] { puts $fh $s }; close $fh
+    }
+    set far [expr {[lindex $res 0] ne "ok" && [lindex $res 3] eq "1"}]
+    if {[lindex $res 0] ne "ok" && !$far} {
         # fallback: sequential routing, other nets' wires are hard obstacles;
         # on failure the failed net goes first and the rest are shuffled
         set order $nets
@@ -218,14 +282,33 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
         set new [lindex $res 1]
         # close same-net notches, repeating while new fillers appear
         set seen [dict create]
-        foreach sh [concat $fixed $new] { dict set seen $sh 1 }
+        set own [dict create]   ;# LAYER,NET -> its rects
+        foreach sh [concat $fixed $new] {
+            dict set seen $sh 1
+            dict lappend own [lindex $sh 0],[lindex $sh 5] [lrange $sh 1 4]
+        }
         set nnew -1
         for {set pass 0} {$pass < 16} {incr pass} {
             set add {}
             foreach f [fill_notches [concat $fixed $new] $ctx $nnew] {
-                # poly fillers once only: refilling poly makes slivers
-                if {$pass > 0 && [lindex $f 0] eq "poly"} continue
-                if {![dict exists $seen $f]} { dict set seen $f 1; lappend add $f }
+                # poly fillers in two passes only (the second closes the
+                # notches the first one's fillers leave); more make slivers
+                if {$pass > 1 && [lindex $f 0] eq "poly"} continue
+                if {[dict exists $seen $f]} continue
+                dict set seen $f 1
+                # a filler inside one shape of its net adds nothing (and
+                # its edges would only make new sliver gaps)
+                lassign $f fl fx1 fy1 fx2 fy2 fn
+                set inside 0
+                if {[dict exists $own $fl,$fn]} {
+                    foreach r [dict get $own $fl,$fn] {
+                        lassign $r a1 b1 a2 b2
+                        if {$a1 <= $fx1 && $b1 <= $fy1 && $a2 >= $fx2 && $b2 >= $fy2} { set inside 1; break }
+                    }
+                }
+                if {$inside} continue
+                dict lappend own $fl,$fn [list $fx1 $fy1 $fx2 $fy2]
+                lappend add $f
             }
             if {$add eq ""} break
             lappend new {*}$add
@@ -243,7 +326,8 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
         }
         close $fh
     }
-    return -code error -errorcode [list BATIK ROUTE $lastfail] "cannot route net $lastfail"
+    # (FAR: negotiation was given up as far off; no fallback was tried)
+    return -code error -errorcode [list BATIK ROUTE $lastfail $far] "cannot route net $lastfail"
 }
 
 # pad_clear X Y NET SHAPES -> 1 when the block router can land and leave a
@@ -412,8 +496,13 @@ proc batik::route::route_all {ctx fixed comps order ports {seq 0}} {
     set R [dict create]        ;# net -> {shapes footprint pinnode}
     set maxit [expr {$seq ? 1 : [batik::t route iterations]}]
     set pres [expr {$seq ? -1 : [batik::t route pres0]}]
+    set bestc -1; set since 0
+    set stall [lindex [batik::t route stall] [expr {$ncols > [batik::t route stall_cols]}]]
     for {set it 0} {$it < $maxit} {incr it} {
-        foreach net $order {
+        # a new net order each iteration (seeded by the iteration): a fixed
+        # order lets two nets trade the same conflict back and forth
+        set itorder [expr {$it ? [shuffle $order [expr {$it * 7919}]] : $order}]
+        foreach net $itorder {
             if {[dict exists $R $net]} {
                 foreach s [lindex [dict get $R $net] 0] { mark socc $s $ctx -1 }
             }
@@ -440,34 +529,58 @@ proc batik::route::route_all {ctx fixed comps order ports {seq 0}} {
         }
         if {[info exists ::env(BATIK_DEBUG)]} {
             puts stderr "it $it conflicts [llength $bad] pres $pres"
-            if {$it == $maxit - 1} {
-                foreach n $bad {
-                    set L [expr {$n / $plane}]; set rem [expr {$n % $plane}]
-                    puts stderr "  L$L [lindex $xs [expr {$rem % $NX}]] [lindex $ys [expr {$rem / $NX}]] $socc($n)"
-                }
+            foreach n $bad {
+                set L [expr {$n / $plane}]; set rem [expr {$n % $plane}]
+                puts stderr "  L$L [lindex $xs [expr {$rem % $NX}]] [lindex $ys [expr {$rem / $NX}]] $socc($n)"
             }
         }
-        if {$bad eq ""} {
-            set new {}; set pins {}; set m1nets {}
-            dict for {net r} $R {
-                foreach s [lindex $r 0] {
-                    if {[lindex $s 0] eq "m1keep"} continue
-                    lappend new $s
-                    if {[lindex $s 0] eq "metal1" && $net ni $m1nets} { lappend m1nets $net }
-                }
-                set pp [lsearch -inline -exact -nocase $ports $net]
-                if {$pp ne ""} {
-                    set pn [lindex $r 2]
-                    set ix [expr {$pn % $NX}]; set iy [expr {($pn / $NX) % $NY}]
-                    lappend pins $pp [list [lindex $xs $ix] [lindex $ys $iy]]
-                }
-            }
-            return [list ok $new $pins $m1nets]
-        }
+        if {$bad eq ""} { return [finish $R $ports $ctx] }
+        # give up when the conflicts have not come down for `route stall`
+        # iterations (a count, so every machine gives up at the same point;
+        # the first count for a placement of at most stall_cols columns,
+        # whose iterations are cheap, the second for a larger one)
+        if {$bestc < 0 || [llength $bad] < $bestc} { set bestc [llength $bad]; set since 0 } elseif {[incr since] >= $stall} { break }
+        # ... and at once when still far off after route abandon_it
+        # iterations (no attempt that routed had more than a few dozen)
+        if {$it + 1 == [batik::t route abandon_it] && [llength $bad] > [batik::t route abandon_conflicts]} { set gaveup 1; break }
         foreach n $bad {
             if {[info exists hist($n)]} { incr hist($n) [batik::t route hist] } else { set hist($n) [batik::t route hist] }
         }
         if {$pres > 0} { set pres [expr {int($pres * [batik::t route pres_mult])}] }
+    }
+    # repair: the nets still in conflict are ripped up and routed again one
+    # after the other, every other net's wires now hard obstacles, in each
+    # order of them (at most `route repair` orders, a fixed list)
+    if {!$seq && $bad ne "" && ![info exists gaveup]} {
+        set cn {}
+        dict for {net r} $R {
+            foreach n [lindex $r 1] {
+                if {![info exists socc($n)]} continue
+                foreach o $socc($n) {
+                    if {[string match keep:* $o] || [string match @* $o] || $o eq $net} continue
+                    if {$net ni $cn} { lappend cn $net }
+                    if {$o ni $cn} { lappend cn $o }
+                }
+            }
+        }
+        set cn [lsort $cn]
+        set perms [batik::order::Perms [lrange $cn 0 4]]
+        if {[llength $cn] > 5} { set perms [lmap p $perms { concat $p [lrange $cn 5 end] }] }
+        set tried 0
+        foreach p $perms {
+            if {[incr tried] > [batik::t route repair]} break
+            array unset s2; array set s2 [array get socc]
+            set R2 $R
+            foreach net $p { foreach sh [lindex [dict get $R2 $net] 0] { mark s2 $sh $ctx -1 } }
+            set ok 1
+            foreach net $p {
+                set r [route_net $net [dict get $T $net] $ports $ctx sbl occ s2 hist -1]
+                if {$r eq ""} { set ok 0; break }
+                dict set R2 $net $r
+                foreach sh [lindex $r 0] { mark s2 $sh $ctx }
+            }
+            if {$ok} { return [finish $R2 $ports $ctx] }
+        }
     }
     # report the net with the most contested nodes
     set worst ""; set wc -1
@@ -478,7 +591,27 @@ proc batik::route::route_all {ctx fixed comps order ports {seq 0}} {
         }
         if {$c > $wc} { set wc $c; set worst $net }
     }
-    return [list fail $worst [concat $fixed [allshapes $R]]]
+    return [list fail $worst [concat $fixed [allshapes $R]] [info exists gaveup]]
+}
+
+# finish R PORTS CTX -> {ok NEWSHAPES PINS MET1NETS} from the nets' routes
+proc batik::route::finish {R ports ctx} {
+    set NX [dict get $ctx NX]; set NY [dict get $ctx NY]; set xs [dict get $ctx xs]; set ys [dict get $ctx ys]
+    set new {}; set pins {}; set m1nets {}
+    dict for {net r} $R {
+        foreach s [lindex $r 0] {
+            if {[lindex $s 0] eq "m1keep"} continue
+            lappend new $s
+            if {[lindex $s 0] eq "metal1" && $net ni $m1nets} { lappend m1nets $net }
+        }
+        set pp [lsearch -inline -exact -nocase $ports $net]
+        if {$pp ne ""} {
+            set pn [lindex $r 2]
+            set ix [expr {$pn % $NX}]; set iy [expr {($pn / $NX) % $NY}]
+            lappend pins $pp [list [lindex $xs $ix] [lindex $ys $iy]]
+        }
+    }
+    return [list ok $new $pins $m1nets]
 }
 
 proc batik::route::allshapes {R} {
@@ -490,23 +623,16 @@ proc batik::route::allshapes {R} {
 # route_net NET TSETS PORTS CTX SB OCC SOCC HIST PRES -> {SHAPES FOOTPRINT PINNODE} | ""
 proc batik::route::route_net {net tsets ports ctx sbn occn soccn histn pres} {
     upvar 1 $sbn sbl $occn occ $soccn socc $histn hist
-    dict with ctx {}
+    # only the keys used here (dict with on the whole context is slow)
+    foreach v {NX NY xs ys usem1 pinkeep} { set $v [dict get $ctx $v] }
     set plane [expr {$NX*$NY}]
     set pinport [lsearch -inline -exact -nocase $ports $net]
-    # polycont columns open to this net: clear of every other gate's pad
-    # site in the placement's pad chain by the pad pitch
-    set pcx [dict create]
-    for {set ix 0} {$ix < $NX} {incr ix} {
-        set x [lindex $xs $ix]
-        set ok 1
-        foreach {g p} $resv {
-            if {$g ne $net && abs($x - $p) < $padpitch} { set ok 0; break }
-        }
-        if {$ok} { dict set pcx $ix 1 }
-    }
+    # this net's diffusion contact sites (layer 9 nodes of its terminals)
+    set dcn [dict create]
+    foreach ts $tsets { foreach n $ts { if {$n / $plane == 9} { dict set dcn [expr {$n % $plane}] 1 } } }
     set tree [lindex $tsets 0]
     set todo [lrange $tsets 1 end]
-    set pathsall {}
+    set pathsall {}; set pshapes {}
     set pinnode ""
     while {1} {
         array unset tgt
@@ -515,13 +641,19 @@ proc batik::route::route_net {net tsets ports ctx sbn occn soccn histn pres} {
         if {$ci == 0} {
             if {$pinport eq "" || $pinnode ne ""} break
             foreach n [pin_nodes $net $ctx sbl occ] { set tgt($n) pin }
-            if {[array size tgt] == 0} { return "" }
+            if {[array size tgt] == 0} { unmark_cuts socc $pshapes $ctx; return "" }
         }
-        set r [dijkstra $tree tgt $net $ctx sbl occ socc hist $pres $pcx]
-        if {$r eq ""} { return "" }
+        set r [dijkstra $tree tgt $net $ctx sbl occ socc hist $pres $dcn]
+        if {$r eq ""} { unmark_cuts socc $pshapes $ctx; return "" }
         lassign $r hit path
         lappend pathsall $path
-        foreach n $path { lappend tree $n }
+        # this path's cuts are obstacles to the net's later paths (cut
+        # spacing holds between cuts of one net too); unmarked below, the
+        # caller marks the whole net
+        set psh [path_shapes $path $net $ctx]
+        lappend pshapes {*}$psh
+        foreach sh $psh { if {[lindex $sh 0] in {mcon polycont ndiffc pdiffc}} { mark socc $sh $ctx } }
+        foreach n $path { lappend tree [lindex $n 0] }
         if {$tgt($hit) eq "pin"} {
             set pinnode $hit
         } else {
@@ -530,17 +662,20 @@ proc batik::route::route_net {net tsets ports ctx sbn occn soccn histn pres} {
             set todo [lreplace $todo $c $c]
         }
     }
-    set shapes {}; set fp {}
+    unmark_cuts socc $pshapes $ctx
+    set shapes $pshapes; set fp {}
     foreach p $pathsall {
-        lappend shapes {*}[path_shapes $p $net $ctx]
         set prevL -1
-        foreach n $p {
+        foreach nn $p {
+            lassign $nn n ori
             lappend fp $n
             set L [expr {$n / $plane}]
             if {$prevL >= 0 && $L != $prevL} {
                 set b [expr {$n % $plane}]
-                if {min($L,$prevL) == 0 && max($L,$prevL) == 1} {
-                    lappend fp [expr {$b+3*$plane}] [expr {$b+4*$plane}] [expr {$b+5*$plane}]
+                if {max($L,$prevL) == 9} {
+                    lappend fp [expr {$b+($ori eq "h" ? 8 : 3)*$plane}] [expr {$b+5*$plane}]
+                } elseif {min($L,$prevL) == 0 && max($L,$prevL) == 1} {
+                    lappend fp [expr {$b+($ori eq "h" ? 8 : 3)*$plane}] [expr {$b+4*$plane}] [expr {$b+5*$plane}]
                 } else {
                     lappend fp [expr {$b+6*$plane}] [expr {$b+7*$plane}]
                 }
@@ -565,6 +700,11 @@ proc batik::route::route_net {net tsets ports ctx sbn occn soccn histn pres} {
 }
 
 # soft cost of node N for NET: PRES per other net present, plus history
+proc batik::route::unmark_cuts {soccn shapes ctx} {
+    upvar 1 $soccn socc
+    foreach sh $shapes { if {[lindex $sh 0] in {mcon polycont ndiffc pdiffc}} { mark socc $sh $ctx -1 } }
+}
+
 proc batik::route::soft {n net soccn histn pres {own ""}} {
     upvar 1 $soccn socc $histn hist
     if {$own ne ""} { set net $own }
@@ -593,49 +733,79 @@ proc batik::route::usable {n net sbn occn} {
 }
 
 # mark occupancy of shape S (net) on the grid.  Layers 0-2 are the wire
-# layers (li, poly, met1); 3-5 say where a polycont's li pad, poly pad and
-# cut would violate spacing; 6-7 the same for an mcon's met1 pad and cut.
+# layers (li, poly, met1); 3-5 say where a polycont's li pad (up-down), poly
+# pad and cut (any licon) would violate spacing; 6-7 the same for an mcon's
+# met1 pad and cut; 8 a polycont's li pad left-right; 9 holds the diffusion
+# contact sites (no wire).  A diffusion contact's li pad is a polycont's:
+# layers 3 and 8 (whose static marks, polycont too near diffusion, it
+# ignores).
 proc batik::route::mark {occn s ctx {sign 1}} {
     upvar 1 $occn occ
+    # the nodes a shape marks depend only on the shape and the grid (one
+    # grid per route call): computed once, then replayed
+    variable MK
+    if {![dict exists $MK $s]} { dict set MK $s [mark_nodes $s $ctx] }
+    if {$sign > 0} {
+        foreach {n nn} [dict get $MK $s] { lappend occ($n) $nn }
+    } else {
+        foreach {n nn} [dict get $MK $s] {
+            set i [lsearch -exact $occ($n) $nn]
+            set occ($n) [lreplace $occ($n) $i $i]
+        }
+    }
+}
+
+proc batik::route::mark_nodes {s ctx} {
+    set out {}
     # only the keys used here: `dict with` on the whole context is slow in
     # this, the router's most frequent call
-    foreach v {pcl_x pcl_y pcp_x pcp_y mcp_x mcp_y lcb mcb xs ys NX NY} { set $v [dict get $ctx $v] }
+    foreach v {pcl_x pcl_y pcp_x pcp_y mcp_x mcp_y lcb mcb lcs mcs xs ys NX NY vrows} { set $v [dict get $ctx $v] }
     array set hw [dict get $ctx hwl]; array set sp [dict get $ctx spl]
     lassign $s lay x1 y1 x2 y2 net
     switch -- $lay {
-        li { set todo [list 0 [expr {$sp(0)+$hw(0)}] [expr {$sp(0)+$hw(0)}] $net \
-                            3 [expr {$sp(0)+$pcl_x}] [expr {$sp(0)+$pcl_y}] $net] }
-        poly { set todo [list 1 [expr {$sp(1)+$hw(1)}] [expr {$sp(1)+$hw(1)}] $net \
-                              4 [expr {$sp(1)+$pcp_x}] [expr {$sp(1)+$pcp_y}] $net] }
-        metal1 { set todo [list 2 [expr {$sp(2)+$hw(2)}] [expr {$sp(2)+$hw(2)}] $net \
-                                6 [expr {$sp(2)+$mcp_x}] [expr {$sp(2)+$mcp_y}] $net] }
-        m1keep { set todo [list 2 [expr {$sp(2)+$hw(2)}] [expr {$sp(2)+$hw(2)}] keep:$net \
-                                6 [expr {$sp(2)+$mcp_x}] [expr {$sp(2)+$mcp_y}] keep:$net] }
-        ndiffc - pdiffc - polycont { set todo [list 5 $lcb $lcb "@[expr {($x1+$x2)/2}],[expr {($y1+$y2)/2}]"] }
-        mcon { set todo [list 7 $mcb $mcb "@[expr {($x1+$x2)/2}],[expr {($y1+$y2)/2}]"] }
-        default { return }
+        li { set todo [list 0 [expr {$sp(0)+$hw(0)}] [expr {$sp(0)+$hw(0)}] $net $sp(0) \
+                            3 [expr {$sp(0)+$pcl_x}] [expr {$sp(0)+$pcl_y}] $net $sp(0) \
+                            8 [expr {$sp(0)+$pcl_y}] [expr {$sp(0)+$pcl_x}] $net $sp(0)] }
+        poly { set todo [list 1 [expr {$sp(1)+$hw(1)}] [expr {$sp(1)+$hw(1)}] $net $sp(1) \
+                              4 [expr {$sp(1)+$pcp_x}] [expr {$sp(1)+$pcp_y}] $net $sp(1)] }
+        metal1 { set todo [list 2 [expr {$sp(2)+$hw(2)}] [expr {$sp(2)+$hw(2)}] $net $sp(2) \
+                                6 [expr {$sp(2)+$mcp_x}] [expr {$sp(2)+$mcp_y}] $net $sp(2)] }
+        m1keep { set todo [list 2 [expr {$sp(2)+$hw(2)}] [expr {$sp(2)+$hw(2)}] keep:$net $sp(2) \
+                                6 [expr {$sp(2)+$mcp_x}] [expr {$sp(2)+$mcp_y}] keep:$net $sp(2)] }
+        ndiffc - pdiffc - polycont { set todo [list 5 $lcb $lcb "@[expr {($x1+$x2)/2}],[expr {($y1+$y2)/2}]" $lcs] }
+        mcon { set todo [list 7 $mcb $mcb "@[expr {($x1+$x2)/2}],[expr {($y1+$y2)/2}]" $mcs] }
+        default { return {} }
     }
-    foreach {L bx by nn} $todo {
+    # Magic checks spacing with the Euclidean metric (the kit's magicrc: drc
+    # euclidean on), so a node diagonally off a corner is usable when the
+    # corner-to-corner distance reaches the spacing S
+    foreach {L bx by nn S} $todo {
+        set hx [expr {$bx - $S}]; set hy [expr {$by - $S}]; set S2 [expr {$S * $S}]
         set ax1 [expr {$x1 - $bx}]; set ax2 [expr {$x2 + $bx}]
         set ay1 [expr {$y1 - $by}]; set ay2 [expr {$y2 + $by}]
         # grid lines strictly inside (a1, a2): xs and ys are sorted integers
         lassign [span $xs $ax1 $ax2] ix0 ix1
         lassign [span $ys $ay1 $ay2] iy0 iy1
-        set ixs {}
-        for {set ix $ix0} {$ix <= $ix1} {incr ix} { lappend ixs $ix }
+        if {$ix0 > $ix1} continue
+        set xsl [lrange $xs $ix0 $ix1]
+        # via layers are asked about only in the rows where a via may sit
+        set rows [expr {$L in {3 4 5 8} ? $vrows : {}}]
         for {set iy $iy0} {$iy <= $iy1} {incr iy} {
-            set base [expr {($L*$NY+$iy)*$NX}]
-            foreach ix $ixs {
-                set n [expr {$base+$ix}]
-                if {$sign > 0} {
-                    lappend occ($n) $nn
-                } else {
-                    set i [lsearch -exact $occ($n) $nn]
-                    set occ($n) [lreplace $occ($n) $i $i]
+            if {$rows ne "" && ![lindex $rows $iy]} continue
+            set n [expr {($L*$NY+$iy)*$NX + $ix0 - 1}]
+            set y [lindex $ys $iy]
+            set dy [expr {max($y1 - $y - $hy, $y - $hy - $y2)}]
+            foreach x $xsl {
+                incr n
+                if {$dy > 0} {
+                    set dx [expr {max($x1 - $x - $hx, $x - $hx - $x2)}]
+                    if {$dx > 0 && $dx * $dx + $dy * $dy >= $S2} continue
                 }
+                lappend out $n $nn
             }
         }
     }
+    return $out
 }
 
 # span SORTEDINTS A1 A2 -> {I0 I1}: first and last index of a value strictly
@@ -672,61 +842,152 @@ proc batik::route::pin_nodes {net ctx sbn occn} {
     return $out
 }
 
-# dijkstra SOURCES TGTARRAY NET CTX SB OCC VOK -> {HITNODE PATH} or ""
-proc batik::route::dijkstra {sources tgtn net ctx sbn occn soccn histn pres pcx} {
-    upvar 1 $tgtn tgt $sbn sbl $occn occ $soccn socc $histn hist
-    dict with ctx {}
+# tables CTX -> dict: per grid node N of layers 0-2, lat: the moves along
+# the layer {M COST {} ...} (x-1, x+1, y-1, y+1; cost = length x the layer's
+# cost, li's x moves in the channel band at cost_li_chan_h); per position
+# REM = N mod plane, xr/yr: its x and y, vpad: 1 where a polycont may sit
+# (pad rows, pcx0 from the ends, pcxe where its npc leaves the band), vm1: 1
+# where an mcon may (mcx0)
+proc batik::route::tables {ctx} {
+    foreach v {NX NY W xs ys wtl chy0 chy1 chh pcy0 pcy1 pcx0 pcxe mcx0} { set $v [dict get $ctx $v] }
+    set k [dict get $ctx k]
+    # a pad's npc: its cut grown by npc_enc_pcon; inside the cell's band?
+    set npch [expr {[dict get $k licon] / 2 + [dict get $k npc_enc_pcon]}]
+    set npc0 [dict get $k npc0]; set npc1 [dict get $k npc1]
     array set wt $wtl
     set plane [expr {$NX*$NY}]
-    array set dist {}; array set prev {}; array set bk {}
-    foreach s $sources {
-        set dist($s) 0; set prev($s) -1
-        lappend bk(0) $s
-        if {[info exists tgt($s)]} { return [list $s [list $s]] }
+    set xr {}; set yr {}; set vpad {}; set vm1 {}
+    foreach y $ys {
+        foreach x $xs {
+            lappend xr $x; lappend yr $y
+            set e [expr {$y - $npch >= $npc0 && $y + $npch <= $npc1 ? $pcx0 : $pcxe}]
+            lappend vpad [expr {$y >= $pcy0 && $y <= $pcy1 && $x >= $e && $x <= $W - $e}]
+            lappend vm1 [expr {$x >= $mcx0 && $x <= $W - $mcx0}]
+        }
     }
-    set keys {0}
+    set lat {}
+    for {set L 0} {$L < 3} {incr L} {
+        for {set iy 0} {$iy < $NY} {incr iy} {
+            set y [lindex $ys $iy]
+            set wh [expr {$L == 0 && $y >= $chy0 && $y <= $chy1 ? $chh : $wt($L)}]
+            for {set ix 0} {$ix < $NX} {incr ix} {
+                set x [lindex $xs $ix]
+                set n [expr {($L*$NY+$iy)*$NX+$ix}]
+                set l {}
+                if {$ix > 0} { lappend l [expr {$n-1}] [expr {($x - [lindex $xs $ix-1]) * $wh}] {} }
+                if {$ix < $NX-1} { lappend l [expr {$n+1}] [expr {([lindex $xs $ix+1] - $x) * $wh}] {} }
+                if {$iy > 0} { lappend l [expr {$n-$NX}] [expr {($y - [lindex $ys $iy-1]) * $wt($L)}] {} }
+                if {$iy < $NY-1} { lappend l [expr {$n+$NX}] [expr {([lindex $ys $iy+1] - $y) * $wt($L)}] {} }
+                lappend lat $l
+            }
+        }
+    }
+    return [dict create lat $lat xr $xr yr $yr vpad $vpad vm1 $vm1]
+}
+
+# dijkstra SOURCES TGTARRAY NET CTX SB OCC VOK -> {HITNODE PATH} or ""
+proc batik::route::dijkstra {sources tgtn net ctx sbn occn soccn histn pres {dcn {}}} {
+    upvar 1 $tgtn tgt $sbn sbl $occn occ $soccn socc $histn hist
+    foreach v {NX NY W xs ys usem1 cpc cmc cdc dcin lat xr yr vpad vm1} { set $v [dict get $ctx $v] }
+    set plane [expr {$NX*$NY}]
+    array set dist {}; array set prev {}; array set bk {}; array set vori {}
+    # A*: a node's key is its cost plus the L1 distance from it to the
+    # targets' bounding box (every move costs at least its length: the
+    # cheapest layer's cost is 1 per unit), so the first target reached is
+    # still a cheapest one
+    set tx0 $W; set tx1 0; set ty0 [lindex $ys end]; set ty1 0
+    foreach t [array names tgt] {
+        set rem [expr {$t % $plane}]
+        set x [lindex $xs [expr {$rem % $NX}]]; set y [lindex $ys [expr {$rem / $NX}]]
+        if {$x < $tx0} { set tx0 $x }; if {$x > $tx1} { set tx1 $x }
+        if {$y < $ty0} { set ty0 $y }; if {$y > $ty1} { set ty1 $y }
+    }
+    set keys {}; set nk 0
+    foreach s $sources {
+        # with other nets' wires hard (PRES < 0), a terminal node they
+        # cover is no start (negotiation counts it as a conflict instead)
+        if {$pres < 0 && [info exists socc($s)] && [soft $s $net socc hist $pres] < 0} continue
+        if {[info exists tgt($s)]} { return [list $s [list $s]] }
+        set dist($s) 0; set prev($s) -1
+        set rem [expr {$s % $plane}]
+        set x [lindex $xs [expr {$rem % $NX}]]; set y [lindex $ys [expr {$rem / $NX}]]
+        set h [expr {max(0, $tx0 - $x, $x - $tx1) + max(0, $ty0 - $y, $y - $ty1)}]
+        set hh($s) $h
+        if {![info exists bk($h)]} { heappush keys nk $h }
+        lappend bk($h) $s
+    }
+    # the bucket keys in a binary min-heap: a sorted list costs a copy per
+    # key, and a large cell's penalties make thousands of keys
     set knet keep:$net
     set hits ""
-    while {[llength $keys]} {
-        set c [lindex $keys 0]
-        set keys [lrange $keys 1 end]
+    while {$nk} {
+        set c [heappop keys nk]
         set lst $bk($c); unset bk($c)
         foreach n $lst {
-            if {$dist($n) != $c} continue
+            if {$dist($n) + $hh($n) != $c} continue
             if {[info exists tgt($n)]} { set hits $n; break }
             set L [expr {$n / $plane}]
-            set rem [expr {$n % $plane}]
-            set iy [expr {$rem / $NX}]; set ix [expr {$rem % $NX}]
-            set x [lindex $xs $ix]; set y [lindex $ys $iy]
+            set rem [expr {$n - $L * $plane}]
+            set g $dist($n)
             set nb {}
-            set wh $wt($L)
-            if {$L == 0 && $y >= $chy0 && $y <= $chy1} { set wh $chh }
-            if {$ix > 0} { lappend nb [expr {$n-1}] [expr {($x - [lindex $xs $ix-1]) * $wh}] }
-            if {$ix < $NX-1} { lappend nb [expr {$n+1}] [expr {([lindex $xs $ix+1] - $x) * $wh}] }
-            if {$iy > 0} { lappend nb [expr {$n-$NX}] [expr {($y - [lindex $ys $iy-1]) * $wt($L)}] }
-            if {$iy < $NY-1} { lappend nb [expr {$n+$NX}] [expr {([lindex $ys $iy+1] - $y) * $wt($L)}] }
-            if {$L < 2 && $y >= $pcy0 && $y <= $pcy1 && $x >= $pcx0 && $x <= $W - $pcx0 && [dict exists $pcx $ix]} {
-                set b $rem
-                set v3 [expr {$b+3*$plane}]; set v4 [expr {$b+4*$plane}]; set v5 [expr {$b+5*$plane}]
-                if {[usable $v3 $net sbl occ] && [usable $v4 $net sbl occ] && [usable $v5 $net sbl occ]} {
-                    set p3 [soft $v3 $net socc hist $pres]; set p4 [soft $v4 $net socc hist $pres]; set p5 [soft $v5 $net socc hist $pres @$x,$y]
-                    if {$p3 >= 0 && $p4 >= 0 && $p5 >= 0} {
-                        lappend nb [expr {$L == 0 ? $n + $plane : $n - $plane}] [expr {$cpc + $p3 + $p4 + $p5}]
+            # diffusion contact: cut and li pad (v or h) between a cut site
+            # (layer 9) and li
+            if {$L == 9 || ($L == 0 && [dict exists $dcn $rem])} {
+                set x [lindex $xr $rem]; set y [lindex $yr $rem]
+                set v5 [expr {$rem+5*$plane}]
+                if {(![info exists sbl($v5)] && (![info exists occ($v5)] || [lsearch -exact -not $occ($v5) $net] < 0))} {
+                    set p5 [expr {[info exists socc($v5)] || [info exists hist($v5)] ? [soft $v5 $net socc hist $pres @$x,$y] : 0}]
+                    # (the same li pad as a polycont's: layers 3 and 8, whose
+                    # static marks -- polycont too near diffusion -- do not
+                    # apply to a diffusion licon)
+                    foreach {ori lv} {v 3 h 8} {
+                        set v3 [expr {$rem+$lv*$plane}]
+                        if {[info exists occ($v3)] && [lsearch -exact -not $occ($v3) $net] >= 0} continue
+                        set p3 [expr {[info exists socc($v3)] || [info exists hist($v3)] ? [soft $v3 $net socc hist $pres] : 0}]
+                        if {$p3 >= 0 && $p5 >= 0} {
+                            lappend nb [expr {$L == 9 ? $rem : $rem + 9*$plane}] [expr {$cdc + [dict get $dcin $rem] + $p3 + $p5}] $ori
+                        }
                     }
                 }
             }
-            if {$usem1 && ($L == 0 || $L == 2) && $x >= $mcx0 && $x <= $W - $mcx0} {
+            # the moves along the layer (route's lat table)
+            if {$L != 9} {
+                if {$nb eq ""} { set nb [lindex $lat $n] } else { lappend nb {*}[lindex $lat $n] }
+            }
+            # (a via whose far node is already as cheap as the via's base
+            # cost can only lose: its checks are skipped)
+            set vm [expr {$L == 0 ? $n + $plane : $n - $plane}]
+            if {$L < 2 && [lindex $vpad $rem] && !([info exists dist($vm)] && $dist($vm) <= $g + $cpc)} {
+                set x [lindex $xr $rem]; set y [lindex $yr $rem]
+                set b $rem
+                set v4 [expr {$b+4*$plane}]; set v5 [expr {$b+5*$plane}]
+                if {(![info exists sbl($v4)] && (![info exists occ($v4)] || [lsearch -exact -not $occ($v4) $net] < 0)) && (![info exists sbl($v5)] && (![info exists occ($v5)] || [lsearch -exact -not $occ($v5) $net] < 0))} {
+                    set p4 [expr {[info exists socc($v4)] || [info exists hist($v4)] ? [soft $v4 $net socc hist $pres] : 0}]; set p5 [expr {[info exists socc($v5)] || [info exists hist($v5)] ? [soft $v5 $net socc hist $pres @$x,$y] : 0}]
+                    # the pad's li runs up-down (v, layer 3) or left-right (h, layer 8)
+                    foreach {ori lv} {v 3 h 8} {
+                        set v3 [expr {$b+$lv*$plane}]
+                        if {!(![info exists sbl($v3)] && (![info exists occ($v3)] || [lsearch -exact -not $occ($v3) $net] < 0))} continue
+                        set p3 [expr {[info exists socc($v3)] || [info exists hist($v3)] ? [soft $v3 $net socc hist $pres] : 0}]
+                        if {$p3 >= 0 && $p4 >= 0 && $p5 >= 0} {
+                            lappend nb [expr {$L == 0 ? $n + $plane : $n - $plane}] [expr {$cpc + $p3 + $p4 + $p5}] $ori
+                        }
+                    }
+                }
+            }
+            set vm [expr {$L == 0 ? $n + 2*$plane : $n - 2*$plane}]
+            if {$usem1 && ($L == 0 || $L == 2) && [lindex $vm1 $rem] && !([info exists dist($vm)] && $dist($vm) <= $g + $cmc)} {
+                set x [lindex $xr $rem]; set y [lindex $yr $rem]
                 set b $rem
                 set v6 [expr {$b+6*$plane}]; set v7 [expr {$b+7*$plane}]
-                if {[usable $v6 $net sbl occ] && [usable $v7 $net sbl occ]} {
-                    set p6 [soft $v6 $net socc hist $pres]; set p7 [soft $v7 $net socc hist $pres @$x,$y]
+                if {(![info exists sbl($v6)] && (![info exists occ($v6)] || [lsearch -exact -not $occ($v6) $net] < 0)) && (![info exists sbl($v7)] && (![info exists occ($v7)] || [lsearch -exact -not $occ($v7) $net] < 0))} {
+                    set p6 [expr {[info exists socc($v6)] || [info exists hist($v6)] ? [soft $v6 $net socc hist $pres] : 0}]; set p7 [expr {[info exists socc($v7)] || [info exists hist($v7)] ? [soft $v7 $net socc hist $pres @$x,$y] : 0}]
                     if {$p6 >= 0 && $p7 >= 0} {
-                        lappend nb [expr {$L == 0 ? $n + 2*$plane : $n - 2*$plane}] [expr {$cmc + $p6 + $p7}]
+                        lappend nb [expr {$L == 0 ? $n + 2*$plane : $n - 2*$plane}] [expr {$cmc + $p6 + $p7}] m
                     }
                 }
             }
-            foreach {m w} $nb {
-                set nc [expr {$c + $w}]
+            foreach {m w ori} $nb {
+                set nc [expr {$g + $w}]
                 if {[info exists dist($m)] && $dist($m) <= $nc} continue
                 # usable and soft, inlined: this loop is the router's hot path
                 if {[info exists sbl($m)]} continue
@@ -752,12 +1013,17 @@ proc batik::route::dijkstra {sources tgtn net ctx sbn occn soccn histn pres pcx}
                 if {$pres >= 0 && [info exists hist($m)]} { incr pm $hist($m) }
                 incr nc $pm
                 if {[info exists dist($m)] && $dist($m) <= $nc} continue
-                set dist($m) $nc; set prev($m) $n
-                if {![info exists bk($nc)]} {
-                    set i [lsearch -bisect -integer $keys $nc]
-                    set keys [linsert $keys [expr {$i+1}] $nc]
+                set dist($m) $nc; set prev($m) $n; set vori($m) $ori
+                if {![info exists hh($m)]} {
+                    set mr [expr {$m % $plane}]
+                    set mx [lindex $xr $mr]; set my [lindex $yr $mr]
+                    set hh($m) [expr {max(0, $tx0 - $mx, $mx - $tx1) + max(0, $ty0 - $my, $my - $ty1)}]
                 }
-                lappend bk($nc) $m
+                set f [expr {$nc + $hh($m)}]
+                if {![info exists bk($f)]} {
+                    heappush keys nk $f
+                }
+                lappend bk($f) $m
             }
         }
         if {$hits ne ""} break
@@ -772,9 +1038,50 @@ proc batik::route::dijkstra {sources tgtn net ctx sbn occn soccn histn pres pcx}
         }
         return ""
     }
+    # path nodes; a node entered through a polycont carries its pad's
+    # orientation: {NODE v|h}
     set path {}
-    for {set n $hits} {$n >= 0} {set n $prev($n)} { lappend path $n }
+    for {set n $hits} {$n >= 0} {set n $prev($n)} {
+        lappend path [expr {[info exists vori($n)] && $vori($n) in {v h} ? [list $n $vori($n)] : $n}]
+    }
     return [list $hits [lreverse $path]]
+}
+
+# heappush HEAPV NV K / heappop HEAPV NV -> K: a binary min-heap of integers
+# in the first NV elements of a list variable (each in place: the list only
+# grows, so no call copies it)
+proc batik::route::heappush {hv nv k} {
+    upvar 1 $hv h $nv n
+    if {$n < [llength $h]} { lset h $n $k } else { lappend h $k }
+    set i $n
+    incr n
+    while {$i > 0} {
+        set p [expr {($i - 1) / 2}]
+        set pv [lindex $h $p]
+        if {$pv <= $k} break
+        lset h $i $pv; set i $p
+    }
+    lset h $i $k
+}
+proc batik::route::heappop {hv nv} {
+    upvar 1 $hv h $nv n
+    set top [lindex $h 0]
+    incr n -1
+    if {$n == 0} { return $top }
+    set last [lindex $h $n]
+    set i 0
+    while {1} {
+        set l [expr {2 * $i + 1}]
+        if {$l >= $n} break
+        set r [expr {$l + 1}]
+        set c $l
+        if {$r < $n && [lindex $h $r] < [lindex $h $l]} { set c $r }
+        set cv [lindex $h $c]
+        if {$cv >= $last} break
+        lset h $i $cv; set i $c
+    }
+    lset h $i $last
+    return $top
 }
 
 # path_shapes PATH NET CTX -> shapes (wire rects, via cuts and pads)
@@ -785,7 +1092,8 @@ proc batik::route::path_shapes {path net ctx} {
     set plane [expr {$NX*$NY}]
     set out {}
     set segs {}; set cur {}; set curL -1
-    foreach n $path {
+    foreach nn $path {
+        lassign $nn n ori
         set L [expr {$n / $plane}]
         set rem [expr {$n % $plane}]
         set x [lindex $xs [expr {$rem % $NX}]]; set y [lindex $ys [expr {$rem / $NX}]]
@@ -793,8 +1101,10 @@ proc batik::route::path_shapes {path net ctx} {
             lappend segs [list $curL $cur]
             set cur {}
             set lo [expr {min($L,$curL)}]; set hi [expr {max($L,$curL)}]
-            if {$lo == 0 && $hi == 1} {
-                lappend out {*}[pc_shapes $x $y $net $k]
+            if {$hi == 9} {
+                lappend out {*}[dc_shapes $x $y $net $k $ori [dict get $ctx pcy]]
+            } elseif {$lo == 0 && $hi == 1} {
+                lappend out {*}[pc_shapes $x $y $net $k $ori]
             } else {
                 lappend out {*}[mc_shapes $x $y $net $k]
             }
@@ -805,6 +1115,7 @@ proc batik::route::path_shapes {path net ctx} {
     if {$cur ne ""} { lappend segs [list $curL $cur] }
     foreach sg $segs {
         lassign $sg L pts
+        if {$L == 9} continue
         set h $hw($L)
         set start [lindex $pts 0]; set prev $start; set dir ""
         set runs {}
@@ -828,13 +1139,26 @@ proc batik::route::path_shapes {path net ctx} {
     return $out
 }
 
-proc batik::route::pc_shapes {x y net k} {
+# ORI v: the pad's li reaches li_enc_licon_1d beyond the cut up and down; h:
+# left and right (li.5 asks it in one direction only)
+proc batik::route::pc_shapes {x y net k {ori v}} {
     set hc [expr {[dict get $k licon] / 2}]
     set e1 [dict get $k li_enc_licon_1d]
+    set ex [expr {$ori eq "h" ? $e1 : 0}]; set ey [expr {$ori eq "h" ? 0 : $e1}]
     set pe [dict get $k poly_enc_pcon]; set pe1 [dict get $k poly_enc_pcon_1d]
     list [list polycont [expr {$x-$hc}] [expr {$y-$hc}] [expr {$x+$hc}] [expr {$y+$hc}] $net] \
-         [list li [expr {$x-$hc}] [expr {$y-$hc-$e1}] [expr {$x+$hc}] [expr {$y+$hc+$e1}] $net] \
+         [list li [expr {$x-$hc-$ex}] [expr {$y-$hc-$ey}] [expr {$x+$hc+$ex}] [expr {$y+$hc+$ey}] $net] \
          [list poly [expr {$x-$hc-$pe}] [expr {$y-$hc-$pe1}] [expr {$x+$hc+$pe}] [expr {$y+$hc+$pe1}] $net]
+}
+
+# a diffusion contact's cut (n or p: below or above the pad row PCY) and li pad
+proc batik::route::dc_shapes {x y net k ori pcy} {
+    set hc [expr {[dict get $k licon] / 2}]
+    set e1 [dict get $k li_enc_licon_1d]
+    set ex [expr {$ori eq "h" ? $e1 : 0}]; set ey [expr {$ori eq "h" ? 0 : $e1}]
+    set ct [batik::t rows [expr {$y < $pcy ? "n" : "p"}] diffc]
+    list [list $ct [expr {$x-$hc}] [expr {$y-$hc}] [expr {$x+$hc}] [expr {$y+$hc}] $net] \
+         [list li [expr {$x-$hc-$ex}] [expr {$y-$hc-$ey}] [expr {$x+$hc+$ex}] [expr {$y+$hc+$ey}] $net]
 }
 
 proc batik::route::mc_shapes {x y net k} {
@@ -946,9 +1270,10 @@ proc batik::route::fill_notches {shapes ctx {new -1}} {
     set out {}
     set done [dict create]
     set bylay [dict create]
+    set difftypes [list ndiff pdiff [batik::t rows n magic] [batik::t rows p magic]]
     foreach t $shapes {
         set tl [lindex $t 0]
-        dict lappend bylay [expr {$tl in {ndiff pdiff nfet pfethvt} ? "diff" : $tl}] $t
+        dict lappend bylay [expr {$tl in $difftypes ? "diff" : $tl}] $t
     }
     foreach alts $cand {
         if {[dict exists $done $alts]} continue
@@ -963,7 +1288,7 @@ proc batik::route::fill_notches {shapes ctx {new -1}} {
             if {$lay eq "poly" && [dict exists $bylay diff]} { lappend near {*}[dict get $bylay diff] }
             foreach t $near {
                 lassign $t tl a1 b1 a2 b2 tn
-                if {$lay eq "poly" && $tl in {ndiff pdiff nfet pfethvt}} {
+                if {$lay eq "poly" && $tl in $difftypes} {
                     if {[near [list $a1 $b1 $a2 $b2] [list $x1 $y1 $x2 $y2] [dict get $k poly_diff_sp]]} { set ok 0; break }
                     continue
                 }

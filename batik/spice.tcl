@@ -357,8 +357,11 @@ proc batik::spice::read {file} {
 
     set cell $name
     if {[string match -nocase batik__* $name]} { set cell [string range $name 7 end] }
+    # a schematic may allow met1 wires inside the cell with the comment line
+    # "* batik: allow-met1"; without it the cell is routed on li1 alone
+    set allowm1 [regexp -line -nocase {^\s*\*\s*batik:\s*allow-met1(\s|$)} $text]
     return [dict create name $name cell $cell file [file normalize $file] \
-                ports $ports devices $devices]
+                ports $ports devices $devices allow_met1 $allowm1]
 }
 
 # summary NETLIST -> list of one-line device summaries, in file order.

@@ -3,7 +3,10 @@
 # Every stage reads its numbers from ::batik::T (via [batik::t key ...]);
 # no other file holds a process literal. Units are microns.
 # Edges of wells/implants/markers were read off the sky130_fd_sc_hd LEF/GDS
-# layer extents so that batik cells abut hd cells; rule values are from the
+# layer extents so that batik cells abut hd cells, but for the npc band
+# (MASKHINTS_NPC, full width): as tall as licon.4 allows, npc 0.09 from the
+# diffusion licons of the tallest devices (rows hmax), so that most
+# polycont rows' npc lies inside it; rule values are from the
 # SKY130 periphery rules (libs.tech/magic/sky130A.tech, drc(full) style).
 # route pin_m1_keep_x/y: half extents of the sky130hd platform's L1M1_PR met1
 # pad; in-cell met1 keeps its spacing from that pad at every pin, so the
@@ -11,6 +14,32 @@
 # a min-width met1 stub from that via, reaching this far from its centre in one
 # direction, clear of other met1 (measured with flow/pin_access.tcl on
 # hand-edited LEFs: a track pitch + the pad half + one grid).
+# rows magic: the kit's standard-cell transistor types (Magic's names for a
+# gate inside areaid.sc); with them rules licon_gate_sp is licon.11's 0.05
+# for standard-cell gates and layout diff_end 0.26 (= 0.05 + licon + 0.04),
+# as hd draws.  layout pc_ymin/pc_ymax: the range of polycont centres in the
+# channel (their middle, 1.16, is a row of the router's grid; the router's
+# diffusion spacing checks decide which y is usable next to a given device);
+# stub_shift: how
+# far a jogged gate's first poly node may sit beside its stripe (hd jogs
+# 0.03); a polycont whose npc leaves the edges npc band keeps that npc rules
+# npc_space/2 from the cell's sides, so two cells side by side never leave
+# an npc.2 gap; stub_past: how far the jogged gate's stub reaches beyond that
+# node's centre (Magic flags poly.1a on a side-stepped stub that ends less
+# than 0.015 past it).  route cost_dc/cost_dc_inset: a diffusion licon's cost, plus a
+# cost per unit of its distance from the row's outer end (wires then pass
+# inside it); stall: negotiated iterations without fewer conflicts before
+# giving up (for placements of at most stall_cols columns, and larger);
+# abandon_it/abandon_conflicts: an attempt still above that many conflicts
+# after that many iterations is given up at once, with no
+# fallback (those that routed had a few dozen at most by then); repair:
+# orders of the nets left in conflict tried with the rest fixed;
+# li_try_max_devices: the largest cell allowed met1 that is still tried on
+# li1 alone first.  order alt_*: candidate orders among those with as few
+# breaks (at most alternatives in all -- alternatives_m1 for a cell allowed
+# met1 and larger than li_try_max_devices --, alt_per_width of one width,
+# for cells of up to alt_max_devices devices; alt_nodes bounds the
+# enumeration by count, alt_nodes_m1 for that larger met1 cell).
 
 namespace eval batik {
     variable T
@@ -35,12 +64,12 @@ namespace eval batik {
             nsdm_y0   -0.19    nsdm_y1    1.015
             psdm_y0    1.355   psdm_y1    2.91
             hvtp_y0    1.25    hvtp_y1    2.72
-            npc_y0     0.975   npc_y1     1.345
+            npc_y0     0.915   npc_y1     1.455
             areaid_sc_gds {81 4}
         } \
         rows {
-            n { y0 0.235  hmax 0.65  model sky130_fd_pr__nfet_01v8     magic nfet    diff ndiff  diffc ndiffc wmin 0.36 }
-            p { y1 2.485  hmax 1.00  model sky130_fd_pr__pfet_01v8_hvt magic pfethvt diff pdiff  diffc pdiffc wmin 0.42 }
+            n { y0 0.235  hmax 0.65  model sky130_fd_pr__nfet_01v8     magic scnfet  diff ndiff  diffc ndiffc wmin 0.36 }
+            p { y1 2.485  hmax 1.00  model sky130_fd_pr__pfet_01v8_hvt magic scpfethvt diff pdiff  diffc pdiffc wmin 0.42 }
         } \
         device {
             l        0.15
@@ -59,12 +88,13 @@ namespace eval batik {
             licon_space    0.17
             diff_enc_licon 0.04
             diff_enc_licon_1d 0.06
-            licon_gate_sp  0.055
+            licon_gate_sp  0.05
             poly_enc_pcon  0.05
             poly_enc_pcon_1d 0.08
             pcon_diff_sp   0.19
             pcon_pdiff_sp  0.235
             npc_enc_pcon   0.1
+            npc_space      0.27
             li_w           0.17
             li_space       0.17
             li_enc_licon_1d 0.08
@@ -108,10 +138,12 @@ namespace eval batik {
             met1  0.07
         } \
         layout {
-            diff_end        0.265
+            diff_end        0.26
             licons_max      1
-            pc_ymin         1.16
-            pc_ymax         1.16
+            pc_ymin         1.075
+            pc_ymax         1.245
+            stub_shift      0.03
+            stub_past       0.025
             unpaired_ext    0.30
             pwell_inset     0.145
             pwell_y1        1.015
@@ -126,15 +158,21 @@ namespace eval batik {
             cost_poly  3
             cost_met1  12
             cost_pc    60
+            cost_dc    60
+            cost_dc_inset 2
             cost_mcon  400
-            attempts   {{0 0 0} {0 0 1} {0 0.1 0} {0 0.2 0} {1 0 0} {1 0 1} {1 0.1 0} {1 0.2 0} {1 0.1 1} {1 0.2 1} {1 0.3 1} {1 0.2 2} {1 0.05 1} {1 0.15 1} {1 0.3 2} {1 0.1 3}}
-            iterations 20
-            tries      12
-            pres0      400
-            pres_mult  1.5
-            hist       150
-            chan_y0    0.9
-            chan_y1    1.45
+            attempts   {{0 0 0} {0 0 1} {0 0 2} {0 0.1 0} {0 0.2 0} {0 0.1 1} {0 0.3 0} {0 0.2 1} {0 0.3 1} {1 0 0} {1 0.05 0} {1 0 1} {1 0 2} {1 0.1 0} {1 0.2 0} {1 0.1 1} {1 0.2 1} {1 0.3 1} {1 0.2 2} {1 0.05 1} {1 0.15 1} {1 0.3 2} {1 0.1 3}}
+            iterations 25
+            stall      {15 6}
+            stall_cols 12
+            abandon_it 4
+            abandon_conflicts 100
+            repair     6
+            li_try_max_devices 12
+            tries      4
+            pres0      100
+            pres_mult  1.2
+            hist       100
             cost_li_chan_h 4
             pin_m1_keep_x 0.145
             pin_m1_keep_y 0.115
@@ -142,6 +180,12 @@ namespace eval batik {
         } \
         order {
             exact_max_devices 24
+            alt_max_devices   20
+            alternatives      8
+            alternatives_m1   2
+            alt_per_width     3
+            alt_nodes         200000
+            alt_nodes_m1      20000
         } \
     ]
 

@@ -17,6 +17,8 @@
 * devices stay 0.42 at every drive, as the documents' method requires.
 * nFET W >= 0.42: the kit's combined ngspice library has no nfet_01v8 model
 * below 0.42 at L = 0.15, so 0.42 is the minimum width used for both types.
+* batik: allow-met1 -- met1 wires inside this cell are allowed (issues 21, 22
+* make it dense on li1 alone).
 .subckt batik__dmlnor2a_1 A B CLK Y VGND VNB VPB VPWR
 XP0 pn1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
 XP1 Y B pn1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15

@@ -15,6 +15,8 @@
 * 0.42. The input inverters drive two gates each: P 0.64 / N 0.42.
 * nFET W >= 0.42: the kit's combined ngspice library has no nfet_01v8 model
 * below 0.42 at L = 0.15, so 0.42 is the minimum width used for both types.
+* batik: allow-met1 -- met1 wires inside this cell are allowed (issues 21, 22
+* make it dense on li1 alone).
 .subckt batik__dmlxor2a_1 A B CLK X VGND VNB VPB VPWR
 XPIA An A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15
 XNIA An A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15

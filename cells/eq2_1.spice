@@ -6,6 +6,8 @@
 * P 0.64 / N 0.42 and their NOR2s P 0.64 / N 0.42.
 * nFET W >= 0.42: the kit's combined ngspice library has no nfet_01v8 model
 * below 0.42 at L = 0.15.
+* batik: allow-met1 -- met1 wires inside this cell are allowed (issues 21, 22
+* make it dense on li1 alone).
 .subckt batik__eq2_1 A0 A1 B0 B1 X VGND VNB VPB VPWR
 * s0: d0 = A0^B0
 Xs0P0 s0pn1 A0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.64 L=0.15

@@ -1,23 +1,21 @@
 * batik__xnor2_1 -- Y = !(A ^ B)
 * Topology (10 devices): NAND2 then OAI21.
-*   nab = !(A & B)            (parallel pFETs A,B; series nFETs A,B)
+*   nab = !(A & B)            (parallel pFETs A,B; series nFETs B,A)
 *   Y   = !((A | B) & nab)    (pull-down: (A || B) to inner node ns, then
 *                              nab nFET from ns to Y -- ns is the inner series
-*                              stack node; pull-up: A-B series stack || nab)
+*                              stack node; pull-up: B-A series stack || nab)
 *   (A+B)!(AB) = A^B, so Y is the fully restoring XNOR.
-* Sizing: output OAI21 at drive 1: pFETs 1.00, nFETs 0.65 (2-stacks, hd-style
-* drive-1 P/N); inner NAND2 small: P 0.42 / N 0.42 (it drives only two gates).
-* nFET W >= 0.42: the kit's combined ngspice library has no nfet_01v8 model
-* below 0.42 at L = 0.15.
+* Sizing: as the kit sizes its drive-1 XNOR: every pFET 1.00, every nFET 0.65
+* (hd drive-1 P/N, ~1.5x for balanced rise and fall), the NAND2 included.
 .subckt batik__xnor2_1 A B Y VGND VNB VPB VPWR
 * NAND2: nab = !(A&B)
-XP0 nab A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-XP1 nab B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-XN0 nab A nn1 VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XN1 nn1 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XP0 nab A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15
+XP1 nab B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15
+XN0 nab B nn1 VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+XN1 nn1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 * OAI21: Y = !((A|B) & nab)
-XP2 Y A pp1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15
-XP3 pp1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15
+XP2 Y B pp1 VPB sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15
+XP3 pp1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15
 XP4 Y nab VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15
 XN2 ns A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 XN3 ns B VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15

@@ -11,6 +11,8 @@
 * the output-stage NOR2 P 0.42-0.64 / N 0.42.
 * nFET W >= 0.42: the kit's combined ngspice library has no nfet_01v8 model
 * below 0.42 at L = 0.15.
+* batik: allow-met1 -- met1 wires inside this cell are allowed (issues 21, 22
+* make it dense on li1 alone).
 .subckt batik__xor4_1 A B C D X VGND VNB VPB VPWR
 * s1: t1 = !(A^B)
 Xs1P0 s1nab A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15

@@ -305,7 +305,9 @@ proc write_cell {r corner tpl ptpl mt} {
             if {![has_nan [dict get $t $key]]} { lappend trans [dict get $t $key] }
         }
     }
-    if {[catch {max_cap $trans $i1 $i2 $mt} mc]} { error "liberty: $corner $cell: $mc" }
+    # (on the axes as the file writes them, so that a reader interpolating
+    # the written tables finds the same limit)
+    if {[catch {max_cap $trans [lmap x $i1 {lf $x}] [lmap x $i2 {lf $x}] $mt} mc]} { error "liberty: $corner $cell: $mc" }
     append o "        pin (\"$out\") {\n            direction : \"output\";\n"
     append o "            function : \"[lib_function [dict get $r function]]\";\n"
     if {$s ne "-"} {

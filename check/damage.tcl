@@ -28,7 +28,7 @@ set kinds  [env BATIK_DAMAGE "spacing contact swap cut"]
 set swap   [env BATIK_SWAP ""]
 file mkdir $outdir
 
-set GATES  {nmos pmos pmoshvt pmoslvt nfet pfet pfethvt pfetlvt}
+set GATES  {nmos pmos pmoshvt pmoslvt nfet pfet pfethvt pfetlvt scnmos scpmos scpmoshvt scnfet scpfet scpfethvt}
 set DIFFC  {ndiffc pdiffc}
 set LICONT {locali viali ndiffc pdiffc polycont psubdiffcont nsubdiffcont}
 

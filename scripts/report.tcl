@@ -4,19 +4,7 @@
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 foreach f {template spice graph order brute} { source [file join $ROOT batik $f.tcl] }
 
-# hd cell widths in sites, read from the kit's LEF SIZE lines.
-proc hd_sites {} {
-    set fh [open [batik::pdkfile hd_lef]]; set sites {}
-    set cell ""
-    while {[gets $fh line] >= 0} {
-        if {[regexp {^MACRO\s+(\S+)} $line -> cell]} continue
-        if {$cell ne "" && [regexp {^\s+SIZE\s+([\d.]+)\s+BY} $line -> w]} {
-            dict set sites $cell [expr {round($w / [batik::t site])}]
-            set cell ""
-        }
-    }
-    close $fh; return $sites
-}
+source [file join $ROOT scripts hd_sites.tcl]
 set HD [hd_sites]
 
 # Delay and energy at tt from the Liberty files (build/lib, written by the

@@ -23,9 +23,21 @@
 # limit stated in the line, or when the line itself says "not met" (e.g. the
 # run failed); each unmet one is a row, issue 16. A report without its
 # target line is an error: a figure nobody measured is not met either.
+#
+# The static cells of bench/vs_hd.tsv (inv_1, buf_1, gt1_1, xor2/xnor2 _1
+# and _2) take their delay and energy rows not from cells.tsv but from the
+# committed reports/vs_hd.tsv (make bench, bench/vs_hd.tcl: both cells
+# extracted and simulated the same way), its "worst" row per cell: the
+# worst arc's delay and the energy summed over the arcs, each as the ratio
+# batik / hd against spec/batik.tcl's vs_hd delay_ratio and energy_ratio
+# (measured = the ratio; the target states the hd figure), issue 17. Their
+# width rows stay as above. A missing -vshd report, or a cell of
+# bench/vs_hd.tsv missing from it, is an error.
+#       -vshd      default reports/vs_hd.tsv (bench/vs_hd.tcl)
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 set f [file join $ROOT reports cells.tsv]
-set bench [dict create -order [file join $ROOT reports order_bench.txt] -char [file join $ROOT reports char_bench.txt]]
+set bench [dict create -order [file join $ROOT reports order_bench.txt] -char [file join $ROOT reports char_bench.txt] \
+    -vshd [file join $ROOT reports vs_hd.tsv]]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     if {[dict exists $bench $a]} {
@@ -36,6 +48,17 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 }
 set fh [open $f]; set rows [split [string trim [read $fh]] \n]; close $fh
 set cols [split [lindex $rows 0] \t]
+
+# the cells whose delay and energy come from reports/vs_hd.tsv (bench/vs_hd.tsv)
+source [file join $ROOT spec batik.tcl]
+set VSHD_CELLS {}
+set fh [open [file join $ROOT bench vs_hd.tsv]]
+foreach line [split [read $fh] \n] {
+    set c [lindex [split $line \t] 0]
+    if {$c eq "" || $c eq "cell" || [string match "#*" $c]} continue
+    lappend VSHD_CELLS $c
+}
+close $fh
 
 # the issue that takes each cell's density and speed
 proc issue_of {cell} {
@@ -56,12 +79,48 @@ foreach line [lrange $rows 1 end] {
     if {[string is integer -strict [dict get $r sites]] && [dict get $r sites] > [dict get $r hd_sites]} {
         puts [join [list "$c width (sites)" "<= [dict get $r hd_sites] (hd $hd)" [dict get $r sites] $is] \t]
     }
-    if {[string first + $hd] >= 0} continue
+    # the static cells beside hd route on li1 alone (issue 17)
+    if {$c in $VSHD_CELLS && [dict get $r met1_nets] ne "none"} {
+        puts [join [list "$c nets on met1 inside the cell" "none (li1 alone)" [llength [split [dict get $r met1_nets] ,]] $is] \t]
+    }
+    if {[string first + $hd] >= 0 || $c in $VSHD_CELLS} continue
     set pt "tt, slew [dict get $r slew_ns] ns, load [format %.2f [expr {[dict get $r load_pf]*1000}]] fF"
     foreach {fig col hcol unit} {delay delay_ps hd_delay_ps ps energy energy_fj hd_energy_fj fJ} {
         set m [dict get $r $col]; set h [dict get $r $hcol]
         if {![string is double -strict $m] || ![string is double -strict $h]} continue
         if {$m > $h} { puts [join [list "$c $fig ($unit, $pt)" "<= $h (hd $hd)" $m $is] \t] }
+    }
+}
+
+# ---- the static cells beside hd, as bench/vs_hd.tcl measured them
+set vf [dict get $bench -vshd]
+if {![file exists $vf]} { puts stderr "unmet.tcl: no $vf (make bench writes it)"; exit 1 }
+set fh [open $vf]; set vrows [split [string trim [read $fh]] \n]; close $fh
+set vcols {}
+set worst {}
+foreach line $vrows {
+    if {[string match "#*" $line]} continue
+    set f [split $line \t]
+    if {![llength $vcols]} { set vcols $f; continue }
+    set r {}
+    foreach k $vcols v $f { dict set r $k $v }
+    if {[dict exists $r arc] && [dict get $r arc] eq "worst"} { dict set worst [dict get $r cell] $r }
+}
+foreach c $VSHD_CELLS {
+    if {![dict exists $worst $c]} { puts stderr "unmet.tcl: $vf has no row 'worst' of $c (make bench)"; exit 1 }
+    set r [dict get $worst $c]
+    foreach {fig what unit} {delay {worst arc} ps energy {sum over arcs} fJ} {
+        set lim [spec vs_hd ${fig}_ratio]
+        foreach k [list ${fig}_ratio hd_${fig}_$unit batik_${fig}_$unit] {
+            if {![dict exists $r $k] || ![string is double -strict [dict get $r $k]]} {
+                puts stderr "unmet.tcl: $vf: $c worst has no number in column $k"; exit 1
+            }
+        }
+        set m [dict get $r ${fig}_ratio]
+        if {$m > $lim} {
+            puts [join [list "$c $fig ratio to hd ($what, $unit; reports/vs_hd.tsv)" \
+                "<= $lim (hd [dict get $r hd_cell]: [dict get $r hd_${fig}_$unit] $unit)" $m 17] \t]
+        }
     }
 }
 

@@ -55,6 +55,15 @@ set ::spec {
         order_16_s 2
         char_2core_s 600
     }
+    vs_hd {
+        input_slew 0.04
+        load 0.005
+        delay_ratio 1.05
+        energy_ratio 1.05
+    }
+    density {
+        total_sites_below 230
+    }
 }
 # Units: ns, pF, as the Liberty files (time_unit 1ns, capacitive_load_unit
 # 1 pf). What each value means and who uses it:
@@ -82,6 +91,16 @@ set ::spec {
 #                     missed: the 16-device ordering case exact within
 #                     order_16_s (bench/order_bench.tcl); both CI corners'
 #                     Liberty within char_2core_s on 2 cores (char/bench.sh)
+#   vs_hd             bench/vs_hd.tcl (make bench, reports/vs_hd.tsv): each static
+#                     cell of bench/vs_hd.tsv and its hd neighbour, both extracted
+#                     (C only) from GDS by the same Magic script, simulated by the
+#                     same deck at the first ci_corner with a ramp of input_slew
+#                     (20-80 %) into load; the promise (scripts/unmet.tcl, issue
+#                     17): the worst arc's delay within delay_ratio x hd's and the
+#                     energy summed over the arcs within energy_ratio x hd's
+#   density           reports/width.tsv (scripts/width.tcl): the 21 cells'
+#                     total width in sites stays below total_sites_below (the
+#                     library's total before issue 17), tests/test_unmet.sh
 
 # spec KEY ?KEY ...? -- one value, e.g. `spec sdc clock_period`.
 proc spec {args} {

@@ -13,6 +13,8 @@
 #   tclsh tests/specused.tcl bench FILE        reports/order_bench.txt or char_bench.txt: the
 #                                              target make bench judged by (spec bench)
 #   tclsh tests/specused.tcl citime LINE       scripts/ci_time.sh's verdict line: its limit
+#   tclsh tests/specused.tcl vshd FILE         reports/vs_hd.tsv's conditions line: corner,
+#                                              input slew and load (spec ci_corners, vs_hd)
 #
 # Prints "ok spec_NAME: used X, spec Y" or "FAIL spec_NAME: used X, spec Y (FILE)";
 # exit 1 on any FAIL.
@@ -81,6 +83,13 @@ switch -- $kind {
         } else {
             same bench_char_2core_s [grab {^target: two CI corners, whole set, under ([0-9.]+) s on 2 cores:} $t] [spec bench char_2core_s] $a
         }
+    }
+    vshd {
+        # the conditions bench/vs_hd.tcl simulated at (committed report)
+        set t [slurp $a]
+        same vs_hd_corner [grab {^# conditions: corner (\S+) } $t] [lindex [spec ci_corners] 0] $a
+        same vs_hd_input_slew [grab {^# conditions: .*, input slew ([0-9.]+) ns} $t] [spec vs_hd input_slew] $a
+        same vs_hd_load [grab {^# conditions: .*, load ([0-9.]+) pF$} $t] [spec vs_hd load] $a
     }
     citime {
         same ci_time_limit [grab {limit (\d+) s} $a] [spec ci time_limit_s] "scripts/ci_time.sh"

@@ -1,7 +1,7 @@
 #!/bin/bash
 # tests/test_attempts.sh -- layout attempts run ahead in tclsh children
 # (batik/build.tcl run_attempts) must give the layout of trying them one
-# after the other: xor2_1 (6 attempts, the 6th routes) is built with
+# after the other: xor2_1 (several attempts before one routes) is built with
 # BATIK_JOBS=1 and BATIK_JOBS=4, and the .mag (timestamp aside) and the
 # attempt log must be the same.  The comparison must catch a planted fault:
 # the parallel .mag with one rect moved by one unit.

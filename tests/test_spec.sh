@@ -10,6 +10,7 @@
 #  - the corners and logic level of the functional proof (test_func);
 #  - the retention tolerance and margin level of the DML bench (test_dml);
 #  - the targets of make bench as its committed reports state them;
+#  - the corner, input slew and load of the committed reports/vs_hd.tsv;
 #  - the CI time limit scripts/ci_time.sh judges by (at the limit passes,
 #    one second over fails);
 #  - the routed block (test_block): clock, IO delays, input transition,
@@ -67,6 +68,12 @@ for b in order char; do
     f=reports/${b}_bench.txt
     need $f bench_$b && { run bench $f; sed 's/^\(target: .* under \)[0-9.]*\( s\)/\1999\2/' $f >$T/${b}_bench.txt; planted bench_$b run bench $T/${b}_bench.txt; }
 done
+
+# --- the conditions bench/vs_hd.tcl simulated at (the committed reports/vs_hd.tsv)
+f=reports/vs_hd.tsv
+need $f vs_hd && { run vshd $f
+    sed 's/^\(# conditions: .*, load \)[0-9.]*\( pF\)$/\10.01\2/' $f >$T/vs_hd_load.tsv; planted vs_hd_load run vshd $T/vs_hd_load.tsv
+    sed 's/^\(# conditions: .*, input slew \)[0-9.]*\( ns\)/\10.1\2/' $f >$T/vs_hd_slew.tsv; planted vs_hd_slew run vshd $T/vs_hd_slew.tsv; }
 
 # --- the CI time limit
 lim=$(tclsh spec/get.tcl ci time_limit_s)

@@ -16,7 +16,7 @@ set f [file join $dir good_inv.spice]
 check good_inv [list batik::spice::read $f] [dict create name batik__inv_1 cell inv_1 \
     file [file normalize $f] ports {A VGND VNB VPB VPWR Y} devices [list \
     [dev M1 p $P Y A VPWR VPB 1 1 1 3] \
-    [dev M2 n $N Y A VGND VNB 0.65 1 1 4]]]
+    [dev M2 n $N Y A VGND VNB 0.65 1 1 4]] allow_met1 0]
 
 set f [file join $dir good_cont.spice]
 check good_cont [list batik::spice::read $f] [dict create name batik__nand2_1 cell nand2_1 \
@@ -24,7 +24,7 @@ check good_cont [list batik::spice::read $f] [dict create name batik__nand2_1 ce
     [dev XM1 p $P Y A VPWR VPB 1 1 1 7] \
     [dev xm2 p $P Y B VPWR VPB 1 1 1 12] \
     [dev XM3 n $N Y A NET1 VNB 0.65 1 1 13] \
-    [dev XM4 n $N NET1 B VGND VNB 0.65 1 1 16]]]
+    [dev XM4 n $N NET1 B VGND VNB 0.65 1 1 16]] allow_met1 0]
 
 set f [file join $dir good_nfm.spice]
 check good_nfm [list batik::spice::read $f] [dict create name xortg cell xortg \
@@ -34,7 +34,7 @@ check good_nfm [list batik::spice::read $f] [dict create name xortg cell xortg \
     [dev mp2 p $P BB b vpwr vpb 0.42 1 3 6] \
     [dev mn2 n $N BB b vgnd vnb 0.36 1 1 7] \
     [dev mp3 p $P x BB AB vpb 0.42 1 1 8] \
-    [dev mn3 n $N x b AB vnb 0.36 1 1 9]]]
+    [dev mn3 n $N x b AB vnb 0.36 1 1 9]] allow_met1 0]
 
 check good_errorcode {
     catch {batik::spice::read [file join $dir bad_model.spice]} msg opts

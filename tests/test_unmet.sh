@@ -14,6 +14,11 @@
 # row of issue 16 that the committed list lacks (or lists with another
 # measured value, when the target is missed now); a bench report without its
 # target line must stop scripts/unmet.tcl.
+# The cells of bench/vs_hd.tsv take delay and energy from the committed
+# reports/vs_hd.tsv (bench/vs_hd.tcl): planted, a met ratio raised over the
+# spec's limit must give a row of issue 17 that the committed list lacks; a
+# missing report, or one without a cell's "worst" row, must stop
+# scripts/unmet.tcl.
 cd "$(dirname "$0")/.." || exit 2
 T=build/tests/unmet; rm -rf $T; mkdir -p $T
 tclsh scripts/report.tcl > $T/cells.tsv 2>$T/report.err || { echo "FAIL unmet: scripts/report.tcl: $(tail -1 $T/report.err)"; exit 0; }
@@ -59,3 +64,51 @@ for b in order char; do
         echo "FAIL planted_unmet_${b}_no_target: a report without its target line was read as met"
     else echo "ok planted_unmet_${b}_no_target: $(head -1 $T/${b}_none.err)"; fi
 done
+# planted vs_hd reports
+V=reports/vs_hd.tsv
+if [ ! -f $V ]; then echo "FAIL unmet_vs_hd: no $V (make bench)"; exit 0; fi
+lim=$(tclsh spec/get.tcl vs_hd delay_ratio)
+# the first cell whose worst delay ratio is met now, raised to limit + 0.1
+c=$(awk -F'\t' -v l="$lim" '!/^#/ && $3 == "worst" && $6 <= l {print $1; exit}' $V)
+if [ -z "$c" ]; then echo "ok planted_unmet_vs_hd_over: no cell of $V meets the delay limit $lim to raise (nothing to plant)"
+else
+    m=$(awk -v l="$lim" 'BEGIN {printf "%.3f", l + 0.1}')
+    awk -F'\t' -v c="$c" -v m="$m" 'BEGIN{OFS="\t"} !/^#/ && $1 == c && $3 == "worst" {$6 = m} {print}' $V > $T/vshd_over.tsv
+    if ! tclsh scripts/unmet.tcl $T/cells.tsv -vshd $T/vshd_over.tsv > $T/vshd_over.out 2>$T/vshd_over.err; then
+        echo "FAIL planted_unmet_vs_hd_over: scripts/unmet.tcl: $(head -1 $T/vshd_over.err)"
+    elif ! awk -F'\t' -v f="$c delay ratio to hd" -v m="$m" 'index($1, f) == 1 && $3 == m && $4 == 17 {x = 1} END {exit !x}' $T/vshd_over.out; then
+        echo "FAIL planted_unmet_vs_hd_over: $c's delay ratio $m (limit $lim) gave no row of issue 17"
+    elif out=$(tclsh tests/unmetcmp.tcl reports/unmet.tsv $T/vshd_over.out) || ! echo "$out" | grep -q "^NOT LISTED: $c delay ratio"; then
+        echo "FAIL planted_unmet_vs_hd_over: the committed list is not found lacking the row"
+    else echo "ok planted_unmet_vs_hd_over: $(echo "$out" | grep -m1 "^NOT LISTED: $c delay ratio")"; fi
+fi
+if tclsh scripts/unmet.tcl $T/cells.tsv -vshd $T/no_such_vs_hd.tsv > /dev/null 2>$T/vshd_none.err; then
+    echo "FAIL planted_unmet_vs_hd_missing: no reports/vs_hd.tsv was read as met"
+else echo "ok planted_unmet_vs_hd_missing: $(head -1 $T/vshd_none.err)"; fi
+c=$(tail -n +2 bench/vs_hd.tsv | awk -F'\t' '!/^#/ && $1 != "cell" && NF {print $1}' | tail -1)
+awk -F'\t' -v c="$c" '!($1 == c && $3 == "worst")' $V > $T/vshd_less.tsv
+if tclsh scripts/unmet.tcl $T/cells.tsv -vshd $T/vshd_less.tsv > /dev/null 2>$T/vshd_less.err; then
+    echo "FAIL planted_unmet_vs_hd_cell_missing: $V without $c's worst row was read as met"
+else echo "ok planted_unmet_vs_hd_cell_missing: $(head -1 $T/vshd_less.err)"; fi
+# reports/width.tsv (scripts/width.tcl) is what the build measures now,
+# exactly; its total stays below spec density total_sites_below. Planted: a
+# copy with one cell a site wider, and one whose total reaches the limit,
+# must each fail; a route.txt without its width lines must stop width.tcl.
+W=reports/width.tsv
+if [ ! -f $W ]; then echo "FAIL width_report: no $W (make report)"
+elif ! tclsh scripts/width.tcl > $T/width.tsv 2>$T/width.err; then echo "FAIL width_report: scripts/width.tcl: $(head -1 $T/width.err)"
+else
+    cmp -s $W $T/width.tsv && echo "ok width_report_current: $(($(wc -l < $W) - 2)) cells" \
+        || echo "FAIL width_report_current: $(diff $W $T/width.tsv | head -2 | tr '\n' ';') (make report, then commit reports/)"
+    awk -F'\t' 'BEGIN{OFS="\t"} NR == 2 {$12 = $12 + 1} {print}' $W > $T/width_wider.tsv
+    cmp -s $T/width_wider.tsv $T/width.tsv && echo "FAIL planted_width_wider: not caught" || echo "ok planted_width_wider: a cell one site wider differs"
+    lim=$(tclsh spec/get.tcl density total_sites_below)
+    total() { awk -F'\t' '$1 == "total" {print $12}' "$1"; }
+    t=$(total $W)
+    [ -n "$t" ] && [ "$t" -lt "$lim" ] && echo "ok width_total: $t sites < $lim" || echo "FAIL width_total: ${t:-none} sites, limit below $lim"
+    awk -F'\t' -v l="$lim" 'BEGIN{OFS="\t"} $1 == "total" {$12 = l} {print}' $W > $T/width_total.tsv
+    t=$(total $T/width_total.tsv); [ "$t" -lt "$lim" ] && echo "FAIL planted_width_total: $t read as below $lim" || echo "ok planted_width_total: $t is not below $lim"
+    mkdir -p $T/cells/inv_1; grep -v '^width ' build/cells/inv_1/batik__inv_1.route.txt > $T/cells/inv_1/batik__inv_1.route.txt
+    if tclsh scripts/width.tcl $T/cells > /dev/null 2>$T/width_none.err; then echo "FAIL planted_width_no_lines: read as measured"
+    else echo "ok planted_width_no_lines: $(grep -m1 inv_1 $T/width_none.err)"; fi
+fi

@@ -51,7 +51,11 @@ tests judged by) and compares; a planted copy with one value changed must fail.
     make block-hd    # the same logic in hd cells only -> reports/block_hd.md
     make corners     # Liberty at every hd corner -> build/corners/, reports/corners_all.txt
     make bench       # ordering time per cell, 16/24-device cases -> reports/order_bench.txt; char wall time all vs 2 cores -> reports/char_bench.txt;
-                     # cell build time, all vs 2 cores, per cell -> reports/build_bench.txt
+                     # cell build time, all vs 2 cores, per cell -> reports/build_bench.txt;
+                     # then make vs-hd
+    make vs-hd       # static cells (bench/vs_hd.tsv) beside their hd neighbours, both extracted
+                     # (C only) from GDS by one Magic script and simulated by one ngspice deck:
+                     # every arc's delay and supply energy, tt, spec vs_hd slew/load -> reports/vs_hd.tsv
     make chain       # 20-gate DML NAND-NOR chain vs hd: ORFS, Magic R+C, ngspice VDD sweep -> reports/chain.md
     make decoder     # 3-to-8 decoders (hd, batik static, DML B-A/A-B) the same way -> reports/decoder.md
     make ci-report   # reports/ci.md from build/ci.log of `bash .ci/run` (CI2=log of a 2-core run)
@@ -71,7 +75,11 @@ hungrier than its hd neighbour) are one list, `reports/unmet.tsv` (written by
 `make report`, held to the build by tests/test_unmet.sh, printed by tests/run
 just before its closing line); no release is cut while it holds a row. The
 targets of `make bench` (ordering time, characterisation wall time) join that
-list when missed. Nothing else is skipped: tests/run fails a test that prints
+list when missed. For the static cells of bench/vs_hd.tsv the delay and energy
+rows come from reports/vs_hd.tsv (`make bench`): the cell and its hd
+neighbour extracted and simulated the same way, the worst arc's delay and the
+energy summed over the arcs as ratios to hd, against spec/batik.tcl's `vs_hd`
+limits. Nothing else is skipped: tests/run fails a test that prints
 `skip`, and `make test` fails if a test changes a tracked file or the run
 exceeds the spec's CI time limit. Limits are counts, never seconds (the
 brute-force oracle by search nodes, the one-session bench by table points);
@@ -83,13 +91,35 @@ devices, three 2-input stages in a chain) is the largest; its order is a
 beam search (above 24 devices) replaced by the exact order of each stage
 concatenated, which has no more breaks and a third of the net span.
 
-Several XOR and DML cells need met1 for in-cell routing (column `met1_nets`
-of reports/cells.tsv); their pins are on li1 and met1. The router keeps met1
+The static cells route on li1 alone: met1 inside a cell is a build error
+naming the cell and net unless its schematic asks for it with the comment
+line `* batik: allow-met1` (or `bin/batik build ... --allow-met1`);
+tests/test_lionly.sh reads the seven static cells' GDS for any met1 or mcon
+off the rails. To reach hd's density batik draws the kit's standard-cell
+transistor types (`scnfet`, `scpfethvt`, what Magic makes of a gate inside
+areaid.sc when it reads hd's GDS), so Magic holds the diffusion contacts to
+the standard-cell licon.11 spacing (0.05 um) as it holds hd's; the router
+places each polycont and diffusion licon itself with its li pad either way,
+spacings are checked with the Euclidean metric Magic uses (the kit's magicrc
+sets `drc euclidean on`), and among the orders with as few breaks the build
+tries the narrowest placement first. reports/width.tsv (`make report`) says
+for each cell what its order implies, what the pad chain and the routing
+added, and why it is wider than hd where it is.
+
+Several XOR and DML cells are allowed met1 for in-cell routing (column
+`met1_nets` of reports/cells.tsv); their pins are on li1 and met1. The router keeps met1
 off each pin's landing via and accepts a layout only if some via site on the
 pin's li1 has the L1M1 pad and one 0.49 um met1 exit clear of other nets
 (what OpenROAD's pin access asks, measured with flow/pin_access.tcl). The
 LEF lists every in-cell mcon cut as OBS, so that the block router never
 drops a via partly over one.
+
+A cell whose schematic has no `* batik: allow-met1` line is routed on li1
+alone. tests/test_lionly.sh holds the static cells inv_1, buf_1, gt1_1,
+xor2_1, xnor2_1, xor2_2, xnor2_2 to it: no such line, and in their GDS met1
+and mcon only inside the two rail bands (check/lionly.py). `bin/batik build
+... --sites N` builds only layouts N sites wide; one site fewer than xor2_1's
+routed width must fail, say so and write nothing.
 
 ## Layout of the repository
 

@@ -8,6 +8,7 @@ Set `RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc` first.
 | Magic DRC | `BATIK_CELLS="a/x.mag b/y.mag" BATIK_OUT=dir magic -dnull -noconsole -rcfile $RC check/drc_magic.tcl` | `DRC NAME N [rule xK; ...]`, `DRC abut_array N`, `DRC abut_array:NAME N`; writes `dir/checks.gds` (top `batik_checks`) and `dir/checks_map.tsv` |
 | KLayout | `check/drc_klayout.sh dir/checks.gds` | `KLAYOUT NAME N [rules]`, `KLAYOUT abut_array[:NAME] N`, `KLAYOUT UNMAPPED N`, `KLAYOUT TOTAL N`; exit code 0 = clean, 1 = violations, 2 = tool failure |
 | LVS | `check/lvs.sh x.mag[=sch.spice] ...` (schematic defaults to `cells/NAME.spice`) | `LVS NAME match` or `LVS NAME mismatch (why)`; exit code 0, 1 or 2 |
+| li1 only | `klayout -b -r check/lionly.py -rd gds=x.gds -rd cell=NAME -rd height=H -rd rail=W` (or `$PYTHON_EXE check/lionly.py x.gds NAME H W`; H, W: template `height`, `rail met1_width`) | `ok lionly NAME: ...` or `FAULT NAME: met1/mcon (x0,y0)-(x1,y1) outside the rails`, `FAULT NAME: rail ... not covered by met1`; exit code 0 or 1 |
 | faults | `BATIK_JOBS="{x.mag {spacing contact swap cut} {A B}}" BATIK_OUT=dir magic ... check/damage.tcl` | `DAMAGE KIND path what` |
 | all | `tests/run tests/test_checks.sh` | |
 
