@@ -33,7 +33,7 @@ module batik__buf_1 (
     assign X = pwrgood ? (A) : 1'bx;
 
     specify
-        (A +=> X) = (0.1699, 0.1717);
+        (A +=> X) = (0.1771, 0.1662);
     endspecify
 endmodule
 `endcelldefine
@@ -72,9 +72,9 @@ module batik__dmlnand2b_1 (
     assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.1652, 0.1572);
-        (B -=> Y) = (0.1722, 0.1567);
-        (CLK -=> Y) = (0.1666, 0.0889);
+        (A -=> Y) = (0.1643, 0.1552);
+        (B -=> Y) = (0.1711, 0.1543);
+        (CLK -=> Y) = (0.1652, 0.0878);
     endspecify
 endmodule
 `endcelldefine
@@ -113,9 +113,9 @@ module batik__dmlnand2b_2 (
     assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.1394, 0.2125);
-        (B -=> Y) = (0.1363, 0.2142);
-        (CLK -=> Y) = (0.1400, 0.1087);
+        (A -=> Y) = (0.1319, 0.1998);
+        (B -=> Y) = (0.1352, 0.1994);
+        (CLK -=> Y) = (0.1324, 0.1058);
     endspecify
 endmodule
 `endcelldefine
@@ -154,9 +154,9 @@ module batik__dmlnand2bh_1 (
     assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.2169, 0.1802);
-        (B -=> Y) = (0.2355, 0.1817);
-        (CLK -=> Y) = (0.2284, 0.0985);
+        (A -=> Y) = (0.2068, 0.1661);
+        (B -=> Y) = (0.2253, 0.1673);
+        (CLK -=> Y) = (0.2194, 0.0943);
     endspecify
 endmodule
 `endcelldefine
@@ -195,9 +195,9 @@ module batik__dmlnand2bh_2 (
     assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.1721, 0.2293);
-        (B -=> Y) = (0.1862, 0.2319);
-        (CLK -=> Y) = (0.1836, 0.1174);
+        (A -=> Y) = (0.1768, 0.2173);
+        (B -=> Y) = (0.1754, 0.2179);
+        (CLK -=> Y) = (0.1884, 0.1152);
     endspecify
 endmodule
 `endcelldefine
@@ -236,9 +236,9 @@ module batik__dmlnor2a_1 (
     assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.4144, 0.0805);
-        (B -=> Y) = (0.4003, 0.0779);
-        (CLK -=> Y) = (0.1741, 0.0788);
+        (A -=> Y) = (0.4258, 0.0831);
+        (B -=> Y) = (0.4116, 0.0804);
+        (CLK -=> Y) = (0.1819, 0.0815);
     endspecify
 endmodule
 `endcelldefine
@@ -277,9 +277,9 @@ module batik__dmlnor2a_2 (
     assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.5880, 0.0674);
-        (B -=> Y) = (0.5674, 0.0671);
-        (CLK -=> Y) = (0.2246, 0.0677);
+        (A -=> Y) = (0.5460, 0.0654);
+        (B -=> Y) = (0.5329, 0.0639);
+        (CLK -=> Y) = (0.2173, 0.0646);
     endspecify
 endmodule
 `endcelldefine
@@ -318,9 +318,9 @@ module batik__dmlnor2af_1 (
     assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.5196, 0.0931);
-        (B -=> Y) = (0.4983, 0.0888);
-        (CLK -=> Y) = (0.2062, 0.0983);
+        (A -=> Y) = (0.4644, 0.0868);
+        (B -=> Y) = (0.4513, 0.0824);
+        (CLK -=> Y) = (0.1950, 0.0936);
     endspecify
 endmodule
 `endcelldefine
@@ -359,9 +359,9 @@ module batik__dmlnor2af_2 (
     assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.7076, 0.0815);
-        (B -=> Y) = (0.6804, 0.0736);
-        (CLK -=> Y) = (0.2684, 0.0827);
+        (A -=> Y) = (0.7572, 0.0822);
+        (B -=> Y) = (0.7196, 0.0734);
+        (CLK -=> Y) = (0.2807, 0.0837);
     endspecify
 endmodule
 `endcelldefine
@@ -400,9 +400,9 @@ module batik__dmlxor2a_1 (
     assign X = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (A^B)) : 1'bx;
 
     specify
-        (A => X) = (0.6157, 0.2074);
-        (B => X) = (0.6032, 0.2157);
-        (CLK -=> X) = (0.2411, 0.2184);
+        (A => X) = (0.5674, 0.1973);
+        (B => X) = (0.5581, 0.2028);
+        (CLK -=> X) = (0.2267, 0.2051);
     endspecify
 endmodule
 `endcelldefine
@@ -441,9 +441,9 @@ module batik__dmlxor2b_1 (
     assign X = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (A^B)) : 1'bx;
 
     specify
-        (A => X) = (0.2929, 0.2547);
-        (B => X) = (0.2856, 0.2495);
-        (CLK -=> X) = (0.2651, 0.0979);
+        (A => X) = (0.2760, 0.2460);
+        (B => X) = (0.2672, 0.2420);
+        (CLK -=> X) = (0.2370, 0.0910);
     endspecify
 endmodule
 `endcelldefine
@@ -484,10 +484,10 @@ module batik__eq2_1 (
     assign X = pwrgood ? ((A0==B0)&(A1==B1)) : 1'bx;
 
     specify
-        (A0 => X) = (0.4268, 0.3248);
-        (A1 => X) = (0.3958, 0.3003);
-        (B0 => X) = (0.4098, 0.2836);
-        (B1 => X) = (0.3793, 0.2655);
+        (A0 => X) = (0.4096, 0.3133);
+        (A1 => X) = (0.3812, 0.2852);
+        (B0 => X) = (0.3941, 0.2740);
+        (B1 => X) = (0.3659, 0.2519);
     endspecify
 endmodule
 `endcelldefine
@@ -524,8 +524,8 @@ module batik__gt1_1 (
     assign X = pwrgood ? (A&!B) : 1'bx;
 
     specify
-        (A +=> X) = (0.2375, 0.1946);
-        (B -=> X) = (0.2006, 0.0788);
+        (A +=> X) = (0.2382, 0.1956);
+        (B -=> X) = (0.2014, 0.0793);
     endspecify
 endmodule
 `endcelldefine
@@ -560,7 +560,7 @@ module batik__inv_1 (
     assign Y = pwrgood ? (!A) : 1'bx;
 
     specify
-        (A -=> Y) = (0.1634, 0.0899);
+        (A -=> Y) = (0.1643, 0.0911);
     endspecify
 endmodule
 `endcelldefine
@@ -597,8 +597,8 @@ module batik__xnor2_1 (
     assign Y = pwrgood ? (!(A^B)) : 1'bx;
 
     specify
-        (A => Y) = (0.2464, 0.1153);
-        (B => Y) = (0.2615, 0.1238);
+        (A => Y) = (0.2422, 0.1159);
+        (B => Y) = (0.2258, 0.1088);
     endspecify
 endmodule
 `endcelldefine
@@ -635,8 +635,8 @@ module batik__xnor2_2 (
     assign Y = pwrgood ? (!(A^B)) : 1'bx;
 
     specify
-        (A => Y) = (0.2271, 0.1108);
-        (B => Y) = (0.2476, 0.1214);
+        (A => Y) = (0.2081, 0.0998);
+        (B => Y) = (0.1879, 0.0917);
     endspecify
 endmodule
 `endcelldefine
@@ -675,9 +675,9 @@ module batik__xnor3_1 (
     assign X = pwrgood ? (!(A^B^C)) : 1'bx;
 
     specify
-        (A => X) = (0.5099, 0.4292);
-        (B => X) = (0.4947, 0.3908);
-        (C => X) = (0.3103, 0.1449);
+        (A => X) = (0.5034, 0.4201);
+        (B => X) = (0.4880, 0.3807);
+        (C => X) = (0.3036, 0.1404);
     endspecify
 endmodule
 `endcelldefine
@@ -714,8 +714,8 @@ module batik__xor2_1 (
     assign X = pwrgood ? (A^B) : 1'bx;
 
     specify
-        (A => X) = (0.2779, 0.2563);
-        (B => X) = (0.2559, 0.2426);
+        (A => X) = (0.2436, 0.2157);
+        (B => X) = (0.2449, 0.1984);
     endspecify
 endmodule
 `endcelldefine
@@ -752,8 +752,8 @@ module batik__xor2_2 (
     assign X = pwrgood ? (A^B) : 1'bx;
 
     specify
-        (A => X) = (0.2675, 0.2921);
-        (B => X) = (0.2328, 0.2780);
+        (A => X) = (0.1994, 0.2084);
+        (B => X) = (0.1961, 0.1896);
     endspecify
 endmodule
 `endcelldefine
@@ -792,9 +792,9 @@ module batik__xor3_1 (
     assign X = pwrgood ? (A^B^C) : 1'bx;
 
     specify
-        (A => X) = (0.3918, 0.4646);
-        (B => X) = (0.3971, 0.4809);
-        (C => X) = (0.2163, 0.2675);
+        (A => X) = (0.3790, 0.4493);
+        (B => X) = (0.3844, 0.4654);
+        (C => X) = (0.2126, 0.2619);
     endspecify
 endmodule
 `endcelldefine
@@ -835,10 +835,10 @@ module batik__xor4_1 (
     assign X = pwrgood ? (A^B^C^D) : 1'bx;
 
     specify
-        (A => X) = (0.6478, 0.6899);
-        (B => X) = (0.6614, 0.6962);
-        (C => X) = (0.4776, 0.4884);
-        (D => X) = (0.2302, 0.2353);
+        (A => X) = (0.6389, 0.6647);
+        (B => X) = (0.6521, 0.6751);
+        (C => X) = (0.4536, 0.4809);
+        (D => X) = (0.2227, 0.2481);
     endspecify
 endmodule
 `endcelldefine
