@@ -524,8 +524,8 @@ module batik__gt1_1 (
     assign X = pwrgood ? (A&!B) : 1'bx;
 
     specify
-        (A +=> X) = (0.2382, 0.1956);
-        (B -=> X) = (0.2014, 0.0793);
+        (A +=> X) = (0.2212, 0.1927);
+        (B -=> X) = (0.2174, 0.0843);
     endspecify
 endmodule
 `endcelldefine
