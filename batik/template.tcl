@@ -35,7 +35,10 @@
 # fallback (those that routed had a few dozen at most by then); repair:
 # orders of the nets left in conflict tried with the rest fixed;
 # li_try_max_devices: the largest cell allowed met1 that is still tried on
-# li1 alone first.  order alt_*: candidate orders among those with as few
+# li1 alone first.  attempts {MET1 SPREAD EXTRA}: the met1 ones have no
+# pure extra-site entry (room only at the ends never routed a met1 cell:
+# every met1 winner spread its gates; each failed try cost a large cell
+# a minute or more).  order alt_*: candidate orders among those with as few
 # breaks (at most alternatives in all -- alternatives_m1 for a cell allowed
 # met1 and larger than li_try_max_devices --, alt_per_width of one width,
 # for cells of up to alt_max_devices devices; alt_nodes bounds the
@@ -161,7 +164,7 @@ namespace eval batik {
             cost_dc    60
             cost_dc_inset 2
             cost_mcon  400
-            attempts   {{0 0 0} {0 0 1} {0 0 2} {0 0.1 0} {0 0.2 0} {0 0.1 1} {0 0.3 0} {0 0.2 1} {0 0.3 1} {1 0 0} {1 0.05 0} {1 0 1} {1 0 2} {1 0.1 0} {1 0.2 0} {1 0.1 1} {1 0.2 1} {1 0.3 1} {1 0.2 2} {1 0.05 1} {1 0.15 1} {1 0.3 2} {1 0.1 3}}
+            attempts   {{0 0 0} {0 0 1} {0 0 2} {0 0.1 0} {0 0.2 0} {0 0.1 1} {0 0.3 0} {0 0.2 1} {0 0.3 1} {1 0 0} {1 0.05 0} {1 0.1 0} {1 0.2 0} {1 0.1 1} {1 0.2 1} {1 0.3 1} {1 0.2 2} {1 0.05 1} {1 0.15 1} {1 0.3 2} {1 0.1 3}}
             iterations 25
             stall      {15 6}
             stall_cols 12
