@@ -48,9 +48,11 @@ proc batik::spice::lines {text} {
 }
 
 # tokens TEXT -> list of tokens. Whitespace separates tokens; '=' is a token
-# of its own; '...', "..." and {...} are kept whole (quotes included); '$' or
-# ';' at the start of a token begins an inline comment. Returns
-# {ok TOKENS} or {err MESSAGE}.
+# of its own; '...', "..." and {...} are kept whole (quotes included).
+# End-of-line comments as ngspice 45 reads them (measured with its `listing`):
+# ';' and '//' anywhere outside quotes, '$' and '--' at the start of a token
+# (after white space); 'W=0.36$x' is no comment to ngspice, nor here.
+# Returns {ok TOKENS} or {err MESSAGE}.
 proc batik::spice::tokens {text} {
     set toks {}
     set cur ""
@@ -71,7 +73,9 @@ proc batik::spice::tokens {text} {
         } elseif {$c eq "="} {
             if {$cur ne ""} { lappend toks $cur; set cur "" }
             lappend toks =
-        } elseif {($c eq "\$" || $c eq ";") && $cur eq ""} {
+        } elseif {$c eq ";" || [string range $text $i [expr {$i + 1}]] eq "//"} {
+            break
+        } elseif {$cur eq "" && ($c eq "\$" || [string range $text $i [expr {$i + 1}]] eq "--")} {
             break
         } else {
             append cur $c
@@ -131,8 +135,13 @@ proc batik::spice::read {file} {
     set lmin   [batik::t device l]
     set power  [batik::t power_pins]
     set models {}
+    set narrow {}
     foreach row {p n} {
         dict set models [string tolower [batik::t rows $row model]] $row
+        # the kit's name of a finger narrower than narrow_below (what Magic
+        # extracts and hd's netlists say) is accepted for such a finger
+        dict set models [string tolower [batik::t rows $row narrow_model]] $row
+        dict set narrow [string tolower [batik::t rows $row narrow_model]] [batik::t rows $row narrow_below]
     }
     variable ignored
 
@@ -290,6 +299,9 @@ proc batik::spice::read {file} {
         }
         if {$w / $nf < $wmin - 1e-6} {
             fail $file $line "$first: W=[fmt $w] with nf=$nf gives [fmt [expr {$w / $nf}]] per finger, below the minimum $wmin"
+        }
+        if {[dict exists $narrow $mkey] && $w / $nf >= [dict get $narrow $mkey] - 1e-6} {
+            fail $file $line "$first: $model is the kit's name for a finger narrower than [dict get $narrow $mkey] um; W=[fmt $w] nf=$nf is [batik::t rows $type model]"
         }
 
         dict set seen [string toupper $first] $line

@@ -14,6 +14,12 @@
 # a min-width met1 stub from that via, reaching this far from its centre in one
 # direction, clear of other met1 (measured with flow/pin_access.tcl on
 # hand-edited LEFs: a track pitch + the pad half + one grid).
+# rows narrow_below/narrow_model: the kit's Magic tech (sky130A.tech, its
+# `device msubcircuit` lines for scnfet/scpfethvt) extracts a standard-cell
+# finger narrower than 0.42 um under the special_ name, as hd's own netlists
+# call such devices; the kit's combined ngspice library models nfet_01v8 only
+# from 0.42 um and special_nfet_01v8 from 0.36 to 0.42 um.  A schematic may
+# say either name; the LVS reference and every simulation use the kit's.
 # rows magic: the kit's standard-cell transistor types (Magic's names for a
 # gate inside areaid.sc); with them rules licon_gate_sp is licon.11's 0.05
 # for standard-cell gates and layout diff_end 0.26 (= 0.05 + licon + 0.04),
@@ -71,8 +77,10 @@ namespace eval batik {
             areaid_sc_gds {81 4}
         } \
         rows {
-            n { y0 0.235  hmax 0.65  model sky130_fd_pr__nfet_01v8     magic scnfet  diff ndiff  diffc ndiffc wmin 0.36 }
-            p { y1 2.485  hmax 1.00  model sky130_fd_pr__pfet_01v8_hvt magic scpfethvt diff pdiff  diffc pdiffc wmin 0.42 }
+            n { y0 0.235  hmax 0.65  model sky130_fd_pr__nfet_01v8     magic scnfet  diff ndiff  diffc ndiffc wmin 0.36
+                narrow_below 0.42 narrow_model sky130_fd_pr__special_nfet_01v8 }
+            p { y1 2.485  hmax 1.00  model sky130_fd_pr__pfet_01v8_hvt magic scpfethvt diff pdiff  diffc pdiffc wmin 0.42
+                narrow_below 0.42 narrow_model sky130_fd_pr__special_pfet_01v8_hvt }
         } \
         device {
             l        0.15

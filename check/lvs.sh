@@ -2,8 +2,9 @@
 # check/lvs.sh -- LVS of cells: one Magic process extracts all (check/lvs.tcl),
 # then netgen per cell in parallel, judged by check/lvs_judge.tcl.
 #   check/lvs.sh LAYOUT.mag[=SCHEMATIC.spice] ...
-# The schematic defaults to cells/NAME.spice (NAME = the .mag name); its first
-# .subckt (batik__NAME preferred) is the reference.  Work dir: $BATIK_OUT
+# The schematic defaults to cells/NAME.spice (NAME = the .mag name); the
+# reference is its first .subckt (batik__NAME preferred) in the kit's device
+# form, written by check/kitform.tcl into the work dir as NAME.ref.spice.  Work dir: $BATIK_OUT
 # (default build/checks/lvs).  Prints "LVS NAME match|mismatch (why)" per cell
 # and "LVS TIME extract Xs netgen Ys".  Exit 0 all match, 1 any mismatch, 2 tool failure.
 here=$(cd "$(dirname "$0")" && pwd); root=$(dirname "$here")
@@ -22,16 +23,22 @@ if [ "$1" = "--one" ]; then      # --one NAME SCH SUBCKT OUT   (one netgen run)
 fi
 
 out=$(mkdir -p "${BATIK_OUT:-$root/build/checks/lvs}" && cd "${BATIK_OUT:-$root/build/checks/lvs}" && pwd)
-mags=(); jobs=()
+mags=(); jobs=(); rc0=0
 for a in "$@"; do
     mag=${a%%=*}; sch=${a#*=}; [ "$sch" = "$a" ] && sch=""
     mag=$(readlink -f "$mag"); n=$(basename "$mag" .mag)
     [ -n "$sch" ] || sch=$root/cells/${n#batik__}.spice
     sch=$(readlink -f "$sch")
-    if [ ! -f "$sch" ]; then echo "LVS $n mismatch (no schematic $sch)"; continue; fi
-    sub=$(awk 'tolower($1)==".subckt"{print $2}' "$sch" | grep -x "batik__${n#batik__}" | head -1)
-    [ -n "$sub" ] || sub=$(awk 'tolower($1)==".subckt"{print $2; exit}' "$sch")
-    mags+=("$mag"); jobs+=("$n $sch $sub")
+    if [ ! -f "$sch" ]; then echo "LVS $n mismatch (no schematic $sch)"; rc0=1; continue; fi
+    # the reference: the schematic as written, in the kit's device form
+    # (check/kitform.tcl: X cards, narrow nFETs by the kit's name, microns)
+    ref=$out/$n.ref.spice
+    if ! err=$(tclsh "$here/kitform.tcl" "$sch" "$ref" 2>&1); then
+        echo "LVS $n mismatch (schematic not read: $err)"; rc0=1; continue
+    fi
+    sub=$(awk 'tolower($1)==".subckt"{print $2}' "$ref" | grep -x "batik__${n#batik__}" | head -1)
+    [ -n "$sub" ] || sub=$(awk 'tolower($1)==".subckt"{print $2; exit}' "$ref")
+    mags+=("$mag"); jobs+=("$n $ref $sub")
 done
 [ ${#mags[@]} -gt 0 ] || { echo "LVS nothing to check"; exit 2; }
 
@@ -45,7 +52,7 @@ grep '^EXTRACT .* fail' "$out/extract.log"
 
 printf '%s\n' "${jobs[@]}" | xargs -P "$(nproc)" -L 1 bash -c '"$0" --one "$1" "$2" "$3" "'"$out"'"' "$here/lvs.sh"
 t2=$(date +%s.%N)
-rc=0
+rc=$rc0
 for j in "${jobs[@]}"; do
     n=${j%% *}
     if [ -s "$out/$n.verdict" ]; then cat "$out/$n.verdict"; else echo "LVS $n mismatch (no verdict)"; fi
