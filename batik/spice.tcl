@@ -283,6 +283,11 @@ proc batik::spice::read {file} {
         }
         set nf 1; set m 1
         if {[dict exists $params nf]} { set nf [count $file $line "$first nf" [dict get $params nf]] }
+        # ngspice's MOSFET (an M card) knows m but not mult (the kit's
+        # subcircuits, X cards, take both)
+        if {$letter eq "M" && [dict exists $params mult]} {
+            fail $file $line "$first: mult= is no parameter of ngspice's MOSFET (an M card takes m=)"
+        }
         set mset {}
         foreach k {m mult} {
             if {[dict exists $params $k]} {

@@ -120,6 +120,7 @@ proc kitform::convert {text file} {
             } else { lappend pos [lindex $toks $i] }
         }
         if {[llength $pos] != 5} { fail $file $line "$first: expected d g s b MODEL, got '[join $pos]'" }
+        if {$k eq "M" && [dict exists $par mult]} { fail $file $line "$first: mult= is no parameter of ngspice's MOSFET (an M card takes m=)" }
         set model [lindex $pos 4]
         if {![dict exists $models [string tolower $model]]} {
             fail $file $line "$first: model '$model' is not one of batik's ([join [dict keys $models] {, }])"

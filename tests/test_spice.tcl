@@ -68,7 +68,8 @@ foreach {name line cause} {
     bad_few_nodes      4 {M2: too few nodes*}
     bad_number         4 {M2 W: bad number '0.6x5'*}
     bad_expr           4 {M2 W: expression '{2*0.42}' not supported*}
-    bad_mult_both      4 {M2: m=2 and mult=3 disagree*}
+    bad_mult_both      4 {XM2: m=2 and mult=3 disagree*}
+    bad_mult_mcard     4 {M2: mult= is no parameter of ngspice's MOSFET*}
     bad_nf             4 {M2 nf: bad number '0'*}
     bad_missing_w      4 {M2: missing W=}
     bad_second_subckt  6 {second .subckt*}
