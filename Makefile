@@ -31,6 +31,7 @@ endif
 # a failed stage leaves no half-written output behind
 .DELETE_ON_ERROR:
 
+.PHONY: generality generality-cells narrow
 .PHONY: all setup cells views lef pex liberty verilog gds lib libcheck report datasheet dml \
         block block-hd corners corners-report func test bench vs-hd chain decoder clean ci-report
 all: setup
@@ -60,6 +61,24 @@ $(foreach c,$(CELLS),$(eval $(call CELL_RULE,$(c))))
 # a cell's GDS comes with its .mag (bin/batik build writes both)
 $(GDSS): %.gds: %.mag
 	@test -f $@ || { echo "no $@ (bin/batik build wrote none)"; exit 1; }
+
+# --- generality cases (tests/cases/generality/): schematics of functions the
+# library does not hold, built as a new user would build them. A failed build
+# is recorded (NAME.rc: exit status and seconds; NAME.log), not a failed make:
+# the case stays in, scripts/generality.sh gives it a verdict and
+# scripts/unmet.tcl a row of reports/unmet.tsv.
+GEN_CASES := $(sort $(basename $(notdir $(wildcard tests/cases/generality/*.spice))))
+GEN_RCS   := $(foreach c,$(GEN_CASES),$(BUILD)/generality/$(c).rc)
+generality-cells: $(GEN_RCS)
+$(BUILD)/generality/%.rc: tests/cases/generality/%.spice $(GEN_TCL) bin/batik
+	@mkdir -p $(BUILD)/generality
+	@echo "[build] generality $*"
+	@rm -rf $(BUILD)/generality/$*; t0=$$(date +%s); bin/batik build $< -o $(BUILD)/generality/$* >$(BUILD)/generality/$*.log 2>&1; \
+	  rc=$$?; echo "$$rc $$(( $$(date +%s) - t0 ))" >$@; echo "[built] generality $* exit $$rc"
+# their checks -> reports/generality.tsv (tests/test_generality.sh holds it to the build)
+generality: generality-cells
+	@bash scripts/generality.sh $(BUILD)/generality/check/generality.tsv
+	@cp $(BUILD)/generality/check/generality.tsv reports/generality.tsv && echo "[report] reports/generality.tsv"
 
 # --- views, each stage one Magic process over all cells (run them one after
 # the other: Magic locks the .mag files it opens)
@@ -144,6 +163,10 @@ corners: $(BUILD)/pex/ok $(BUILD)/lef/batik.lef
 corners-report:
 	@tclsh char/corners.tcl reports/corners.txt
 
+# dmlnand2b_1 on 0.36 um nFETs beside its 0.42 um version -> reports/narrow.md
+narrow: $(BUILD)/pex/ok
+	@bash char/narrow.sh reports/narrow.md
+
 func: $(BUILD)/pex/ok
 	@NETLIST_DIR=$(abspath $(BUILD)/netlists) tclsh char/func.tcl -faults tests/cases/func/faults.tsv
 
@@ -152,7 +175,7 @@ func: $(BUILD)/pex/ok
 # Each stage prints one line "stage NAME ok|FAIL Ns" (scripts/stage.sh), its
 # output in build/logs/NAME.log; tests/run prints one line per test file.
 test: setup
-	@scripts/stage.sh cells $(MAKE) -j$(NPROC) cells
+	@scripts/stage.sh cells $(MAKE) -j$(NPROC) cells generality-cells
 	@scripts/stage.sh lef $(MAKE) lef
 	@scripts/stage.sh pex $(MAKE) pex
 	@scripts/stage.sh char $(MAKE) verilog

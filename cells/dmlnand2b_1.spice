@@ -3,26 +3,32 @@
 * pre-discharges Y low; CLK low evaluates (Y rises through the PUN).
 * Topology: static NAND2 (parallel pFETs A,B; series nFETs A,B) plus a
 * clocked nFET (gate CLK) from Y to VGND in parallel with the pull-down.
-* DML sizing (paper 000, Table 1 and text; paper 001, DML structure): the
-* complementary network (the one not evaluating in dynamic mode) and the
-* precharge device are minimum width (0.42); the evaluating network is sized
-* for speed.
+* DML sizing ("Dual Mode Logic - High speed and energy efficient address
+* decoder", Table 1 and text; "Sub Threshold Dual Mode Logic for Ultra Low
+* Power Applications", section on DML structure): the complementary network
+* (the one not evaluating in dynamic mode) and the precharge device are
+* minimum width; the evaluating network is sized for speed.
 * Type-B evaluates through the pull-up. Unheaded: Table 1 keeps the PUN at
 * the CMOS width (1.10 = 1.10), so the pFETs take batik's drive-1 P 1.00.
 * Headed: Table 1 widens the PUN by 1.55/1.10 = 1.41 for the added series
 * header, so header and input pFETs take 1.00 * 1.41 = 1.40 (rounded to a
 * width that folds on the 0.01 grid). The series nFETs (complementary) and the
-* CLK nFET (pre-discharge) are 0.42.
+* CLK nFET (pre-discharge) are the nFET minimum the request allows, 0.36
+* (the pFET minimum is 0.42).
 * Drive 1: evaluating pFETs 1.00 um (drive 2 doubles them); the minimum-size
-* devices stay 0.42 at every drive, as the documents' method requires.
-* nFET W >= 0.42: the kit's combined ngspice library has no nfet_01v8 model
-* below 0.42 at L = 0.15, so 0.42 is the minimum width used for both types.
+* devices stay at the minimum at every drive, as the documents' method requires.
+* The 0.36 um nFETs are written nfet_01v8; the kit's Magic tech extracts a
+* standard-cell nFET narrower than 0.42 as special_nfet_01v8 and its combined
+* ngspice library models it under that name only, so LVS and simulation read
+* them in that form (check/kitform.tcl). The 0.42 um version of this cell is
+* kept as tests/cases/narrow/dmlnand2b_1_w042.spice for the comparison in
+* reports/narrow.md.
 * batik: allow-met1 -- met1 wires inside this cell are allowed (issues 21, 22
 * make it dense on li1 alone).
 .subckt batik__dmlnand2b_1 A B CLK Y VGND VNB VPB VPWR
 XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15
 XP1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.00 L=0.15
-XN0 Y A nn1 VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XN1 nn1 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XNC Y CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XN0 Y A nn1 VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
+XN1 nn1 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
+XNC Y CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
 .ends

@@ -2,8 +2,11 @@
 # char/func.tcl -- functional proof after extraction (issue 5 item 4).
 #
 #   tclsh char/func.tcl ?-cells "a b"? ?-jobs N? ?-faults FILE? ?-out DIR? ?-verilog FILE?
+#                       ?-table TSV -schematics DIR?
 #
-# For every cell of cells/hd_neighbours.tsv: ngspice on NETLIST_DIR/NAME.spice
+# For every cell of cells/hd_neighbours.tsv (or of -table, in its format,
+# schematics in -schematics DIR; its Verilog model then comes from that
+# table, generated into OUT/batik.v): ngspice on NETLIST_DIR/NAME.spice
 # (default build/netlists = extracted with R and C; a missing netlist is a
 # FAIL, never replaced by the schematic) applies an
 # exhaustive input sequence -- every data-input vector in binary order, then
@@ -246,19 +249,20 @@ proc run_verilog {out vfile duts table} {
 # ---- main ---------------------------------------------------------------------
 proc main {argv} {
     set t0 [clock milliseconds]
-    set table [read_cell_table]
-    set opts [dict create -cells "" -jobs [env_or JOBS [exec nproc]] -faults "" -out [file join $::ROOT build func] -verilog ""]
+    set opts [dict create -cells "" -jobs [env_or JOBS [exec nproc]] -faults "" -out [file join $::ROOT build func] -verilog "" \
+        -table "" -schematics [file join $::ROOT cells]]
     foreach {k v} $argv {
         if {![dict exists $opts $k]} { error "unknown option $k" }
         dict set opts $k $v
     }
+    set table [read_cell_table [dict get $opts -table]]
     set out [file normalize [dict get $opts -out]]
     file mkdir $out
     # netlists: NETLIST_DIR, default build/netlists (extracted with R and C).
     # There is no fallback: a cell whose extracted netlist is missing fails,
     # since its schematic would prove nothing about the layout.
     set ndir [expr {[info exists ::env(NETLIST_DIR)] && $::env(NETLIST_DIR) ne "" ? [file normalize $::env(NETLIST_DIR)] : [file join $::ROOT build netlists]}]
-    set cdir [file join $::ROOT cells]
+    set cdir [file normalize [dict get $opts -schematics]]
     set cells [dict get $opts -cells]
     if {$cells eq ""} { set cells [dict keys $table] }
     set duts {}
@@ -266,7 +270,7 @@ proc main {argv} {
     foreach c $cells {
         set f [file join $ndir $c.spice]
         if {![file exists [file join $cdir $c.spice]]} {
-            puts "FAIL func $c: no schematic cells/$c.spice"; incr missing; continue
+            puts "FAIL func $c: no schematic $cdir/$c.spice"; incr missing; continue
         }
         if {![file exists $f]} {
             puts "FAIL func $c: no extracted netlist $f (make pex)"; incr missing; continue
@@ -292,7 +296,8 @@ proc main {argv} {
     }
     # Verilog model
     set vfile [dict get $opts -verilog]
-    if {$vfile eq ""} {
+    # another table (tests/cases/generality/) is modelled from that table alone
+    if {$vfile eq "" && [dict get $opts -table] eq ""} {
         foreach f [list [file join $::ROOT lib batik.v] [file join $::ROOT build lib batik.v]] { if {[file exists $f]} { set vfile $f; break } }
     }
     if {$vfile eq ""} {
@@ -301,13 +306,15 @@ proc main {argv} {
         # table restricted to the cells that have a schematic (verilog.tcl reads
         # the port order of every row's cells/NAME.spice)
         set tt {}
-        foreach line [split [slurp [file join $::ROOT cells hd_neighbours.tsv]] \n] {
+        set tab [dict get $opts -table]
+        if {$tab eq ""} { set tab [file join $::ROOT cells hd_neighbours.tsv] }
+        foreach line [split [slurp $tab] \n] {
             set c [lindex [split $line \t] 0]
             if {$c eq "cell" || [string match "#*" $line] || [file exists [file join $cdir $c.spice]]} { lappend tt $line }
         }
         spit [file join $out cells.tsv] [join $tt \n]
-        set cmd [list tclsh [file join $::CHAR_DIR verilog.tcl] $vfile -table [file join $out cells.tsv]]
-        if {[file exists $lib]} { lappend cmd -lib $lib }
+        set cmd [list tclsh [file join $::CHAR_DIR verilog.tcl] $vfile -table [file join $out cells.tsv] -cells $cdir]
+        if {[file exists $lib] && [dict get $opts -table] eq ""} { lappend cmd -lib $lib }
         exec {*}$cmd
         puts "verilog: generated $vfile"
     }
@@ -343,7 +350,8 @@ proc main {argv} {
     }
     # compare
     set bad [expr {([info exists ::fault_bad] ? $::fault_bad : 0) + $missing}]
-    set resdir [file join $::ROOT build results]
+    # (the library's verdicts; another table's stay in OUT)
+    set resdir [expr {[dict get $opts -table] eq "" ? [file join $::ROOT build results] : [file join $out results]}]
     file mkdir $resdir
     foreach d $duts {
         lassign $d id cell

@@ -34,10 +34,11 @@
 # width rows stay as above. A missing -vshd report, or a cell of
 # bench/vs_hd.tsv missing from it, is an error.
 #       -vshd      default reports/vs_hd.tsv (bench/vs_hd.tcl)
+#       -generality default reports/generality.tsv (make generality)
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 set f [file join $ROOT reports cells.tsv]
 set bench [dict create -order [file join $ROOT reports order_bench.txt] -char [file join $ROOT reports char_bench.txt] \
-    -vshd [file join $ROOT reports vs_hd.tsv]]
+    -vshd [file join $ROOT reports vs_hd.tsv] -generality [file join $ROOT reports generality.tsv]]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     if {[dict exists $bench $a]} {
@@ -150,4 +151,27 @@ lassign [target_line [dict get $bench -char] \
     lim s said
 if {$s >= $lim || $said ne "met"} {
     puts [join [list "char wall time, two CI corners, whole set (s, 2 cores; reports/char_bench.txt)" "< $lim" $s 16] \t]
+}
+
+# ---- the generality cases (reports/generality.tsv, make generality): each
+# case that is not built, DRC clean, LVS matched and proven at tt and ss is a
+# row (measured: how many of those checks it fails), issue 30. A missing
+# report, or one without its verdict column, is an error.
+set gf [dict get $bench -generality]
+if {![file exists $gf]} { puts stderr "unmet.tcl: no $gf (make generality writes it)"; exit 1 }
+set fh [open $gf]; set grows [split [string trim [read $fh]] \n]; close $fh
+set gcols [split [lindex $grows 0] \t]
+if {[lsearch -exact $gcols verdict] < 0 || [lsearch -exact $gcols case] < 0} {
+    puts stderr "unmet.tcl: $gf has no case/verdict columns"; exit 1
+}
+foreach line [lrange $grows 1 end] {
+    set r {}
+    foreach k $gcols v [split $line \t] { dict set r $k $v }
+    set v [dict get $r verdict]
+    if {$v eq "pass"} continue
+    if {$v eq ""} { puts stderr "unmet.tcl: $gf: [dict get $r case] has no verdict"; exit 1 }
+    set parts [split $v \;]
+    set what [join [lsort -unique [lmap p $parts {lindex [split [string trim $p]] 0}]] ", "]
+    puts [join [list "generality case [dict get $r case] fails: $what (reports/generality.tsv)" \
+        "built, DRC clean, LVS match, func tt and ss" [llength $parts] 30] \t]
 }

@@ -46,6 +46,8 @@ tests judged by) and compares; a planted copy with one value changed must fail.
                      # reports/unmet.tsv, the one list of figures not yet met
     make datasheet   # reports/datasheet.md, pictures in build/pictures/
     make dml         # reports/dml.tsv: DML precharge margin, retention, dyn. delay/energy
+    make narrow      # dmlnand2b_1 on 0.36 um nFETs beside its 0.42 um version -> reports/narrow.md
+    make generality  # tests/cases/generality/: build, DRC, LVS, post-extraction proof -> reports/generality.tsv
     make block       # flow/run.sh: the OpenROAD block and its sign-off (DRC, LVS, STA gate at
                      # both corners on their own RC corner, spec check) -> reports/block.md
     make block-hd    # the same logic in hd cells only -> reports/block_hd.md
@@ -167,6 +169,47 @@ keep it from the resizer with `set_dont_touch` (flow/keep.tcl). Its CLK arcs
 assume that the data inputs move with CLK, as in a DML chain (char/README.md).
 For timing at the slow corner read `lib/batik__ss_100C_1v60.lib` with the hd
 `ss_100C_1v60` Liberty (flow/sta.tcl).
+
+## Narrow nFETs and M cards: how batik names, models and checks them
+
+A schematic may use nFETs from 0.36 um (the request's minimum; pFETs from
+0.42) and may write its devices as `X` cards or `M` cards, with `+`
+continuation lines and ngspice's end-of-line comments (`;` and `//`
+anywhere, `$` and `--` after white space, as ngspice 45's `listing` shows
+it reads them; `W=0.36$x` is no comment to ngspice, nor to batik).
+
+- **Naming.** The kit's Magic tech extracts a standard-cell nFET finger
+  narrower than 0.42 um as `sky130_fd_pr__special_nfet_01v8`, and hd's own
+  netlists call such devices so. A schematic may write a narrow nFET either
+  as `sky130_fd_pr__nfet_01v8` (as the request says) or by the kit's name;
+  the kit's name on a finger of 0.42 um or more is an input error, since
+  Magic would extract `nfet_01v8` there. Folding never makes a finger
+  narrower than 0.42 (template `device fin_wmin`), so only devices written
+  narrow are narrow. The threshold and the name are the template's
+  (`rows n narrow_below`, `narrow_model`).
+- **LVS.** netgen compares the layout with the schematic as written, in the
+  kit's device form: `check/kitform.tcl` (read independently of batik's own
+  reader) turns `M` cards into `X` cards, names each finger narrower than
+  0.42 um as the kit does, writes W and L in microns and `mult` as `m`, and
+  drops comments and lines outside the `.subckt`. The kit's netgen setup is
+  used unchanged.
+- **Models.** The kit's combined ngspice library models `nfet_01v8` only
+  from 0.42 um and `special_nfet_01v8` from 0.36 to 0.42 um. Every
+  simulation reads the extracted netlist (which names narrow devices as the
+  kit does) or the schematic in kit form, and checks each device's width
+  against the bins of the library it simulates with before it runs: a width
+  no bin covers is an error naming the device, never a silent substitution.
+- **Generality.** `tests/cases/generality/` holds schematics of functions
+  the library does not contain, written for that test (half with 0.36 um
+  nFETs, some in `M`-card form); `make test` builds each, and
+  tests/test_generality.sh gives it DRC, LVS and the post-extraction proof
+  at tt and ss; `make generality` writes reports/generality.tsv (width beside
+  the hd cell of the same function, met1 nets, verdicts). A case that fails
+  stays in: its row there, and a row of reports/unmet.tsv.
+- **A library cell on 0.36 um nFETs.** `dmlnand2b_1`'s complementary series
+  nFETs and its pre-discharge nFET are 0.36 um; its 0.42 um version is kept
+  as tests/cases/narrow/dmlnand2b_1_w042.spice and compared in
+  reports/narrow.md (`make narrow`).
 
 ## Tool substitutions
 

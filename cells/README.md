@@ -7,9 +7,9 @@ comment giving the function, the topology and the basis of its sizing.
 
 Device rules (checked by `tests/schem_deck.tcl lint`): pull-ups `sky130_fd_pr__pfet_01v8_hvt`
 (bulk VPB), pull-downs `sky130_fd_pr__nfet_01v8` (bulk VNB), L = 0.15, widths in µm on a
-0.01 grid, W >= 0.42 for both types. The template allows nFETs down to 0.36, but the kit's
-combined ngspice library (`libs.tech/combined/sky130.lib.spice`) has no nfet_01v8 model below
-0.42 at L = 0.15, so no schematic uses less than 0.42.
+0.01 grid, W >= 0.42 for pFETs and W >= 0.36 for nFETs (the template's `rows R wmin`). An nFET
+narrower than 0.42 is extracted and simulated as the kit's `sky130_fd_pr__special_nfet_01v8`
+(README, "Narrow nFETs and M cards"); `dmlnand2b_1` is the library cell that uses 0.36.
 
 The function, pins, static clock level and nearest sky130_fd_sc_hd cell of every cell are kept
 machine-readable in [`hd_neighbours.tsv`](hd_neighbours.tsv) (tab-separated, header row; widths in sites are read from the kit LEF by `make report`):
@@ -56,9 +56,11 @@ machine-readable in [`hd_neighbours.tsv`](hd_neighbours.tsv) (tab-separated, hea
 - Static cells use batik's drive-1 balance P 1.00 / N 0.65 on the output stage (2-stacks
   included); `_2` doubles the output stage. Inner stages that drive only a few gates are small
   (P 0.42–0.64 / N 0.42).
-- DML cells follow the documents' method (paper 000, Table 1 and text; paper 001, "DML
-  structure"): the complementary network (pull-down in Type-A, pull-up in Type-B) and the
-  precharge device are minimum width (0.42). The evaluating network takes the static drive-1
+- DML cells follow the documents' method ("Dual Mode Logic - High speed and energy efficient
+  address decoder", Table 1 and text; "Sub Threshold Dual Mode Logic for Ultra Low Power
+  Applications", section on DML structure): the complementary network (the one not evaluating:
+  pull-up in Type-A, pull-down in Type-B) and the precharge device are minimum width (0.42;
+  dmlnand2b_1's nFETs 0.36, the request's nFET minimum). The evaluating network takes the static drive-1
   width scaled by Table 1's DML/CMOS ratio: unheaded/unfooted 1.0 (NAND2 PUN 1.10/1.10, NOR2
   PDN 0.46/0.46), headed NAND2 PUN 1.55/1.10 = 1.41 (→ 1.40), footed NOR2 PDN 0.77/0.46 = 1.67
   (0.65 × 1.67 → 1.10); header/footer take the same width as the network they are in series with.
