@@ -10,7 +10,8 @@ proc read_cell_table {{file ""}} {
     foreach line [split [slurp $file] \n] {
         if {[string trim $line] eq ""} continue
         set f [split [string trimleft $line "# "] \t]
-        if {[lindex $f 0] eq "cell"} { set cols $f; continue }
+        # (tests/cases/generality/cases.tsv names its first column case)
+        if {[lindex $f 0] in {cell case}} { set cols [lreplace $f 0 0 cell]; continue }
         if {[string match "#*" $line]} continue
         set row {}
         foreach c $cols v $f { dict set row $c $v }

@@ -310,7 +310,7 @@ proc main {argv} {
         if {$tab eq ""} { set tab [file join $::ROOT cells hd_neighbours.tsv] }
         foreach line [split [slurp $tab] \n] {
             set c [lindex [split $line \t] 0]
-            if {$c eq "cell" || [string match "#*" $line] || [file exists [file join $cdir $c.spice]]} { lappend tt $line }
+            if {$c in {cell case} || [string match "#*" $line] || [file exists [file join $cdir $c.spice]]} { lappend tt $line }
         }
         spit [file join $out cells.tsv] [join $tt \n]
         set cmd [list tclsh [file join $::CHAR_DIR verilog.tcl] $vfile -table [file join $out cells.tsv] -cells $cdir]

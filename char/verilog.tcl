@@ -214,7 +214,8 @@ proc batik::vlog::table {file} {
     foreach line [split [batik::lib::slurp $file] \n] {
         if {[string trim $line] eq "" || [string match "#*" $line]} continue
         set f [split $line \t]
-        if {$cols eq ""} { set cols $f; continue }
+        # (tests/cases/generality/cases.tsv names its first column case)
+        if {$cols eq ""} { set cols [lreplace $f 0 0 [expr {[lindex $f 0] eq "case" ? "cell" : [lindex $f 0]}]]; continue }
         set d {}
         foreach c $cols v $f { dict set d $c $v }
         lappend rows $d

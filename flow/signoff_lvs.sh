@@ -47,7 +47,11 @@ spice="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 for c in $(grep -o '^ *batik__[A-Za-z0-9_]*' "$out/pwr.v" | sort -u); do
     f=$root/cells/${c#batik__}.spice
     [ -f "$f" ] || { echo "LVS ERROR no schematic $f"; exit 2; }
-    spice="$spice $f"
+    # in the kit's device form, as check/lvs.sh compares a cell (narrow nFETs
+    # by the kit's name; check/kitform.tcl)
+    mkdir -p "$out/ref"
+    tclsh "$root/check/kitform.tcl" "$f" "$out/ref/${c#batik__}.spice" || { echo "LVS ERROR schematic $f not read"; exit 2; }
+    spice="$spice $out/ref/${c#batik__}.spice"
 done
 (cd "$out" && BATIK_LAYOUT=$out/$top.spice BATIK_PWRV=$out/pwr.v BATIK_SPICE="$spice" \
     BATIK_TOP=$top BATIK_REPORT=$out/lvs.txt netgen -batch source "$here/lvs_netgen.tcl" \
