@@ -237,7 +237,7 @@ proc write_deck {dir name cells corners n table {points 0}} {
             set cell [unit_cell $u]
             set info [dict get $table $cell]
             if {![dict exists $have $cell]} {
-                append body [::charmodels::netlist_for_corner [slurp [file join $::NETLIST_DIR $cell.spice]] $p geoms] \n
+                append body [::charmodels::netlist_for_corner [slurp [file join $::NETLIST_DIR $cell.spice]] $p geoms [file join $::NETLIST_DIR $cell.spice]] \n
                 dict set have $cell 1
             }
             lassign [cell_benches $cell $info $c k [unit_arc $u]] net benches

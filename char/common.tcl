@@ -70,16 +70,10 @@ proc worker_dir {run name} {
     return $d
 }
 
-# Ensure build/models holds the corner-suffixed models; returns the dir.
+# Ensure build/models holds the corner-suffixed models (flavour: env MODELS,
+# default combined); returns the dir.
 proc ensure_models {procs} {
-    set dir [file join $::ROOT build models]
-    set need 0
-    foreach p $procs { if {![file exists [file join $dir ${p}_params.spice]]} { set need 1 } }
-    if {![file exists [file join $dir common.spice]] || $need
-        || [file mtime [file join $::CHAR_DIR models.tcl]] > [file mtime [file join $dir common.spice]]} {
-        ::charmodels::write $dir $procs [env_or MODELS combined]
-    }
-    return $dir
+    return [::charmodels::ensure [file join $::ROOT build models] $procs [env_or MODELS combined]]
 }
 
 # Run ngspice in batch on DECK in DIR; returns {seconds output}.

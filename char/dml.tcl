@@ -208,7 +208,7 @@ proc build_deck {units load iters hold} {
     set procs [lsort -unique [lmap {c s} $::DMLC {lindex $s 0}]]
     foreach p $procs {
         foreach {nm u} $units {
-            append net [::charmodels::netlist_for_corner [dict get $u text] $p geoms($p)] \n
+            append net [::charmodels::netlist_for_corner [dict get $u text] $p geoms($p) "netlist of [dict get $u name]"] \n
         }
     }
     set k 0

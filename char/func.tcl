@@ -153,7 +153,7 @@ proc write_worker {dir name duts table mdir} {
         foreach d $duts {
             lassign $d id cell file pins
             set info [dict get $table $cell]
-            append body [::charmodels::netlist_for_corner [slurp $file] $p geoms] \n
+            append body [::charmodels::netlist_for_corner [slurp $file] $p geoms $file] \n
             set ins [lmap x [dict get $info inputs] {expr {$x eq "CLK" ? [continue] : $x}}]
             set seq [sequence [llength $ins]]
             set T [expr {$::STEP*[llength $seq]}]

@@ -7,7 +7,7 @@ Cell list, functions, static CLK level and hd neighbour come from `cells/hd_neig
 
 | file | what |
 |---|---|
-| `models.tcl` | corner-suffixed copies of the kit models (`build/models/`), per-geometry model cards |
+| `models.tcl` | corner-suffixed copies of the kit models (`build/models/`), per-geometry model cards, `check_widths` |
 | `corners.tcl` | proof of the one-session corner switch → `reports/corners.txt` (`make corners-report`) |
 | `cells.tcl` | cell table, function evaluation, arc/sensitisation search, hd index tables and thresholds |
 | `char.tcl` | deck generator + parallel runner → `build/char/results/<corner>/<cell>.dict` |
@@ -36,6 +36,23 @@ test: `tests/run tests/test_char.sh`.
 * `reports/corners.txt`: inverter delays of the one-session method equal fresh loads of the
   kit library per corner (worst 0.0016 %); model load 0.01 s for both corners vs 2.8 s per
   corner for the kit library.
+* Narrow fingers: the kit's Magic tech extracts a standard-cell finger narrower than
+  0.42 um as `sky130_fd_pr__special_nfet_01v8` (`special_pfet_01v8_hvt` for the pFET),
+  and the combined library models those names (not `nfet_01v8`) there. `models.tcl`
+  provides them in both flavours as the flavour's kit library does: combined, the
+  libs.ref pm3 cards that `libs.tech/combined/corners/<c>.spice` includes (their
+  `_spectre` parameters suffixed per corner, the mismatch parameters once in
+  `common.spice`; appended after the two regular devices, whose text is unchanged);
+  binned, the wrapper of the regular device that libs.tech/ngspice's pm3 files define.
+  A card's own expressions in the instance's l, w, mult (the pm3 mismatch terms) take
+  the geometry's values. `tests/test_models.tcl` simulates inverters with these devices
+  on both paths against fresh loads of the kit libraries at both CI corners.
+* Any device line naming a `sky130_fd_pr__` model `models.tcl` does not provide, or an M
+  card of one, is an error naming the file's line (`netlist_for_corner`); a geometry no
+  bin covers is an error naming device, W, L, nf and corner (`geom_models`).
+  `::charmodels::check_widths TEXT CORNER ?MDIR? ?FILE?` returns every such line of a
+  netlist; `kit_dir CORNERS` (build/models-kit) holds the combined cards for netlists
+  simulated on the kit library itself (bench/sim.tcl, tests/schem_deck.tcl).
 * `char.tcl`: one ngspice process per timing arc (126 for the 21 cells), `-jobs N` of
   them at once (make: `CHAR_JOBS`, the core count). ngspice steps one transient for every
   bench of a circuit, so each bench's edges shrink the steps of all the others and the
