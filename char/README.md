@@ -20,7 +20,7 @@ Cell list, functions, static CLK level and hd neighbour come from `cells/hd_neig
 
 Run: `tclsh char/char.tcl [-n 7|5] [-jobs N] [-cells "a b"]` then `tclsh char/liberty.tcl`
 (`-n`: points per table axis, make's `CHAR_POINTS`; `-jobs`: processes at once, `CHAR_JOBS`);
-test: `tests/run tests/test_char.sh`.
+test: `tests/run tests/test_char.sh`; the models alone (narrow devices against the kit, width limits): `tests/run tests/test_models.tcl`.
 
 ## How the two CI corners share one ngspice session
 
