@@ -68,6 +68,13 @@ if {[string match cut:* $o(-fault)]} {
     if {!$cut} { error "fault cut: no pFET in subckt $sub" }
     set net [join $lines \n]
 }
+# every device is one the kit's combined library (loaded below) models, at
+# a width one of its bins covers (char/models.tcl's combined cards are that
+# library's cards; the narrow fingers' special_ names included): else stop
+# here, naming the lines, rather than leave ngspice to refuse or guess
+source [file join $root char models.tcl]
+set bad [::charmodels::check_widths $net tt [::charmodels::kit_dir tt] "[file join $D $top.pex.spice][expr {$o(-fault) ne "" ? " (with -fault $o(-fault))" : ""}]"]
+if {[llength $bad]} { error "devices the kit's combined library (tt) does not model:\n  [join $bad "\n  "]" }
 spit [file join $out dut.spice] $net
 
 # inputs and outputs, and the function

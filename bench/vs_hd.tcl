@@ -79,12 +79,15 @@ proc parse_map {s} {
 # The extracted flat netlist FILE as ".subckt NAME PINS ... .ends": PINS in
 # the order given, each of which must be a node of the netlist. Magic's
 # "**FLOATING" remarks are dropped (ngspice has no mid-line '*' comment).
-proc wrap_netlist {file name pins {plant ""}} {
-    set t [slurp $file]
-    regsub -all {\n\+} $t { } t
+# Every X line must be a device char/models.tcl provides (the narrow
+# fingers' special_ names included) whose geometry a bin of the models in
+# MDIR covers at corner P (the ones it is simulated with); else the run
+# stops naming the file's line.
+proc wrap_netlist {file name pins mdir p {plant ""}} {
     set body {}
     set nodes {}
-    foreach line [split $t \n] {
+    set devs {}
+    foreach {no line} [::charmodels::logical_lines [slurp $file]] {
         if {[regexp {^\s*(\*|$)} $line]} continue
         if {[regexp -nocase {^\s*\.(subckt|ends|end)\M} $line]} { die "$file: unexpected '$line' (flat netlist expected)" }
         regsub {\s+\*\*FLOATING\s*$} $line {} line
@@ -94,12 +97,18 @@ proc wrap_netlist {file name pins {plant ""}} {
             {[CcRr]} { foreach n [lrange $tok 1 2] { dict set nodes $n 1 } }
             default { die "$file: unexpected element '$line'" }
         }
-        if {[regexp -nocase {^\s*x} $line] && ![regexp {\msky130_fd_pr__(nfet_01v8|pfet_01v8_hvt)\M(?!_)} $line]} {
-            die "$file: a device the characterisation models do not cover: $line"
+        if {[regexp -nocase {^\s*x} $line]} {
+            set f [::charmodels::device_fields $line]
+            if {![llength $f]} { die "$file:$no: a device the characterisation models do not cover: $line" }
+            if {[catch {::charmodels::device_geom $f $file:$no} err]} { die $err }
+            # one line per device, numbered as in FILE, for the width check
+            append devs [string repeat \n [expr {$no - [regexp -all \n $devs] - 1}]] $line
         }
         lappend body $line
     }
-    foreach p $pins { if {![dict exists $nodes $p]} { die "$file: pin $p is no node of the extracted netlist" } }
+    set bad [::charmodels::check_widths $devs $p $mdir $file]
+    if {[llength $bad]} { die "widths the simulated models do not cover:\n  [join $bad "\n  "]" }
+    foreach q $pins { if {![dict exists $nodes $q]} { die "$file: pin $q is no node of the extracted netlist" } }
     if {$plant ne ""} { lappend body "Cplant [lindex $pins end-4] VGND ${plant}f" }
     return ".subckt $name [join $pins]\n[join $body \n]\n.ends $name\n"
 }
@@ -118,10 +127,10 @@ proc write_unit_deck {u cond} {
     set pins [concat [lmap q $ins {dict get $map $q}] [list [dict get $map $out]] {VGND VNB VPB VPWR}]
     set sub vshd_${side}_$cell
     set plant [expr {$side eq "L" ? [dict get $cond plant] : ""}]
-    set net [wrap_netlist [dict get $u netlist] $sub $pins $plant]
-    set geoms {}
-    set net [::charmodels::netlist_for_corner $net $p geoms]
     set mdir [ensure_models [list $p]]
+    set net [wrap_netlist [dict get $u netlist] $sub $pins $mdir $p $plant]
+    set geoms {}
+    set net [::charmodels::netlist_for_corner $net $p geoms "[dict get $u netlist] (wrapped)"]
     spit [file join $dir models.spice] [::charmodels::geom_models $mdir $p $geoms]
     set head "* bench/vs_hd.tcl: $side $cell ([dict get $u gdscell])\n.include $mdir/common.spice\n.include models.spice\n.option chgtol=1e-17 trtol=1\n$net"
     set ctl "set noaskquit\n"
