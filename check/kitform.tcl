@@ -165,6 +165,8 @@ if {[info exists argv0] && [file tail $argv0] eq "kitform.tcl"} {
     if {[llength $argv] != 2} { puts stderr "usage: kitform.tcl IN.spice OUT.spice"; exit 2 }
     lassign $argv in outf
     if {[catch {
+        # written by rename: never over a device or link (/dev/stdout)
+        if {[file exists $outf] && [file type $outf] ne "file"} { kitform::fail $outf 0 "not a plain file: not overwritten" }
         if {[catch {open $in} fh]} { kitform::fail $in 0 "cannot read ($fh)" }
         set text [read $fh]; close $fh
         set t [kitform::convert $text $in]

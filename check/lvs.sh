@@ -19,6 +19,15 @@ if [ "$1" = "--one" ]; then      # --one NAME SCH SUBCKT OUT   (one netgen run)
     # netgen names the JSON after the text report
     [ -f "$n.lvs.json" ] || { [ -f "$n.json" ] && mv "$n.json" "$n.lvs.json"; }
     tclsh "$here/lvs_judge.tcl" "$n" "$n.lvs.json" "$n.lvs.txt" > "$n.verdict"
+    # netgen matches pins by name; the order of the .subckt line is what a
+    # SPICE instance connects by, and batik makes the layout's ports in the
+    # schematic's order (batik/pins.tcl): the two orders must be equal too
+    ports() { sed -e ':a' -e 'N' -e '$!ba' -e 's/\n+/ /g' "$1" | awk -v s="$2" \
+        'tolower($1) == ".subckt" && tolower($2) == tolower(s) {o = ""; for (k = 3; k <= NF; k++) {if ($k ~ /=/) break; o = o " " toupper($k)}; print o; exit}'; }
+    pl=$(ports "$n.spice" "$n"); ps=$(ports "$sch" "$sub")
+    if grep -q ' match$' "$n.verdict" && [ "$pl" != "$ps" ]; then
+        echo "LVS $n mismatch (port order: layout$pl, schematic$ps)" > "$n.verdict"
+    fi
     exit 0
 fi
 

@@ -72,9 +72,9 @@ module batik__dmlnand2b_1 (
     assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.1643, 0.1552);
-        (B -=> Y) = (0.1711, 0.1543);
-        (CLK -=> Y) = (0.1652, 0.0878);
+        (A -=> Y) = (0.1632, 0.1461);
+        (B -=> Y) = (0.1691, 0.1454);
+        (CLK -=> Y) = (0.1639, 0.0838);
     endspecify
 endmodule
 `endcelldefine

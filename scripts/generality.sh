@@ -19,7 +19,8 @@
 # Exit 0 when every column could be decided, 1 when the harness itself broke.
 cd "$(dirname "$0")/.." || exit 2
 ROOT=$PWD
-out=$(readlink -f "$1"); [ -n "$1" ] || { echo "usage: scripts/generality.sh OUT.tsv" >&2; exit 2; }
+[ -n "$1" ] || { echo "usage: scripts/generality.sh OUT.tsv" >&2; exit 2; }
+mkdir -p "$(dirname "$1")"; out=$(readlink -f "$1")
 W=$(dirname "$out")/generality; rm -rf "$W"; mkdir -p "$W"/ref
 G=tests/cases/generality; B=$ROOT/build/generality
 MAGICRC=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc
@@ -108,5 +109,5 @@ tail -n +2 "$tab" | while IFS=$'\t' read -r c hd fn clk o ins n036 form; do
     printf '%s\t%s\t%s\t%s\t%s\tok\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\n' "$c" "$fn" "$ndev" "$n036" "$form" \
         "$sites" "$hd" "$hs" "$m1" "$drc" "$lvs" "${ft:--}" "${fs:--}" "$v"
 done
-} > "$out.tmp" && mv "$out.tmp" "$out"
+} > "$out.tmp" && mv "$out.tmp" "$out" || exit 1
 exit $harness

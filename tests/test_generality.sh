@@ -13,8 +13,9 @@
 #   LVS of a built 0.36 um M-card case against damaged copies of its
 #   schematic: the 0.36 um nFET at 0.364 (1.1 % off, past the kit netgen
 #   setup's 1 % width tolerance) must mismatch and at 0.363 (0.8 %) match;
-#   two ports swapped in the .subckt line must mismatch; the narrow device
-#   referenced as nfet_01v8 (bypassing the kit's name) must mismatch;
+#   two ports swapped in the .subckt line must mismatch (port order), and the
+#   same two inputs swapped on the devices; netgen given a reference that
+#   skipped the kit form (the narrow device named nfet_01v8) must mismatch;
 #   the functional proof of an asymmetric case with two inputs swapped in its
 #   extracted netlist must fail;
 #   the report comparison with one passing case's verdict changed, and with
@@ -32,7 +33,7 @@ for c in $(awk -F'\t' 'NR > 1 && NF && $1 !~ /^#/ {print $1}' "$tab"); do
     f=$G/$c.spice; n=$((n+1))
     [ -f "$f" ] || { echo "FAIL generality_set: $c has no $f"; continue; }
     [ -f "cells/$c.spice" ] && echo "FAIL generality_set: $c is a library cell"
-    k=$(tclsh check/kitform.tcl "$f" /dev/stdout 2>/dev/null | grep -c 'special_nfet_01v8 W=0.36 ')
+    k=0; tclsh check/kitform.tcl "$f" "$T/kit_$c.spice" 2>/dev/null && k=$(grep -c 'special_nfet_01v8 W=0.36 ' "$T/kit_$c.spice")
     [ "$k" -gt 0 ] && n036=$((n036+1))
     if grep -qiE '^[[:space:]]*m' "$f" && grep -q '^[[:space:]]*+' "$f"; then nm=$((nm+1)); fi
 done
@@ -41,6 +42,16 @@ done
     || echo "FAIL generality_narrow: $n036 of $n with a 0.36 um nFET (at least half)"
 [ "$nm" -ge 2 ] && echo "ok generality_mcard: $nm in M-card form with '+' lines" \
     || echo "FAIL generality_mcard: $nm in M-card form with '+' lines (at least 2)"
+
+# ---- the schematics themselves: lint and truth table in ngspice (tt), in the
+# kit's device form (tests/schem_deck.tcl with this table and folder)
+S=$T/schem; mkdir -p $S
+tclsh tests/schem_deck.tcl lint "$ROOT/$tab" "$ROOT/$G" | sed 's/^\(ok\|FAIL\) lint /\1 generality_lint_/'
+if tclsh tests/schem_deck.tcl deck $S "$ROOT/$tab" "$ROOT/$G" > $S/deck.out 2>&1; then
+    echo "source char/common.tcl; write_spiceinit {$S}" | tclsh
+    ( cd $S && ngspice -b schem.sp > schem.log 2>&1 ) || echo "FAIL generality_schematics: ngspice exit $? (see $S/schem.log)"
+    tclsh tests/schem_deck.tcl check $S | sed 's/^\(ok\|FAIL\) /\1 generality_schematic_/'
+else echo "FAIL generality_schematics: deck not written: $(tail -1 $S/deck.out)"; fi
 
 # ---- every case through every check
 if ! bash scripts/generality.sh "$T/generality.tsv" >"$T/run.log" 2>&1; then
@@ -81,24 +92,32 @@ else
     else
         sed -E "${wl}s/([Ww] *= *)0?\.36(u|e-6)?([^0-9]|$)/\10.364\3/" "$f" > $P/${mc}_w0364.spice
         sed -E "${wl}s/([Ww] *= *)0?\.36(u|e-6)?([^0-9]|$)/\10.363\3/" "$f" > $P/${mc}_w0363.spice
-        # the narrow device as the generator's name would have it: a reference that skipped the kit form
-        tclsh check/kitform.tcl "$f" $P/${mc}_plainname.spice && sed -i '0,/special_nfet_01v8/s//nfet_01v8/' $P/${mc}_plainname.spice
         # two signal ports swapped in the .subckt line (logical line: kit form first)
         tclsh check/kitform.tcl "$f" $P/${mc}_swap.spice && awk 'tolower($1) == ".subckt" && !d {t = $3; $3 = $4; $4 = t; d = 1} {print}' $P/${mc}_swap.spice > $P/s && mv $P/s $P/${mc}_swap.spice
+        # the same two inputs swapped on every device instead (the nets, not the order)
+        tclsh check/kitform.tcl "$f" $P/${mc}_inswap.spice && awk 'tolower($1) == ".subckt" {a = $3; b = $4} /^[xX]/ {for (k = 2; k <= 5; k++) {if ($k == a) $k = b; else if ($k == b) $k = a}} {print}' $P/${mc}_inswap.spice > $P/s && mv $P/s $P/${mc}_inswap.spice
         mag=$ROOT/build/generality/$mc/batik__$mc.mag
-        for k in w0364 w0363 plainname swap; do
+        for k in w0364 w0363 swap inswap; do
             BATIK_OUT=$P/lvs_$k check/lvs.sh "$mag=$P/${mc}_$k.spice" > $P/lvs_$k.log 2>&1
             v=$(awk '$1=="LVS" && $2 ~ /^batik__/ {$1="";$2=""; print}' $P/lvs_$k.log | sed 's/^ *//')
             want=mismatch; [ $k = w0363 ] && want=match
             case "$v" in "$want"*) echo "ok planted_generality_lvs_$k: $mc ${v:0:140}" ;;
                 *) echo "FAIL planted_generality_lvs_$k: $mc gives '${v:-no verdict}', want $want" ;; esac
         done
+        # netgen itself on a reference that skipped the kit form (the narrow
+        # device named nfet_01v8): the device classes differ, so it mismatches
+        d=$P/lvs_plainname; mkdir -p $d; cp $P/lvs_w0363/batik__$mc.spice $d/
+        tclsh check/kitform.tcl "$f" $d/ref.spice && sed -i 's/sky130_fd_pr__special_nfet_01v8/sky130_fd_pr__nfet_01v8/' $d/ref.spice
+        check/lvs.sh --one batik__$mc $d/ref.spice batik__$mc $d
+        v=$(awk '$1=="LVS" {$1="";$2=""; print}' $d/batik__$mc.verdict 2>/dev/null | sed 's/^ *//')
+        case "$v" in mismatch*) echo "ok planted_generality_lvs_plainname: $mc ${v:0:140}" ;;
+            *) echo "FAIL planted_generality_lvs_plainname: $mc gives '${v:-no verdict}', want mismatch" ;; esac
     fi
 fi
 
 # ---- the functional proof catches two inputs swapped on an asymmetric case
 fc=""
-for c in $(awk -F'\t' 'NR > 1 && $6 == "-" && $1 ~ /^(a21oi|o21ai|mux2)/ {print $1}' "$tab"); do
+for c in $(awk -F'\t' 'NR > 1 && $4 == "-" && $1 ~ /^(a21oi|o21ai|mux2)/ {print $1}' "$tab"); do
     grep -q "^$c	.*	pass$" "$T/generality.tsv" && { fc=$c; break; }
 done
 if [ -z "$fc" ]; then echo "FAIL planted_generality_func: no passing asymmetric case (a21oi, o21ai, mux2)"
