@@ -104,7 +104,7 @@ proc strip_keeper {text out type} {
         foreach l $lines {
             set t [regexp -inline -all {\S+} $l]
             set nb {}
-            if {[regexp -nocase "^x.*sky130_fd_pr__${kind}_" $l]} {
+            if {[regexp -nocase "^x.*sky130_fd_pr__(?:special_)?${kind}_" $l]} {
                 lassign $t - d g s
                 if {[is_clk $g]} continue
                 if {$d eq $n} { lappend nb $s } elseif {$s eq $n} { lappend nb $d }
@@ -120,7 +120,7 @@ proc strip_keeper {text out type} {
     set r {}; set cut 0
     foreach l $lines {
         set t [regexp -inline -all {\S+} $l]
-        if {[regexp -nocase "^x.*sky130_fd_pr__${kind}_" $l]} {
+        if {[regexp -nocase "^x.*sky130_fd_pr__(?:special_)?${kind}_" $l]} {
             lassign $t - d g s
             if {![is_clk $g] && ([dict exists $seen $d] || [dict exists $seen $s])} { incr cut; lappend r "* removed (no keeper): $l"; continue }
         }

@@ -66,7 +66,7 @@ proc devices_of {text} {
     regsub -all {\n\+} $text { } text
     set r {}
     foreach line [split $text \n] {
-        if {![regexp -nocase {^\s*[xm]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__(nfet|pfet)\S*\s.*\mw\s*=\s*([0-9.eE+-]+)} $line -> d g s ty w]} continue
+        if {![regexp -nocase {^\s*[xm]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__(?:special_)?(nfet|pfet)\S*\s.*\mw\s*=\s*([0-9.eE+-]+)} $line -> d g s ty w]} continue
         lappend r [list $ty [format %.3g $w] $d $g $s]
     }
     return $r
@@ -122,7 +122,7 @@ proc make_fault {row srcdir outdir idx} {
             if {$i < 0 || $j < 0} { error "fault $idx: no pins $a $b" }
             lset w $i $b; lset w $j $a
             set line [join $w " "]; incr hit
-        } elseif {$kind eq "cut_node" && [regexp -nocase {^\s*[xm]\S*\s.*sky130_fd_pr__(n|p)fet} $line]} {
+        } elseif {$kind eq "cut_node" && [regexp -nocase {^\s*[xm]\S*\s.*sky130_fd_pr__(?:special_)?(n|p)fet} $line]} {
             set w [regexp -all -inline {\S+} $line]
             # X d g s b model
             if {[base_net [lindex $w 2]] eq $eb} {
