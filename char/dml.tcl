@@ -25,8 +25,10 @@
 # the benches of the other temperature ride along unused.
 # Netlists: NETLIST_DIR or -netlists DIR (NAME.spice with .subckt batik__NAME,
 # e.g. build/pex for the extracted netlists). -fault FILE:CELL adds a planted
-# fault: FILE's first subckt, wired with CELL's pin order, judged as CELL.
+# fault: FILE's first subckt (a schematic, in the kit's device form), wired
+# with CELL's pin order, judged as CELL.
 source [file join [file dirname [info script]] cells.tcl]
+source [file join $::ROOT check kitform.tcl]
 
 # ---- method constants (stated in the report header) ----------------------
 set ::DML(tr)      20e-12   ;# CLK and input ramps (0-100 %)
@@ -172,7 +174,9 @@ proc make_units {cells faults table} {
         lassign [split $fc :] file cell
         set info [dict get $table $cell]
         lassign [first_subckt [slurp [file join $::NETLIST_DIR $cell.spice]]] - pins
-        set txt [slurp $file]
+        # a planted fault is a hand-written schematic: simulated in the kit's
+        # device form (check/kitform.tcl), as the schematics are everywhere
+        set txt [::kitform::convert [slurp $file] $file]
         lassign [first_subckt $txt] sub -
         set nm fault_[file rootname [file tail $file]]
         dict set units $nm [dict create name $nm subckt u_$nm pins $pins text [rename_subckt $txt $sub u_$nm] info $info role fault cell $cell]
