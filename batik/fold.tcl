@@ -61,6 +61,15 @@ namespace eval batik::fold {
             set wt [expr {[dict get $d w] * [dict get $d m]}]
             set k [ceildiv $wt [batik::t rows $r hmax]]
             set nf [expr {[dict get $d nf] * [dict get $d m]}]
+            # a split the schematic did not ask for keeps each finger at the
+            # periphery width rule: a narrower finger would extract under the
+            # kit's narrow name (rows R narrow_below) and no longer match the
+            # device as written (nFETs of 0.66-0.83 um: one finger is taller
+            # than the row, two are narrower than 0.42)
+            if {$k > $nf && $wt / $k < [fwmin $r] - 1e-9} {
+                return -code error -errorcode {BATIK INPUT} \
+                    "[dict get $netlist file]:[dict get $d line]: [dict get $d name]: W=[dict get $d w] fits the row ([batik::t rows $r hmax] um) only as $k fingers of [format %.3g [expr {$wt / $k}]] um, below [fwmin $r] um; write nf=$k to ask for such fingers (the kit names them [batik::t rows $r narrow_model]), or W <= [batik::t rows $r hmax] or >= [expr {$k * [fwmin $r]}]"
+            }
             if {$nf > $k} { set k $nf }
             if {$k == 1} { dict set d w $wt; dict set d m 1; dict set d nf 1; lappend out $d; continue }
             set i 0

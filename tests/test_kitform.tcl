@@ -172,3 +172,14 @@ foreach {k f want} [list missing $P/none.spice "none.spice:0:" model $P/model.sp
         puts "FAIL planted_kitform_bad_$k: rc $rc '$msg'"
     }
 }
+# the narrow name on both sides of narrow_below, per finger
+set nb [batik::t rows n narrow_below]
+foreach {w nf want} [list 0.41 1 special 0.42 1 plain 0.82 2 special 0.84 2 plain] {
+    set f $P/edge_${w}_$nf.spice
+    spit $f ".subckt batik__e A Y VGND VNB VPB VPWR\nXP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15\nXN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=$w L=0.15 nf=$nf\n.ends\n"
+    set m [lindex [lsearch -inline -index 0 [kit_read $f] xn*] 1]
+    set exp [expr {$want eq "special" ? [batik::t rows n narrow_model] : [batik::t rows n model]}]
+    if {$m eq $exp} { puts "ok kitform_narrow_edge W=$w nf=$nf (finger [expr {$w/$nf}], narrow below $nb): $m" } else {
+        puts "FAIL kitform_narrow_edge W=$w nf=$nf: $m, want $exp"
+    }
+}

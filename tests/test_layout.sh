@@ -7,7 +7,8 @@
 #   GDS (check/drc_klayout.sh), netgen LVS against the source schematic
 #   (check/lvs.sh).  One line per cell: "ok NAME ..." or "FAIL NAME: why".
 # Then the error path: bad inputs (a syntax error, a port that reaches no
-# device) must exit non-zero with a message naming the cause and leave the
+# device, an nFET that would fold into fingers narrower than 0.42 um without
+# the schematic asking for them) must exit non-zero with a message naming the cause and leave the
 # output directory as it was.
 # Env: BATIK_LAYOUT_ONLY="inv_1 nand2" restricts the cell set.
 cd "$(dirname "$0")/.." || exit 2
@@ -93,7 +94,7 @@ if [ ${#mags[@]} -gt 0 ]; then
 fi
 
 # ---- error path: bad input leaves the output directory untouched
-for b in bad_syntax bad_unrouted_port; do
+for b in bad_syntax bad_unrouted_port bad_narrow_fold; do
     d=$OUT/err_$b; mkdir -p "$d"
     echo previous >"$d/batik__$b.mag"; echo previous >"$d/batik__$b.gds"
     before=$(cd "$d" && ls -A | sort | xargs md5sum)
@@ -105,6 +106,9 @@ for b in bad_syntax bad_unrouted_port; do
     elif ! grep -q "$b" "$OUT/$b.err"; then echo "FAIL $b: message does not name the input ($msg)"
     else echo "ok $b: exit $rc, '$msg'"; fi
 done
+# the fold that would make unasked-for narrow fingers names the device and the way out
+grep -q "bad_narrow_fold.spice:6: XN: W=0.82 fits the row .* only as 2 fingers of 0.41 um, below 0.42 um; write nf=2" "$OUT/bad_narrow_fold.err" \
+    && echo "ok bad_narrow_fold_names_cause" || echo "FAIL bad_narrow_fold_names_cause: $(tail -1 "$OUT/bad_narrow_fold.err")"
 # the unrouted port error must name the net
 grep -q "port Z" "$OUT/bad_unrouted_port.err" && echo "ok bad_unrouted_port_names_net" \
     || echo "FAIL bad_unrouted_port_names_net: $(tail -1 "$OUT/bad_unrouted_port.err")"
