@@ -184,8 +184,11 @@ it reads them; `W=0.36$x` is no comment to ngspice, nor to batik).
   as `sky130_fd_pr__nfet_01v8` (as the request says) or by the kit's name;
   the kit's name on a finger of 0.42 um or more is an input error, since
   Magic would extract `nfet_01v8` there. Folding never makes a finger
-  narrower than 0.42 (template `device fin_wmin`), so only devices written
-  narrow are narrow. The threshold and the name are the template's
+  narrower than 0.42 that the schematic did not ask for (template `device
+  fin_wmin`): an nFET of 0.66-0.83 um, which fits the row only as two such
+  fingers, is an input error that names the device and says to write `nf=2`
+  (then its fingers are narrow, named so in LVS, and match). So only fingers
+  written narrow are narrow. The threshold and the name are the template's
   (`rows n narrow_below`, `narrow_model`).
 - **LVS.** netgen compares the layout with the schematic as written, in the
   kit's device form: `check/kitform.tcl` (read independently of batik's own

@@ -12,7 +12,7 @@ and reads numbers only from `batik/template.tcl` (`batik::t key ...`).
 | graph.tcl    | diffusion graphs of the P and N networks | netlist -> graphs |
 | order.tcl    | exact column ordering (DP over subsets / B&B), counts breaks; when the DP's tie-break interleaves independent sub-circuits (span at least halved by concatenating them, same breaks) the concatenation is used | netlist -> order dict |
 | brute.tcl    | independent brute-force oracle for the break minimum (tests only) | netlist -> min breaks |
-| fold.tcl     | folding wide devices into fingers (k = ceil(w/hmax), odd when the right neighbour shares; paired columns split alike when w/k >= wmin) | netlist+order -> finger columns `{gate NET p FIN n FIN}`, FIN = {} or `dev left right w` |
+| fold.tcl     | folding wide devices into fingers (k = ceil(w/hmax), odd when the right neighbour shares; paired columns split alike when w/k >= wmin; a split the schematic did not ask for (nf) that would make fingers below `device fin_wmin` is an input error) | netlist+order -> finger columns `{gate NET p FIN n FIN}`, FIN = {} or `dev left right w` |
 | place.tcl    | gate x (contacted/uncontacted/break pitches, polycont pad chain), diffusion, standard-cell transistors (`scnfet`/`scpfethvt`: licon.11 0.05 um as hd), gates (straight across the channel, or JOG: stubs the router joins), diffusion contacts as `dcon` terms (the rectangle where the router may put the licon), rails; integer internal units (0.005 um) | columns -> placement dict `W H gx px shapes terms Word pitches` |
 | paint.tcl    | paints nwell, pwell, diff, devices, poly, li, contacts, met1; FIXED_BBOX; MASKHINTS for nsdm/psdm/hvtp/npc/areaid.standardc bands | placement+routes -> Magic cell |
 | route.tcl    | grid router (A* with the L1 distance to the targets' box; static move tables per grid) over li1, channel poly and met1 (only where the schematic allows it): places every polycont (pad row `pc_ymin`..`pc_ymax`) and diffusion contact itself, with its li pad up-down or left-right (li.5 asks the 0.08 um overlap in one direction only); spacing checked with Magic's Euclidean metric; negotiated congestion (new net order each iteration, stops after `stall` iterations without progress, or at once when still above `abandon_conflicts` after `abandon_it` iterations: "far off", no fallback), a repair of the nets left in conflict, then sequential rip-up; one net's own cuts keep cut spacing from each other; same-net notches filled (a filler inside one shape of its net is dropped); pins to free track crossings, a layout kept only if each pin has a via site with a clear L1M1 pad and met1 exit (`pad_clear`) | placement -> wires, vias, pin points; error `{BATIK ROUTE NET FAR}` |
