@@ -4,14 +4,16 @@
 # Writes OUT.v (module BENCH_VARIANT) and prints one line per variant fact:
 #   "PORTS in ...", "OUTS ...", "CELLS a b ...", "CLOCKED 0|1".
 #
-# chain (paper 000, "Analysis of the NAND-NOR chain", Fig. 2): 20 gates,
+# chain ("Dual Mode Logic - High speed and energy efficient address decoder",
+#   section "Analysis of the NAND-NOR chain", Fig. 2): 20 gates,
 #   NAND2 at odd stages, NOR2 at even stages; the chain signal enters pin A,
 #   the side input B holds the non-controlling value (port hi for NAND, lo
 #   for NOR), so OUT = IN after 20 inversions.
 #   dml: B-A form, Type-B NAND on clk, Type-A NOR on clkb; stages 1-4 headed
 #        (NAND) / footed (NOR), stages 5-20 unheaded / unfooted.
 #   hd : the same chain in sky130_fd_sc_hd nand2_1 / nor2_1.
-# decoder (paper 000, "Design and Analysis of Address Decoder"): 3-to-8 from
+# decoder ("Dual Mode Logic - High speed and energy efficient address decoder",
+#   section "Design and Analysis of Address Decoder"): 3-to-8 from
 #   three input inverters (complements), a predecode stage of four 2-input
 #   gates over (a1, a0) and eight output gates with the a2 literal.
 #   hd    : Y[i] = NOR2(NAND2(l1,l0), !l2)    sky130_fd_sc_hd inv_1/nand2_1/nor2_1

@@ -3,7 +3,9 @@
 * Y high; CLK high evaluates (Y falls through the PDN).
 * Topology: static NOR2 (series pFETs A,B; parallel nFETs A,B) plus a clocked
 * pFET (gate CLK) from VPWR to Y in parallel with the pull-up.
-* DML sizing (paper 000, Table 1 and text; paper 001, DML structure): the
+* DML sizing ("Dual Mode Logic - High speed and energy efficient address
+* decoder", Table 1 and text; "Sub Threshold Dual Mode Logic for Ultra Low
+* Power Applications", section "DML structure and principle of operation"): the
 * complementary network (the one not evaluating in dynamic mode) and the
 * precharge device are minimum width (0.42); the evaluating network is sized
 * for speed.
@@ -15,8 +17,9 @@
 * pFET (precharge) are 0.42.
 * Drive 2: evaluating nFETs 2.20 um (drive 2 doubles them); the minimum-size
 * devices stay 0.42 at every drive, as the documents' method requires.
-* nFET W >= 0.42: the kit's combined ngspice library has no nfet_01v8 model
-* below 0.42 at L = 0.15, so 0.42 is the minimum width used for both types.
+* Minimum devices at 0.42 for both types: this cell is not yet re-sized to
+* the request's 0.36 nFET minimum (dmlnand2b_1 is; reports/narrow.md compares
+* the two widths on it, and the DML sizing issue takes the rest).
 * batik: allow-met1 -- met1 wires inside this cell are allowed (issues 21, 22
 * make it dense on li1 alone).
 .subckt batik__dmlnor2af_2 A B CLK Y VGND VNB VPB VPWR

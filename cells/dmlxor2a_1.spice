@@ -6,15 +6,18 @@
 *   PUN: pFETs (An, B) in series  || pFETs (A, Bn) in series   -> X high iff A != B
 *   PDN: nFETs (A, B) in series   || nFETs (An, Bn) in series  -> X low  iff A == B
 * plus a clocked pFET (gate CLK) VPWR -> X in parallel with the PUN.
-* DML sizing (paper 000, Table 1 and text; paper 001, DML structure): the
+* DML sizing ("Dual Mode Logic - High speed and energy efficient address
+* decoder", Table 1 and text; "Sub Threshold Dual Mode Logic for Ultra Low
+* Power Applications", section "DML structure and principle of operation"): the
 * complementary network (the one not evaluating in dynamic mode) and the
 * precharge device are minimum width (0.42); the evaluating network is sized
 * for speed.
 * Type-A evaluates through the PDN: its 2-stacks take batik's drive-1 N 0.65
 * (Table 1: unfooted PDN = CMOS PDN width). PUN pFETs and the CLK pFET are
 * 0.42. The input inverters drive two gates each: P 0.64 / N 0.42.
-* nFET W >= 0.42: the kit's combined ngspice library has no nfet_01v8 model
-* below 0.42 at L = 0.15, so 0.42 is the minimum width used for both types.
+* Minimum devices at 0.42 for both types: this cell is not yet re-sized to
+* the request's 0.36 nFET minimum (dmlnand2b_1 is; reports/narrow.md compares
+* the two widths on it, and the DML sizing issue takes the rest).
 * batik: allow-met1 -- met1 wires inside this cell are allowed (issues 21, 22
 * make it dense on li1 alone).
 .subckt batik__dmlxor2a_1 A B CLK X VGND VNB VPB VPWR

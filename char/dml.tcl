@@ -14,11 +14,12 @@
 #     source): the evaluation phase is held HOLD us with every input vector that
 #     leaves the output on the dynamic (precharged) side, for the cell and for a
 #     generated test-only variant with its complementary network removed;
-#  3. dynamic-mode delay and energy per cycle (paper 000 Eq. 1,
-#     E = VDD/N * integral of supply current over N operations) beside the same
-#     cell in static mode (CLK held) and its sky130_fd_sc_hd neighbour, whose kit
-#     netlist is read from $PDK_ROOT/.../sky130_fd_sc_hd/spice and instantiated
-#     (converted to corner-suffixed device names in the run directory only).
+#  3. dynamic-mode delay and energy per cycle ("Dual Mode Logic - High speed
+#     and energy efficient address decoder", Eq. 1, E = VDD/N * integral of
+#     supply current over N operations) beside the same cell in static mode
+#     (CLK held) and its sky130_fd_sc_hd neighbour, whose kit netlist is read
+#     from $PDK_ROOT/.../sky130_fd_sc_hd/spice and instantiated (converted to
+#     corner-suffixed device names in the run directory only).
 # Everything of one worker (its cells, every corner) is ONE circuit in ONE
 # ngspice session: the corner-suffixed per-geometry models of char/models.tcl
 # are parsed once; each transient runs at one temperature ("option temp"),
@@ -597,7 +598,7 @@ proc main {argv} {
 # load: [format %.3f [expr {$load*1e15}]] fF on the output = 4 x A-pin capacitance of sky130_fd_sc_hd__inv_1 ([format %.4f $invcap] pF, kit tt Liberty). Ideal PWL sources, [f [expr {$DML(tr)*1e12}]] ps 0-100 % ramps, on CLK and inputs.
 # precharge_margin_ps: bisection ([expr {[dict get $opts -iters]}] halvings of \[[f [expr {$DML(tr)*1e12}]], [f [expr {$DML(Wmax)*1e12}]]\] ps; '-' = fails even at the upper bound) on the CLK precharge pulse width (50 %-50 %); before it the inputs hold a vector whose output is the evaluated (non-precharge) value, they switch to the test vector at the precharge edge; pass = for EVERY vector the output is within [format %.0f [expr {(1.0-$::SWING)*100}]] % VDD of the right rail [f [expr {$DML(Tev)*1e9}]] ns after the evaluation edge, and vectors whose right value is the precharge value also [f [expr {$DML(Ts)*1e12}]] ps after it.
 # retention: precharge [f [expr {$DML(tpre)*1e9}]] ns, then the evaluation phase held retention_held_ns with each input vector that leaves the output on the precharged side (worst vector reported); worst_v = min (Type-A) / max (Type-B) of the output from 0.1 ns after the evaluation edge; ok = within [format %.0f [expr {$::RET_TOL*100}]] % VDD. nokeeper_*: the same cell with its complementary network removed (test-only copy, generated); fail_ns = time from the evaluation edge until the output is first more than [format %.0f [expr {$::RET_TOL*100}]] % VDD off its rail ('none' = never in the held time; 0.1 = already at the first sample, 0.1 ns after the edge).
-# delay/energy: input sequence A B = [join $DML(seq) ,] (first = warm-up cycle), one operation per period [f [expr {$DML(T)*1e9}]] ns, N = $DML(N); dynamic: CLK precharge first half, evaluation second half (duty 50 %); the inputs behave like outputs of DML drivers of the other type: during precharge they sit at the precharge state (Type-A cell: all low, Type-B: all high; dmlxor2a_1: 01, the first vector that leaves the output at its precharge value) and switch to the cycle's vector at the evaluation edge, together with CLK; dyn_delay = worst CLK(evaluation edge, 50 %) to output 50 % over the evaluating cycles; static (CLK held at its static level) and hd: worst input 50 % to output 50 % over the switching cycles. energy = VDD/N * integral of the cell's VPWR current over the N operations (paper 000 Eq. 1); dyn_clk_energy = energy delivered by the CLK source per cycle (not in dyn_energy); input-source energy not included.
+# delay/energy: input sequence A B = [join $DML(seq) ,] (first = warm-up cycle), one operation per period [f [expr {$DML(T)*1e9}]] ns, N = $DML(N); dynamic: CLK precharge first half, evaluation second half (duty 50 %); the inputs behave like outputs of DML drivers of the other type: during precharge they sit at the precharge state (Type-A cell: all low, Type-B: all high; dmlxor2a_1: 01, the first vector that leaves the output at its precharge value) and switch to the cycle's vector at the evaluation edge, together with CLK; dyn_delay = worst CLK(evaluation edge, 50 %) to output 50 % over the evaluating cycles; static (CLK held at its static level) and hd: worst input 50 % to output 50 % over the switching cycles. energy = VDD/N * integral of the cell's VPWR current over the N operations (\"Dual Mode Logic - High speed and energy efficient address decoder\", Eq. 1); dyn_clk_energy = energy delivered by the CLK source per cycle (not in dyn_energy); input-source energy not included.
 # simulation: [llength $cells] cells[expr {[llength $faults] ? " + [llength $faults] planted fault(s)" : ""}], $jobs ngspice process(es), each ONE circuit with all corners (models parsed once per process), wall [format %.1f $tsim] s"
     set outf [dict get $opts -out]
     spit $outf "$head\n[join $hdr \t]\n[join $rows \n]\n"

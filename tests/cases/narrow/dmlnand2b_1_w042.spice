@@ -17,8 +17,8 @@
 * CLK nFET (pre-discharge) are 0.42.
 * Drive 1: evaluating pFETs 1.00 um (drive 2 doubles them); the minimum-size
 * devices stay 0.42 at every drive, as the documents' method requires.
-* nFET W >= 0.42: the kit's combined ngspice library has no nfet_01v8 model
-* below 0.42 at L = 0.15, so 0.42 is the minimum width used for both types.
+* nFET W >= 0.42: the widths the library cell had before its complementary
+* and pre-discharge nFETs went to 0.36.
 * batik: allow-met1 -- met1 wires inside this cell are allowed (issues 21, 22
 * make it dense on li1 alone).
 .subckt batik__dmlnand2b_1 A B CLK Y VGND VNB VPB VPWR
