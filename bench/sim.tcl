@@ -5,7 +5,7 @@
 # the input/clock sources and runs its own transient).
 #
 #   tclsh bench/sim.tcl -bench chain -var dml -vdd {1.8 0.9} -period {1.8 4e-9 0.9 2e-8}
-#                       [-modes {static dynamic}] [-n 8] [-out DIR] [-fault F]
+#                       [-modes {static dynamic}] [-n 8] [-out DIR]
 #
 # -period gives the operation period T at each VDD (seconds). Output:
 # DIR/sim.tsv, one line per (mode, VDD):
@@ -26,15 +26,14 @@
 #   dynamic: from the 50 % point of the falling clk edge (start of evaluation)
 #   to the 50 % crossing of every output that leaves its precharge value.
 # Energy: E = VDD/N * integral of the VDD supply current over the N windows
-#   (paper 000, Eq. 1); eclk = energy the ideal clock sources deliver
+#   ("Dual Mode Logic - High speed and energy efficient address decoder", Eq. 1); eclk = energy the ideal clock sources deliver
 #   (integral of v*i over clk and clkb), reported apart.
 # Every output carries CL (-cl, default 2 fF). hi ties to VDD, lo to ground.
-# Faults (tests): -fault expect      (op 1's expected value of the first output flipped)
-#                 -fault swap:P,Q    (ports P and Q take each other's source)
-#                 -fault cut:SUBCKT  (every pFET of SUBCKT removed from the netlist)
+# (Its planted faults are patches, tests/cases/bench/*.patch, that
+# tests/test_bench.sh applies to a copy of this file.)
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-array set o {-modes {static dynamic} -n 8 -out "" -fault "" -cl 2e-15 -vdd {} -period {} -keep 0}
+array set o {-modes {static dynamic} -n 8 -out "" -cl 2e-15 -vdd {} -period {} -keep 0}
 array set o $argv
 set bench $o(-bench); set var $o(-var)
 set top ${bench}_$var
@@ -55,25 +54,12 @@ set clocked [expr {"clk" in $ports}]
 set modes $o(-modes)
 if {!$clocked} { set modes [lsearch -all -inline -exact $modes static] }
 
-# the netlist fault: drop every pFET of one subckt
-if {[string match cut:* $o(-fault)]} {
-    set sub [string range $o(-fault) 4 end]
-    set lines {}; set in 0; set cut 0
-    foreach l [split $flat \n] {
-        if {[regexp "^\\.subckt $sub " $l]} { set in 1 }
-        if {$in && [regexp {^\.ends} $l]} { set in 0 }
-        if {$in && [regexp {^X\S+ .*pfet} $l]} { incr cut; continue }
-        lappend lines $l
-    }
-    if {!$cut} { error "fault cut: no pFET in subckt $sub" }
-    set net [join $lines \n]
-}
 # every device is one the kit's combined library (loaded below) models, at
 # a width one of its bins covers (char/models.tcl's combined cards are that
 # library's cards; the narrow fingers' special_ names included): else stop
 # here, naming the lines, rather than leave ngspice to refuse or guess
 source [file join $root char models.tcl]
-set bad [::charmodels::check_widths $net tt [::charmodels::kit_dir tt] "[file join $D $top.pex.spice][expr {$o(-fault) ne "" ? " (with -fault $o(-fault))" : ""}]"]
+set bad [::charmodels::check_widths $net tt [::charmodels::kit_dir tt] [file join $D $top.pex.spice]]
 if {[llength $bad]} { error "devices the kit's combined library (tt) does not model:\n  [join $bad "\n  "]" }
 spit [file join $out dut.spice] $net
 
@@ -106,10 +92,6 @@ foreach p [concat $dins $outs] { if {$p ni $ports} { error "port $p not in the e
 # the deck: DUT, supply, one source per input and clock, loads
 set src {}
 foreach p $dins { dict set src $p $p }
-if {[string match swap:* $o(-fault)]} {
-    lassign [split [string range $o(-fault) 5 end] ,] p q
-    dict set src $p $q; dict set src $q $p
-}
 set conn {}
 foreach p $ports {
     switch -- $p {
@@ -280,9 +262,6 @@ foreach pl $plan {
     for {set k 0} {$k < $N} {incr k} {
         set ws [expr {$T0 + $k * $T}]; set we [expr {$ws + $T}]
         set exp [expect [opin $k]]
-        if {$o(-fault) eq "expect" && $k == 1} {
-            set y0 [lindex $outs 0]; dict set exp $y0 [expr {![dict get $exp $y0]}]
-        }
         set tsamp [expr {$we - $tr}]
         foreach y $outs {
             set ys [dict get $w v($y)]

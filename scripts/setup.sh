@@ -4,6 +4,7 @@ need=()
 command -v tclsh >/dev/null || need+=(tcl)
 command -v iverilog >/dev/null || need+=(iverilog)
 command -v gnuplot >/dev/null || need+=(gnuplot-nox)   # plots of make chain / make decoder
+command -v patch >/dev/null || need+=(patch)         # tests/test_bench.sh: planted faults as patches
 if [ ${#need[@]} -gt 0 ]; then
     echo "[setup] apt-get install ${need[*]}"
     SUDO=; [ "$(id -u)" -ne 0 ] && SUDO=sudo

@@ -4,7 +4,8 @@
 # routed (OpenROAD), extracted with R and C (Magic), simulated in ngspice in
 # static and dynamic mode at 1.8 V and 1.2 V; every version must compute the
 # right outputs at both points. Then planted faults, each of which the
-# correctness check must catch: a wrong expected output, a pull-up network
+# correctness check must catch (each a patch applied to a copy of
+# bench/sim.tcl): a wrong expected output, a pull-up network
 # cut out of a cell of the extracted netlist, two decoder inputs swapped.
 # Figures are not judged (they are reported by make chain / make decoder).
 cd "$(dirname "$0")/.." || exit 2
@@ -36,20 +37,30 @@ for b in chain decoder; do
 done
 # planted faults at 1.8 V, at the period the run chose
 period() { awk -F'\t' -v v="$2" '$1=="'"$1"'" && $3==v {print $4; exit}' $B/$3/results-test.tsv; }
+# Each fault is a deliberate test bug, a patch (tests/cases/bench/NAME.patch)
+# applied to a copy of bench/sim.tcl in its own folder (char/ and build/
+# linked beside it, so the copy reads the same models and extractions); the
+# product has no fault switch. A patch that no longer applies is a FAIL.
 faults=(
   "chain dml expect|wrong expected output"
-  "chain dml cut:batik__dmlnand2b_1|pull-up of dmlnand2b_1 cut from the extraction"
-  "chain hd cut:sky130_fd_sc_hd__nand2_1|pull-up of hd nand2_1 cut from the extraction"
-  "decoder ba swap:a0,a1|inputs a0 and a1 swapped"
+  "chain dml cut_dmlnand2b_1|pull-up of dmlnand2b_1 cut from the extraction"
+  "chain hd cut_hd_nand2_1|pull-up of hd nand2_1 cut from the extraction"
+  "decoder ba swap_a0_a1|inputs a0 and a1 swapped"
   "decoder ab expect|wrong expected output"
-  "decoder static cut:batik__gt1_1|pull-up of gt1_1 cut from the extraction"
+  "decoder static cut_gt1_1|pull-up of gt1_1 cut from the extraction"
 )
+ROOT=$PWD
 pids=()
 for i in "${!faults[@]}"; do
     set -- ${faults[$i]%%|*}; b=$1; v=$2; f=$3
     T=$(period $v 1.8 $b)
     [ -n "$T" ] || { echo "FAIL fault $b $v $f: no period"; continue; }
-    tclsh bench/sim.tcl -bench $b -var $v -vdd 1.8 -period "1.8 $T" -fault "$f" -out $B/$b/$v/fault$i >$B/$b/$v/fault$i.log 2>&1 &
+    C=$ROOT/build/tests/bench_fault/$i; rm -rf $C; mkdir -p $C/bench
+    cp bench/sim.tcl $C/bench/; ln -s $ROOT/char $C/char; ln -s $ROOT/build $C/build
+    if ! patch -s --fuzz=0 -p1 -d $C < tests/cases/bench/$f.patch > $C/patch.log 2>&1; then
+        echo "FAIL fault $b $v $f: tests/cases/bench/$f.patch does not apply to bench/sim.tcl ($(head -1 $C/patch.log))"; continue
+    fi
+    tclsh $C/bench/sim.tcl -bench $b -var $v -vdd 1.8 -period "1.8 $T" -out $B/$b/$v/fault$i >$B/$b/$v/fault$i.log 2>&1 &
     pids[$i]=$!
 done
 for i in "${!faults[@]}"; do
@@ -63,4 +74,11 @@ for i in "${!faults[@]}"; do
         echo "ok planted fault caught: $b $v $what ($(awk -F'\t' '!/^#/ {print $1": "$9}' "$r" | head -1))"
     else echo "FAIL planted fault not caught: $b $v $what ($bad of $lines points wrong)"; fi
 done
+# a patch that does not fit the code it is meant for must not apply silently:
+# a copy of bench/sim.tcl without the line the swap patch hooks onto
+C=$ROOT/build/tests/bench_fault/nofit; rm -rf $C; mkdir -p $C/bench
+grep -v '^foreach p \$dins { dict set src \$p \$p }$' bench/sim.tcl > $C/bench/sim.tcl
+if cmp -s bench/sim.tcl $C/bench/sim.tcl; then echo "FAIL planted_patch_nofit: could not remove the hook line"
+elif patch -s --fuzz=0 -p1 -d $C < tests/cases/bench/swap_a0_a1.patch > $C/patch.log 2>&1; then echo "FAIL planted_patch_nofit: the patch applied to code without its hook"
+else echo "ok planted_patch_nofit: a patch whose context is gone is refused ($(head -1 $C/patch.log))"; fi
 echo "# test_bench total $(( $(date +%s) - t0 ))s"
