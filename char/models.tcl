@@ -26,8 +26,7 @@ namespace eval ::charmodels {
 }
 
 proc ::charmodels::prdir {} {
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    return [file join $pdk sky130A libs.ref sky130_fd_pr spice]
+    return [file join [pdk_root] sky130A libs.ref sky130_fd_pr spice]
 }
 
 proc ::charmodels::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
@@ -348,9 +347,15 @@ proc ::charmodels::pick_bin {cc dev w l nf} {
     set wb [expr {$w/double($nf)*1e-6}]; set lb [expr {$l*1e-6}]
     foreach c [dict get $cc $dev cards] {
         lassign $c name type lmin lmax wmin wmax body
-        if {$lb >= $lmin*(1-1e-9) && $lb < $lmax*(1-1e-9) && $wb >= $wmin*(1-1e-9) && $wb < $wmax*(1-1e-9)} { return $c }
+        if {[in_bin $lb $lmin $lmax] && [in_bin $wb $wmin $wmax]} { return $c }
     }
     return ""
+}
+
+# in_bin X MIN MAX: MIN <= X < MAX as the kit's bins mean it (metres; a
+# relative 1e-9 for the decimal round-off of the cards)
+proc ::charmodels::in_bin {x lo hi} {
+    return [expr {$x >= $lo*(1-1e-9) && $x < $hi*(1-1e-9)}]
 }
 
 # the finger widths DEV's bins cover at length L (microns), for messages
@@ -359,7 +364,7 @@ proc ::charmodels::bins_at {cc dev l} {
     set r {}
     foreach c [dict get $cc $dev cards] {
         lassign $c name type lmin lmax wmin wmax
-        if {$lb >= $lmin*(1-1e-9) && $lb < $lmax*(1-1e-9)} { lappend r [list [expr {$wmin*1e6}] [expr {$wmax*1e6}]] }
+        if {[in_bin $lb $lmin $lmax]} { lappend r [list [expr {$wmin*1e6}] [expr {$wmax*1e6}]] }
     }
     set r [lmap b [lsort -real -index 0 $r] { format "%g-%g" {*}$b }]
     return [expr {[llength $r] ? "W [join $r {, }] um" : "none"}]

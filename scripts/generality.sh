@@ -63,13 +63,21 @@ if [ ${#mags[@]} -gt 0 ]; then
     fi
 fi
 
-hdsites() { tclsh <<EOF
+# the hd neighbour's width in sites, every case's at once (the kit LEF read
+# once): "CASE SITES", SITES "-" for an hd cell the LEF lacks
+declare -A HDS
+while read -r c n; do HDS[$c]=$n; done < <(tclsh <<EOF
 source batik/template.tcl; source scripts/hd_sites.tcl
-set s [hd_sites]; set n 0
-foreach h [split "$1" +] { if {![dict exists \$s sky130_fd_sc_hd__\$h]} { puts -; exit }; incr n [dict get \$s sky130_fd_sc_hd__\$h] }
-puts \$n
-EOF
+set s [hd_sites]
+foreach line [lrange [split [string trim [read [open $tab]]] \n] 1 end] {
+    lassign [split \$line \t] c hd
+    if {\$c eq "" || [string match #* \$c]} continue
+    set n 0
+    foreach h [split \$hd +] { if {![dict exists \$s sky130_fd_sc_hd__\$h]} { set n -; break }; incr n [dict get \$s sky130_fd_sc_hd__\$h] }
+    puts "\$c \$n"
 }
+EOF
+)
 harness=0
 grep -q '^DRCDONE' "$W/drc.log" 2>/dev/null || { [ ${#mags[@]} -eq 0 ] || harness=1; }
 {
@@ -78,7 +86,7 @@ tail -n +2 "$tab" | while IFS=$'\t' read -r c hd fn clk o ins n036 form; do
     [ -z "$c" ] || [ "${c:0:1}" = "#" ] && continue
     f=$G/$c.spice
     ndev=$(grep -ciE '^[[:space:]]*[mx]' "$f" 2>/dev/null || echo 0)
-    hs=$(hdsites "$hd")
+    hs=${HDS[$c]:--}
     if [ -z "${built[$c]}" ]; then
         printf '%s\t%s\t%s\t%s\t%s\tfail\t-\t%s\t%s\t-\t-\t-\t-\t-\t%s\n' "$c" "$fn" "$ndev" "$n036" "$form" "$hd" "$hs" "${why[$c]}"
         continue
