@@ -21,7 +21,7 @@ Die 46 x 46.24 um (the smallest the platform PDN straps fit), ORFS with every in
 - Static mode: clk = 0, clkb = VDD throughout. Dynamic mode: first half of each period precharge (clk = VDD, clkb = 0), second half evaluation (clk = 0, clkb = VDD): duty 50 %; the inputs change at the start of precharge.
 - T at each VDD = 4 x the worst static-mode delay of any version at that VDD (period search in bench/run.tcl, rounded up to 1/2/5), the same T for every version and both modes.
 - Delay: static, worst over all operations and every output that changes, input 50 % -> output 50 %; dynamic, clk falling 50 % (start of evaluation) -> 50 % of every output that leaves its precharge value.
-- Energy per operation E = VDD/N x integral of the VDD supply current over the N periods (paper 000, Eq. 1). E_clk: the energy the two ideal clock sources deliver, not included in E. Input sources are ideal and not counted.
+- Energy per operation E = VDD/N x integral of the VDD supply current over the N periods ("Dual Mode Logic - High speed and energy efficient address decoder", Eq. 1). E_clk: the energy the two ideal clock sources deliver, not included in E. Input sources are ideal and not counted.
 - Load: 2 fF on every output.
 - Correct: every output, sampled at the end of each period (dynamic: end of evaluation), is a full level (< 0.2 VDD or > 0.8 VDD) equal to the function. Only points where a version is correct are tabulated as figures; others show FAIL.
 
