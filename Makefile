@@ -31,7 +31,7 @@ endif
 # a failed stage leaves no half-written output behind
 .DELETE_ON_ERROR:
 
-.PHONY: generality generality-cells narrow
+.PHONY: generality generality-cells narrow dml-sizing
 .PHONY: all setup cells views lef pex liberty verilog gds lib libcheck report datasheet dml \
         block block-hd corners corners-report func test bench vs-hd chain decoder clean ci-report
 all: setup
@@ -162,6 +162,11 @@ corners: $(BUILD)/pex/ok $(BUILD)/lef/batik.lef
 # reports/corners.txt: the one-session corner switch vs fresh loads of the kit library
 corners-report:
 	@tclsh char/corners.tcl reports/corners.txt
+
+# the DML sizing study: each topology's evaluating width swept, each point
+# built, extracted and simulated -> reports/dml_sizing.tsv (char/dml_sizing.sh)
+dml-sizing: $(BUILD)/pex/ok
+	@bash char/dml_sizing.sh reports/dml_sizing.tsv
 
 # dmlnand2b_1 on 0.36 um nFETs beside its 0.42 um version -> reports/narrow.md
 narrow: $(BUILD)/pex/ok

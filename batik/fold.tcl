@@ -58,7 +58,8 @@ namespace eval batik::fold {
         foreach d [dict get $netlist devices] {
             set r [dict get $d type]
             if {$r ni {p n}} { lappend out $d; continue }
-            set wt [expr {[dict get $d w] * [dict get $d m]}]
+            # (as a real: W=1 with m=1 would else divide as integers below)
+            set wt [expr {double([dict get $d w]) * [dict get $d m]}]
             set k [ceildiv $wt [batik::t rows $r hmax]]
             set nf [expr {[dict get $d nf] * [dict get $d m]}]
             # a split the schematic did not ask for keeps each finger at the
@@ -124,7 +125,8 @@ namespace eval batik::fold {
                 set s [dict get $c $r]
                 if {$s eq ""} continue
                 set d [dict get $devs [dict get $s dev]]
-                set wt [expr {[dict get $d w] * [dict get $d m]}]
+                # (as a real: W=1 with m=1 would else divide as integers below)
+            set wt [expr {double([dict get $d w]) * [dict get $d m]}]
                 set nf [expr {[dict get $d nf] * [dict get $d m]}]
                 set kk [ceildiv $wt [batik::t rows $r hmax]]
                 if {$nf > $kk} { set kk $nf }

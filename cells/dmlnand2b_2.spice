@@ -3,29 +3,32 @@
 * pre-discharges Y low; CLK low evaluates (Y rises through the PUN).
 * Topology: static NAND2 (parallel pFETs A,B; series nFETs A,B) plus a
 * clocked nFET (gate CLK) from Y to VGND in parallel with the pull-down.
-* DML sizing ("Dual Mode Logic - High speed and energy efficient address
-* decoder", Table 1 and text; "Sub Threshold Dual Mode Logic for Ultra Low
-* Power Applications", section "DML structure and principle of operation"): the
-* complementary network (the one not evaluating in dynamic mode) and the
-* precharge device are minimum width (0.42); the evaluating network is sized
-* for speed.
-* Type-B evaluates through the pull-up. Unheaded: Table 1 keeps the PUN at
-* the CMOS width (1.10 = 1.10), so the pFETs take batik's drive-1 P 1.00.
-* Headed: Table 1 widens the PUN by 1.55/1.10 = 1.41 for the added series
-* header, so header and input pFETs take 1.00 * 1.41 = 1.40 (rounded to a
-* width that folds on the 0.01 grid). The series nFETs (complementary) and the
-* CLK nFET (pre-discharge) are 0.42.
-* Drive 2: evaluating pFETs 2.00 um (drive 2 doubles them); the minimum-size
-* devices stay 0.42 at every drive, as the documents' method requires.
-* Minimum devices at 0.42 for both types: this cell is not yet re-sized to
-* the request's 0.36 nFET minimum (dmlnand2b_1 is; reports/narrow.md compares
-* the two widths on it, and the DML sizing issue takes the rest).
+* DML sizing: the documents' method ("Dual Mode Logic - High speed and energy
+* efficient address decoder", Table 1 and text; "Sub Threshold Dual Mode Logic
+* for Ultra Low Power Applications", section "DML structure and principle of
+* operation") is a principle, not a width table: the complementary network
+* (the one not evaluating in dynamic mode) and the precharge device minimum,
+* the evaluating network sized for speed, in the process at hand.
+* Here the series nFETs (complementary) and the CLK nFET (pre-discharge) are
+* at the nFET minimum 0.36, and the evaluating pFETs take W = 2.00 um,
+* the point the SKY130 sizing study chose for this cell (make dml-sizing,
+* reports/dml_sizing.tsv: each evaluating width built, extracted with R and C
+* and simulated beside hd nand2_2; chosen: within the width goal, hd + 2
+* sites, the narrowest width that evaluates within 0.5x the hd cell's worst
+* arc, else the fastest):
+* no width reaches 0.5x hd nand2_2 (about 1.0x at best, at 2.7 um, which
+* folds to 8 sites); 2.00 um (two fingers, 6 sites) is the fastest within the
+* width goal of 7 sites.
+* The 0.36 um nFETs are written nfet_01v8; the kit's Magic tech extracts a
+* standard-cell nFET narrower than 0.42 as special_nfet_01v8 and its combined
+* ngspice library models it under that name only, so LVS and simulation read
+* them in that form (check/kitform.tcl).
 * batik: allow-met1 -- met1 wires inside this cell are allowed (issues 21, 22
 * make it dense on li1 alone).
 .subckt batik__dmlnand2b_2 A B CLK Y VGND VNB VPB VPWR
 XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=2.00 L=0.15
 XP1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=2.00 L=0.15
-XN0 Y A nn1 VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XN1 nn1 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XNC Y CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XN0 Y A nn1 VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
+XN1 nn1 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
+XNC Y CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
 .ends

@@ -55,9 +55,14 @@ set ::DMLC {
 # spec/batik.tcl: the CI corners; retention = the largest sag allowed over the
 # held evaluation phase, in VDD (a precharge-margin vector must reach
 # common.tcl's ::SWING)
-set ::MARGIN_CORNERS [spec ci_corners]
 set ::RET_TOL [spec tol retention]
 set ::RET_CORNERS {ss_100C_1v60 ss_100C_1v40}
+# the precharge margin at the CI corners and at every ss corner the retention
+# test holds (a cell that retains at ss_100C_1v40 must also precharge there)
+set ::MARGIN_CORNERS [lmap {c s} $::DMLC {
+    if {$c ni [concat [spec ci_corners] $::RET_CORNERS]} continue
+    set c
+}]
 set ::ED_CORNERS [spec ci_corners]
 
 proc f {x} { return [format %.6g $x] }
@@ -430,16 +435,28 @@ proc build_deck {units load iters hold} {
                 set fv [fval $info $v]; set f0 [fval $info $v0]
                 set t0 [expr {$i*$T}]
                 if {[dict get $m mode] eq "dyn"} {
-                    if {$fv == [dict get $m pv]} continue
+                    set te0 [f [expr {$t0+$T/2}]]; set te1 [f [expr {$t0+$T}]]
+                    if {$fv == [dict get $m pv]} {
+                        # output stays at its precharge value: the glitch, its
+                        # farthest excursion towards the other rail while evaluating
+                        append ctl "meas tran g_${U}_$i [expr {$fv ? "min" : "max"}] v(y_$U) from=$te0 to=$te1\n"
+                        continue
+                    }
                     set cd [expr {[dict get $info static_clk] ? "rise" : "fall"}]
                     set yd [expr {$fv ? "rise" : "fall"}]
-                    append ctl "meas tran d_${U}_$i trig v(ck_$U) val=$hv $cd=1 td=[f [expr {$t0+$T/4}]] targ v(y_$U) val=$hv $yd=1 td=[f [expr {$t0+$T/4}]]\n"
+                    # (the name carries the output edge: r or f)
+                    append ctl "meas tran d_${U}_[string index $yd 0]$i trig v(ck_$U) val=$hv $cd=1 td=[f [expr {$t0+$T/4}]] targ v(y_$U) val=$hv $yd=1 td=[f [expr {$t0+$T/4}]]\n"
                 } else {
-                    if {$fv == $f0} continue
                     set qi [lsearch -not -exact [lmap a [split $v ""] b [split $v0 ""] {expr {$a eq $b}}] 1]
                     set q [lindex $di $qi]
+                    if {$qi >= 0 && $q ne ""} {
+                        # the charge the switching input's source delivers over
+                        # the half period after its edge: input capacitance = |Q|/VDD
+                        append ctl "meas tran c_${U}_$i integ i(VI_${q}_$U) from=[f $t0] to=[f [expr {$t0+$T/2}]]\n"
+                    }
+                    if {$fv == $f0} continue
                     set yd [expr {$fv ? "rise" : "fall"}]
-                    append ctl "meas tran d_${U}_$i trig v(${q}_$U) val=$hv cross=1 td=[f $t0] targ v(y_$U) val=$hv $yd=1 td=[f $t0]\n"
+                    append ctl "meas tran d_${U}_[string index $yd 0]$i trig v(${q}_$U) val=$hv cross=1 td=[f $t0] targ v(y_$U) val=$hv $yd=1 td=[f $t0]\n"
                 }
             }
         }
@@ -467,6 +484,34 @@ proc parse_out {out} {
     return $r
 }
 
+# The delay figures of one delay/energy bench U from the parsed ngspice
+# output O (names lower-case, as parse_out gives them): MODE_d, the worst
+# (largest) delay over every measured edge; MODE_d_eval, the worst over the
+# output edges a DML cell evaluates (Type-A, precharge value PV 1: falling;
+# Type-B: rising), the same edge as the hd neighbour's; for dyn, the glitch:
+# the largest excursion in mV from the precharge rail while the output is to
+# stay there; for static and hd, the input capacitance in fF: the largest
+# |charge| / VDD any input's source delivered after one of its edges.
+# A figure with no measurement is NaN (shown '-').
+proc ed_figures {o U mode pv vdd} {
+    set all {}; set ev {}; set gl {}; set cs {}
+    set e [expr {$pv ? "f" : "r"}]
+    dict for {k v} $o {
+        if {[regexp "^d_${U}_(\[rf\])\\d+\$" $k -> d]} {
+            lappend all $v
+            if {$d eq $e} { lappend ev $v }
+        } elseif {[regexp "^g_${U}_\\d+\$" $k]} {
+            lappend gl [expr {abs($v - $pv*$vdd)}]
+        } elseif {[regexp "^c_${U}_\\d+\$" $k]} {
+            lappend cs [expr {abs($v)/$vdd}]
+        }
+    }
+    set mx {apply {{l s} {if {![llength $l]} { return NaN }; expr {[tcl::mathfunc::max {*}$l]*$s}}}}
+    set r [dict create ${mode}_d [{*}$mx $all 1e12] ${mode}_d_eval [{*}$mx $ev 1e12]]
+    if {$mode eq "dyn"} { dict set r dyn_glitch [{*}$mx $gl 1e3] } else { dict set r ${mode}_cin [{*}$mx $cs 1e15] }
+    return $r
+}
+
 proc main {argv} {
     global DML
     set table [read_cell_table]
@@ -477,6 +522,11 @@ proc main {argv} {
         if {$k eq "-fault"} { dict lappend opts -fault $v } else { dict set opts $k $v }
     }
     if {[dict get $opts -netlists] ne ""} { set ::NETLIST_DIR [file normalize [dict get $opts -netlists]] }
+    # the run this report comes from: the command and the commit
+    set rev [expr {[catch {exec git -C $::ROOT rev-parse --short HEAD} r] ? "no commit" : $r}]
+    if {![catch {exec git -C $::ROOT status --porcelain --untracked-files=no -- . :!reports} d] && $d ne ""} { append rev " with uncommitted changes" }
+    set ::DML_RUN "`tclsh char/dml.tcl[expr {[llength $argv] ? " [join $argv]" : ""}]` at $rev"
+    regsub -all "[string map {. \\.} $::ROOT]/" $::DML_RUN {} ::DML_RUN
     set cells [dict get $opts -cells]
     if {$cells eq ""} {
         foreach c [library_cells $table] {
@@ -563,14 +613,13 @@ proc main {argv} {
             if {$mode eq "dyn"} {
                 dict set R $key clk_e [expr {[dict exists $o qck_$U] ? [dict get $o qck_$U]/$DML(N)*1e15 : "NaN"}]
             }
-            set ds {}; set miss 0
-            dict for {k v} $o { if {[string match "d_${U}_*" $k]} { lappend ds $v } }
-            dict set R $key ${mode}_d [expr {[llength $ds] ? [tcl::mathfunc::max {*}$ds]*1e12 : "NaN"}]
+            set R [dict merge $R [dict create $key [dict merge [expr {[dict exists $R $key] ? [dict get $R $key] : {}}] \
+                [ed_figures $o $U $mode [dict get $m pv] $vdd]]]]
         }
     }
     # ---- report
     set fmt {apply {{x {p %.1f}} {if {$x eq "" || $x eq "NaN"} {return -}; format $p $x}}}
-    set hdr [list cell corner vdd load_ff precharge_margin_ps retention_held_ns retention_worst_v retention_max_dev_mv retention_ok nokeeper_worst_v nokeeper_max_dev_mv nokeeper_fail_ns dyn_delay_ps dyn_energy_fj dyn_clk_energy_fj static_delay_ps static_energy_fj hd_cell hd_delay_ps hd_energy_fj]
+    set hdr [list cell corner vdd load_ff precharge_margin_ps retention_held_ns retention_worst_v retention_max_dev_mv retention_ok nokeeper_worst_v nokeeper_max_dev_mv nokeeper_fail_ns dyn_delay_ps dyn_energy_fj dyn_clk_energy_fj static_delay_ps static_energy_fj hd_cell hd_delay_ps hd_energy_fj hd_delay_eval_ps dyn_glitch_mv static_cin_ff hd_cin_ff]
     set rows {}
     foreach c [concat $cells [lmap x $faults {set _ fault_[file rootname [file tail [lindex [split $x :] 0]]]}]] {
         foreach {cn s} $::DMLC {
@@ -590,15 +639,16 @@ proc main {argv} {
             foreach x {dyn_d dyn_e clk_e static_d static_e} p {%.1f %.2f %.2f %.1f %.2f} { lappend row [{*}$fmt [{*}$get $g $x] $p] }
             set hd [expr {[dict exists $table $c] ? [dict get $table $c hd] : "-"}]
             lappend row $hd [{*}$fmt [{*}$get $g hd_d] %.1f] [{*}$fmt [{*}$get $g hd_e] %.2f]
+            foreach x {hd_d_eval dyn_glitch static_cin hd_cin} p {%.1f %.0f %.2f %.2f} { lappend row [{*}$fmt [{*}$get $g $x] $p] }
             lappend rows [join $row \t]
         }
     }
     set seqs [join [lrange $DML(seq) 1 end] ,]
-    set head "# reports/dml.tsv -- written by char/dml.tcl (issue 6); netlists: $::NETLIST_DIR
+    set head "# reports/dml.tsv -- written by $::DML_RUN; netlists: [string map [list $::ROOT/ {}] $::NETLIST_DIR]
 # load: [format %.3f [expr {$load*1e15}]] fF on the output = 4 x A-pin capacitance of sky130_fd_sc_hd__inv_1 ([format %.4f $invcap] pF, kit tt Liberty). Ideal PWL sources, [f [expr {$DML(tr)*1e12}]] ps 0-100 % ramps, on CLK and inputs.
 # precharge_margin_ps: bisection ([expr {[dict get $opts -iters]}] halvings of \[[f [expr {$DML(tr)*1e12}]], [f [expr {$DML(Wmax)*1e12}]]\] ps; '-' = fails even at the upper bound) on the CLK precharge pulse width (50 %-50 %); before it the inputs hold a vector whose output is the evaluated (non-precharge) value, they switch to the test vector at the precharge edge; pass = for EVERY vector the output is within [format %.0f [expr {(1.0-$::SWING)*100}]] % VDD of the right rail [f [expr {$DML(Tev)*1e9}]] ns after the evaluation edge, and vectors whose right value is the precharge value also [f [expr {$DML(Ts)*1e12}]] ps after it.
 # retention: precharge [f [expr {$DML(tpre)*1e9}]] ns, then the evaluation phase held retention_held_ns with each input vector that leaves the output on the precharged side (worst vector reported); worst_v = min (Type-A) / max (Type-B) of the output from 0.1 ns after the evaluation edge; ok = within [format %.0f [expr {$::RET_TOL*100}]] % VDD. nokeeper_*: the same cell with its complementary network removed (test-only copy, generated); fail_ns = time from the evaluation edge until the output is first more than [format %.0f [expr {$::RET_TOL*100}]] % VDD off its rail ('none' = never in the held time; 0.1 = already at the first sample, 0.1 ns after the edge).
-# delay/energy: input sequence A B = [join $DML(seq) ,] (first = warm-up cycle), one operation per period [f [expr {$DML(T)*1e9}]] ns, N = $DML(N); dynamic: CLK precharge first half, evaluation second half (duty 50 %); the inputs behave like outputs of DML drivers of the other type: during precharge they sit at the precharge state (Type-A cell: all low, Type-B: all high; dmlxor2a_1: 01, the first vector that leaves the output at its precharge value) and switch to the cycle's vector at the evaluation edge, together with CLK; dyn_delay = worst CLK(evaluation edge, 50 %) to output 50 % over the evaluating cycles; static (CLK held at its static level) and hd: worst input 50 % to output 50 % over the switching cycles. energy = VDD/N * integral of the cell's VPWR current over the N operations (\"Dual Mode Logic - High speed and energy efficient address decoder\", Eq. 1); dyn_clk_energy = energy delivered by the CLK source per cycle (not in dyn_energy); input-source energy not included.
+# delay/energy: input sequence A B = [join $DML(seq) ,] (first = warm-up cycle), one operation per period [f [expr {$DML(T)*1e9}]] ns, N = $DML(N); dynamic: CLK precharge first half, evaluation second half (duty 50 %); the inputs behave like outputs of DML drivers of the other type: during precharge they sit at the precharge state (Type-A cell: all low, Type-B: all high; dmlxor2a_1: 01, the first vector that leaves the output at its precharge value) and switch to the cycle's vector at the evaluation edge, together with CLK; dyn_delay = worst CLK(evaluation edge, 50 %) to output 50 % over the evaluating cycles; static (CLK held at its static level) and hd: worst input 50 % to output 50 % over the switching cycles. energy = VDD/N * integral of the cell's VPWR current over the N operations (\"Dual Mode Logic - High speed and energy efficient address decoder\", Eq. 1); dyn_clk_energy = energy delivered by the CLK source per cycle (not in dyn_energy); input-source energy not included. hd_delay_eval: the hd neighbour's worst delay on the output edge the DML cell evaluates (Type-A falling, Type-B rising). dyn_glitch_mv: in dynamic mode, the largest excursion of the output from its precharge rail during the evaluation phases in which it is to stay there. static_cin_ff / hd_cin_ff: the largest |charge| a data input's source delivers in the half period after one of its edges (static mode; the hd neighbour), over VDD.
 # simulation: [llength $cells] cells[expr {[llength $faults] ? " + [llength $faults] planted fault(s)" : ""}], $jobs ngspice process(es), each ONE circuit with all corners (models parsed once per process), wall [format %.1f $tsim] s"
     set outf [dict get $opts -out]
     spit $outf "$head\n[join $hdr \t]\n[join $rows \n]\n"

@@ -35,10 +35,23 @@
 # bench/vs_hd.tsv missing from it, is an error.
 #       -vshd      default reports/vs_hd.tsv (bench/vs_hd.tcl)
 #       -generality default reports/generality.tsv (make generality)
+#
+# The DML goals (spec/batik.tcl dml_goals, issue 31): each DML cell no wider
+# than its hd neighbour + width_extra sites (cells.tsv); from the committed
+# reports/dml.tsv (make dml; tests/test_dml.sh holds it to the build), at
+# the first CI corner, its dynamic evaluation delay within dyn_ratio x the hd
+# neighbour's worst arc and its static worst within static_ratio x (measured
+# = the ratio); from the committed reports/chain.md (make chain), the
+# 20-gate chain in dynamic mode within chain_dyn_ratio x the all-hd chain's
+# delay and chain_energy_ratio x its energy at each VDD of chain_vdd. A
+# missing report, cell, VDD row or figure is an error.
+#       -dml       default reports/dml.tsv (char/dml.tcl)
+#       -chain     default reports/chain.md (bench/report.tcl)
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 set f [file join $ROOT reports cells.tsv]
 set bench [dict create -order [file join $ROOT reports order_bench.txt] -char [file join $ROOT reports char_bench.txt] \
-    -vshd [file join $ROOT reports vs_hd.tsv] -generality [file join $ROOT reports generality.tsv]]
+    -vshd [file join $ROOT reports vs_hd.tsv] -generality [file join $ROOT reports generality.tsv] \
+    -dml [file join $ROOT reports dml.tsv] -chain [file join $ROOT reports chain.md]]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     if {[dict exists $bench $a]} {
@@ -63,7 +76,7 @@ close $fh
 
 # the issue that takes each cell's density and speed
 proc issue_of {cell} {
-    if {[string match dml* $cell]} { return 21 }
+    if {[string match dml* $cell]} { return 31 }
     if {$cell in {xor3_1 xnor3_1 xor4_1 eq2_1}} { return 22 }
     return 17
 }
@@ -79,6 +92,11 @@ foreach line [lrange $rows 1 end] {
     set is [issue_of $c]
     if {[string is integer -strict [dict get $r sites]] && [dict get $r sites] > [dict get $r hd_sites]} {
         puts [join [list "$c width (sites)" "<= [dict get $r hd_sites] (hd $hd)" [dict get $r sites] $is] \t]
+    }
+    # the DML goal: no wider than the hd neighbour + width_extra sites
+    if {[string match dml* $c] && [string is integer -strict [dict get $r sites]]
+        && [dict get $r sites] > [dict get $r hd_sites] + [spec dml_goals width_extra]} {
+        puts [join [list "$c width, DML goal (sites)" "<= [expr {[dict get $r hd_sites] + [spec dml_goals width_extra]}] (hd $hd + [spec dml_goals width_extra])" [dict get $r sites] 31] \t]
     }
     # the static cells beside hd route on li1 alone (issue 17)
     if {$c in $VSHD_CELLS && [dict get $r met1_nets] ne "none"} {
@@ -174,4 +192,64 @@ foreach line [lrange $grows 1 end] {
     set what [join [lsort -unique [lmap p $parts {lindex [split [string trim $p]] 0}]] ", "]
     puts [join [list "generality case [dict get $r case] fails: $what (reports/generality.tsv)" \
         "built, DRC clean, LVS match, func tt and ss" [llength $parts] 30] \t]
+}
+
+# ---- the DML goals from reports/dml.tsv (char/dml.tcl), first CI corner
+proc need {cond msg} { if {!$cond} { puts stderr "unmet.tcl: $msg"; exit 1 } }
+set df [dict get $bench -dml]
+need [file exists $df] "no $df (make dml writes it)"
+set fh [open $df]; set drows [split [string trim [read $fh]] \n]; close $fh
+set dcols {}; set D {}
+foreach line $drows {
+    if {[string match "#*" $line]} continue
+    set f [split $line \t]
+    if {![llength $dcols]} { set dcols $f; continue }
+    set r {}
+    foreach k $dcols v $f { dict set r $k $v }
+    dict set D [list [dict get $r cell] [dict get $r corner]] $r
+}
+set c0 [lindex [spec ci_corners] 0]
+foreach line [lrange $rows 1 end] {
+    set c [lindex [split $line \t] 0]
+    if {![string match dml* $c] || ![file exists [file join $ROOT cells $c.spice]]} continue
+    need [dict exists $D [list $c $c0]] "$df has no row $c $c0 (make dml)"
+    set r [dict get $D [list $c $c0]]
+    foreach k {dyn_delay_ps static_delay_ps hd_delay_ps hd_cell} {
+        need [dict exists $r $k] "$df: $c $c0 has no column $k"
+        if {$k ne "hd_cell"} { need [string is double -strict [dict get $r $k]] "$df: $c $c0 has no number in $k" }
+    }
+    set h [dict get $r hd_delay_ps]
+    foreach {mode lim what} [list dyn [spec dml_goals dyn_ratio] "dynamic evaluation delay" static [spec dml_goals static_ratio] "static delay"] {
+        set x [format %.2f [expr {[dict get $r ${mode}_delay_ps] / $h}]]
+        if {$x > $lim} {
+            puts [join [list "$c $what / hd worst arc ($c0; reports/dml.tsv)" "<= $lim (hd [dict get $r hd_cell]: $h ps)" $x 31] \t]
+        }
+    }
+}
+
+# ---- the chain goals from reports/chain.md (bench/report.tcl): the ratio
+# column of dml dynamic in the tables "## Delay" and "## Energy per operation"
+set cf [dict get $bench -chain]
+need [file exists $cf] "no $cf (make chain writes it)"
+set fh [open $cf]; set ct [read $fh]; close $fh
+foreach {sec fig lim} [list "## Delay" delay [spec dml_goals chain_dyn_ratio] "## Energy per operation" energy [spec dml_goals chain_energy_ratio]] {
+    set at [string first "\n$sec" $ct]
+    need [expr {$at >= 0}] "$cf has no section '$sec'"
+    set col -1; set got {}
+    foreach line [lrange [split [string range $ct [expr {$at + 1}] end] \n] 1 end] {
+        if {[string match "## *" $line]} break
+        if {![string match "|*" $line]} continue
+        set cells [lmap x [lrange [split $line |] 1 end-1] {string trim $x}]
+        if {$col < 0} { set col [lsearch -exact $cells "dml dynamic"]; need [expr {$col >= 0}] "$cf: '$sec' has no column 'dml dynamic'"; continue }
+        if {[string match -* [lindex $cells 0]]} continue
+        dict set got [lindex $cells 0] [lindex $cells $col]
+    }
+    foreach v [spec dml_goals chain_vdd] {
+        set k [format %.1f $v]
+        need [dict exists $got $k] "$cf: '$sec' has no row for VDD $k"
+        need [regexp {^\S+ \(([0-9.]+)\)$} [dict get $got $k] -> x] "$cf: '$sec' VDD $k: no ratio in '[dict get $got $k]'"
+        if {$x > $lim} {
+            puts [join [list "chain dml dynamic $fig / all-hd static at VDD $k V (reports/chain.md)" "<= $lim" $x 31] \t]
+        }
+    }
 }

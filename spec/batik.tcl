@@ -64,6 +64,14 @@ set ::spec {
     density {
         total_sites_below 230
     }
+    dml_goals {
+        width_extra 2
+        dyn_ratio 0.5
+        static_ratio 1.5
+        chain_dyn_ratio 0.4
+        chain_energy_ratio 1.2
+        chain_vdd {1.8 1.0}
+    }
 }
 # Units: ns, pF, as the Liberty files (time_unit 1ns, capacitive_load_unit
 # 1 pf). What each value means and who uses it:
@@ -101,6 +109,16 @@ set ::spec {
 #   density           reports/width.tsv (scripts/width.tcl): the 21 cells'
 #                     total width in sites stays below total_sites_below (the
 #                     library's total before issue 17), tests/test_unmet.sh
+#   dml_goals         the DML goals (issue 31; rows of reports/unmet.tsv while
+#                     missed, scripts/unmet.tcl): each DML cell no wider than its
+#                     hd neighbour + width_extra sites; its dynamic evaluation
+#                     delay (reports/dml.tsv, tt) within dyn_ratio x the hd
+#                     neighbour's worst arc and its static worst within
+#                     static_ratio x; the 20-gate chain (reports/chain.md) in
+#                     dynamic mode within chain_dyn_ratio x the all-hd chain's
+#                     delay at every VDD of chain_vdd, for at most
+#                     chain_energy_ratio x its energy. char/dml_sizing.tcl
+#                     chooses each DML cell's widths by the first three.
 
 # spec KEY ?KEY ...? -- one value, e.g. `spec sdc clock_period`.
 proc spec {args} {

@@ -1,8 +1,16 @@
 #!/bin/sh
 # tests/test_dml.sh -- DML dynamic-mode checks (issue 6), via char/dml.tcl:
-#  - every DML cell: precharge margin found (finite) at tt_025C_1v80 and
-#    ss_100C_1v60; retention within spec tol retention (10 % VDD) over the held evaluation phase at
+#  - every DML cell: precharge margin found (finite) at tt_025C_1v80,
+#    ss_100C_1v60 and ss_100C_1v40 (every corner the retention test holds);
+#    retention within spec tol retention (10 % VDD) over the held evaluation phase at
 #    ss_100C_1v60 and ss_100C_1v40;
+#  - the committed reports/dml.tsv is what the build measures now: each
+#    delay, energy, glitch and input-capacitance figure of every cell at the
+#    CI corners within spec tol regeneration (2 %; the glitch also within
+#    1 mV, for glitches near zero) of this run's, its retention verdicts equal
+#    (the margin bisection runs fewer halvings here: not compared); a copy
+#    of the report with one cell's dynamic delay 1.5 x that tolerance off
+#    must fail, and one 0.5 x off must pass;
 #  - the keeper shown: char/dml.tcl also holds a copy of each cell with its
 #    complementary network cut; for Type-A cells (output held high) the same
 #    10 % judge must fail that copy within the 100 us hold at ss_100C_1v40 (it
@@ -17,7 +25,7 @@ cd "$(dirname "$0")/.." || exit 2
 out=build/dml_test
 mkdir -p $out
 t0=$(date +%s)
-tclsh char/dml.tcl -jobs "${DML_JOBS:-2}" -iters "${DML_ITERS:-7}" -hold_us 100 -ed 0 \
+tclsh char/dml.tcl -jobs "${DML_JOBS:-2}" -iters "${DML_ITERS:-7}" -hold_us 100 -ed 1 \
     -fault tests/cases/dml/bad_dmlnand2b_1.spice:dmlnand2b_1 \
     -run $out/run -out $out/dml.tsv || { echo "FAIL char/dml.tcl did not run"; exit 1; }
 t1=$(date +%s)
@@ -30,7 +38,7 @@ awk -F'\t' -v secs=$((t1 - t0)) '
         next
     }
     cells[c] = 1
-    if (k == "tt_025C_1v80" || k == "ss_100C_1v60") {
+    if (k == "tt_025C_1v80" || k == "ss_100C_1v60" || k == "ss_100C_1v40") {
         if ($5 == "-" || $5 + 0 <= 0) bad[c] = bad[c] " margin(" k ")=" $5
         else msg[c] = msg[c] " margin_" k "=" $5 "ps"
     }
@@ -59,3 +67,49 @@ END {
     print (f ? "FAIL" : "ok") " test_dml: " n " cells, " f " failures, " secs " s"
     exit (f ? 1 : 0)
 }' $out/dml.tsv
+rc=$?
+# the committed report against this run
+tol=$(tclsh spec/get.tcl tol regeneration)
+cmpdml() {  # cmpdml COMMITTED FRESH -> exit 1 and a line per difference
+    awk -F'\t' -v tol="$tol" '
+    FNR == 1 { f++ }
+    /^#/ { next }
+    $1 == "cell" { for (i = 1; i <= NF; i++) col[f, $i] = i; next }
+    f == 1 { A[$1 "\t" $2] = $0; next }
+    $1 !~ /^fault_/ {
+        k = $1 "\t" $2; n++
+        if (!(k in A)) { print "NOT IN REPORT: " $1 " " $2; bad++; next }
+        split(A[k], a, "\t")
+        m = split("retention_ok dyn_delay_ps dyn_energy_fj dyn_clk_energy_fj static_delay_ps static_energy_fj hd_delay_ps hd_energy_fj hd_delay_eval_ps dyn_glitch_mv static_cin_ff hd_cin_ff", cs, " ")
+        for (j = 1; j <= m; j++) {
+            c = cs[j]
+            if (!((1, c) in col) || !((2, c) in col)) { print "NO COLUMN: " c; bad++; continue }
+            x = a[col[1, c]]; y = $col[2, c]
+            if (x == y) continue
+            if (x !~ /^[-0-9.]+$/ || y !~ /^[-0-9.]+$/ || x == "-" || y == "-") { print "DIFFERS: " $1 " " $2 " " c " report " x ", now " y; bad++; continue }
+            d = x - y; if (d < 0) d = -d
+            mx = (x > y ? x : y); if (mx < 0) mx = -mx
+            if (d > tol * mx && d > (c == "dyn_glitch_mv" ? 1 : 0)) { print "DIFFERS: " $1 " " $2 " " c " report " x ", now " y; bad++ }
+        }
+    }
+    END { if (!n) { print "NO ROWS"; bad++ } if (bad) exit 1; print "SAME " n " rows" }' "$1" "$2"
+}
+if [ ! -f reports/dml.tsv ]; then echo "FAIL dml_report: no reports/dml.tsv (make dml)"; rc=1
+elif out=$(cmpdml reports/dml.tsv $out/dml.tsv); then echo "ok dml_report_current: $out"
+else echo "FAIL dml_report_current: $(echo "$out" | head -3 | tr '\n' ';') (make dml, then commit reports/)"; rc=1; fi
+# planted copies of the report: the first cell's tt dynamic delay off by
+# 1.5 x and 0.5 x the tolerance
+plant() {
+    awk -F'\t' -v f="$1" 'BEGIN { OFS = "\t" } /^#/ { print; next } $1 == "cell" { for (i = 1; i <= NF; i++) if ($i == "dyn_delay_ps") c = i; print; next }
+        !d && $2 == "tt_025C_1v80" && $c ~ /^[0-9.]+$/ { $c = sprintf("%.1f", $c * f); d = 1 } { print }' $out/dml.tsv
+}
+plant "$(echo "1 + 1.5 * $tol" | bc -l)" > $out/dml_off.tsv
+plant "$(echo "1 + 0.5 * $tol" | bc -l)" > $out/dml_near.tsv
+if out2=$(cmpdml $out/dml_off.tsv $out/dml.tsv); then echo "FAIL planted_dml_report_off: a dynamic delay 1.5 x tol off not caught"; rc=1
+else echo "ok planted_dml_report_off: $(echo "$out2" | head -1)"; fi
+if out2=$(cmpdml $out/dml_near.tsv $out/dml.tsv); then echo "ok planted_dml_report_near: 0.5 x tol off passes ($out2)"
+else echo "FAIL planted_dml_report_near: $(echo "$out2" | head -1)"; rc=1; fi
+grep -v "dmlnor2a_1" $out/dml.tsv > $out/dml_less.tsv
+if out2=$(cmpdml $out/dml_less.tsv $out/dml.tsv); then echo "FAIL planted_dml_report_less: a report without a cell read as current"; rc=1
+else echo "ok planted_dml_report_less: $(echo "$out2" | head -1)"; fi
+exit $rc

@@ -109,6 +109,13 @@ done
 # the fold that would make unasked-for narrow fingers names the device and the way out
 grep -q "bad_narrow_fold.spice:6: XN: W=0.82 fits the row .* only as 2 fingers of 0.41 um, below 0.42 um; write nf=2" "$OUT/bad_narrow_fold.err" \
     && echo "ok bad_narrow_fold_names_cause" || echo "FAIL bad_narrow_fold_names_cause: $(tail -1 "$OUT/bad_narrow_fold.err")"
+# an nFET written W=1.00 (wider than its row) folds into two 0.50 um
+# fingers: the width rule's check divides it as a real, not as the integer 1
+d=$OUT/fold_w1; rm -rf "$d"; mkdir -p "$d"
+if ! bin/batik build tests/cases/layout_gen/fold_w1.spice -o "$d" >"$OUT/fold_w1.out" 2>&1; then
+    echo "FAIL fold_w1: build refused: $(grep -v '^ *$' "$OUT/fold_w1.out" | tail -1)"
+elif grep -q '^pitches columns 2 ' "$d/batik__fold_w1.route.txt"; then echo "ok fold_w1: W=1.00 nFET built as two fingers (2 columns)"
+else echo "FAIL fold_w1: $(grep '^pitches' "$d/batik__fold_w1.route.txt")"; fi
 # the unrouted port error must name the net
 grep -q "port Z" "$OUT/bad_unrouted_port.err" && echo "ok bad_unrouted_port_names_net" \
     || echo "FAIL bad_unrouted_port_names_net: $(tail -1 "$OUT/bad_unrouted_port.err")"

@@ -15,8 +15,9 @@ foreach s {spice graph order brute} { source [file join $::ROOT batik $s.tcl] }
 # The oracle's bound, in search nodes (batik/brute.tcl -nodes; a count, so
 # the verdict does not depend on the machine or its load). Measured
 # (batik::brute::nodes, Dec 2026): xor4_1 134858 (the most), case24_xor3_static
-# 85014, dmlxor2a_1 1786, eq2_1 1492, dmlxor2b_1 1166, xnor3_1 1133, xor3_1
-# 539, case16 450, every other cell and case 124 or fewer, the random
+# 85014, eq2_1 1492, xnor3_1 1133, xor3_1 539, case16 450, dmlxor2b_1 139
+# (the DML XOR2s on the NOR2-AOI21 form, issue 31; dmlxor2a_1 70), every
+# other cell and case 124 or fewer, the random
 # netlists below (seeded from spec seeds tests) at most 213. 1000000 leaves a
 # factor of 7 over xor4_1 (some 40 s of search at its rate); a cell that
 # needs more fails order_brute_CELL with the bound named, and the bound is

@@ -112,3 +112,78 @@ else
     if tclsh scripts/width.tcl $T/cells > /dev/null 2>$T/width_none.err; then echo "FAIL planted_width_no_lines: read as measured"
     else echo "ok planted_width_no_lines: $(grep -m1 inv_1 $T/width_none.err)"; fi
 fi
+# ---- the DML goals (spec dml_goals, issue 31): a planted copy of each input
+# (each term: dynamic and static delay, chain delay and energy, width) just
+# past the limit gives the row, one just inside gives none; a missing
+# report, cell or VDD row stops scripts/unmet.tcl
+D=reports/dml.tsv
+if [ ! -f $D ]; then echo "FAIL unmet_dml: no $D (make dml)"; else
+    c=$(awk -F'\t' '!/^#/ && $1 ~ /^dml/ && $2 == "tt_025C_1v80" {print $1; exit}' $D)
+    # the first DML cell at tt: its dynamic (then static) delay set to hd x (limit +- 0.02)
+    for term in dyn:dyn_ratio:"dynamic evaluation delay" static:static_ratio:"static delay"; do
+      fld=${term%%:*}; rest=${term#*:}; key=${rest%%:*}; what=${rest#*:}
+      dlim=$(tclsh spec/get.tcl dml_goals $key)
+      for side in over under; do
+        r=$(awk -v l="$dlim" -v s=$side 'BEGIN { printf "%.3f", (s == "over" ? l + 0.02 : l - 0.02) }')
+        awk -F'\t' -v c="$c" -v r="$r" -v col="${fld}_delay_ps" 'BEGIN { OFS = "\t" }
+            /^#/ { print; next } $1 == "cell" { for (i = 1; i <= NF; i++) k[$i] = i; print; next }
+            $1 == c && $2 == "tt_025C_1v80" { $k[col] = sprintf("%.2f", $k["hd_delay_ps"] * r) } { print }' $D > $T/dml_${fld}_$side.tsv
+        if ! tclsh scripts/unmet.tcl $T/cells.tsv -dml $T/dml_${fld}_$side.tsv > $T/dml_${fld}_$side.out 2>$T/dml_${fld}_$side.err; then
+            echo "FAIL planted_unmet_dml_${fld}_$side: scripts/unmet.tcl: $(head -1 $T/dml_${fld}_$side.err)"; continue
+        fi
+        row=$(awk -F'\t' -v f="$c $what /" 'index($1, f) == 1 && $4 == 31' $T/dml_${fld}_$side.out)
+        if [ $side = over ] && [ -z "$row" ]; then echo "FAIL planted_unmet_dml_${fld}_over: $c $fld at $r x hd gave no row"
+        elif [ $side = under ] && [ -n "$row" ]; then echo "FAIL planted_unmet_dml_${fld}_under: $c $fld at $r x hd gave a row: $row"
+        else echo "ok planted_unmet_dml_${fld}_$side: $c $fld at $r x hd: ${row:-no row}"; fi
+      done
+    done
+    grep -v "^$c	" $D > $T/dml_less.tsv
+    if tclsh scripts/unmet.tcl $T/cells.tsv -dml $T/dml_less.tsv > /dev/null 2>$T/dml_less.err; then
+        echo "FAIL planted_unmet_dml_cell_missing: $D without $c was read as met"
+    else echo "ok planted_unmet_dml_cell_missing: $(head -1 $T/dml_less.err)"; fi
+    if tclsh scripts/unmet.tcl $T/cells.tsv -dml $T/no_such_dml.tsv > /dev/null 2>$T/dml_none.err; then
+        echo "FAIL planted_unmet_dml_missing: no $D was read as met"
+    else echo "ok planted_unmet_dml_missing: $(head -1 $T/dml_none.err)"; fi
+fi
+C=reports/chain.md
+if [ ! -f $C ]; then echo "FAIL unmet_chain: no $C (make chain)"; else
+    v=$(tclsh spec/get.tcl dml_goals chain_vdd | awk '{print $1}')
+    # the dml dynamic ratio at the first chain VDD, in the Delay table (column
+    # 5) and then the Energy table (column 4), set to limit +- 0.01
+    for term in delay:chain_dyn_ratio:5:"## Delay" energy:chain_energy_ratio:4:"## Energy per operation"; do
+      fig=${term%%:*}; rest=${term#*:}; key=${rest%%:*}; rest=${rest#*:}; col=${rest%%:*}; sec=${rest#*:}
+      clim=$(tclsh spec/get.tcl dml_goals $key)
+      for side in over under; do
+        r=$(awk -v l="$clim" -v s=$side 'BEGIN { printf "%.2f", (s == "over" ? l + 0.01 : l - 0.01) }')
+        awk -v v="$v" -v r="$r" -v col=$col -v want="$sec" 'BEGIN { FS = OFS = "|" } /^## / { sec = (index($0, want) == 1) } sec && $2 ~ "^ *" v " *$" { sub(/\([0-9.]+\)/, "(" r ")", $col) } { print }' $C > $T/chain_${fig}_$side.md
+        if cmp -s $C $T/chain_${fig}_$side.md; then echo "FAIL planted_unmet_chain_${fig}_$side: could not plant (table layout changed?)"; continue; fi
+        if ! tclsh scripts/unmet.tcl $T/cells.tsv -chain $T/chain_${fig}_$side.md > $T/chain_${fig}_$side.out 2>$T/chain_${fig}_$side.err; then
+            echo "FAIL planted_unmet_chain_${fig}_$side: scripts/unmet.tcl: $(head -1 $T/chain_${fig}_$side.err)"; continue
+        fi
+        row=$(awk -F'\t' -v f="chain dml dynamic $fig / all-hd static at VDD $v V" -v r="$r" 'index($1, f) == 1 && $3 == r' $T/chain_${fig}_$side.out)
+        if [ $side = over ] && [ -z "$row" ]; then echo "FAIL planted_unmet_chain_${fig}_over: ratio $r at $v V gave no row"
+        elif [ $side = under ] && [ -n "$row" ]; then echo "FAIL planted_unmet_chain_${fig}_under: ratio $r at $v V gave a row"
+        else echo "ok planted_unmet_chain_${fig}_$side: ratio $r at $v V: ${row:-no row}"; fi
+      done
+    done
+    grep -v "^| $v |" $C > $T/chain_novdd.md
+    if tclsh scripts/unmet.tcl $T/cells.tsv -chain $T/chain_novdd.md > /dev/null 2>$T/chain_novdd.err; then
+        echo "FAIL planted_unmet_chain_vdd_missing: a chain report without VDD $v was read as met"
+    else echo "ok planted_unmet_chain_vdd_missing: $(head -1 $T/chain_novdd.err)"; fi
+    if tclsh scripts/unmet.tcl $T/cells.tsv -chain $T/no_such_chain.md > /dev/null 2>$T/chain_none.err; then
+        echo "FAIL planted_unmet_chain_missing: no $C was read as met"
+    else echo "ok planted_unmet_chain_missing: $(head -1 $T/chain_none.err)"; fi
+fi
+# the DML width goal: a DML cell set to hd + width_extra sites gives no goal
+# row, to one site more gives it
+we=$(tclsh spec/get.tcl dml_goals width_extra)
+for side in at over; do
+    awk -F'\t' -v we="$we" -v s=$side 'BEGIN { OFS = "\t" } NR == 1 { for (i = 1; i <= NF; i++) k[$i] = i; print; next }
+        !d && $1 ~ /^dml/ { $k["sites"] = $k["hd_sites"] + we + (s == "over"); c = $1; d = 1 } { print }' $T/cells.tsv > $T/cells_w$side.tsv
+    c=$(awk -F'\t' 'NR > 1 && $1 ~ /^dml/ {print $1; exit}' $T/cells.tsv)
+    tclsh scripts/unmet.tcl $T/cells_w$side.tsv > $T/w$side.out 2>$T/w$side.err || { echo "FAIL planted_unmet_dml_width_$side: $(head -1 $T/w$side.err)"; continue; }
+    row=$(awk -F'\t' -v c="$c" '$1 == c " width, DML goal (sites)"' $T/w$side.out)
+    if [ $side = over ] && [ -z "$row" ]; then echo "FAIL planted_unmet_dml_width_over: $c at hd + $((we + 1)) sites gave no row"
+    elif [ $side = at ] && [ -n "$row" ]; then echo "FAIL planted_unmet_dml_width_at: $c at hd + $we sites gave a row"
+    else echo "ok planted_unmet_dml_width_$side: ${row:-no row}"; fi
+done

@@ -45,7 +45,11 @@ tests judged by) and compares; a planted copy with one value changed must fail.
     make report      # reports/cells.tsv (after make test: DRC/LVS columns) and
                      # reports/unmet.tsv, the one list of figures not yet met
     make datasheet   # reports/datasheet.md, pictures in build/pictures/
-    make dml         # reports/dml.tsv: DML precharge margin, retention, dyn. delay/energy
+    make dml         # reports/dml.tsv: DML precharge margin (tt and both ss corners), retention,
+                     # dyn./static delay and energy beside hd, glitch, input capacitance
+    make dml-sizing  # reports/dml_sizing.tsv: each DML topology's evaluating width swept (complementary
+                     # network and precharge device at the minimum), every point built, extracted
+                     # with R+C and simulated; the chosen point of each cell is what cells/ holds
     make narrow      # dmlnand2b_1 on 0.36 um nFETs beside its 0.42 um version -> reports/narrow.md
     make generality  # tests/cases/generality/: build, DRC, LVS, post-extraction proof -> reports/generality.tsv
     make block       # flow/run.sh: the OpenROAD block and its sign-off (DRC, LVS, STA gate at
@@ -213,6 +217,23 @@ it reads them; `W=0.36$x` is no comment to ngspice, nor to batik).
   nFETs and its pre-discharge nFET are 0.36 um; its 0.42 um version is kept
   as tests/cases/narrow/dmlnand2b_1_w042.spice and compared in
   reports/narrow.md (`make narrow`).
+
+## DML sizing in SKY130
+
+The reference documents give a principle, not widths for this process: the
+complementary network and the precharge device minimum, the evaluating
+network sized for speed. `make dml-sizing` (char/dml_sizing.tcl,
+char/dml_sizing.sh) applies it: for each DML topology it sets the output
+stage's complementary devices and precharge device to the row minimum
+(nFET 0.36, pFET 0.42 um), sweeps the evaluating devices' width (footer or
+header included; widths above the row fold), builds, extracts with R and C
+and simulates every point with char/dml.tcl beside the hd neighbour of each
+drive, and marks one point per cell as chosen: within the width goal (hd +
+2 sites), the narrowest width that evaluates within 0.5x the hd cell's worst
+arc, else the fastest within the width goal (spec/batik.tcl `dml_goals`).
+cells/dml*.spice hold the chosen widths and say why in their comments;
+tests/test_dml_sizing.sh holds them to reports/dml_sizing.tsv. The goals a
+cell still misses are rows of reports/unmet.tsv.
 
 ## Tool substitutions
 
