@@ -12,6 +12,12 @@ proc batik::rcx::run {dir file} {
     set rc [catch {
         extract path $dir
         extract do resistance
+        # twice: in a fresh Magic process (8.3.629 here) the first extresist
+        # leaves out every net without a label ("Nets extracted: 8" of 12 on
+        # dmlxor2b_1) and only a second extract + extresist covers them all;
+        # once a process has run it, one pass does (tests/test_views.sh)
+        extract all
+        extresist all
         extract all
         extresist all
         ext2spice format ngspice

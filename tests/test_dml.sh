@@ -17,6 +17,8 @@
 #    is the retention judge's planted fault). Type-B copies (held low, pFET
 #    leakage) drift less than 10 % in 100 us; their drift is only reported.
 #    A copy off its rail at once has lost its precharge device too: a FAIL.
+#  - every figure type of the report against simulations made without it
+#    (tests/dml_indep.tcl: the kit's hd Liberty, batik's own Liberty);
 #  - planted fault tests/cases/dml/bad_dmlnand2b_1.spice (CLK and A swapped):
 #    must be caught (no precharge width gives the right output for every vector).
 # Env: NETLIST_DIR (default build/netlists), DML_JOBS (default 2), DML_ITERS (default 7).
@@ -95,8 +97,8 @@ cmpdml() {  # cmpdml COMMITTED FRESH -> exit 1 and a line per difference
     END { if (!n) { print "NO ROWS"; bad++ } if (bad) exit 1; print "SAME " n " rows" }' "$1" "$2"
 }
 if [ ! -f reports/dml.tsv ]; then echo "FAIL dml_report: no reports/dml.tsv (make dml)"; rc=1
-elif out=$(cmpdml reports/dml.tsv $out/dml.tsv); then echo "ok dml_report_current: $out"
-else echo "FAIL dml_report_current: $(echo "$out" | head -3 | tr '\n' ';') (make dml, then commit reports/)"; rc=1; fi
+elif res=$(cmpdml reports/dml.tsv $out/dml.tsv); then echo "ok dml_report_current: $res"
+else echo "FAIL dml_report_current: $(echo "$res" | head -3 | tr '\n' ';') (make dml, then commit reports/)"; rc=1; fi
 # planted copies of the report: the first cell's tt dynamic delay off by
 # 1.5 x and 0.5 x the tolerance
 plant() {
@@ -112,4 +114,22 @@ else echo "FAIL planted_dml_report_near: $(echo "$out2" | head -1)"; rc=1; fi
 grep -v "dmlnor2a_1" $out/dml.tsv > $out/dml_less.tsv
 if out2=$(cmpdml $out/dml_less.tsv $out/dml.tsv); then echo "FAIL planted_dml_report_less: a report without a cell read as current"; rc=1
 else echo "ok planted_dml_report_less: $(echo "$out2" | head -1)"; fi
+# every figure type against a simulation made without char/dml.tcl: the kit's
+# hd Liberty and batik's own Liberty (tests/dml_indep.tcl); planted copies
+# with a Type-A cell's evaluating-edge hd delay taken from the other edge, a
+# dynamic delay doubled and an input capacitance halved must each fail
+BLIB=${BATIK_LIB:-build/lib/batik__tt_025C_1v80.lib}
+if res=$(tclsh tests/dml_indep.tcl $out/dml.tsv $BLIB); then echo "ok dml_independent: $(echo "$res" | grep -c '^ok ') figures within the tolerance"
+else echo "$res" | grep '^FAIL'; rc=1; fi
+edit() {  # edit CELL COLUMN AWK-EXPRESSION-OF-x-AND-ROW > copy
+    awk -F'\t' -v c="$1" -v col="$2" -v e="$3" 'BEGIN { OFS = "\t" } /^#/ { print; next }
+        $1 == "cell" { for (i = 1; i <= NF; i++) k[$i] = i; print; next }
+        $1 == c && $2 == "tt_025C_1v80" { $k[col] = (e == "other" ? $k["hd_delay_ps"] : e == "double" ? $k[col] * 2 : $k[col] / 2) } { print }' $out/dml.tsv
+}
+for p in "dmlnor2a_1 hd_delay_eval_ps other" "dmlnand2b_1 dyn_delay_ps double" "dmlxor2a_1 static_cin_ff half"; do
+    set -- $p
+    edit $1 $2 $3 > $out/indep_$2.tsv
+    if tclsh tests/dml_indep.tcl $out/indep_$2.tsv $BLIB > $out/indep_$2.out; then echo "FAIL planted_dml_independent_$2: $1's $2 ($3) passed"; rc=1
+    else echo "ok planted_dml_independent_$2: $(grep -m1 "^FAIL $1 $2" $out/indep_$2.out)"; fi
+done
 exit $rc

@@ -272,6 +272,30 @@ for i in "${!MAGS[@]}"; do
     nr=$(grep -c '^R' "$p"); nc=$(grep -c '^C' "$p")
     [ "$nr" -gt 0 ] && [ "$nc" -gt 0 ] && echo "ok pex $n has R ($nr) and C ($nc)" || echo "FAIL pex $n: R=$nr C=$nc"
 done
+# the first cell a Magic process extracts gets the R of every net, as a later
+# one does: dmlxor2b_1 (internal nets without labels) extracted alone in a
+# fresh process against the same cell extracted after the others above
+x=$(for i in "${!MAGS[@]}"; do case "${MAGS[$i]}" in *batik__dmlxor2b_1.mag) echo $i;; esac; done)
+if [ -z "$x" ]; then echo "FAIL pex_first_cell: dmlxor2b_1 is not among the built cells"
+else
+    BATIK_CELLS="${MAGS[$x]}=${SCHS[$x]}" BATIK_OUT=$W/pex_first magic_run batik/pex.tcl >"$W/pex_first.log" 2>&1
+    a=$W/pex/batik__dmlxor2b_1.pex.spice; b=$W/pex_first/batik__dmlxor2b_1.pex.spice
+    ra=$(grep -c '^R' "$a" 2>/dev/null); rb=$(grep -c '^R' "$b" 2>/dev/null)
+    ca=$(grep -c '^C' "$a" 2>/dev/null); cb=$(grep -c '^C' "$b" 2>/dev/null)
+    if [ -n "$rb" ] && [ "${rb:-0}" -gt 0 ] && [ "$ra" = "$rb" ] && [ "$ca" = "$cb" ]; then echo "ok pex_first_cell: dmlxor2b_1 alone R=$rb C=$cb, after others R=$ra C=$ca"
+    else echo "FAIL pex_first_cell: dmlxor2b_1 alone R=$rb C=$cb, after others R=$ra C=$ca"; fi
+    # planted: a copy of batik/ whose rcx.tcl runs one pass (a deliberate test
+    # bug, tests/cases/views/rcx_one_pass.patch) must lose R on that cell
+    rm -rf "$W/bug"; mkdir -p "$W/bug"; cp -r batik "$W/bug/batik"
+    if ! patch -s -d "$W/bug" -p1 --fuzz=0 < tests/cases/views/rcx_one_pass.patch >"$W/bug.log" 2>&1; then
+        echo "FAIL planted_pex_one_pass: the patch does not apply ($(head -1 "$W/bug.log"))"
+    else
+        BATIK_CELLS="${MAGS[$x]}=${SCHS[$x]}" BATIK_OUT=$W/pex_bug magic_run "$W/bug/batik/pex.tcl" >"$W/pex_bug.log" 2>&1
+        rc2=$(grep -c '^R' "$W/pex_bug/batik__dmlxor2b_1.pex.spice" 2>/dev/null)
+        if [ -n "$rc2" ] && [ "$rc2" -gt 0 ] && [ "$rc2" != "$ra" ]; then echo "ok planted_pex_one_pass: one pass gives R=$rc2 against R=$ra: caught"
+        else echo "FAIL planted_pex_one_pass: one pass gives R=${rc2:-none} against R=$ra"; fi
+    fi
+fi
 # a schematic with its ports in another order: the netlist must follow it
 sed 's/^\.subckt batik__inv A Y VGND VNB VPB VPWR/.subckt batik__inv VPWR Y VGND A VNB VPB/' tests/cases/layout/inv.spice >"$W/inv_reordered.spice"
 BATIK_CELLS="$W/inv/inv.mag=$W/inv_reordered.spice" BATIK_OUT=$W/pex_re magic_run batik/pex.tcl >"$W/pex_re.log" 2>&1
