@@ -24,7 +24,9 @@
 * and simulated beside hd xor2_1; chosen: within the width goal, hd + 2
 * sites, the narrowest width that evaluates within 0.5x the hd cell's worst
 * arc, else the fastest):
-* WHY
+* no width reaches 0.5x hd xor2_1's worst arc (0.9x at best); 0.65 um (one
+* finger, 8 sites) is the fastest within the width goal: the narrower points
+* route into 11 sites, and from 0.84 um the nFETs fold (15 sites and more).
 * The NOR2 is an internal static stage outside both networks; nab rising is
 * on the evaluation path (A = B = 0), so it keeps the sizes of a static xor2
 * (P 1.00 in series, N 0.65).

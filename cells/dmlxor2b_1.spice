@@ -24,7 +24,12 @@
 * and simulated beside hd xor2_1; chosen: within the width goal, hd + 2
 * sites, the narrowest width that evaluates within 0.5x the hd cell's worst
 * arc, else the fastest):
-* WHY
+* no width within the width goal reaches 0.5x hd xor2_1's worst arc (1.4x
+* here); 0.60 and 0.80 um miss the precharge margin at ss_100C_1v40, and from
+* 1.4 um the pFETs fold past 9 sites, so 1.00 um (one finger, 7 sites) is the
+* fastest within the goal. In dynamic mode the output glitches while it is
+* to stay low (about 0.12 V at tt, reports/dml.tsv dyn_glitch_mv): the
+* non-monotonic nab node; a dynamic stage after it sees that glitch.
 * The NOR2 is an internal static stage outside both networks; it keeps the
 * sizes of a static xor2 (P 1.00 in series, N 0.65).
 * The 0.36 um nFETs are written nfet_01v8; the kit's Magic tech extracts a

@@ -33,7 +33,7 @@ module batik__buf_1 (
     assign X = pwrgood ? (A) : 1'bx;
 
     specify
-        (A +=> X) = (0.1771, 0.1662);
+        (A +=> X) = (0.1715, 0.1612);
     endspecify
 endmodule
 `endcelldefine
@@ -113,9 +113,9 @@ module batik__dmlnand2b_2 (
     assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.1319, 0.1998);
-        (B -=> Y) = (0.1352, 0.1994);
-        (CLK -=> Y) = (0.1324, 0.1058);
+        (A -=> Y) = (0.1311, 0.1881);
+        (B -=> Y) = (0.1340, 0.1877);
+        (CLK -=> Y) = (0.1315, 0.1020);
     endspecify
 endmodule
 `endcelldefine
@@ -154,9 +154,9 @@ module batik__dmlnand2bh_1 (
     assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.2068, 0.1661);
-        (B -=> Y) = (0.2253, 0.1673);
-        (CLK -=> Y) = (0.2194, 0.0943);
+        (A -=> Y) = (0.2444, 0.1462);
+        (B -=> Y) = (0.2790, 0.1459);
+        (CLK -=> Y) = (0.2587, 0.0854);
     endspecify
 endmodule
 `endcelldefine
@@ -195,9 +195,9 @@ module batik__dmlnand2bh_2 (
     assign Y = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (!(A&B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.1768, 0.2173);
-        (B -=> Y) = (0.1754, 0.2179);
-        (CLK -=> Y) = (0.1884, 0.1152);
+        (A -=> Y) = (0.1965, 0.1881);
+        (B -=> Y) = (0.2116, 0.1875);
+        (CLK -=> Y) = (0.2088, 0.1040);
     endspecify
 endmodule
 `endcelldefine
@@ -236,9 +236,9 @@ module batik__dmlnor2a_1 (
     assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.4258, 0.0831);
-        (B -=> Y) = (0.4116, 0.0804);
-        (CLK -=> Y) = (0.1819, 0.0815);
+        (A -=> Y) = (0.3903, 0.0967);
+        (B -=> Y) = (0.3779, 0.0934);
+        (CLK -=> Y) = (0.1669, 0.0946);
     endspecify
 endmodule
 `endcelldefine
@@ -277,9 +277,9 @@ module batik__dmlnor2a_2 (
     assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.5460, 0.0654);
-        (B -=> Y) = (0.5329, 0.0639);
-        (CLK -=> Y) = (0.2173, 0.0646);
+        (A -=> Y) = (0.4979, 0.0911);
+        (B -=> Y) = (0.4838, 0.0887);
+        (CLK -=> Y) = (0.2066, 0.0897);
     endspecify
 endmodule
 `endcelldefine
@@ -318,9 +318,9 @@ module batik__dmlnor2af_1 (
     assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.4644, 0.0868);
-        (B -=> Y) = (0.4513, 0.0824);
-        (CLK -=> Y) = (0.1950, 0.0936);
+        (A -=> Y) = (0.4110, 0.1061);
+        (B -=> Y) = (0.3998, 0.0979);
+        (CLK -=> Y) = (0.1770, 0.1093);
     endspecify
 endmodule
 `endcelldefine
@@ -359,9 +359,9 @@ module batik__dmlnor2af_2 (
     assign Y = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (!(A|B))) : 1'bx;
 
     specify
-        (A -=> Y) = (0.7572, 0.0822);
-        (B -=> Y) = (0.7196, 0.0734);
-        (CLK -=> Y) = (0.2807, 0.0837);
+        (A -=> Y) = (0.5397, 0.0872);
+        (B -=> Y) = (0.5267, 0.0822);
+        (CLK -=> Y) = (0.2204, 0.0930);
     endspecify
 endmodule
 `endcelldefine
@@ -400,9 +400,9 @@ module batik__dmlxor2a_1 (
     assign X = pwrgood ? ((CLK == 1'b0) ? 1'b1 : (A^B)) : 1'bx;
 
     specify
-        (A => X) = (0.5674, 0.1973);
-        (B => X) = (0.5581, 0.2028);
-        (CLK -=> X) = (0.2267, 0.2051);
+        (A => X) = (0.4027, 0.2232);
+        (B => X) = (0.4490, 0.2039);
+        (CLK -=> X) = (0.1896, 0.2055);
     endspecify
 endmodule
 `endcelldefine
@@ -441,9 +441,9 @@ module batik__dmlxor2b_1 (
     assign X = pwrgood ? ((CLK == 1'b1) ? 1'b0 : (A^B)) : 1'bx;
 
     specify
-        (A => X) = (0.2760, 0.2460);
-        (B => X) = (0.2672, 0.2420);
-        (CLK -=> X) = (0.2370, 0.0910);
+        (A => X) = (0.2408, 0.2319);
+        (B => X) = (0.2349, 0.2147);
+        (CLK -=> X) = (0.2607, 0.0807);
     endspecify
 endmodule
 `endcelldefine

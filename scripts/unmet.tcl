@@ -227,6 +227,25 @@ foreach line [lrange $rows 1 end] {
     }
 }
 
+# the retention judge's planted fault (tests/test_dml.sh): a Type-A cell's
+# copy without its complementary network must drift more than spec tol
+# retention off its rail within the hold at the last retention corner; a
+# copy that holds is a miss of that test case (measured: its drift, mV)
+set cR ss_100C_1v40
+foreach line [lrange $rows 1 end] {
+    set c [lindex [split $line \t] 0]
+    if {![string match dml* $c] || ![file exists [file join $ROOT cells $c.spice]]} continue
+    need [dict exists $D [list $c $cR]] "$df has no row $c $cR (make dml)"
+    set r [dict get $D [list $c $cR]]
+    foreach k {nokeeper_worst_v nokeeper_max_dev_mv nokeeper_fail_ns retention_held_ns vdd} { need [dict exists $r $k] "$df: $c $cR has no column $k" }
+    # Type-A: held high (worst value above half the supply)
+    if {![string is double -strict [dict get $r nokeeper_worst_v]] || [dict get $r nokeeper_worst_v] <= [dict get $r vdd] / 2.0} continue
+    if {[dict get $r nokeeper_fail_ns] eq "none"} {
+        puts [join [list "$c keeper-less copy not caught by the retention judge ($cR, [expr {[dict get $r retention_held_ns] / 1000}] us hold; tests/test_dml.sh)" \
+            "> [format %.0f [expr {[spec tol retention] * [dict get $r vdd] * 1000}]] mV drift" [dict get $r nokeeper_max_dev_mv] 31] \t]
+    }
+}
+
 # ---- the chain goals from reports/chain.md (bench/report.tcl): the ratio
 # column of dml dynamic in the tables "## Delay" and "## Energy per operation"
 set cf [dict get $bench -chain]

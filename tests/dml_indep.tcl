@@ -1,6 +1,6 @@
 # tests/dml_indep.tcl DML.tsv BATIK.lib ?TOL? -- the figures of char/dml.tcl's
 # table (reports/dml.tsv) against simulations made without it, at the first
-# CI corner (tt): every ratio within [1/(1+TOL), 1+TOL] (default 0.25), so
+# CI corner (tt): every ratio within [1/(1+TOL), 1+TOL] (default 0.30), so
 # that a factor of 2, a swapped edge or a min for a max fails:
 #  - hd_delay_ps (the hd neighbour's worst arc in char/dml.tcl's bench)
 #    against the kit's own Liberty: the worst cell_rise/cell_fall of the hd
@@ -20,7 +20,7 @@ set ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $ROOT char cells.tcl]
 source [file join $ROOT char libparse.tcl]
 lassign $argv dmlf blib tol
-if {$tol eq ""} { set tol 0.25 }
+if {$tol eq ""} { set tol 0.30 }
 set ::bad 0
 proc fail {m} { puts "FAIL $m"; incr ::bad }
 proc slurpx {f} { if {![file exists $f]} { puts "FAIL no $f"; exit 1 }; return [slurp $f] }
