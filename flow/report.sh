@@ -37,9 +37,9 @@ L = []
 L.append('# Block flow: batik_pcu (%s)' % ('hd-only smoke variant' if variant != 'batik' else
          'every batik row cell' if len(batik) == 21 else 'preview: %d of the 21 batik cells' % len(batik)))
 L.append('')
-L.append('Written by `flow/report.sh` from the logs of `flow/run.sh %s` (%s, %s cores, CPUs %s, load %s). '
+L.append('Written by `flow/report.sh` from the logs of `flow/run.sh %s` at commit %s (%s, %s cores, CPUs %s, load %s). '
          'Netlist `%s`. Sources: ORFS metrics (`build/block/logs/%s/*.json`), sign-off logs in `build/block/signoff/%s/`.'
-         % (variant, env.get('date', '?'), env.get('cores', '?'), env.get('cpus', '?'), env.get('load', '?'),
+         % (variant, env.get('commit', 'not recorded'), env.get('date', '?'), env.get('cores', '?'), env.get('cpus', '?'), env.get('load', '?'),
             os.path.relpath(env.get('netlist', '?'), root), P, sdir))
 L.append('')
 L.append('| measure | value |'); L.append('|---|---|')

@@ -137,7 +137,10 @@ proc main {argv} {
     }
 
     set t "# batik cell datasheet\n\n"
-    append t "Written by `make datasheet` (scripts/datasheet.tcl); every figure is read from a generated file, \"-\" = not available.\n"
+    # the run: the commit the views were built from
+    set rev [expr {[catch {exec git -C $::ROOT rev-parse --short HEAD} r] ? "no commit" : $r}]
+    if {![catch {exec git -C $::ROOT status --porcelain --untracked-files=no -- . :!reports} d] && $d ne ""} { append rev " with uncommitted changes" }
+    append t "Written by `make datasheet` (scripts/datasheet.tcl) at $rev; every figure is read from a generated file, \"-\" = not available.\n"
     append t "Sites of [batik::t site] um; hd = nearest sky130_fd_sc_hd cell (a+b = the hd cells an hd netlist would use, widths summed).\n"
     append t "Liberty: [expr {$lib eq "" ? "none found (build/lib/*$corner*.lib)" : [file tail $libf]}]; hd: sky130_fd_sc_hd__$corner.lib.\n"
     append t "Cin per input in subckt order (fF). Delay: first input -> output, mean of cell_rise/cell_fall at the middle table index (slew, load given); "

@@ -213,9 +213,10 @@ it reads them; `W=0.36$x` is no comment to ngspice, nor to batik).
   at tt and ss; `make generality` writes reports/generality.tsv (width beside
   the hd cell of the same function, met1 nets, verdicts). A case that fails
   stays in: its row there, and a row of reports/unmet.tsv.
-- **A library cell on 0.36 um nFETs.** `dmlnand2b_1`'s complementary series
-  nFETs and its pre-discharge nFET are 0.36 um; its 0.42 um version is kept
-  as tests/cases/narrow/dmlnand2b_1_w042.spice and compared in
+- **Library cells on 0.36 um nFETs.** The Type-B DML cells' complementary
+  nFETs and pre-discharge nFET are 0.36 um, as is `dmlnor2a_1`'s evaluating
+  pull-down (DML sizing, below); `dmlnand2b_1`'s 0.42 um version is kept as
+  tests/cases/narrow/dmlnand2b_1_w042.spice and compared in
   reports/narrow.md (`make narrow`).
 
 ## DML sizing in SKY130

@@ -9,7 +9,7 @@ Device rules (checked by `tests/schem_deck.tcl lint`): pull-ups `sky130_fd_pr__p
 (bulk VPB), pull-downs `sky130_fd_pr__nfet_01v8` (bulk VNB), L = 0.15, widths in µm on a
 0.01 grid, W >= 0.42 for pFETs and W >= 0.36 for nFETs (the template's `rows R wmin`). An nFET
 narrower than 0.42 is extracted and simulated as the kit's `sky130_fd_pr__special_nfet_01v8`
-(README, "Narrow nFETs and M cards"); `dmlnand2b_1` is the library cell that uses 0.36.
+(README, "Narrow nFETs and M cards"); the DML cells use 0.36 where the study puts a minimum nFET.
 
 The function, pins, static clock level and nearest sky130_fd_sc_hd cell of every cell are kept
 machine-readable in [`hd_neighbours.tsv`](hd_neighbours.tsv) (tab-separated, header row; widths in sites are read from the kit LEF by `make report`):
@@ -48,8 +48,8 @@ machine-readable in [`hd_neighbours.tsv`](hd_neighbours.tsv) (tab-separated, hea
 | dmlnor2af_2 | `Y = !(A\|B)` | A B CLK Y VGND VNB VPB VPWR | 6 | nor2_2 | 5 |
 | dmlnor2a_1 | `Y = !(A\|B)` | A B CLK Y VGND VNB VPB VPWR | 5 | nor2_1 | 3 |
 | dmlnor2a_2 | `Y = !(A\|B)` | A B CLK Y VGND VNB VPB VPWR | 5 | nor2_2 | 5 |
-| dmlxor2a_1 | `X = A^B` | A B CLK X VGND VNB VPB VPWR | 13 | xor2_1 |
-| dmlxor2b_1 | `X = A^B` | A B CLK X VGND VNB VPB VPWR | 13 | xor2_1 |
+| dmlxor2a_1 | `X = A^B` | A B CLK X VGND VNB VPB VPWR | 12 | xor2_1 |
+| dmlxor2b_1 | `X = A^B` | A B CLK X VGND VNB VPB VPWR | 11 | xor2_1 |
 
 ## Sizing
 
@@ -58,17 +58,17 @@ machine-readable in [`hd_neighbours.tsv`](hd_neighbours.tsv) (tab-separated, hea
   (P 0.42–0.64 / N 0.42).
 - DML cells follow the documents' method ("Dual Mode Logic - High speed and energy efficient
   address decoder", Table 1 and text; "Sub Threshold Dual Mode Logic for Ultra Low Power
-  Applications", section on DML structure): the complementary network (the one not evaluating:
-  pull-up in Type-A, pull-down in Type-B) and the precharge device are minimum width (0.42;
-  dmlnand2b_1's nFETs 0.36, the request's nFET minimum). The evaluating network takes the static drive-1
-  width scaled by Table 1's DML/CMOS ratio: unheaded/unfooted 1.0 (NAND2 PUN 1.10/1.10, NOR2
-  PDN 0.46/0.46), headed NAND2 PUN 1.55/1.10 = 1.41 (→ 1.40), footed NOR2 PDN 0.77/0.46 = 1.67
-  (0.65 × 1.67 → 1.10); header/footer take the same width as the network they are in series with.
-- DML `_2` doubles the evaluating network only; complementary network and precharge device stay
-  at minimum, since the mission requires them minimum.
-- DML XOR2: internal inverters make !A and !B; one complementary stage with two series pairs in
-  each network; Type-A adds a CLK pFET across the PUN, Type-B a CLK nFET across the PDN
-  (unfooted/unheaded).
+  Applications", section "DML structure and principle of operation") as a principle: the
+  complementary network (the one not evaluating: pull-up in Type-A, pull-down in Type-B) and
+  the precharge device at the row minimum (nFET 0.36, pFET 0.42), the evaluating network
+  (footer or header included) sized for speed in SKY130. The width of the evaluating devices,
+  for each cell and drive, is the point the sizing study chose (`make dml-sizing`,
+  reports/dml_sizing.tsv; README, "DML sizing in SKY130"); each schematic says which and why,
+  and tests/test_dml_sizing.sh holds the schematics to the study.
+- DML XOR2: the NOR2-then-AOI21 form, X = !(A&B | !(A|B)), with no input inverters; Type-A adds
+  a CLK pFET across the output stage's pull-up and a CLK footer under its pull-down (its
+  inputs are low during precharge, so the NOR2 node is high then); Type-B a CLK nFET across
+  the pull-down (its inputs are high during precharge: no header needed).
 
 ## Planted faults
 
