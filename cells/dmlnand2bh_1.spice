@@ -18,8 +18,8 @@
 * sites, the narrowest width that evaluates within 0.5x the hd cell's worst
 * arc, else the fastest):
 * with the header in series the pull-up is slower still than the unheaded
-* gate's and no width within 5 sites comes near 0.5x (about 1.0x needs 3 um,
-* 10 sites); 1.00 um (one finger, 4 sites, the header sharing its diffusion
+* gate's and no width within 5 sites comes near 0.5x (about 1.0x needs 4 um,
+* 13 sites); 1.00 um (one finger, 4 sites, the header sharing its diffusion
 * with the input pFETs) is the fastest within the width goal (1.4 um folds
 * to 7 sites).
 * The 0.36 um nFETs are written nfet_01v8; the kit's Magic tech extracts a

@@ -12,6 +12,8 @@ D=$ROOT/build/dml_sizing
 out=${1:-reports/dml_sizing.tsv}
 JOBS=${JOBS:-$(nproc)}
 MAGICRC=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc
+# the commit the run is of, taken before it starts
+rev=$(git rev-parse --short HEAD)$(git diff --quiet HEAD -- . ":!reports" || echo " with uncommitted changes")
 rm -rf "$D"; mkdir -p "$D"
 tclsh char/dml_sizing.tcl plan "$D"
 # one point: its schematic FILE (named after the base cell), the cells it is
@@ -34,7 +36,6 @@ export -f point; export D MAGICRC
 t0=$(date +%s)
 tail -n +2 "$D/points.tsv" | awk -F'\t' '{print $2, $3, $4}' | xargs -P "$JOBS" -n 3 bash -c 'point "$@"' _
 secs=$(( $(date +%s) - t0 ))
-rev=$(git rev-parse --short HEAD)$(git diff --quiet HEAD -- . ":!reports" || echo " with uncommitted changes")
 tclsh char/dml_sizing.tcl report "$D" "\`make dml-sizing\` (char/dml_sizing.sh, $JOBS points at once, $secs s) at $rev" > "$out.tmp"
 mv "$out.tmp" "$out"
-echo "[report] $out ($(grep -c . "$D/points.tsv") points, $secs s)"
+echo "[report] $out ($(tail -n +2 "$D/points.tsv" | grep -c .) points, $secs s)"
