@@ -36,6 +36,6 @@ export -f point; export D MAGICRC
 t0=$(date +%s)
 tail -n +2 "$D/points.tsv" | awk -F'\t' '{print $2, $3, $4}' | xargs -P "$JOBS" -n 3 bash -c 'point "$@"' _
 secs=$(( $(date +%s) - t0 ))
-tclsh char/dml_sizing.tcl report "$D" "\`make dml-sizing\` (char/dml_sizing.sh, $JOBS points at once, $secs s) at $rev" > "$out.tmp"
+tclsh char/dml_sizing.tcl report "$D" "\`JOBS=$JOBS bash char/dml_sizing.sh\` (what make dml-sizing runs; $JOBS points at once, $secs s) at $rev" > "$out.tmp"
 mv "$out.tmp" "$out"
 echo "[report] $out ($(tail -n +2 "$D/points.tsv" | grep -c .) points, $secs s)"

@@ -50,6 +50,13 @@ export SYNTH_NETLIST_FILES = $(BATIK_NETLIST)
 export SDC_FILE            = $(BATIK_FLOW)/block.sdc
 export PRE_FLOORPLAN_TCL   = $(BATIK_FLOW)/keep.tcl
 
+# The merged GDS writes each DEF pin as drawn metal as well as pin purpose
+# (the kit's LEF/DEF layer map: met3 PIN -> 70/20 and 70/16). The platform's
+# .lyt map gives the pin purpose only, so an IO pin the router counted as
+# metal was missing from the mask layers (a met3 stub of 0.13 um2 at the die
+# edge, KLayout m3.6 min area; ORFS issue 1294 reports the same).
+export GDS_LAYER_MAP = $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/klayout/tech/sky130A.map
+
 export CORE_UTILIZATION ?= 40
 export PLACE_DENSITY    ?= 0.60
 export TNS_END_PERCENT   = 100

@@ -47,11 +47,12 @@
 # missing report, cell, VDD row or figure is an error.
 #       -dml       default reports/dml.tsv (char/dml.tcl)
 #       -chain     default reports/chain.md (bench/report.tcl)
+#       -libdir    default lib/ (the committed Liberty, for the leakage rows)
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 set f [file join $ROOT reports cells.tsv]
 set bench [dict create -order [file join $ROOT reports order_bench.txt] -char [file join $ROOT reports char_bench.txt] \
     -vshd [file join $ROOT reports vs_hd.tsv] -generality [file join $ROOT reports generality.tsv] \
-    -dml [file join $ROOT reports dml.tsv] -chain [file join $ROOT reports chain.md]]
+    -dml [file join $ROOT reports dml.tsv] -chain [file join $ROOT reports chain.md] -libdir [file join $ROOT lib]]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     if {[dict exists $bench $a]} {
@@ -243,6 +244,31 @@ foreach line [lrange $rows 1 end] {
     if {[dict get $r nokeeper_fail_ns] eq "none"} {
         puts [join [list "$c keeper-less copy not caught by the retention judge ($cR, [expr {[dict get $r retention_held_ns] / 1000}] us hold; tests/test_dml.sh)" \
             "> [format %.0f [expr {[spec tol retention] * [dict get $r vdd] * 1000}]] mV drift" [dict get $r nokeeper_max_dev_mv] 31] \t]
+    }
+}
+
+# leakage: each cell's cell_leakage_power in the committed lib/ at the slow
+# corner at least its tt one (tests/test_libtruth.tcl); a cell below is a
+# miss (measured: ss / tt). The kit's hvt pFET model leaks less at
+# ss_100C_1v60 than at tt_025C_1v80 (0.67 against 2.26 pA for a 0.42 um
+# device, off, at the corner's supply), so a cell whose static leakage is
+# that of its pFETs can fall below.
+proc leak {f} {
+    need [file exists $f] "no $f (make lib)"
+    set fh [open $f]; set t [read $fh]; close $fh
+    set r {}
+    foreach {- c v} [regexp -all -inline {cell \("batik__(\w+)"\)\s*\{[^\}]*?cell_leakage_power\s*:\s*([0-9.eE+-]+)} $t] { dict set r $c $v }
+    return $r
+}
+set LT [leak [file join [dict get $bench -libdir] batik__tt_025C_1v80.lib]]
+set LS [leak [file join [dict get $bench -libdir] batik__ss_100C_1v60.lib]]
+foreach line [lrange $rows 1 end] {
+    set c [lindex [split $line \t] 0]
+    if {![file exists [file join $ROOT cells $c.spice]]} continue
+    need [expr {[dict exists $LT $c] && [dict exists $LS $c]}] "lib/: no cell_leakage_power of $c"
+    if {[dict get $LS $c] < [dict get $LT $c]} {
+        puts [join [list "$c leakage ss_100C_1v60 below tt_025C_1v80 (lib/, cell_leakage_power; tests/test_libtruth.tcl)" \
+            ">= 1 (ss / tt)" [format %.3f [expr {[dict get $LS $c] / [dict get $LT $c]}]] 31] \t]
     }
 }
 

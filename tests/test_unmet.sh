@@ -156,7 +156,9 @@ if [ ! -f $C ]; then echo "FAIL unmet_chain: no $C (make chain)"; else
       for side in over under; do
         r=$(awk -v l="$clim" -v s=$side 'BEGIN { printf "%.2f", (s == "over" ? l + 0.01 : l - 0.01) }')
         awk -v v="$v" -v r="$r" -v col=$col -v want="$sec" 'BEGIN { FS = OFS = "|" } /^## / { sec = (index($0, want) == 1) } sec && $2 ~ "^ *" v " *$" { sub(/\([0-9.]+\)/, "(" r ")", $col) } { print }' $C > $T/chain_${fig}_$side.md
-        if cmp -s $C $T/chain_${fig}_$side.md; then echo "FAIL planted_unmet_chain_${fig}_$side: could not plant (table layout changed?)"; continue; fi
+        # the plant took: the section's row at VDD v now shows the ratio r
+        got=$(awk -v v="$v" -v col=$col -v want="$sec" 'BEGIN { FS = "|" } /^## / { sec = (index($0, want) == 1) } sec && $2 ~ "^ *" v " *$" { if (match($col, /\([0-9.]+\)/)) print substr($col, RSTART + 1, RLENGTH - 2) }' $T/chain_${fig}_$side.md)
+        if [ "$got" != "$r" ]; then echo "FAIL planted_unmet_chain_${fig}_$side: could not plant ratio $r at $v V (found '$got'; table layout changed?)"; continue; fi
         if ! tclsh scripts/unmet.tcl $T/cells.tsv -chain $T/chain_${fig}_$side.md > $T/chain_${fig}_$side.out 2>$T/chain_${fig}_$side.err; then
             echo "FAIL planted_unmet_chain_${fig}_$side: scripts/unmet.tcl: $(head -1 $T/chain_${fig}_$side.err)"; continue
         fi
@@ -186,4 +188,20 @@ for side in at over; do
     if [ $side = over ] && [ -z "$row" ]; then echo "FAIL planted_unmet_dml_width_over: $c at hd + $((we + 1)) sites gave no row"
     elif [ $side = at ] && [ -n "$row" ]; then echo "FAIL planted_unmet_dml_width_at: $c at hd + $we sites gave a row"
     else echo "ok planted_unmet_dml_width_$side: ${row:-no row}"; fi
+done
+# leakage (tests/test_libtruth.tcl's ss >= tt, listed when missed): a copy of
+# lib/ with inv_1's ss cell_leakage_power set to 0.99 x its tt one gives the
+# row, 1.0 x gives none
+mkdir -p $T/lib_at $T/lib_below
+tl=$(awk '/cell \("batik__inv_1"\)/ {c = 1} c && /cell_leakage_power/ {gsub(/[;[:space:]]/, "", $3); print $3; exit}' lib/batik__tt_025C_1v80.lib)
+for side in at below; do
+    f=$( [ $side = at ] && echo 1.0 || echo 0.99 )
+    cp lib/batik__tt_025C_1v80.lib $T/lib_$side/
+    awk -v t="$tl" -v f="$f" '/cell \("batik__inv_1"\)/ {c = 1} c && /cell_leakage_power/ && !d {sub(/: [0-9.eE+-]+;/, ": " sprintf("%.7f", t * f) ";"); d = 1} {print}' lib/batik__ss_100C_1v60.lib > $T/lib_$side/batik__ss_100C_1v60.lib
+    tclsh scripts/unmet.tcl $T/cells.tsv -libdir $T/lib_$side > $T/leak_$side.out 2>$T/leak_$side.err || { echo "FAIL planted_unmet_leakage_$side: $(head -1 $T/leak_$side.err)"; continue; }
+    row=$(grep '^inv_1 leakage ss_100C_1v60 below tt_025C_1v80' $T/leak_$side.out)
+    if [ -z "$tl" ]; then echo "FAIL planted_unmet_leakage_$side: no inv_1 cell_leakage_power in lib/"
+    elif [ $side = below ] && [ -z "$row" ]; then echo "FAIL planted_unmet_leakage_below: inv_1 ss at 0.99 x tt gave no row"
+    elif [ $side = at ] && [ -n "$row" ]; then echo "FAIL planted_unmet_leakage_at: inv_1 ss at 1.0 x tt gave a row"
+    else echo "ok planted_unmet_leakage_$side: inv_1 ss at $f x tt: ${row:-no row}"; fi
 done
