@@ -4,7 +4,7 @@
 #
 #   tclsh bench/vs_hd.tcl [-out reports/vs_hd.tsv] [-run build/vs_hd]
 #                         [-cells "inv_1 ..."] [-table bench/vs_hd.tsv] [-jobs 3]
-#                         [-left batik|hd] [-plant_cap FF]
+#                         [-left batik|hd]
 #
 # Cells, hd neighbour and pin map: bench/vs_hd.tsv (the hd neighbour must be
 # the one of cells/hd_neighbours.tsv, which also gives the function, the
@@ -42,9 +42,9 @@
 # than 0.1 ps and no energy by more than 0.02 fJ: the table prints 0.1 ps
 # and 0.1 fJ). The deck's options are char/char.tcl's (chgtol, trtol, gmin).
 # Test options (tests/test_vs_hd.sh): -left hd puts the hd cell on the left
-# (batik) side as well, extracted and simulated separately; -plant_cap FF
-# adds FF fF from the left side's output to VGND in its extracted netlist;
-# -table a bench table of one's own (a planted pin map).
+# (batik) side as well, extracted and simulated separately; -table a bench
+# table of one's own (a planted pin map). A fault the test plants in the
+# bench itself is a patch applied to a copy (tests/cases/vs_hd/*.patch).
 source [file join [file dirname [file normalize [info script]]] .. char cells.tcl]
 
 set HD_GDS [file join $::PDK_ROOT sky130A libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds]
@@ -83,7 +83,7 @@ proc parse_map {s} {
 # fingers' special_ names included) whose geometry a bin of the models in
 # MDIR covers at corner P (the ones it is simulated with); else the run
 # stops naming the file's line.
-proc wrap_netlist {file name pins mdir p {plant ""}} {
+proc wrap_netlist {file name pins mdir p} {
     set body {}
     set nodes {}
     set devs {}
@@ -109,7 +109,6 @@ proc wrap_netlist {file name pins mdir p {plant ""}} {
     set bad [::charmodels::check_widths $devs $p $mdir $file]
     if {[llength $bad]} { die "widths the simulated models do not cover:\n  [join $bad "\n  "]" }
     foreach q $pins { if {![dict exists $nodes $q]} { die "$file: pin $q is no node of the extracted netlist" } }
-    if {$plant ne ""} { lappend body "Cplant [lindex $pins end-4] VGND ${plant}f" }
     return ".subckt $name [join $pins]\n[join $body \n]\n.ends $name\n"
 }
 
@@ -126,9 +125,8 @@ proc write_unit_deck {u cond} {
     set ins [dict get $info inputs]; set out [dict get $info output]
     set pins [concat [lmap q $ins {dict get $map $q}] [list [dict get $map $out]] {VGND VNB VPB VPWR}]
     set sub vshd_${side}_$cell
-    set plant [expr {$side eq "L" ? [dict get $cond plant] : ""}]
     set mdir [ensure_models [list $p]]
-    set net [wrap_netlist [dict get $u netlist] $sub $pins $mdir $p $plant]
+    set net [wrap_netlist [dict get $u netlist] $sub $pins $mdir $p]
     set geoms {}
     set net [::charmodels::netlist_for_corner $net $p geoms "[dict get $u netlist] (wrapped)"]
     spit [file join $dir models.spice] [::charmodels::geom_models $mdir $p $geoms]
@@ -217,7 +215,7 @@ proc arc_label {arc out y0 edge} {
 
 proc main {argv} {
     set opts [dict create -out [file join $::ROOT reports vs_hd.tsv] -run [file join $::ROOT build vs_hd] \
-        -cells "" -table [file join $::ROOT bench vs_hd.tsv] -jobs 3 -left batik -plant_cap ""]
+        -cells "" -table [file join $::ROOT bench vs_hd.tsv] -jobs 3 -left batik]
     foreach {k v} $argv {
         if {![dict exists $opts $k]} { die "unknown option $k" }
         dict set opts $k $v
@@ -226,8 +224,6 @@ proc main {argv} {
     if {![string is integer -strict $jobs] || $jobs < 1} { die "-jobs must be a count >= 1" }
     set left [dict get $opts -left]
     if {$left ni {batik hd}} { die "-left must be batik or hd" }
-    set plant [dict get $opts -plant_cap]
-    if {$plant ne "" && ![string is double -strict $plant]} { die "-plant_cap must be a number (fF)" }
     # the conditions: spec vs_hd, first CI corner, char/'s slew thresholds and settle time
     set corner [lindex [spec ci_corners] 0]
     lassign [dict get $::CORNERS $corner] p temp vdd
@@ -236,7 +232,7 @@ proc main {argv} {
     lassign [dict get $::SETTLE [settle_ref $p]] S0 K
     set cond [dict create corner $corner slew [spec vs_hd input_slew] load $load \
         lo [dict get $thr slew_lower_threshold_pct_rise] hi [dict get $thr slew_upper_threshold_pct_rise] \
-        settle [expr {$S0 + $K*$load}] tmax [env_or VSHD_TMAX 0.001] plant $plant]
+        settle [expr {$S0 + $K*$load}] tmax [env_or VSHD_TMAX 0.001]]
     set ctab [read_cell_table]
     set rows [read_bench_table [dict get $opts -table]]
     set want [dict get $opts -cells]
@@ -373,7 +369,6 @@ proc main {argv} {
     append hdr "# delay: 50 % in -> 50 % out, ps. energy: charge from the supply (VPWR and VPB on one source) x VDD over a fixed [format %.3f $W] ns window from the start of the input ramp, fJ; nothing subtracted (an output rise includes C_load VDD^2 = [format %.2f [expr {$load*$vdd*$vdd*1e3}]] fJ)\n"
     append hdr "# energy_ratio '-': either side below $::ERATIO_MIN fJ in magnitude (an output fall draws next to nothing from the supply, of either sign)\n"
     append hdr "# rows: one per sensitising state and input edge (arc in batik pin names: input_edge->output_edge side-inputs); per cell a row 'worst': delay = the worst arc of each side, energy = the sum over the arcs of each side; ratios batik / hd\n"
-    if {$plant ne ""} { append hdr "# PLANTED: $plant fF added at the left side's output (test run)\n" }
     set tab "${hdr}[join {cell hd_cell arc batik_delay_ps hd_delay_ps delay_ratio batik_energy_fJ hd_energy_fJ energy_ratio} \t]\n[join $lines \n]\n"
     set of [file normalize [dict get $opts -out]]
     spit $of.new $tab
