@@ -138,7 +138,7 @@ report:
 	@tclsh scripts/report.tcl > reports/cells.tsv.new && mv reports/cells.tsv.new reports/cells.tsv
 	@tclsh scripts/unmet.tcl reports/cells.tsv > reports/unmet.tsv.new && mv reports/unmet.tsv.new reports/unmet.tsv
 	@tclsh scripts/width.tcl > reports/width.tsv.new && mv reports/width.tsv.new reports/width.tsv
-	@echo "reports/cells.tsv, reports/unmet.tsv, reports/width.tsv: written by \`make report\` (scripts/report.tcl, unmet.tcl, width.tcl) at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!reports' || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%dT%H:%MZ)" > reports/report_run.txt
+	@echo "reports/cells.tsv, reports/unmet.tsv, reports/width.tsv: written by \`make report\` (scripts/report.tcl, unmet.tcl, width.tcl) at $$(bash scripts/rev.sh), $$(date -u +%Y-%m-%dT%H:%MZ)" > reports/report_run.txt
 	@echo "[report] reports/cells.tsv, reports/unmet.tsv, reports/width.tsv (reports/report_run.txt: the run)"
 
 datasheet: $(BUILD)/lef/batik.lef $(LIBS)

@@ -13,7 +13,7 @@ proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
 set rows {}; set stamp ""; set commit "not recorded"; set dropped {}
 foreach l [split [string trim [slurp [file join $B results-$o(-tag).tsv]]] \n] {
-    if {[string match "# bench/run.tcl*" $l]} { set stamp [lindex $l end]; regexp {commit (\S+)} $l -> commit }
+    if {[string match "# bench/run.tcl*" $l]} { set stamp [lindex $l end]; regexp {commit (.+) \S+$} $l -> commit }
     if {[string match "# dropped *" $l]} { set dropped [lrange $l 2 end] }
     if {[string match #* $l]} continue
     lassign [split $l \t] var mode vdd T n ok d e ec why

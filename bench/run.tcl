@@ -158,8 +158,7 @@ foreach k $keys rc $rcs lg $logs {
 foreach b $o(-benches) {
     if {![dict exists $res $b]} continue
     # the commit the run is of (the report names it)
-    set rev [expr {[catch {exec git -C $root rev-parse --short HEAD} r] ? "none" : $r}]
-    if {![catch {exec git -C $root status --porcelain --untracked-files=no -- . :!reports} d] && $d ne ""} { append rev +uncommitted }
+    set rev [exec bash [file join $root scripts rev.sh]]
     set t "# bench/run.tcl $b -tag $o(-tag) commit $rev [clock format [clock seconds] -gmt 1 -format %Y-%m-%dT%H:%M:%SZ]\n"
     if {[dict exists $dropped $b]} { append t "# dropped [dict get $dropped $b]\n" }
     append t "# var\tmode\tvdd\tT_s\tn\tok\tdelay_s\tenergy_J\teclk_J\twhy\n"

@@ -46,6 +46,25 @@ set ::LEAK_GMIN 1e-18
 
 proc settle_ref {p} { return [expr {$p eq "ss" ? "ss_100C_1v60" : "tt_025C_1v80"}] }
 
+# read_tsv FILE -> the rows of a tab-separated table as dicts (column ->
+# value): blank lines and comment lines (#) skipped, the first other line is
+# the header
+proc read_tsv {file} {
+    set cols {}; set rows {}
+    foreach line [split [slurp $file] \n] {
+        if {$line eq "" || [string match "#*" $line]} continue
+        set f [split $line \t]
+        if {![llength $cols]} { set cols $f; continue }
+        set r {}
+        foreach k $cols v $f { dict set r $k $v }
+        lappend rows $r
+    }
+    return $rows
+}
+
+# the commit a run is of, as the reports name it (scripts/rev.sh)
+proc run_rev {} { return [exec bash [file join $::ROOT scripts rev.sh]] }
+
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
 

@@ -523,9 +523,7 @@ proc main {argv} {
     }
     if {[dict get $opts -netlists] ne ""} { set ::NETLIST_DIR [file normalize [dict get $opts -netlists]] }
     # the run this report comes from: the command and the commit
-    set rev [expr {[catch {exec git -C $::ROOT rev-parse --short HEAD} r] ? "no commit" : $r}]
-    if {![catch {exec git -C $::ROOT status --porcelain --untracked-files=no -- . :!reports} d] && $d ne ""} { append rev " with uncommitted changes" }
-    set ::DML_RUN "`tclsh char/dml.tcl[expr {[llength $argv] ? " [join $argv]" : ""}]` at $rev"
+    set ::DML_RUN "`tclsh char/dml.tcl[expr {[llength $argv] ? " [join $argv]" : ""}]` at [run_rev]"
     regsub -all "[string map {. \\.} $::ROOT]/" $::DML_RUN {} ::DML_RUN
     set cells [dict get $opts -cells]
     if {$cells eq ""} {

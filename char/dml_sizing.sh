@@ -13,7 +13,7 @@ out=${1:-reports/dml_sizing.tsv}
 JOBS=${JOBS:-$(nproc)}
 MAGICRC=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc
 # the commit the run is of, taken before it starts
-rev=$(git rev-parse --short HEAD)$(git diff --quiet HEAD -- . ":!reports" || echo " with uncommitted changes")
+rev=$(bash scripts/rev.sh)
 rm -rf "$D"; mkdir -p "$D"
 tclsh char/dml_sizing.tcl plan "$D"
 # one point: its schematic FILE (named after the base cell), the cells it is

@@ -32,10 +32,11 @@
 # the fastest within the width goal (the speed goal is then missed, and the
 # report says so); if no point is within the width goal, the fastest of the
 # narrowest. The goals are issue 31's (spec/batik.tcl dml_goals).
-set ROOT [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [file normalize [info script]]] cells.tcl]   ;# ::ROOT, slurp, spit, read_cell_table, read_tsv
 source [file join $ROOT spec batik.tcl]
 namespace eval batik {}
 source [file join $ROOT batik template.tcl]
+source [file join $ROOT scripts hd_sites.tcl]
 
 # topology -> base schematic (drive 1), the library cells it is judged as,
 # and the evaluating widths swept (um; on the fold grid: a folded width
@@ -49,29 +50,20 @@ set TOPO {
     xor2b   {base dmlxor2b_1   cells {dmlxor2b_1}                widths {0.60 0.80 1.00 1.40 2.00 3.00}}
 }
 
-proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-proc spit {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
 proc die {msg} { puts stderr "dml_sizing: $msg"; exit 1 }
 
-# the cell table row (cells/hd_neighbours.tsv) of CELL: dict column -> value
-proc cell_row {cell} {
-    set cols {}
-    foreach line [split [slurp [file join $::ROOT cells hd_neighbours.tsv]] \n] {
-        set f [split $line \t]
-        if {[lindex $f 0] eq "cell"} { set cols $f; continue }
-        if {[lindex $f 0] ne $cell} continue
-        set r {}
-        foreach k $cols v $f { dict set r $k $v }
-        return $r
-    }
-    die "cells/hd_neighbours.tsv has no row $cell"
+# the cell table's entry (cells/hd_neighbours.tsv, char/cells.tcl) of CELL
+proc cell_info {cell} {
+    if {![info exists ::TABLE]} { set ::TABLE [read_cell_table] }
+    if {![dict exists $::TABLE $cell]} { die "cells/hd_neighbours.tsv has no row $cell" }
+    return [dict get $::TABLE $cell]
 }
 
-# hd sites of a kit cell, from the kit LEF (SIZE x / site)
-proc hd_sites {hd} {
-    if {![info exists ::HDLEF]} { set ::HDLEF [slurp [batik::pdkfile hd_lef]] }
-    if {![regexp "MACRO sky130_fd_sc_hd__$hd\\s.*?SIZE\\s+(\[0-9.\]+)\\s+BY" $::HDLEF -> w]} { die "no hd $hd in the kit LEF" }
-    return [expr {int(round($w / [batik::t site]))}]
+# hd sites of a kit cell (scripts/hd_sites.tcl: the kit LEF's SIZE)
+proc hd_sites_of {hd} {
+    if {![info exists ::HDSITES]} { set ::HDSITES [hd_sites] }
+    if {![dict exists $::HDSITES sky130_fd_sc_hd__$hd]} { die "no hd $hd in the kit LEF" }
+    return [dict get $::HDSITES sky130_fd_sc_hd__$hd]
 }
 
 # devices of a schematic: list of dicts {line name d g s b model w}
@@ -108,7 +100,7 @@ proc stage {devs out} {
 # the point schematic: BASE's text with the stage's widths rewritten
 proc point_text {base w} {
     set text [slurp [file join $::ROOT cells $base.spice]]
-    set row [cell_row $base]
+    set row [cell_info $base]
     set ev [expr {[dict get $row static_clk] ? "nfet" : "pfet"}]
     set devs [devices $text]
     set st [stage $devs [dict get $row output]]
@@ -142,15 +134,8 @@ proc plan {dir} {
 
 # char/dml.tcl's table (FILE) -> dict {cell corner} -> dict column -> value
 proc read_dml {file} {
-    set r {}; set cols {}
-    foreach line [split [slurp $file] \n] {
-        if {$line eq "" || [string match "#*" $line]} continue
-        set f [split $line \t]
-        if {[lindex $f 0] eq "cell"} { set cols $f; continue }
-        set row {}
-        foreach k $cols v $f { dict set row $k $v }
-        dict set r [list [lindex $f 0] [lindex $f 1]] $row
-    }
+    set r {}
+    foreach row [read_tsv $file] { dict set r [list [dict get $row cell] [dict get $row corner]] $row }
     return $r
 }
 proc num {x} { string is double -strict $x }
@@ -196,23 +181,22 @@ proc report {dir run} {
         static_delay_ps static_x_hd cin_ff hd_cin_ff dyn_energy_fj hd_energy_fj dyn_energy_x_hd
         margin_tt_ps margin_ss_1v60_ps margin_ss_1v40_ps retention_ok glitch_mv verdict chosen}
     set out {}
-    set pts [lrange [split [string trim [slurp [file join $dir points.tsv]]] \n] 1 end]
     set groups {}
-    foreach line $pts {
-        lassign [split $line \t] t p cells
+    foreach pt [read_tsv [file join $dir points.tsv]] {
+        lassign [lmap k {topology point cells} {dict get $pt $k}] t p cells
         set pd [file join $dir $p]
         set w [string range [file tail $p] 1 end]
         set st [expr {[file exists $pd/status] ? [string trim [slurp $pd/status]] : "not run"}]
-        set sites -; set fingers -
+        set sites -
         set rt [file join $pd cell batik__[dict get $::TOPO $t base].route.txt]
         if {[file exists $rt]} { regexp -line {^sites (\d+)$} [slurp $rt] -> sites }
         # fingers of one evaluating device, from the fold stage's rule
-        set ev [expr {[dict get [cell_row [dict get $::TOPO $t base]] static_clk] ? "n" : "p"}]
+        set ev [expr {[dict get [cell_info [dict get $::TOPO $t base]] static_clk] ? "n" : "p"}]
         set fingers [expr {int(ceil($w / [batik::t rows $ev hmax] - 1e-9))}]
         set D [expr {[file exists $pd/dml.tsv] ? [read_dml $pd/dml.tsv] : {}}]
         foreach c [split $cells ,] {
-            set hd [dict get [cell_row $c] hd_cell]
-            set hs [hd_sites $hd]
+            set hd [dict get [cell_info $c] hd]
+            set hs [hd_sites_of $hd]
             set budget [expr {$hs + $extra}]
             array unset G
             foreach k $corners { set G($k) [expr {[dict exists $D [list $c $k]] ? [dict get $D [list $c $k]] : {}}] }
@@ -263,13 +247,7 @@ proc report {dir run} {
 # widths of the point FILE chose for it; prints ok/FAIL lines (tests)
 proc check {file} {
     set bad 0; set n 0
-    set cols {}
-    foreach line [split [slurp $file] \n] {
-        if {$line eq "" || [string match "#*" $line]} continue
-        set f [split $line \t]
-        if {[lindex $f 0] eq "topology"} { set cols $f; continue }
-        set r {}
-        foreach k $cols v $f { dict set r $k $v }
+    foreach r [read_tsv $file] {
         if {[dict get $r chosen] ne "yes"} continue
         incr n
         set c [dict get $r cell]

@@ -28,6 +28,6 @@ for v in w036 w042; do
     NETLIST_DIR=$N/$v/netlists tclsh char/char.tcl -cells dmlnand2b_1 -out $N/$v/char > $N/$v/char.log 2>&1
     tclsh char/dml.tcl -cells dmlnand2b_1 -netlists $N/$v/netlists -out $N/$v/dml.tsv -run $N/$v/dmlrun > $N/$v/dml.log 2>&1
 done
-rev=$(git rev-parse --short HEAD)$(git diff --quiet HEAD -- . ":!reports" || echo " with uncommitted changes")
+rev=$(bash scripts/rev.sh)
 tclsh char/narrow.tcl $N "make narrow at $rev" > $out.tmp && mv $out.tmp $out
 echo "[report] $out"

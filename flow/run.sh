@@ -44,7 +44,7 @@ T=$S/times.tsv; : >"$T"
 { echo "variant	$variant"; echo "cores	$NUM_CORES"; echo "cpus	$(taskset -pc $$ 2>/dev/null | sed 's/.*: //')"
   echo "BATIK_LEF	$BATIK_LEF"; echo "BATIK_LIB	$BATIK_LIB"; echo "BATIK_LIB_SS	$BATIK_LIB_SS"; echo "BATIK_GDS	$BATIK_GDS"
   echo "date	$(date -u +%FT%TZ)"; echo "load	$(cut -d' ' -f1-3 /proc/loadavg)"
-  echo "commit	$(git -C "$here/.." rev-parse --short HEAD 2>/dev/null || echo none)$(git -C "$here/.." diff --quiet HEAD -- . ':!reports' 2>/dev/null || echo ' with uncommitted changes')"
+  echo "commit	$(bash "$root/scripts/rev.sh")"
   echo "netlist	${BATIK_NETLIST:-$here/$([ $variant = hd ] && echo block_hd.v || echo block.v)}"
   echo "spec	$BATIK_SPEC"; echo "or_seed	$(spec seeds orfs)"; } >"$S/run.env"
 fail=0

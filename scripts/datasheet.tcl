@@ -138,8 +138,7 @@ proc main {argv} {
 
     set t "# batik cell datasheet\n\n"
     # the run: the commit the views were built from
-    set rev [expr {[catch {exec git -C $::ROOT rev-parse --short HEAD} r] ? "no commit" : $r}]
-    if {![catch {exec git -C $::ROOT status --porcelain --untracked-files=no -- . :!reports} d] && $d ne ""} { append rev " with uncommitted changes" }
+    set rev [exec bash [file join $::ROOT scripts rev.sh]]
     append t "Written by `make datasheet` (scripts/datasheet.tcl) at $rev; every figure is read from a generated file, \"-\" = not available.\n"
     append t "Sites of [batik::t site] um; hd = nearest sky130_fd_sc_hd cell (a+b = the hd cells an hd netlist would use, widths summed).\n"
     append t "Liberty: [expr {$lib eq "" ? "none found (build/lib/*$corner*.lib)" : [file tail $libf]}]; hd: sky130_fd_sc_hd__$corner.lib.\n"

@@ -66,6 +66,7 @@ set cols [split [lindex $rows 0] \t]
 
 # the cells whose delay and energy come from reports/vs_hd.tsv (bench/vs_hd.tsv)
 source [file join $ROOT spec batik.tcl]
+source [file join $ROOT char common.tcl]   ;# read_tsv
 set VSHD_CELLS {}
 set fh [open [file join $ROOT bench vs_hd.tsv]]
 foreach line [split [read $fh] \n] {
@@ -115,15 +116,8 @@ foreach line [lrange $rows 1 end] {
 # ---- the static cells beside hd, as bench/vs_hd.tcl measured them
 set vf [dict get $bench -vshd]
 if {![file exists $vf]} { puts stderr "unmet.tcl: no $vf (make bench writes it)"; exit 1 }
-set fh [open $vf]; set vrows [split [string trim [read $fh]] \n]; close $fh
-set vcols {}
 set worst {}
-foreach line $vrows {
-    if {[string match "#*" $line]} continue
-    set f [split $line \t]
-    if {![llength $vcols]} { set vcols $f; continue }
-    set r {}
-    foreach k $vcols v $f { dict set r $k $v }
+foreach r [read_tsv $vf] {
     if {[dict exists $r arc] && [dict get $r arc] eq "worst"} { dict set worst [dict get $r cell] $r }
 }
 foreach c $VSHD_CELLS {
@@ -199,20 +193,19 @@ foreach line [lrange $grows 1 end] {
 proc need {cond msg} { if {!$cond} { puts stderr "unmet.tcl: $msg"; exit 1 } }
 set df [dict get $bench -dml]
 need [file exists $df] "no $df (make dml writes it)"
-set fh [open $df]; set drows [split [string trim [read $fh]] \n]; close $fh
-set dcols {}; set D {}
-foreach line $drows {
-    if {[string match "#*" $line]} continue
-    set f [split $line \t]
-    if {![llength $dcols]} { set dcols $f; continue }
-    set r {}
-    foreach k $dcols v $f { dict set r $k $v }
+set D {}
+foreach r [read_tsv $df] {
     dict set D [list [dict get $r cell] [dict get $r corner]] $r
 }
 set c0 [lindex [spec ci_corners] 0]
-foreach line [lrange $rows 1 end] {
+# the library cells of the table (cells/NAME.spice), and its DML cells
+set LIBCELLS [lmap line [lrange $rows 1 end] {
     set c [lindex [split $line \t] 0]
-    if {![string match dml* $c] || ![file exists [file join $ROOT cells $c.spice]]} continue
+    if {![file exists [file join $ROOT cells $c.spice]]} continue
+    set c
+}]
+set DMLCELLS [lsearch -all -inline -glob $LIBCELLS dml*]
+foreach c $DMLCELLS {
     need [dict exists $D [list $c $c0]] "$df has no row $c $c0 (make dml)"
     set r [dict get $D [list $c $c0]]
     foreach k {dyn_delay_ps static_delay_ps hd_delay_ps hd_cell} {
@@ -233,9 +226,7 @@ foreach line [lrange $rows 1 end] {
 # retention off its rail within the hold at the last retention corner; a
 # copy that holds is a miss of that test case (measured: its drift, mV)
 set cR ss_100C_1v40
-foreach line [lrange $rows 1 end] {
-    set c [lindex [split $line \t] 0]
-    if {![string match dml* $c] || ![file exists [file join $ROOT cells $c.spice]]} continue
+foreach c $DMLCELLS {
     need [dict exists $D [list $c $cR]] "$df has no row $c $cR (make dml)"
     set r [dict get $D [list $c $cR]]
     foreach k {nokeeper_worst_v nokeeper_max_dev_mv nokeeper_fail_ns retention_held_ns vdd} { need [dict exists $r $k] "$df: $c $cR has no column $k" }
@@ -253,22 +244,19 @@ foreach line [lrange $rows 1 end] {
 # ss_100C_1v60 than at tt_025C_1v80 (0.67 against 2.26 pA for a 0.42 um
 # device, off, at the corner's supply), so a cell whose static leakage is
 # that of its pFETs can fall below.
-proc leak {f} {
-    need [file exists $f] "no $f (make lib)"
-    set fh [open $f]; set t [read $fh]; close $fh
-    set r {}
-    foreach {- c v} [regexp -all -inline {cell \("batik__(\w+)"\)\s*\{[^\}]*?cell_leakage_power\s*:\s*([0-9.eE+-]+)} $t] { dict set r $c $v }
-    return $r
+set ::BATIK_VERILOG_NOMAIN 1
+source [file join $ROOT char verilog.tcl]   ;# batik::lib, the Liberty reader
+foreach k {tt ss} corner {tt_025C_1v80 ss_100C_1v60} {
+    set lf [file join [dict get $bench -libdir] batik__$corner.lib]
+    need [file exists $lf] "no $lf (make lib)"
+    set LIB($k) [batik::lib::open_lib $lf]
 }
-set LT [leak [file join [dict get $bench -libdir] batik__tt_025C_1v80.lib]]
-set LS [leak [file join [dict get $bench -libdir] batik__ss_100C_1v60.lib]]
-foreach line [lrange $rows 1 end] {
-    set c [lindex [split $line \t] 0]
-    if {![file exists [file join $ROOT cells $c.spice]]} continue
-    need [expr {[dict exists $LT $c] && [dict exists $LS $c]}] "lib/: no cell_leakage_power of $c"
-    if {[dict get $LS $c] < [dict get $LT $c]} {
+foreach c $LIBCELLS {
+    foreach k {tt ss} { set lk($k) [batik::lib::attr [batik::lib::cell $LIB($k) batik__$c] cell_leakage_power] }
+    need [expr {[string is double -strict $lk(tt)] && [string is double -strict $lk(ss)]}] "lib/: no cell_leakage_power of $c"
+    if {$lk(ss) < $lk(tt)} {
         puts [join [list "$c leakage ss_100C_1v60 below tt_025C_1v80 (lib/, cell_leakage_power; tests/test_libtruth.tcl)" \
-            ">= 1 (ss / tt)" [format %.3f [expr {[dict get $LS $c] / [dict get $LT $c]}]] 31] \t]
+            ">= 1 (ss / tt)" [format %.3f [expr {$lk(ss) / $lk(tt)}]] 31] \t]
     }
 }
 

@@ -19,6 +19,8 @@
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $ROOT char cells.tcl]
 source [file join $ROOT char libparse.tcl]
+set ::BATIK_VERILOG_NOMAIN 1
+source [file join $ROOT char verilog.tcl]   ;# batik::lib, the Liberty reader
 lassign $argv dmlf blib tol
 if {$tol eq ""} { set tol 0.30 }
 set ::bad 0
@@ -30,26 +32,13 @@ set t [slurpx [file join $ROOT char dml.tcl]]
 if {![regexp -line {^set ::DML\(tr\)\s+([0-9.eE+-]+)} $t -> tr]} { puts "FAIL char/dml.tcl: no ::DML(tr)"; exit 1 }
 set slew [expr {0.6 * $tr * 1e9}]
 
-# largest capacitance of PINS of CELL in Liberty text TEXT (pF): each pin's
-# first "capacitance :" after its "pin (NAME)", before the next pin
-proc pincap {text cell pins} {
-    set at [string first "cell (\"$cell\")" $text]
-    if {$at < 0} { set at [string first "cell ($cell)" $text] }
-    if {$at < 0} { return "" }
-    set next [string first "cell (" $text [expr {$at + 10}]]
-    set body [string range $text $at [expr {$next < 0 ? [string length $text] : $next}]]
+# largest capacitance of PINS of CELL in Liberty LIB (batik::lib, pF)
+proc pincap {lib cell pins} {
+    set it [batik::lib::cell $lib $cell]
     set m ""
     foreach p $pins {
-        foreach form [list "pin (\"$p\")" "pin ($p)"] {
-            set k [string first $form $body]
-            if {$k >= 0} break
-        }
-        if {$k < 0} continue
-        set e [string first "pin (" $body [expr {$k + 5}]]
-        set seg [string range $body $k [expr {$e < 0 ? [string length $body] : $e}]]
-        if {[regexp {\mcapacitance\s*:\s*([0-9.eE+-]+)} $seg -> c]} {
-            set m [expr {$m eq "" ? $c : max($m, $c)}]
-        }
+        set c [batik::lib::attr [batik::lib::pin $it $p] capacitance]
+        if {$c ne ""} { set m [expr {$m eq "" ? $c : max($m, $c)}] }
     }
     return $m
 }
@@ -79,15 +68,12 @@ proc judge {name got want} {
 
 set table [read_cell_table]
 set hdlib [hd_lib_file tt_025C_1v80]
-set hdtext [slurpx $hdlib]; set btext [slurpx $blib]
+foreach f [list $hdlib $blib] { if {![file exists $f]} { puts "FAIL no $f"; exit 1 } }
+set hdL [batik::lib::open_lib $hdlib]; set bL [batik::lib::open_lib $blib]
 set hdarcs [lib_arcs $hdlib]; set barcs [lib_arcs $blib]
-set cols {}; set n 0
-foreach line [split [slurpx $dmlf] \n] {
-    if {$line eq "" || [string match "#*" $line]} continue
-    set f [split $line \t]
-    if {[lindex $f 0] eq "cell"} { set cols $f; continue }
-    set r {}
-    foreach k $cols v $f { dict set r $k $v }
+set n 0
+if {![file exists $dmlf]} { puts "FAIL no $dmlf"; exit 1 }
+foreach r [read_tsv $dmlf] {
     set c [dict get $r cell]
     if {[dict get $r corner] ne "tt_025C_1v80" || ![dict exists $table $c]} continue
     incr n
@@ -100,13 +86,13 @@ foreach line [split [slurpx $dmlf] \n] {
     judge "$c hd_delay_ps ($hd, kit Liberty)" [dict get $r hd_delay_ps] [expr {$w eq "" ? "" : $w * 1000}]
     set w [worst $hdarcs $hd $di $ev $slew $load]
     judge "$c hd_delay_eval_ps ($hd $ev, kit Liberty)" [dict get $r hd_delay_eval_ps] [expr {$w eq "" ? "" : $w * 1000}]
-    set p [pincap $hdtext $hd $di]
+    set p [pincap $hdL $hd $di]
     judge "$c hd_cin_ff ($hd, kit Liberty)" [dict get $r hd_cin_ff] [expr {$p eq "" ? "" : $p * 1000}]
     set w [worst $barcs batik__$c $di {cell_rise cell_fall} $slew $load]
     judge "$c static_delay_ps (batik Liberty, data arcs)" [dict get $r static_delay_ps] [expr {$w eq "" ? "" : $w * 1000}]
     set w [worst $barcs batik__$c CLK $ev $slew $load]
     judge "$c dyn_delay_ps (batik Liberty, CLK $ev)" [dict get $r dyn_delay_ps] [expr {$w eq "" ? "" : $w * 1000}]
-    set p [pincap $btext batik__$c $di]
+    set p [pincap $bL batik__$c $di]
     judge "$c static_cin_ff (batik Liberty)" [dict get $r static_cin_ff] [expr {$p eq "" ? "" : $p * 1000}]
 }
 if {!$n} { fail "$dmlf: no tt row of a library cell" }

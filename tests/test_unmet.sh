@@ -21,6 +21,20 @@
 # scripts/unmet.tcl.
 cd "$(dirname "$0")/.." || exit 2
 T=build/tests/unmet; rm -rf $T; mkdir -p $T
+# row_verdict NAME WANT ROW WHAT -- a planted input just past its limit must
+# give its row (WANT row), one just inside it none (WANT none)
+row_verdict() {
+    if [ "$2" = row ] && [ -z "$3" ]; then echo "FAIL $1: $4 gave no row"
+    elif [ "$2" = none ] && [ -n "$3" ]; then echo "FAIL $1: $4 gave a row: $3"
+    else echo "ok $1: $4: ${3:-no row}"; fi
+}
+# must_stop NAME WHAT ARG... -- scripts/unmet.tcl on $T/cells.tsv with ARGs
+# (a missing or incomplete input) must stop, not read WHAT as met
+must_stop() {
+    local n=$1 what=$2; shift 2
+    if tclsh scripts/unmet.tcl $T/cells.tsv "$@" > /dev/null 2>$T/$n.err; then echo "FAIL $n: $what was read as met"
+    else echo "ok $n: $(head -1 $T/$n.err)"; fi
+}
 tclsh scripts/report.tcl > $T/cells.tsv 2>$T/report.err || { echo "FAIL unmet: scripts/report.tcl: $(tail -1 $T/report.err)"; exit 0; }
 tclsh scripts/unmet.tcl $T/cells.tsv > $T/unmet.tsv || { echo "FAIL unmet: scripts/unmet.tcl"; exit 0; }
 [ -f reports/unmet.tsv ] || { echo "FAIL unmet_list: no reports/unmet.tsv (make report)"; exit 0; }
@@ -82,14 +96,10 @@ else
         echo "FAIL planted_unmet_vs_hd_over: the committed list is not found lacking the row"
     else echo "ok planted_unmet_vs_hd_over: $(echo "$out" | grep -m1 "^NOT LISTED: $c delay ratio")"; fi
 fi
-if tclsh scripts/unmet.tcl $T/cells.tsv -vshd $T/no_such_vs_hd.tsv > /dev/null 2>$T/vshd_none.err; then
-    echo "FAIL planted_unmet_vs_hd_missing: no reports/vs_hd.tsv was read as met"
-else echo "ok planted_unmet_vs_hd_missing: $(head -1 $T/vshd_none.err)"; fi
+must_stop planted_unmet_vs_hd_missing "no reports/vs_hd.tsv" -vshd $T/no_such_vs_hd.tsv
 c=$(tail -n +2 bench/vs_hd.tsv | awk -F'\t' '!/^#/ && $1 != "cell" && NF {print $1}' | tail -1)
 awk -F'\t' -v c="$c" '!($1 == c && $3 == "worst")' $V > $T/vshd_less.tsv
-if tclsh scripts/unmet.tcl $T/cells.tsv -vshd $T/vshd_less.tsv > /dev/null 2>$T/vshd_less.err; then
-    echo "FAIL planted_unmet_vs_hd_cell_missing: $V without $c's worst row was read as met"
-else echo "ok planted_unmet_vs_hd_cell_missing: $(head -1 $T/vshd_less.err)"; fi
+must_stop planted_unmet_vs_hd_cell_missing "$V without $c's worst row" -vshd $T/vshd_less.tsv
 # reports/width.tsv (scripts/width.tcl) is what the build measures now,
 # exactly; its total stays below spec density total_sites_below. Planted: a
 # copy with one cell a site wider, and one whose total reaches the limit,
@@ -132,18 +142,12 @@ if [ ! -f $D ]; then echo "FAIL unmet_dml: no $D (make dml)"; else
             echo "FAIL planted_unmet_dml_${fld}_$side: scripts/unmet.tcl: $(head -1 $T/dml_${fld}_$side.err)"; continue
         fi
         row=$(awk -F'\t' -v f="$c $what /" 'index($1, f) == 1 && $4 == 31' $T/dml_${fld}_$side.out)
-        if [ $side = over ] && [ -z "$row" ]; then echo "FAIL planted_unmet_dml_${fld}_over: $c $fld at $r x hd gave no row"
-        elif [ $side = under ] && [ -n "$row" ]; then echo "FAIL planted_unmet_dml_${fld}_under: $c $fld at $r x hd gave a row: $row"
-        else echo "ok planted_unmet_dml_${fld}_$side: $c $fld at $r x hd: ${row:-no row}"; fi
+        row_verdict planted_unmet_dml_${fld}_$side $([ $side = over ] && echo row || echo none) "$row" "$c $fld at $r x hd"
       done
     done
     grep -v "^$c	" $D > $T/dml_less.tsv
-    if tclsh scripts/unmet.tcl $T/cells.tsv -dml $T/dml_less.tsv > /dev/null 2>$T/dml_less.err; then
-        echo "FAIL planted_unmet_dml_cell_missing: $D without $c was read as met"
-    else echo "ok planted_unmet_dml_cell_missing: $(head -1 $T/dml_less.err)"; fi
-    if tclsh scripts/unmet.tcl $T/cells.tsv -dml $T/no_such_dml.tsv > /dev/null 2>$T/dml_none.err; then
-        echo "FAIL planted_unmet_dml_missing: no $D was read as met"
-    else echo "ok planted_unmet_dml_missing: $(head -1 $T/dml_none.err)"; fi
+    must_stop planted_unmet_dml_cell_missing "$D without $c" -dml $T/dml_less.tsv
+    must_stop planted_unmet_dml_missing "no $D" -dml $T/no_such_dml.tsv
 fi
 C=reports/chain.md
 if [ ! -f $C ]; then echo "FAIL unmet_chain: no $C (make chain)"; else
@@ -163,18 +167,12 @@ if [ ! -f $C ]; then echo "FAIL unmet_chain: no $C (make chain)"; else
             echo "FAIL planted_unmet_chain_${fig}_$side: scripts/unmet.tcl: $(head -1 $T/chain_${fig}_$side.err)"; continue
         fi
         row=$(awk -F'\t' -v f="chain dml dynamic $fig / all-hd static at VDD $v V" -v r="$r" 'index($1, f) == 1 && $3 == r' $T/chain_${fig}_$side.out)
-        if [ $side = over ] && [ -z "$row" ]; then echo "FAIL planted_unmet_chain_${fig}_over: ratio $r at $v V gave no row"
-        elif [ $side = under ] && [ -n "$row" ]; then echo "FAIL planted_unmet_chain_${fig}_under: ratio $r at $v V gave a row"
-        else echo "ok planted_unmet_chain_${fig}_$side: ratio $r at $v V: ${row:-no row}"; fi
+        row_verdict planted_unmet_chain_${fig}_$side $([ $side = over ] && echo row || echo none) "$row" "ratio $r at $v V"
       done
     done
     grep -v "^| $v |" $C > $T/chain_novdd.md
-    if tclsh scripts/unmet.tcl $T/cells.tsv -chain $T/chain_novdd.md > /dev/null 2>$T/chain_novdd.err; then
-        echo "FAIL planted_unmet_chain_vdd_missing: a chain report without VDD $v was read as met"
-    else echo "ok planted_unmet_chain_vdd_missing: $(head -1 $T/chain_novdd.err)"; fi
-    if tclsh scripts/unmet.tcl $T/cells.tsv -chain $T/no_such_chain.md > /dev/null 2>$T/chain_none.err; then
-        echo "FAIL planted_unmet_chain_missing: no $C was read as met"
-    else echo "ok planted_unmet_chain_missing: $(head -1 $T/chain_none.err)"; fi
+    must_stop planted_unmet_chain_vdd_missing "a chain report without VDD $v" -chain $T/chain_novdd.md
+    must_stop planted_unmet_chain_missing "no $C" -chain $T/no_such_chain.md
 fi
 # the DML width goal: a DML cell set to hd + width_extra sites gives no goal
 # row, to one site more gives it
@@ -185,9 +183,8 @@ for side in at over; do
     c=$(awk -F'\t' 'NR > 1 && $1 ~ /^dml/ {print $1; exit}' $T/cells.tsv)
     tclsh scripts/unmet.tcl $T/cells_w$side.tsv > $T/w$side.out 2>$T/w$side.err || { echo "FAIL planted_unmet_dml_width_$side: $(head -1 $T/w$side.err)"; continue; }
     row=$(awk -F'\t' -v c="$c" '$1 == c " width, DML goal (sites)"' $T/w$side.out)
-    if [ $side = over ] && [ -z "$row" ]; then echo "FAIL planted_unmet_dml_width_over: $c at hd + $((we + 1)) sites gave no row"
-    elif [ $side = at ] && [ -n "$row" ]; then echo "FAIL planted_unmet_dml_width_at: $c at hd + $we sites gave a row"
-    else echo "ok planted_unmet_dml_width_$side: ${row:-no row}"; fi
+    if [ $side = over ]; then want=row; n=$((we + 1)); else want=none; n=$we; fi
+    row_verdict planted_unmet_dml_width_$side $want "$row" "$c at hd + $n sites"
 done
 # leakage (tests/test_libtruth.tcl's ss >= tt, listed when missed): a copy of
 # lib/ with inv_1's ss cell_leakage_power set to 0.99 x its tt one gives the
@@ -201,7 +198,5 @@ for side in at below; do
     tclsh scripts/unmet.tcl $T/cells.tsv -libdir $T/lib_$side > $T/leak_$side.out 2>$T/leak_$side.err || { echo "FAIL planted_unmet_leakage_$side: $(head -1 $T/leak_$side.err)"; continue; }
     row=$(grep '^inv_1 leakage ss_100C_1v60 below tt_025C_1v80' $T/leak_$side.out)
     if [ -z "$tl" ]; then echo "FAIL planted_unmet_leakage_$side: no inv_1 cell_leakage_power in lib/"
-    elif [ $side = below ] && [ -z "$row" ]; then echo "FAIL planted_unmet_leakage_below: inv_1 ss at 0.99 x tt gave no row"
-    elif [ $side = at ] && [ -n "$row" ]; then echo "FAIL planted_unmet_leakage_at: inv_1 ss at 1.0 x tt gave a row"
-    else echo "ok planted_unmet_leakage_$side: inv_1 ss at $f x tt: ${row:-no row}"; fi
+    else row_verdict planted_unmet_leakage_$side $([ $side = below ] && echo row || echo none) "$row" "inv_1 ss at $f x tt"; fi
 done
