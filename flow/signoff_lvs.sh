@@ -8,8 +8,8 @@
 #    sky130_fd_sc_hd spice and batik's hand-written cells/*.spice
 # 4. judged from netgen's JSON and text by check/lvs_judge.tcl
 # Prints "LVS batik_pcu match|mismatch (why)" and "LVS TIME ..." lines.
-# BATIK_LVS_PLANT="instA instB" swaps the D nets of two flops in the reference
-# (a planted fault that must give a mismatch).
+# (tests/test_block.sh plants a fault with a deliberate-test-bug patch applied
+# to a copy, tests/cases/block/lvs_swap_d.patch: no switch here turns one on)
 # Exit 0 match, 1 mismatch, 2 tool failure.
 here=$(cd "$(dirname "$0")" && pwd); root=$(dirname "$here")
 res=$(readlink -f "$1"); out=$(mkdir -p "$2" && cd "$2" && pwd); top=${3:-batik_pcu}
@@ -20,24 +20,6 @@ rm -f "$out"/pwr.v "$out/$top.spice" "$out"/lvs.txt "$out"/lvs.json
 t0=$(date +%s.%N)
 BATIK_ODB=$res/6_final.odb BATIK_OUT=$out openroad -no_splash -exit "$here/pwr_netlist.tcl" >"$out/pwr_netlist.log" 2>&1
 [ -s "$out/pwr.v" ] || { echo "LVS ERROR write_verilog failed (see $out/pwr_netlist.log)"; exit 2; }
-if [ -n "$BATIK_LVS_PLANT" ]; then
-    # planted fault (tests): the reference swaps the D nets of two flops, named
-    # in BATIK_LVS_PLANT ("pa_reg pb_reg"); LVS must then fail
-    python3 - "$out/pwr.v" $BATIK_LVS_PLANT <<'PY' || { echo "LVS ERROR plant failed"; exit 2; }
-import re, sys
-f, a, b = sys.argv[1:4]
-v = open(f).read()
-def dnet(inst):
-    m = re.search(r'\s%s\s*\((.*?)\);' % re.escape(inst), v, re.S)
-    return m, re.search(r'\.D\(([^)]*)\)', m.group(1))
-(ma, da), (mb, db) = dnet(a), dnet(b)
-sa = ma.group(0).replace(da.group(0), '.D(%s)' % db.group(1))
-sb = mb.group(0).replace(db.group(0), '.D(%s)' % da.group(1))
-v = v.replace(ma.group(0), sa).replace(mb.group(0), sb)
-open(f, 'w').write(v)
-print("LVS PLANT swapped D of %s (%s) and %s (%s)" % (a, da.group(1), b, db.group(1)))
-PY
-fi
 BATIK_GDS=$res/6_final.gds BATIK_TOP=$top BATIK_OUT=$out \
     magic -dnull -noconsole -rcfile "$RC" "$here/extract.tcl" </dev/null >"$out/extract.log" 2>&1
 grep -q '^EXTRACT ok' "$out/extract.log" || { echo "LVS ERROR extraction: $(grep '^EXTRACT' "$out/extract.log")"; exit 2; }

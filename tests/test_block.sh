@@ -11,7 +11,8 @@
 #    the clock at 0.99x / 1.01x the critical period (must fail / pass), the
 #    values used against spec/batik.tcl, build/block/block.md; every step must pass;
 #  - planted faults on the routed block: a met1 spacing cut (both DRC decks must
-#    count it), two swapped flop inputs in the LVS reference (must mismatch),
+#    count it), two swapped flop inputs in the LVS reference (a deliberate-test-bug patch,
+#    tests/cases/block/lvs_swap_d.patch, on a copy of flow/signoff_lvs.sh: must mismatch),
 #    constraints STA must fail (hold, transition, capacitance, fanout), and
 #    records flow/spec_check.tcl must fail (period, RC pairing, derate, input
 #    transition, router seed).
@@ -86,10 +87,20 @@ if [ -f $res/6_final.gds ]; then
         || bad "planted met1 spacing cut not caught by Magic: $(grep '^DRC' $pl/drc.log | tr '\n' ' ')"
     [ "${k:-0}" -gt 0 ] && grep -q 'm1.2' $pl/drc.log && ok "planted met1 spacing cut caught by KLayout ($k)" \
         || bad "planted met1 spacing cut not caught by KLayout: $(grep '^DRC' $pl/drc.log | tr '\n' ' ')"
-    BATIK_LVS_PLANT="pa_reg pb_reg" flow/signoff_lvs.sh $res $pl/lvs batik_pcu >$pl/lvs.log 2>&1
-    lvs_rc=$?
-    [ $lvs_rc = 1 ] && grep -q '^LVS batik_pcu mismatch' $pl/lvs.log && ok "planted swap of pa_reg/pb_reg inputs caught by LVS" \
-        || bad "planted LVS fault not caught (exit $lvs_rc): $(grep '^LVS' $pl/lvs.log | cut -c1-200)"
+    # a copy of the sign-off with the deliberate test bug
+    # tests/cases/block/lvs_swap_d.patch (the other flow files, cells/ and
+    # check/ linked)
+    C=$pl/copy; rm -rf $C; mkdir -p $C/flow
+    for f in flow/*; do ln -s $root/$f $C/$f; done
+    rm $C/flow/signoff_lvs.sh; cp flow/signoff_lvs.sh $C/flow/; ln -s $root/cells $C/cells; ln -s $root/check $C/check
+    if ! patch -s --fuzz=0 -p1 -d $C < tests/cases/block/lvs_swap_d.patch > $pl/patch.log 2>&1; then
+        bad "planted LVS fault: tests/cases/block/lvs_swap_d.patch does not apply to flow/signoff_lvs.sh ($(head -1 $pl/patch.log))"
+    else
+        $C/flow/signoff_lvs.sh $res $pl/lvs batik_pcu >$pl/lvs.log 2>&1
+        lvs_rc=$?
+        [ $lvs_rc = 1 ] && grep -q '^LVS batik_pcu mismatch' $pl/lvs.log && ok "planted swap of pa_reg/pb_reg inputs caught by LVS" \
+            || bad "planted LVS fault not caught (exit $lvs_rc): $(grep '^LVS' $pl/lvs.log | cut -c1-200)"
+    fi
 else
     bad "block $variant: no routed GDS for the planted faults"
 fi
