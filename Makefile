@@ -19,6 +19,8 @@ CHAR_JOBS   ?= $(NPROC)
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the generator's own stages: a change to one of them rebuilds every cell
 GEN_TCL   := $(filter-out batik/lef.tcl batik/pex.tcl batik/rcx.tcl,$(wildcard batik/*.tcl))
+# ... and the sign-off scripts its self-check runs (batik/selfcheck.tcl)
+GEN_TCL   += check/drc_magic.tcl check/lvs.sh check/lvs.tcl check/lvs_judge.tcl check/kitform.tcl
 MAGS      := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/batik__$(c).mag)
 GDSS      := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/batik__$(c).gds)
 LIBS      := $(BUILD)/lib/batik__tt_025C_1v80.lib $(BUILD)/lib/batik__ss_100C_1v60.lib

@@ -1,22 +1,35 @@
 # batik/build.tcl -- top-level cell build, run inside Magic batch mode:
 #
-#   BATIK_ARGS="FILE.spice DIR ?--allow-met1? ?--sites N?" magic -dnull -noconsole -rcfile .../sky130A.magicrc batik/build.tcl
+#   BATIK_ARGS="FILE.spice DIR ?--allow-met1|--li1-only? ?--no-check? ?--sites N?" magic -dnull -noconsole -rcfile .../sky130A.magicrc batik/build.tcl
 #
 # Reads the .subckt, orders the columns, folds, places, routes, pins and
-# paints it, and writes DIR/NAME.mag, DIR/NAME.gds and DIR/NAME.route.txt
+# paints it, checks it (batik/selfcheck.tcl: Magic drc(full) between kit taps
+# and abutted to itself and to its mirror, netgen LVS against FILE) and only
+# then writes DIR/NAME.mag, DIR/NAME.gds and DIR/NAME.route.txt
 # (NAME = the .subckt name, e.g. batik__inv_1, also the Magic/GDS cell name).
+# A refused layout is exit 1 naming the cell and the first rule or netgen's
+# difference, and nothing is written; --no-check skips the check (for speed
+# by hand; no make target or test harness passes it).
 # Candidate orders: the ordering's own, and for a cell of at most template
 # `order alt_max_devices` devices every other order with as few breaks (up to
 # `order alternatives` of them, narrowest placement first).  Layout attempts
 # {CANDIDATE MET1 SPREAD EXTRA}, one per candidate and entry of the template's
 # `route attempts` list {MET1 SPREAD EXTRA}, are tried narrowest first until
-# one routes: MET1 1 allows met1 wires, only when the schematic asks for them
-# ("* batik: allow-met1") or --allow-met1 is given; SPREAD um is added to
-# every gate gap, EXTRA sites to W.  --sites N tries N sites wide only (a
-# test hook: one site too few must fail, and say so).
+# one routes: MET1 1 allows met1 wires inside the cell.  Routing modes:
+#   default      every li1-only attempt first; only if none routes, the met1
+#                attempts, and a met1 layout prints one warning line naming
+#                its met1 nets;
+#   --li1-only   li1 alone; no met1 attempt, met1 inside the cell an error;
+#   "* batik: allow-met1" in the schematic, or --allow-met1: li1 and met1
+#                attempts on equal terms, narrowest first.
+# Every attempt is bounded by counts (the template's lists and iteration
+# limits), so a cell that cannot be routed says so after a fixed number of
+# attempts, naming the net.  SPREAD um is added to every gate gap, EXTRA
+# sites to W.  --sites N tries N sites wide only (a test hook: one site too
+# few must fail, and say so).
 # Errors print "batik: MESSAGE" on stderr and exit 1; no output is written.
 set ::batik_dir [file dirname [file normalize [info script]]]
-foreach f {template spice graph order fold place paint route pins views} {
+foreach f {template spice graph order fold place paint route pins views selfcheck} {
     set p [file join $::batik_dir $f.tcl]
     if {[file exists $p]} { source $p }
 }
@@ -44,6 +57,18 @@ proc batik::candidates {nl ord {nodes ""}} {
     set fc0 [batik::fold::fold $nl $ord]
     set ndev [llength [dict get $nl devices]]
     if {$ndev > [batik::t order alt_max_devices]} {
+        # too many devices to enumerate the other orders; but the
+        # sub-circuits' own exact orders side by side (order.tcl clustered),
+        # when the ordering did not choose them, are tried as well: more
+        # breaks, but far shorter nets (a 28-device mux4 routed so, its
+        # interleaved beam order never came below a hundred conflicts)
+        set cc [batik::order::clustered $nl]
+        if {$cc ne ""} {
+            set fc1 [batik::fold::fold $nl [dict create columns $cc]]
+            if {[batik::candkey $fc1] ne [batik::candkey $fc0]} {
+                return [list [list $fc0 $fc1] [list "orders: the ordering's own and its sub-circuits' orders concatenated ($ndev devices)"]]
+            }
+        }
         return [list [list $fc0] [list "orders: the ordering's own ($ndev devices)"]]
     }
     set site [dict get [batik::place::K] site]
@@ -276,42 +301,70 @@ proc batik::plan {nl ord allowm1 only} {
     return [list $fcs $atts $cinfo $all0]
 }
 
+# route_mode NL -> li1 (--li1-only: met1 never), met1 (the schematic's
+# "* batik: allow-met1" line or --allow-met1: met1 on equal terms, narrowest
+# layout first) or fallback (the default: every li1 attempt first, then met1
+# inside the cell, with a warning naming its nets)
+proc batik::route_mode {nl} {
+    if {[info exists ::batik::opt_li1only] && $::batik::opt_li1only} { return li1 }
+    if {[dict get $nl allow_met1] || ([info exists ::batik::opt_allowm1] && $::batik::opt_allowm1)} { return met1 }
+    return fallback
+}
+
 proc batik::build {file dir} {
     set nl [batik::fold::prefold [batik::spice::read $file]]
     set name [dict get $nl name]
+    set cell [dict get $nl cell]
     set ord [batik::build_order $nl]
-    set allowm1 [expr {[dict get $nl allow_met1] || ([info exists ::batik::opt_allowm1] && $::batik::opt_allowm1)}]
+    set mode [batik::route_mode $nl]
     set only [expr {[info exists ::batik::opt_sites] ? $::batik::opt_sites : ""}]
-    lassign [batik::plan $nl $ord $allowm1 $only] fcs atts cinfo all0
-    if {$atts eq ""} {
-        if {$only ne ""} {
-            set wmin [lindex [lsort -integer [lmap e $all0 {lindex $e 0}]] 0]
-            return -code error -errorcode {BATIK ROUTE} "cell [dict get $nl cell]: cannot route in $only sites on [expr {$allowm1 ? "li1 and met1" : "li1 alone"}]: no placement is $only sites wide (the narrowest is $wmin)"
-        }
-        return -code error -errorcode {BATIK ROUTE} "cell [dict get $nl cell]: no layout attempt allowed"
-    }
-    set log $cinfo
+    # phases {ALLOWM1 MET1_ONLY}: the fallback tries li1 alone first
+    set phases [dict get {li1 {{0 0}} met1 {{1 0}} fallback {{0 0} {1 1}}} $mode]
+    set log {}
     set done 0
-    foreach r [batik::run_attempts $nl $fcs $atts] {
-        lappend log {*}[dict get $r log]
-        switch -- [dict get $r status] {
-            error { return -options [dict get $r opts] [dict get $r msg] }
-            fail { set lastfail [dict get $r lastfail]; set lastnet [dict get $r lastnet] }
-            ok { set pl [dict get $r pl]; set rt [dict get $r rt]; set watt [dict get $r att]; set done 1 }
+    set natt 0
+    set wmins {}
+    foreach ph $phases {
+        lassign $ph allowm1 m1only
+        lassign [batik::plan $nl $ord $allowm1 $only] fcs atts cinfo all0
+        if {$m1only} { set atts [lsearch -all -inline -index 1 -exact $atts 1] }
+        lappend wmins {*}[lmap e $all0 {lindex $e 0}]
+        if {$atts eq ""} continue
+        lappend log {*}$cinfo
+        foreach r [batik::run_attempts $nl $fcs $atts] {
+            incr natt
+            lappend log {*}[dict get $r log]
+            switch -- [dict get $r status] {
+                error { return -options [dict get $r opts] [dict get $r msg] }
+                fail { set lastfail [dict get $r lastfail]; set lastnet [dict get $r lastnet] }
+                ok { set pl [dict get $r pl]; set rt [dict get $r rt]; set watt [dict get $r att]; set done 1 }
+            }
         }
+        if {$done} break
+    }
+    set how [dict get {li1 "on li1 alone (--li1-only)" met1 "on li1 and met1" fallback "on li1 alone, then on li1 and met1"} $mode]
+    if {$natt == 0} {
+        if {$only ne ""} {
+            set wmin [lindex [lsort -integer $wmins] 0]
+            return -code error -errorcode {BATIK ROUTE} "cell $cell: cannot route in $only sites $how: no placement is $only sites wide (the narrowest is $wmin)"
+        }
+        return -code error -errorcode {BATIK ROUTE} "cell $cell: no layout attempt allowed"
     }
     if {!$done} {
         # the attempts, for the user who must now change the schematic or table
-        foreach l $log { puts stderr "batik: [dict get $nl cell]: $l" }
+        foreach l $log { puts stderr "batik: $cell: $l" }
         set where [expr {$only ne "" ? " in $only sites" : ""}]
-        set how [expr {$allowm1 ? "on li1 and met1" : "on li1 alone (the schematic does not allow met1: '* batik: allow-met1')"}]
         return -code error -errorcode [list BATIK ROUTE $lastnet] \
-            "cell [dict get $nl cell]: $lastfail$where $how"
+            "cell $cell: $lastfail$where $how ($natt layout attempts, the template's bounded list)"
     }
     set sites [expr {[dict get $pl W] / [dict get [batik::place::K] site]}]
     set m1nets [dict get $rt met1]
-    if {[llength $m1nets] && !$allowm1} {
-        return -code error -errorcode [list BATIK ROUTE [lindex $m1nets 0]] "cell [dict get $nl cell]: net [lindex $m1nets 0] routed on met1, which the schematic does not allow"
+    if {[llength $m1nets] && $mode eq "li1"} {
+        return -code error -errorcode [list BATIK ROUTE [lindex $m1nets 0]] "cell $cell: net [lindex $m1nets 0] routed on met1, which --li1-only does not allow"
+    }
+    if {[llength $m1nets]} {
+        # one line: the nets a block router will find met1 on inside the cell
+        puts stderr "batik: warning: cell $cell: met1 inside the cell for net[expr {[llength $m1nets] > 1 ? "s" : ""}] [join $m1nets ,][expr {$mode eq "fallback" ? " (li1 alone could not route it)" : " (the schematic allows met1)"}]"
     }
     # where the width comes from (reports/width.tsv): the order's diffusion
     # pitches, what the pad chain added, what routing added
@@ -328,6 +381,7 @@ proc batik::build {file dir} {
     }
     append rep [join $log \n] \n
     set work [file join [file normalize $dir] .work.[pid]]
+    set made [expr {![file isdirectory $dir]}]
     file delete -force $work
     file mkdir $work
     set here [pwd]
@@ -338,14 +392,27 @@ proc batik::build {file dir} {
     } err opts]
     cd $here
     file delete -force $work
+    if {$made} { catch {file delete $dir} }
     if {$rc} { return -options $opts $err }
-    return [batik::views::write_mag_gds $name $dir [list $name.route.txt $rep]]
+    set stage [batik::views::stage $name $dir]
+    if {[info exists ::batik::opt_nocheck] && $::batik::opt_nocheck} {
+        append rep "selfcheck skipped (--no-check)\n"
+    } else {
+        if {[catch {batik::selfcheck::run $name [file join $stage $name.mag] [file normalize $file] [file join $stage check]} res opts]} {
+            batik::views::discard $stage $dir
+            return -options $opts $res
+        }
+        file delete -force [file join $stage check]
+        append rep "[dict get $res line]\n"
+        puts [format "batik: self-check %s: DRC %.1f s, LVS %.1f s" $name [dict get $res drc_s] [dict get $res lvs_s]]
+    }
+    return [batik::views::commit $stage $dir $name [list $name.route.txt $rep]]
 }
 
 if {![info exists ::env(BATIK_NORUN)]} {
     set a [expr {[info exists ::env(BATIK_ARGS)] ? $::env(BATIK_ARGS) : ""}]
     if {[llength $a] < 2} {
-        puts stderr "batik: build.tcl needs BATIK_ARGS=\"FILE.spice DIR ?--allow-met1? ?--sites N?\""
+        puts stderr "batik: build.tcl needs BATIK_ARGS=\"FILE.spice DIR ?--allow-met1|--li1-only? ?--no-check? ?--sites N?\""
         exit 2
     }
     set ::batik::opt_allowm1 0
@@ -354,6 +421,8 @@ if {![info exists ::env(BATIK_NORUN)]} {
         set o [lindex $opts $i]
         switch -- $o {
             --allow-met1 { set ::batik::opt_allowm1 1 }
+            --li1-only { set ::batik::opt_li1only 1 }
+            --no-check { set ::batik::opt_nocheck 1 }
             --sites {
                 set ::batik::opt_sites [lindex $opts [incr i]]
                 if {![string is integer -strict $::batik::opt_sites] || $::batik::opt_sites < 1} {

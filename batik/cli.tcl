@@ -1,7 +1,7 @@
 # batik/cli.tcl -- driver behind bin/batik (runs in tclsh).
 #
 #   bin/batik order FILE.spice        column order, flips and breaks
-#   bin/batik build FILE.spice -o DIR ?ARGS?
+#   bin/batik build FILE.spice -o DIR ?--allow-met1|--li1-only? ?--no-check? ?--sites N?
 #       runs magic -dnull -noconsole -rcfile <kit magicrc> batik/build.tcl with
 #       BATIK_ARGS = Tcl list {FILE DIR ?ARGS?} (absolute paths) in the
 #       environment; exits 2 with "build: not available" until build.tcl exists.
@@ -13,7 +13,7 @@ set ::BATIK_DIR [file dirname [file normalize [info script]]]
 source [file join $::BATIK_DIR template.tcl]
 
 proc usage {} {
-    puts stderr "usage: batik order FILE.spice\n       batik build FILE.spice -o DIR ?ARGS?\n       batik magicrc"
+    puts stderr "usage: batik order FILE.spice\n       batik build FILE.spice -o DIR ?--allow-met1|--li1-only? ?--no-check? ?--sites N?\n       batik magicrc"
     exit 2
 }
 

@@ -1,18 +1,28 @@
 # batik/views.tcl -- writes the views of the current Magic cell.
 #
-#   batik::views::write_mag_gds NAME DIR  -> list of files written
+#   batik::views::stage NAME DIR      -> staging folder holding NAME.mag, NAME.gds
+#   batik::views::commit STAGE DIR EXTRA -> list of files written into DIR
+#   batik::views::discard STAGE DIR   -> removes the staging folder (and DIR
+#                                        when the build made it and it is empty)
+#   batik::views::write_mag_gds NAME DIR ?EXTRA? -> stage + commit
 #
-# Files are written under temporary names in DIR and renamed at the end, so
-# a failed build never leaves partial outputs (nor touches older ones).
+# Files are written under a staging folder DIR/.tmp.PID and renamed into DIR
+# only at the end (after the build's self-check), so a failed or refused
+# build never leaves partial outputs (nor touches older ones).
 # DIR/NAME.mag and DIR/NAME.gds, NAME = the .subckt name (batik__CELL), which
-# is also the Magic and GDS cell name, so LVS names match.
+# is also the Magic and GDS cell name, so LVS names match. EXTRA: a list
+# {FILENAME TEXT ...} of more files written beside them.
 # Magic shadows Tcl's array/clock with its own commands; use the originals.
 if {[info commands ::tcl_array] ne ""} { interp alias {} ::batik::views::array {} ::tcl_array }
 namespace eval batik::views {
-    namespace export write_mag_gds
+    namespace export write_mag_gds stage commit discard
+    variable made {}
 }
 
-proc batik::views::write_mag_gds {name dir {extra {}}} {
+proc batik::views::stage {name dir} {
+    variable made
+    set dir [file normalize $dir]
+    if {![file isdirectory $dir]} { lappend made $dir }
     file mkdir $dir
     set tmp [file join $dir .tmp.[pid]]
     file delete -force $tmp
@@ -23,14 +33,18 @@ proc batik::views::write_mag_gds {name dir {extra {}}} {
         select top cell
         save $name
         gds write $name.gds
-        foreach {fname text} $extra {
-            set fh [open $fname w]; puts -nonewline $fh $text; close $fh
-        }
     } err opts]
     cd $here
     if {$rc} {
-        file delete -force $tmp
+        discard $tmp $dir
         return -options $opts $err
+    }
+    return $tmp
+}
+
+proc batik::views::commit {tmp dir name {extra {}}} {
+    foreach {fname text} $extra {
+        set fh [open [file join $tmp $fname] w]; puts -nonewline $fh $text; close $fh
     }
     set out {}
     foreach f [concat [list $name.mag $name.gds] [dict keys $extra]] {
@@ -39,4 +53,16 @@ proc batik::views::write_mag_gds {name dir {extra {}}} {
     }
     file delete -force $tmp
     return $out
+}
+
+proc batik::views::discard {tmp dir} {
+    variable made
+    file delete -force $tmp
+    set dir [file normalize $dir]
+    # (file delete without -force refuses a folder that is not empty)
+    if {$dir in $made} { catch {file delete $dir} }
+}
+
+proc batik::views::write_mag_gds {name dir {extra {}}} {
+    return [commit [stage $name $dir] $dir $name $extra]
 }

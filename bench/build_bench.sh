@@ -1,7 +1,8 @@
 #!/bin/bash
 # bench/build_bench.sh -- wall and CPU time of building every library cell
 # from its schematic (make -j cells into a fresh directory), on all cores and
-# on two cores (taskset -c 0,1), with each cell's own build time.  Part of
+# on two cores (taskset -c 0,1), with each cell's own build time and what its
+# self-check (Magic DRC and netgen LVS before anything is written) cost.  Part of
 # `make bench` (issue 3: build time of the whole set; reported, not judged).
 # Usage: bash bench/build_bench.sh [OUT]   (default reports/build_bench.txt)
 cd "$(dirname "$0")/.." || exit 2
@@ -20,8 +21,11 @@ run() {  # label jobs cpus(empty = all)
     rc=$?
     read -r wall user sys < $dir.time
     printf "%-10s jobs %2d cpus %-5s wall_s %7.1f cpu_s %7.1f rc %d load %5.2f\n" $1 $2 "${3:-all}" $wall $(echo "$user + $sys" | bc) $rc $load >> $out.new
-    echo "# $1: seconds per cell (each cell's bin/batik build, longest first)" >> $out.new
-    grep '^\[built\]' $dir.log | awk '{ printf "  %-14s %5d\n", $2, $4 }' | sort -k2,2nr >> $out.new
+    echo "# $1: seconds per cell (each cell's bin/batik build, longest first), and of that its self-check (Magic DRC + netgen LVS, batik/selfcheck.tcl)" >> $out.new
+    awk '/^batik: self-check / { n = $3; sub(/^batik__/, "", n); sub(/:$/, "", n); chk[n] = sprintf("self-check %5.1f s (DRC %s s, LVS %s s)", $5 + $8, $5, $8) }
+         /^\[built\]/ { b[$2] = $4 }
+         END { for (c in b) printf "  %-14s %5d   %s\n", c, b[c], (c in chk ? chk[c] : "self-check not run") }' $dir.log | sort -k2,2nr >> $out.new
+    awk '/^batik: self-check / { s += $5 + $8; n++ } END { if (n) printf "# %s: self-check in all %.1f s for %d cells, %.1f s a cell\n", "'$1'", s, n, s / n }' $dir.log >> $out.new
     return $rc
 }
 run all_cores $(nproc) "" || fail=1

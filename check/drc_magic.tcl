@@ -4,13 +4,17 @@
 #   BATIK_CELLS="a/x.mag b/y.mag" BATIK_OUT=dir \
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc check/drc_magic.tcl
 #
-# For each cell NAME it builds tapwrap_NAME = tap | NAME | tap, and one cell
+# For each cell NAME it builds tapwrap_NAME = tap | NAME | tap,
+# selfabut_NAME = tap | N N | tap | N FN | tap | FN N | tap (N upright, FN
+# mirrored about y) in three rows (the middle one upright, the ones above and
+# below it mirrored about x, sharing VPWR and VGND), and one cell
 # abut_array in which every cell stands beside itself and beside every other
 # cell (all ordered pairs), each row segment once upright and once mirrored
 # about x (sharing the VPWR rail), with kit tap cells at the row ends and at
 # most TAPMAX um of cells between taps.  DRC style drc(full), judged from
 # `drc listall why` (never `drc count`).  Prints
 #   DRC NAME N  [rule x count; ...]       per wrapper (NAME = cell name)
+#   DRC selfabut:NAME N  [...]            NAME beside itself and its mirror
 #   DRC abut_array N  [...]               the array
 #   DRC abut_array:NAME N                 array errors touching NAME's instances
 # and writes BATIK_OUT/checks.gds (top cell BATIK_TOP, default batik_checks,
@@ -84,6 +88,25 @@ proc main {} {
         incr topy [expr {$H + $gap}]
     }
 
+    # --- each cell beside itself and beside its mirror image, in three rows
+    # (upright; mirrored about x above it, sharing VPWR; and below it,
+    # sharing VGND), as a placer may set it: a poly or a well too close to
+    # a side shows here even when the cell is clean alone
+    foreach n $names {
+        set w selfabut_$n
+        load $w
+        set x 0
+        foreach {c o} [list $tap N $n N $n N $tap N $n N $n FN $tap N $n FN $n N $tap N] {
+            foreach {yr flip} [list 0 0 $H 1 [expr {-$H}] 1] {
+                oplace $c $x $o $flip $yr $H
+            }
+            incr x $::W($c)
+        }
+        lappend placed [list $w 0 [expr {$topy + $H}]]
+        puts $map "self\t$n\t[um 0]\t[um $topy]\t[um $x]\t[um [expr {$topy + 3*$H}]]"
+        incr topy [expr {3*$H + $gap}]
+    }
+
     # --- abutment array
     set arr {}
     if {[llength $arrnames] > 0} {
@@ -140,6 +163,7 @@ proc main {} {
     foreach n $names {
         set errs [rundrc tapwrap_$n]
         report $n $errs
+        report selfabut:$n [rundrc selfabut_$n]
     }
     if {[llength $arrnames] > 0} {
         set errs [rundrc abut_array]
@@ -190,6 +214,22 @@ proc bplace {c x flip y} {
     } else {
         getcell $c child 0 0 parent [um $ox]um [um $y]um
     }
+}
+
+# oplace CELL at x (internal units, FIXED_BBOX left edge) in the row whose
+# bottom is at parent y (H high): O = N upright or FN mirrored about y (the
+# cell's right side on the left); FLIP 1 mirrors the row about x as well.
+proc oplace {c x o flip y H} {
+    box 0 0 0 0
+    if {$o eq "N"} {
+        set ox [expr {$x - $::X0($c)}]
+        set or [expr {$flip ? "v" : ""}]
+    } else {
+        set ox [expr {$x + $::X0($c) + $::W($c)}]
+        set or [expr {$flip ? "180" : "h"}]
+    }
+    set oy [expr {$flip ? $y + $H : $y}]
+    getcell $c {*}$or child 0 0 parent [um $ox]um [um $oy]um
 }
 
 # Euler circuit through every ordered pair (i,j), loops included, of n nodes:

@@ -3,13 +3,14 @@
 #
 # MAP.tsv is written by check/drc_magic.tcl: lines
 #   wrap  NAME x0 y0 x1 y1        tapwrap_NAME in top-cell microns
+#   self  NAME x0 y0 x1 y1        selfabut_NAME (beside itself and its mirror)
 #   arr   NAME x0 y0 x1 y1        one instance of NAME in the abutment array
 #   array abut_array 0 Y - -      the array's origin in the top cell
 # The kit deck runs in deep mode: an item's <cell> is the cell the error was
 # found in and its coordinates are in that cell.  Items in NAME or
-# tapwrap_NAME count for NAME; items in abut_array (or the top cell) count for
+# tapwrap_NAME count for NAME, items in selfabut_NAME for selfabut:NAME; items in abut_array (or the top cell) count for
 # the array and for every instance they touch.
-# Prints  KLAYOUT NAME N [rule xK; ...]  per wrapper,  KLAYOUT abut_array N ...,
+# Prints  KLAYOUT NAME N [rule xK; ...]  per wrapper, KLAYOUT selfabut:NAME N ...,  KLAYOUT abut_array N ...,
 # KLAYOUT abut_array:NAME N,  KLAYOUT UNMAPPED N (errors placed on no
 # checked cell, e.g. inside a kit tap), KLAYOUT TOTAL N.  Exit 0 if TOTAL is 0, else 1.
 
@@ -17,16 +18,18 @@ lassign $argv rdb mapf
 set fh [open $rdb]; set xml [read $fh]; close $fh
 set fh [open $mapf]; set maptxt [read $fh]; close $fh
 
-set names {}; set arr {}; set wraps {}; set ay 0
+set names {}; set arr {}; set wraps {}; set selfs {}; set ay 0
 foreach line [split $maptxt \n] {
     set f [split $line \t]
     switch -- [lindex $f 0] {
         wrap  { lappend names [lindex $f 1]; lappend wraps [lrange $f 1 5] }
+        self  { lappend selfs [lrange $f 1 5] }
         arr   { lappend arr [lrange $f 1 5] }
         array { set ay [lindex $f 3] }
     }
 }
 foreach n $names { set cnt($n) 0; set why($n) {}; set acnt($n) 0 }
+foreach s $selfs { set cnt(selfabut:[lindex $s 0]) 0; set why(selfabut:[lindex $s 0]) {} }
 set cnt(abut_array) 0; set why(abut_array) {}
 set total 0; set unmapped 0
 
@@ -70,6 +73,8 @@ foreach {- body} [regexp -all -inline {<item>(.*?)</item>} $itemsxml] {
     set base [regsub {^tapwrap_} $cell {}]
     if {$base in $names} {
         add $base $rule $mult
+    } elseif {[regsub {^selfabut_} $cell {} sb] && [lsearch -index 0 $selfs $sb] >= 0} {
+        add selfabut:$sb $rule $mult
     } elseif {$cell eq "abut_array"} {
         add abut_array $rule $mult
         foreach n [touching [bbox $v] $arr $ay] { incr acnt($n) $mult }
@@ -78,6 +83,9 @@ foreach {- body} [regexp -all -inline {<item>(.*?)</item>} $itemsxml] {
         set b [bbox $v]
         set hit [touching $b $wraps 0]
         foreach n $hit { add $n $rule $mult }
+        set sh [touching $b $selfs 0]
+        foreach n $sh { add selfabut:$n $rule $mult }
+        lappend hit {*}$sh
         set ah [touching $b $arr 0]
         if {[llength $ah]} { add abut_array $rule $mult }
         foreach n $ah { incr acnt($n) $mult }
@@ -92,6 +100,7 @@ proc line {n} {
     puts [string trimright "KLAYOUT $n $cnt($n) [join $d {; }]"]
 }
 foreach n $names { line $n }
+foreach s $selfs { line selfabut:[lindex $s 0] }
 if {[llength $arr]} {
     line abut_array
     foreach n $names {

@@ -15,6 +15,8 @@
 #          in the kit's Liberty at the same corner
 #   energy same arc, mean of rise_power and fall_power (Liberty internal
 #          energy) at the middle index, fJ, beside the hd neighbour's
+# the nets routed on met1 inside the cell (the `met1` line of
+# build/cells/NAME/batik__NAME.route.txt: "none" = li1 alone),
 # and a link to build/pictures/NAME.png, rendered here by KLayout
 # (check/render.py, kit .lyp) from build/cells/NAME/batik__NAME.gds.
 # Anything missing is "-". No dates: regenerating with the same inputs gives
@@ -144,9 +146,10 @@ proc main {argv} {
     append t "Liberty: [expr {$lib eq "" ? "none found (build/lib/*$corner*.lib)" : [file tail $libf]}]; hd: sky130_fd_sc_hd__$corner.lib.\n"
     append t "Cin per input in subckt order (fF). Delay: first input -> output, mean of cell_rise/cell_fall at the middle table index (slew, load given); "
     append t "energy: same arc, mean of Liberty rise/fall internal energy at the middle index (fJ). hd figures: the hd cell's arc from the same pin at its own middle index.\n"
-    append t "Area um2 and leakage (cell_leakage_power, nW) from the Liberty (hd: one hd cell only); max load: the output's max_capacitance (fF), where its transition reaches max_transition.\n\n"
-    append t "| cell | function | pins | sites (hd) | area um2 (hd) | breaks | Cin fF | delay ps (hd) | energy fJ (hd) | at slew ns / load fF | leakage nW (hd) | max load fF | picture |\n"
-    append t "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    append t "Area um2 and leakage (cell_leakage_power, nW) from the Liberty (hd: one hd cell only); max load: the output's max_capacitance (fF), where its transition reaches max_transition.\n"
+    append t "met1 nets: nets routed on met1 inside the cell (the build's route.txt; none = li1 alone), where a block router finds them as obstructions.\n\n"
+    append t "| cell | function | pins | sites (hd) | area um2 (hd) | breaks | Cin fF | delay ps (hd) | energy fJ (hd) | at slew ns / load fF | leakage nW (hd) | max load fF | met1 nets | picture |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach r $rows {
         set n [dict get $r cell]
         set hd [dict get $r hd_cell]
@@ -183,12 +186,15 @@ proc main {argv} {
             set leak [fmt [batik::lib::attr $it cell_leakage_power] 1 %.4f]
             set maxc [fmt [batik::lib::attr [batik::lib::pin $it [dict get $r output]] max_capacitance] [expr {[dict get $lib units cap_pf] * 1e3}]]
         }
+        set m1 -
+        set rt [file join $cdir $n batik__$n.route.txt]
+        if {[file exists $rt]} { regexp -line {^met1 (\S+)} [slurp $rt] -> m1 }
         set png [file join $pdir $n.png]
         set pic [expr {[file exists $png] ? "\[png\]([relpath [file dirname $out] $png])" : "-"}]
         set f "[dict get $r output] = [dict get $r function]"
         if {[dict get $r static_clk] ne "-"} { append f " (static CLK=[dict get $r static_clk])" }
         append t "| $n | `[string map {| \\|} $f]` | [join $pins { }] | [sites $w] ($hd [sites $hw]) | $area ($hda) | [breaks $spice] |"
-        append t " [join $cin /] | $d ($hdd) | $e ($hde) | $s / $l | $leak ($hdl) | $maxc | $pic |\n"
+        append t " [join $cin /] | $d ($hdd) | $e ($hde) | $s / $l | $leak ($hdl) | $maxc | $m1 | $pic |\n"
     }
     file mkdir [file dirname $out]
     set fh [open $out.tmp w]; fconfigure $fh -translation lf

@@ -5,8 +5,8 @@
 # each built by `make generality-cells` into build/generality/NAME/ (exit status
 # and seconds in build/generality/NAME.rc), then, for the built ones, in one
 # process each:
-#   Magic drc(full) between kit tap cells and in an abutment array
-#   (check/drc_magic.tcl) and the kit's KLayout deck over the same GDS;
+#   Magic drc(full) between kit tap cells, beside itself and its mirror, and
+#   in an abutment array (check/drc_magic.tcl) and the kit's KLayout deck over the same GDS;
 #   netgen LVS against the schematic in the kit's device form (check/lvs.sh,
 #   check/kitform.tcl);
 #   R+C extraction (batik/pex.tcl) and the functional proof at the spec's CI
@@ -82,7 +82,7 @@ harness=0
 grep -q '^DRCDONE' "$W/drc.log" 2>/dev/null || { [ ${#mags[@]} -eq 0 ] || harness=1; }
 {
 printf 'case\tfunction\tdevices\tnfet036\tform\tbuild\tsites\thd_cell\thd_sites\tmet1_nets\tdrc\tlvs\tfunc_tt\tfunc_ss\tverdict\n'
-tail -n +2 "$tab" | while IFS=$'\t' read -r c hd fn clk o ins n036 form; do
+tail -n +2 "$tab" | while IFS=$'\t' read -r c hd fn clk o ins n036 form issue; do
     [ -z "$c" ] || [ "${c:0:1}" = "#" ] && continue
     f=$G/$c.spice
     ndev=$(grep -ciE '^[[:space:]]*[mx]' "$f" 2>/dev/null || echo 0)
@@ -99,11 +99,14 @@ tail -n +2 "$tab" | while IFS=$'\t' read -r c hd fn clk o ins n036 form; do
     d2=$(awk -v c="abut_array:$n" '$1=="DRC" && $2==c {print $3}' "$W/drc.log")
     k1=$(awk -v c="$n" '$1=="KLAYOUT" && $2==c {print $3}' "$W/klayout.log")
     k2=$(awk -v c="abut_array:$n" '$1=="KLAYOUT" && $2==c {print $3}' "$W/klayout.log")
+    d3=$(awk -v c="selfabut:$n" '$1=="DRC" && $2==c {print $3}' "$W/drc.log")
+    k3=$(awk -v c="selfabut:$n" '$1=="KLAYOUT" && $2==c {print $3}' "$W/klayout.log")
     kt=$(awk '$1=="KLAYOUT" && $2=="TOTAL" {print $3}' "$W/klayout.log")
     # lyrdb.tcl prints only cells with errors; the run must have ended (TOTAL)
     [ -n "$kt" ] || k1=none
-    drc="magic ${d1:-none}/${d2:-none} klayout ${k1:-0}/${k2:-0}"
-    [ "$d1" = 0 ] && [ "$d2" = 0 ] && [ "${k1:-0}" = 0 ] && [ "${k2:-0}" = 0 ] && drc=clean || bad+=("drc $drc")
+    # (alone between taps / in the array / beside itself and its mirror)
+    drc="magic ${d1:-none}/${d2:-none}/${d3:-none} klayout ${k1:-0}/${k2:-0}/${k3:-0}"
+    [ "$d1" = 0 ] && [ "$d2" = 0 ] && [ "$d3" = 0 ] && [ "${k1:-0}" = 0 ] && [ "${k2:-0}" = 0 ] && [ "${k3:-0}" = 0 ] && drc=clean || bad+=("drc $drc")
     lvs=$(awk -v c="$n" '$1=="LVS" && $2==c {$1="";$2=""; print}' "$W/lvs.log" | sed 's/^ *//')
     [ "$lvs" = match ] || { bad+=("lvs ${lvs:-no verdict}"); lvs=${lvs:-none}; lvs=${lvs%% (*}; }
     ft=$(awk -v c="$c" '$2=="func" && $3==c && $4 ~ /^tt/ {print ($1=="ok" ? "pass" : "fail")}' "$W/func.log" 2>/dev/null)

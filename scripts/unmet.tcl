@@ -168,8 +168,16 @@ if {$s >= $lim || $said ne "met"} {
 
 # ---- the generality cases (reports/generality.tsv, make generality): each
 # case that is not built, DRC clean, LVS matched and proven at tt and ss is a
-# row (measured: how many of those checks it fails), issue 30. A missing
-# report, or one without its verdict column, is an error.
+# row (measured: how many of those checks it fails), under the issue that
+# added the case (column issue of tests/cases/generality/cases.tsv). A
+# missing report, or one without its verdict column, is an error.
+set gissue [dict create]
+foreach r [read_tsv [file join $ROOT tests cases generality cases.tsv]] {
+    if {![dict exists $r issue] || ![string is integer -strict [dict get $r issue]]} {
+        puts stderr "unmet.tcl: tests/cases/generality/cases.tsv: case [dict get $r case] has no issue number"; exit 1
+    }
+    dict set gissue [dict get $r case] [dict get $r issue]
+}
 set gf [dict get $bench -generality]
 if {![file exists $gf]} { puts stderr "unmet.tcl: no $gf (make generality writes it)"; exit 1 }
 set fh [open $gf]; set grows [split [string trim [read $fh]] \n]; close $fh
@@ -186,7 +194,8 @@ foreach line [lrange $grows 1 end] {
     set parts [split $v \;]
     set what [join [lsort -unique [lmap p $parts {lindex [split [string trim $p]] 0}]] ", "]
     puts [join [list "generality case [dict get $r case] fails: $what (reports/generality.tsv)" \
-        "built, DRC clean, LVS match, func tt and ss" [llength $parts] 30] \t]
+        "built, DRC clean, LVS match, func tt and ss" [llength $parts] \
+        [expr {[dict exists $gissue [dict get $r case]] ? [dict get $gissue [dict get $r case]] : 30}]] \t]
 }
 
 # ---- the DML goals from reports/dml.tsv (char/dml.tcl), first CI corner

@@ -5,7 +5,9 @@
 # and "# time STAGE Ns" lines.
 #
 # Known good: tests/cases/layout/paint_inv.tcl + inv.spice must give Magic DRC
-# 0 between taps and in the abutment array, KLayout 0, LVS match.
+# 0 between taps, beside itself and its mirror (selfabut) and in the
+# abutment array, KLayout 0, LVS match. (A fault only the mirror rows see is
+# planted by tests/test_selfcheck.sh: poly_edge.patch.)
 # Planted faults (check/damage.tcl), each must be caught:
 #   spacing -> drc_magic and klayout; contact, swap, cut -> lvs;
 #   width (schematic W changed: property error only) -> lvs.
@@ -99,7 +101,8 @@ lvsline() { grep "^LVS $1 " "$W/lvs/lvs.txt" | head -1; }
 # --- verdicts: known good
 [ "$(drc inv)" = 0 ] && echo "ok good_inv drc_magic between taps" || echo "FAIL good_inv drc_magic: $(drcline inv)"
 [ "$(drc abut_array:inv)" = 0 ] && echo "ok good_inv drc_magic abutment" || echo "FAIL good_inv drc_magic abutment: $(drcline abut_array:inv)"
-[ "$(kl inv)" = 0 ] && [ "$(kl abut_array:inv)" = 0 ] && echo "ok good_inv klayout" || echo "FAIL good_inv klayout: $(klline inv) / $(klline abut_array:inv)"
+[ "$(drc selfabut:inv)" = 0 ] && echo "ok good_inv drc_magic beside itself and its mirror" || echo "FAIL good_inv drc_magic mirror: $(drcline selfabut:inv)"
+[ "$(kl inv)" = 0 ] && [ "$(kl abut_array:inv)" = 0 ] && [ "$(kl selfabut:inv)" = 0 ] && echo "ok good_inv klayout" || echo "FAIL good_inv klayout: $(klline inv) / $(klline abut_array:inv)"
 [ "$(lvs inv)" = match ] && echo "ok good_inv lvs" || echo "FAIL good_inv lvs: $(lvsline inv)"
 
 # --- verdicts: planted faults on the inverter
@@ -141,7 +144,8 @@ else
         n=$(basename "$m" .mag)
         [ "$(drc "$n")" = 0 ] && echo "ok drc_magic $n" || echo "FAIL drc_magic $n: $(drcline "$n")"
         [ "$(drc "abut_array:$n")" = 0 ] && echo "ok drc_magic_abutment $n" || echo "FAIL drc_magic_abutment $n: $(drcline "abut_array:$n")"
-        [ "$(kl "$n")" = 0 ] && [ "$(kl "abut_array:$n")" = 0 ] && echo "ok klayout $n" || echo "FAIL klayout $n: $(klline "$n") / $(klline "abut_array:$n")"
+        [ "$(drc "selfabut:$n")" = 0 ] && echo "ok drc_magic_mirror $n" || echo "FAIL drc_magic_mirror $n: $(drcline "selfabut:$n")"
+        [ "$(kl "$n")" = 0 ] && [ "$(kl "abut_array:$n")" = 0 ] && [ "$(kl "selfabut:$n")" = 0 ] && echo "ok klayout $n" || echo "FAIL klayout $n: $(klline "$n") / $(klline "abut_array:$n") / $(klline "selfabut:$n")"
         [ "$(lvs "$n")" = match ] && echo "ok lvs $n" || echo "FAIL lvs $n: $(lvsline "$n")"
     done
 fi

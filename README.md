@@ -97,9 +97,29 @@ devices, three 2-input stages in a chain) is the largest; its order is a
 beam search (above 24 devices) replaced by the exact order of each stage
 concatenated, which has no more breaks and a third of the net span.
 
-The static cells route on li1 alone: met1 inside a cell is a build error
-naming the cell and net unless its schematic asks for it with the comment
-line `* batik: allow-met1` (or `bin/batik build ... --allow-met1`);
+`bin/batik build` checks its own cell before it writes anything: Magic
+drc(full) of the cell between kit tap cells, beside itself and beside its
+mirror image in three rows (upright, and mirrored about x above and below,
+sharing the rails), and netgen LVS of its extraction against the input
+schematic in the kit's device form (batik/selfcheck.tcl, running
+check/drc_magic.tcl and check/lvs.sh on the staged files). Any DRC error, any
+mismatch, or a check that could not run is exit 1 naming the cell and the
+first rule or netgen's difference, and nothing is written. `--no-check` skips
+it (by hand, for speed); no make target, test or CI step passes it. What the
+check costs per cell is in reports/build_bench.txt (`make bench`).
+tests/test_selfcheck.sh plants three wrong builds as patches to a copy of
+batik/ (a dropped contact, two gate nets swapped, a poly edge that breaks
+abutment only) and each must be refused with nothing written.
+
+Routing: li1 first. Where no li1-only attempt routes a cell, the build tries
+met1 inside the cell and prints one warning line naming the met1 nets; the
+nets are in NAME.route.txt (`met1`), reports/cells.tsv, reports/generality.tsv
+and the datasheet. `--li1-only` makes that an error; a schematic with the
+comment line `* batik: allow-met1` (or `--allow-met1`) has li1 and met1 tried
+on equal terms, narrowest layout first. Every attempt is bounded by counts
+(the template's attempt list and iteration limits), so a cell that cannot be
+routed at all says so after a fixed number of attempts, naming the net.
+The library's static cells are held to li1 alone:
 tests/test_lionly.sh reads the seven static cells' GDS for any met1 or mcon
 off the rails. To reach hd's density batik draws the kit's standard-cell
 transistor types (`scnfet`, `scpfethvt`, what Magic makes of a gate inside
@@ -120,12 +140,11 @@ pin's li1 has the L1M1 pad and one 0.49 um met1 exit clear of other nets
 LEF lists every in-cell mcon cut as OBS, so that the block router never
 drops a via partly over one.
 
-A cell whose schematic has no `* batik: allow-met1` line is routed on li1
-alone. tests/test_lionly.sh holds the static cells inv_1, buf_1, gt1_1,
-xor2_1, xnor2_1, xor2_2, xnor2_2 to it: no such line, and in their GDS met1
-and mcon only inside the two rail bands (check/lionly.py). `bin/batik build
-... --sites N` builds only layouts N sites wide; one site fewer than xor2_1's
-routed width must fail, say so and write nothing.
+tests/test_lionly.sh holds the static cells inv_1, buf_1, gt1_1, xor2_1,
+xnor2_1, xor2_2, xnor2_2 to li1 alone: no allow-met1 line, and in their GDS
+met1 and mcon only inside the two rail bands (check/lionly.py). `bin/batik
+build ... --sites N` builds only layouts N sites wide; one site fewer than
+xor2_1's routed width must fail, say so and write nothing.
 
 ## Layout of the repository
 
