@@ -18,7 +18,8 @@
 # one routes: MET1 1 allows met1 wires inside the cell.  Routing modes:
 #   default      every li1-only attempt first; only if none routes, the met1
 #                attempts, and a met1 layout prints one warning line naming
-#                its met1 nets;
+#                its met1 nets (above route li_try_max_devices devices, the
+#                li1-only attempts are not run, as for a cell allowed met1);
 #   --li1-only   li1 alone; no met1 attempt, met1 inside the cell an error;
 #   "* batik: allow-met1" in the schematic, or --allow-met1: li1 and met1
 #                attempts on equal terms, narrowest first.
@@ -324,8 +325,18 @@ proc batik::build {file dir} {
     set done 0
     set natt 0
     set wmins {}
+    set ndev [llength [dict get $nl devices]]
+    set li1skip 0
     foreach ph $phases {
         lassign $ph allowm1 m1only
+        # the fallback's li1 phase, like a cell allowed met1, is not run for a
+        # cell above route li_try_max_devices devices: none that large has
+        # routed on li1 alone, and each failed attempt costs most of a build
+        if {$mode eq "fallback" && !$allowm1 && $ndev > [batik::t route li_try_max_devices]} {
+            lappend log "li1 alone not tried: $ndev devices, above the template's route li_try_max_devices"
+            set li1skip 1
+            continue
+        }
         lassign [batik::plan $nl $ord $allowm1 $only] fcs atts cinfo all0
         if {$m1only} { set atts [lsearch -all -inline -index 1 -exact $atts 1] }
         lappend wmins {*}[lmap e $all0 {lindex $e 0}]
@@ -343,6 +354,7 @@ proc batik::build {file dir} {
         if {$done} break
     }
     set how [dict get {li1 "on li1 alone (--li1-only)" met1 "on li1 and met1" fallback "on li1 alone, then on li1 and met1"} $mode]
+    if {$li1skip} { set how "on li1 and met1 (li1 alone not tried above [batik::t route li_try_max_devices] devices)" }
     if {$natt == 0} {
         if {$only ne ""} {
             set wmin [lindex [lsort -integer $wmins] 0]
@@ -364,7 +376,7 @@ proc batik::build {file dir} {
     }
     if {[llength $m1nets]} {
         # one line: the nets a block router will find met1 on inside the cell
-        puts stderr "batik: warning: cell $cell: met1 inside the cell for net[expr {[llength $m1nets] > 1 ? "s" : ""}] [join $m1nets ,][expr {$mode eq "fallback" ? " (li1 alone could not route it)" : " (the schematic allows met1)"}]"
+        puts stderr "batik: warning: cell $cell: met1 inside the cell for net[expr {[llength $m1nets] > 1 ? "s" : ""}] [join $m1nets ,][expr {$mode ne "fallback" ? " (the schematic allows met1)" : $li1skip ? " (li1 alone not tried: $ndev devices, above [batik::t route li_try_max_devices])" : " (li1 alone could not route it)"}]"
     }
     # where the width comes from (reports/width.tsv): the order's diffusion
     # pitches, what the pad chain added, what routing added
@@ -377,7 +389,13 @@ proc batik::build {file dir} {
     append rep "pitches columns [llength [dict get $pl gx]] contacted [dict get $pt cont] uncontacted [dict get $pt unc] breaks [dict get $pt brk] steps [dict get $pt step]\n"
     append rep "winner order $wci met1 $wm1 jog $wjog\n"
     if {[llength $m1nets]} {
-        append rep "note: li1+poly could not route this cell; met1 used for nets [join $m1nets ,]\n"
+        if {$mode eq "met1"} {
+            append rep "note: the schematic allows met1; the narrowest layout that routed uses it for nets [join $m1nets ,]\n"
+        } elseif {$li1skip} {
+            append rep "note: li1 alone not tried ($ndev devices); met1 used for nets [join $m1nets ,]\n"
+        } else {
+            append rep "note: li1+poly could not route this cell; met1 used for nets [join $m1nets ,]\n"
+        }
     }
     append rep [join $log \n] \n
     set work [file join [file normalize $dir] .work.[pid]]

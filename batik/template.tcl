@@ -40,8 +40,8 @@
 # after that many iterations is given up at once, with no
 # fallback (those that routed had a few dozen at most by then); repair:
 # orders of the nets left in conflict tried with the rest fixed;
-# li_try_max_devices: the largest cell allowed met1 that is still tried on
-# li1 alone first.  attempts {MET1 SPREAD EXTRA}: the met1 ones have no
+# li_try_max_devices: the largest cell allowed met1 (by its schematic, or by
+# the build's default fallback) that is still tried on li1 alone first.  attempts {MET1 SPREAD EXTRA}: the met1 ones have no
 # pure extra-site entry (room only at the ends never routed a met1 cell:
 # every met1 winner spread its gates; each failed try cost a large cell
 # a minute or more).  order alt_*: candidate orders among those with as few

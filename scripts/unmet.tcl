@@ -35,6 +35,8 @@
 # bench/vs_hd.tsv missing from it, is an error.
 #       -vshd      default reports/vs_hd.tsv (bench/vs_hd.tcl)
 #       -generality default reports/generality.tsv (make generality)
+#       -cases     default tests/cases/generality/cases.tsv (its issue column:
+#                  the issue a failing case's row is listed under)
 #
 # The DML goals (spec/batik.tcl dml_goals, issue 31): each DML cell no wider
 # than its hd neighbour + width_extra sites (cells.tsv); from the committed
@@ -52,7 +54,8 @@ set ROOT [file normalize [file join [file dirname [info script]] ..]]
 set f [file join $ROOT reports cells.tsv]
 set bench [dict create -order [file join $ROOT reports order_bench.txt] -char [file join $ROOT reports char_bench.txt] \
     -vshd [file join $ROOT reports vs_hd.tsv] -generality [file join $ROOT reports generality.tsv] \
-    -dml [file join $ROOT reports dml.tsv] -chain [file join $ROOT reports chain.md] -libdir [file join $ROOT lib]]
+    -dml [file join $ROOT reports dml.tsv] -chain [file join $ROOT reports chain.md] -libdir [file join $ROOT lib] \
+    -cases [file join $ROOT tests cases generality cases.tsv]]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     if {[dict exists $bench $a]} {
@@ -172,9 +175,11 @@ if {$s >= $lim || $said ne "met"} {
 # added the case (column issue of tests/cases/generality/cases.tsv). A
 # missing report, or one without its verdict column, is an error.
 set gissue [dict create]
-foreach r [read_tsv [file join $ROOT tests cases generality cases.tsv]] {
+set cf [dict get $bench -cases]
+if {![file exists $cf]} { puts stderr "unmet.tcl: no $cf"; exit 1 }
+foreach r [read_tsv $cf] {
     if {![dict exists $r issue] || ![string is integer -strict [dict get $r issue]]} {
-        puts stderr "unmet.tcl: tests/cases/generality/cases.tsv: case [dict get $r case] has no issue number"; exit 1
+        puts stderr "unmet.tcl: $cf: case [dict get $r case] has no issue number"; exit 1
     }
     dict set gissue [dict get $r case] [dict get $r issue]
 }

@@ -16,15 +16,16 @@
 #    step past a rail band, a cell without its VGND rail; a met1 rectangle
 #    ending exactly at the band's edge must pass.
 # 3. The narrow-width gate: xor2_1 is routed W sites wide (its route.txt);
-#    with --sites W-1 the build exits 1, says "cannot route ... in W-1 sites
+#    with --li1-only --sites W-1 the build exits 1, says "cannot route ... in W-1 sites
 #    ... li1 alone" and writes nothing: a new output directory gets no
 #    .mag/.gds, one holding the good W-site build (the one of 1., copied)
 #    stays byte-identical.  --sites W succeeds: shown on inv_1 (a second
 #    xor2_1 build would only repeat the attempts of 1.).
 #    3b: the same where the router, not the placement, sets the width: aoi21
 #    (tests/cases/layout_gen) places narrower than it routes; one site less
-#    than it routes must fail in the router ("cannot route net ... in N sites
-#    on li1 alone"), not with a met1 wire.
+#    than it routes must fail in the router with --li1-only ("cannot route
+#    net ... in N sites on li1 alone"), not with a met1 wire (without the
+#    option the build would go on to met1 inside the cell: README, Routing).
 # 4. The schematic opt-in (batik/spice.tcl): tests/cases/lionly/allow.spice
 #    ("* batik: allow-met1 -- why") reads allow_met1 1, noallow.spice (the same
 #    inverter without the line) 0, allowx.spice ("allow-met1x") 0.
@@ -134,8 +135,8 @@ else
     fi
     cp -a "$G" "$OUT/good.before"
     # into a new directory, then into the one holding the good build
-    bin/batik build cells/$NARROW.spice -o "$OUT/narrow" --sites $N >"$OUT/narrow.out" 2>"$OUT/narrow.err"; rc=$?
-    bin/batik build cells/$NARROW.spice -o "$G" --sites $N >"$OUT/narrow_good.out" 2>"$OUT/narrow_good.err"; rc2=$?
+    bin/batik build cells/$NARROW.spice -o "$OUT/narrow" --li1-only --sites $N >"$OUT/narrow.out" 2>"$OUT/narrow.err"; rc=$?
+    bin/batik build cells/$NARROW.spice -o "$G" --li1-only --sites $N >"$OUT/narrow_good.out" 2>"$OUT/narrow_good.err"; rc2=$?
     msg=$(grep -v '^ *$' "$OUT/narrow.err" | tail -1)
     [ $rc -eq 1 ] && [ $rc2 -eq 1 ] && echo "ok narrow_exit_$NARROW: --sites $N exits 1" \
         || echo "FAIL narrow_exit_$NARROW: --sites $N exits $rc (new dir), $rc2 (good dir), want 1: $msg"
@@ -154,8 +155,8 @@ fi
 # ---- 3b. the same gate where the router, not the placement, sets the width:
 # aoi21 (a cell never seen by the library) places in fewer sites than it
 # routes in; with --sites one narrower than it routes the placement exists
-# and the router must fail on li1 alone, naming the net -- not fall back to
-# a met1 wire
+# and the router must fail on li1 alone (--li1-only), naming the net -- not
+# fall back to a met1 wire
 A=tests/cases/layout_gen/aoi21.spice
 bin/batik build $A -o "$OUT/aoi21" >"$OUT/aoi21.out" 2>&1
 rt=$OUT/aoi21/batik__aoi21.route.txt
@@ -164,7 +165,7 @@ if ! [[ "$wf" =~ ^[0-9]+$ ]]; then echo "FAIL narrow_route_aoi21: no width line 
 elif [ "$wp" -ge "$wf" ]; then echo "FAIL narrow_route_aoi21: routing adds no site (place $wp, final $wf): no narrower placement to plant"
 else
     N=$((wf - 1))
-    bin/batik build $A -o "$OUT/aoi21_narrow" --sites $N >"$OUT/aoi21_narrow.out" 2>"$OUT/aoi21_narrow.err"; rc=$?
+    bin/batik build $A -o "$OUT/aoi21_narrow" --li1-only --sites $N >"$OUT/aoi21_narrow.out" 2>"$OUT/aoi21_narrow.err"; rc=$?
     msg=$(grep '^batik: cell aoi21: cannot' "$OUT/aoi21_narrow.err" | tail -1)
     miss=""
     for s in "cannot route net" "in $N sites" "li1 alone"; do echo "$msg" | grep -qF "$s" || miss="$miss '$s'"; done

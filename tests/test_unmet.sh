@@ -97,6 +97,20 @@ else
     else echo "ok planted_unmet_vs_hd_over: $(echo "$out" | grep -m1 "^NOT LISTED: $c delay ratio")"; fi
 fi
 must_stop planted_unmet_vs_hd_missing "no reports/vs_hd.tsv" -vshd $T/no_such_vs_hd.tsv
+# the generality table's issue column (the issue a failing case is listed
+# under): one case without its number, or no table, must stop it
+awk -F'\t' 'BEGIN{OFS="\t"} NR==2 {$NF=""} {print}' tests/cases/generality/cases.tsv > $T/cases_noissue.tsv
+must_stop planted_unmet_cases_issue_missing "a generality case without its issue number" -cases $T/cases_noissue.tsv
+must_stop planted_unmet_cases_missing "no generality case table" -cases $T/no_such_cases.tsv
+# a passing generality case made to fail gives its row under its own issue:
+# a21oi_1 (issue 30) and mux2tg_1 (issue 32), each alone
+for k in a21oi_1:30 mux2tg_1:32; do
+    c=${k%:*}; want=${k#*:}
+    awk -F'\t' -v c=$c 'BEGIN{OFS="\t"} NR > 1 && $1 == c {$NF="drc planted"} {print}' reports/generality.tsv > $T/gen_$c.tsv
+    got=$(tclsh scripts/unmet.tcl $T/cells.tsv -generality $T/gen_$c.tsv 2>/dev/null | grep -F "generality case $c fails")
+    if [ "$(printf '%s' "$got" | awk -F'\t' '{print $4}')" = "$want" ]; then echo "ok planted_unmet_generality_$c: row under issue $want"
+    else echo "FAIL planted_unmet_generality_$c: want a row under issue $want, got '${got:-no row}'"; fi
+done
 c=$(tail -n +2 bench/vs_hd.tsv | awk -F'\t' '!/^#/ && $1 != "cell" && NF {print $1}' | tail -1)
 awk -F'\t' -v c="$c" '!($1 == c && $3 == "worst")' $V > $T/vshd_less.tsv
 must_stop planted_unmet_vs_hd_cell_missing "$V without $c's worst row" -vshd $T/vshd_less.tsv

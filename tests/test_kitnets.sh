@@ -1,0 +1,39 @@
+#!/bin/bash
+# tests/test_kitnets.sh -- batik on transistor netlists it was never tuned on:
+# the kit's own sky130_fd_sc_hd netlists of the cells in KITNETS below
+# (tests/kitnet.tcl writes each as a batik input under build/, renamed
+# batik__kit_CELL; nothing from the kit is committed), each built with
+# bin/batik build and its self-check (Magic drc(full) between kit taps and
+# abutted to itself and to its mirror, netgen LVS against that netlist).
+# Every one must build (exit 0) with the self-check line in its route.txt:
+# nor2b_1 is the netlist whose jogged gate once left a poly.2 error inside
+# the cell, and the others the combinational cells of up to 14 devices the
+# generator was swept over. A cell that does not is a FAIL naming the
+# self-check's message. Reported, not judged: sites beside hd's.
+cd "$(dirname "$0")/.." || exit 2
+ROOT=$PWD
+T=$ROOT/build/tests/kitnets; rm -rf "$T"; mkdir -p "$T"
+KITNETS="nor2b_1 nand2b_1 a2bb2oi_1 o2bb2ai_1 a21oi_1 o21ai_1 a22oi_1 o22ai_1 a211oi_1 mux2i_1 maj3_1 xor2_1 xnor2_1"
+export BATIK_JOBS=1
+for c in $KITNETS; do
+    tclsh tests/kitnet.tcl "$c" "$T/kit_$c.spice" 2>"$T/kit_$c.err" || echo "FAIL kitnet_$c: $(cat "$T/kit_$c.err")"
+done
+ls "$T"/kit_*.spice 2>/dev/null | xargs -P "$(nproc)" -I{} bash -c \
+    'f={}; n=$(basename "$f" .spice); bin/batik build "$f" -o "'"$T"'/$n" >"'"$T"'/$n.log" 2>&1; echo $? >"'"$T"'/$n.rc"'
+sites() { tclsh <<EOF
+source batik/template.tcl; source scripts/hd_sites.tcl
+set s [hd_sites]
+puts [expr {[dict exists \$s sky130_fd_sc_hd__$1] ? [dict get \$s sky130_fd_sc_hd__$1] : "-"}]
+EOF
+}
+for c in $KITNETS; do
+    [ -f "$T/kit_$c.spice" ] || continue
+    rc=$(cat "$T/kit_$c.rc" 2>/dev/null || echo none)
+    rt=$T/kit_$c/batik__kit_$c.route.txt
+    if [ "$rc" = 0 ] && grep -q '^selfcheck drc 0 between kit taps, 0 beside itself and its mirror; lvs match$' "$rt" 2>/dev/null; then
+        echo "ok kitnet_$c: built, self-check passed, $(awk '$1=="sites"{print $2}' "$rt") sites (hd $(sites "$c")), met1 $(awk '$1=="met1"{print $2}' "$rt")"
+    else
+        echo "FAIL kitnet_$c: exit $rc: $(grep -m1 '^batik: cell' "$T/kit_$c.log" | cut -c1-300)"
+    fi
+done
+exit 0

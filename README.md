@@ -112,7 +112,10 @@ batik/ (a dropped contact, two gate nets swapped, a poly edge that breaks
 abutment only) and each must be refused with nothing written.
 
 Routing: li1 first. Where no li1-only attempt routes a cell, the build tries
-met1 inside the cell and prints one warning line naming the met1 nets; the
+met1 inside the cell and prints one warning line naming the met1 nets (a cell
+of more than the template's `route li_try_max_devices` devices goes to met1
+without the li1-only attempts, as a cell whose schematic allows met1 does:
+none that large has routed on li1 alone, and the warning says so); the
 nets are in NAME.route.txt (`met1`), reports/cells.tsv, reports/generality.tsv
 and the datasheet. `--li1-only` makes that an error; a schematic with the
 comment line `* batik: allow-met1` (or `--allow-met1`) has li1 and met1 tried

@@ -18,7 +18,7 @@ and reads numbers only from `batik/template.tcl` (`batik::t key ...`).
 | route.tcl    | grid router (A* with the L1 distance to the targets' box; static move tables per grid) over li1, channel poly and met1 (only where the schematic allows it): places every polycont (pad row `pc_ymin`..`pc_ymax`) and diffusion contact itself, with its li pad up-down or left-right (li.5 asks the 0.08 um overlap in one direction only); spacing checked with Magic's Euclidean metric; negotiated congestion (new net order each iteration, stops after `stall` iterations without progress, or at once when still above `abandon_conflicts` after `abandon_it` iterations: "far off", no fallback), a repair of the nets left in conflict, then sequential rip-up; one net's own cuts keep cut spacing from each other; same-net notches filled (a filler inside one shape of its net is dropped); pins to free track crossings, a layout kept only if each pin has a via site with a clear L1M1 pad and met1 exit (`pad_clear`) | placement -> wires, vias, pin points; error `{BATIK ROUTE NET FAR}` |
 | pins.tcl     | li1 labels + ports on the routed track crossings (input/output by source/drain contact), VPWR/VGND on met1 rails, VPB nwell, VNB pwell | -> labels/ports |
 | views.tcl    | .mag, .gds staged in DIR/.tmp.PID (stage), renamed into DIR after the self-check (commit) or removed (discard); LEF, extraction | cell -> files |
-| build.tcl    | `bin/batik build FILE -o DIR ?--allow-met1\|--li1-only? ?--no-check? ?--sites N?` inside Magic: read, prefold wide devices into fingers, order, candidate orders (the ordering's own and, up to `order alt_max_devices` devices, others with as few breaks, also with each device's fingers side by side), fold, place, route: every (candidate, template `route attempts` entry, gate model) narrowest first (at one width: straight gates before jogged ones, fewest extra sites; an attempt given up as far off is not retried without the pins' keep-outs). Routing: by default every li1-only attempt first, then, only if none routed, the met1 attempts (one warning line names the met1 nets); `--li1-only` never met1; the schematic line `* batik: allow-met1` or `--allow-met1`: li1 and met1 on equal terms, narrowest first. Attempts run ahead in `attempt.tcl` tclsh children while cores are idle, at most BATIK_JOBS, default nproc; the result is that of trying them in order; `--sites N` tries N sites only (a test hook), paint, pins, stage the views, self-check (selfcheck.tcl), then write DIR/NAME.mag, DIR/NAME.gds, DIR/NAME.route.txt (with the `width` and `pitches` lines reports/width.tsv reads, `met1` nets, the `selfcheck` verdict) with NAME = the .subckt name (batik__CELL), also the Magic/GDS cell name; nothing on error or refusal | FILE -> files |
+| build.tcl    | `bin/batik build FILE -o DIR ?--allow-met1\|--li1-only? ?--no-check? ?--sites N?` inside Magic: read, prefold wide devices into fingers, order, candidate orders (the ordering's own and, up to `order alt_max_devices` devices, others with as few breaks, also with each device's fingers side by side), fold, place, route: every (candidate, template `route attempts` entry, gate model) narrowest first (at one width: straight gates before jogged ones, fewest extra sites; an attempt given up as far off is not retried without the pins' keep-outs). Routing: by default every li1-only attempt first (none above `route li_try_max_devices` devices), then, only if none routed, the met1 attempts (one warning line names the met1 nets); `--li1-only` never met1; the schematic line `* batik: allow-met1` or `--allow-met1`: li1 and met1 on equal terms, narrowest first. Attempts run ahead in `attempt.tcl` tclsh children while cores are idle, at most BATIK_JOBS, default nproc; the result is that of trying them in order; `--sites N` tries N sites only (a test hook), paint, pins, stage the views, self-check (selfcheck.tcl), then write DIR/NAME.mag, DIR/NAME.gds, DIR/NAME.route.txt (with the `width` and `pitches` lines reports/width.tsv reads, `met1` nets, the `selfcheck` verdict) with NAME = the .subckt name (batik__CELL), also the Magic/GDS cell name; nothing on error or refusal | FILE -> files |
 | selfcheck.tcl | the build's check of the staged cell read back from disk, each check its own process: Magic drc(full) (check/drc_magic.tcl) between kit tap cells, beside itself and beside its mirror in three rows (upright, and mirrored about x above and below), and netgen LVS (check/lvs.sh) against the input schematic in the kit's device form, port order included; any error, mismatch, or a check that could not run refuses the layout (errorcode `BATIK CHECK`, the first rule or netgen's difference named) | staged .mag -> verdict |
 | attempt.tcl  | `tclsh batik/attempt.tcl IN I OUT`: one layout attempt (place + route + pin checks, pure Tcl) for build.tcl | attempt -> result dict file |
 

@@ -5,7 +5,7 @@ Set `RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc` first.
 
 | step | command | prints |
 |---|---|---|
-| Magic DRC | `BATIK_CELLS="a/x.mag b/y.mag" BATIK_OUT=dir magic -dnull -noconsole -rcfile $RC check/drc_magic.tcl` | `DRC NAME N [rule xK; ...]`, `DRC abut_array N`, `DRC abut_array:NAME N`; writes `dir/checks.gds` (top `batik_checks`) and `dir/checks_map.tsv` |
+| Magic DRC | `BATIK_CELLS="a/x.mag b/y.mag" BATIK_OUT=dir magic -dnull -noconsole -rcfile $RC check/drc_magic.tcl` | `DRC NAME N [rule xK; ...]`, `DRC selfabut:NAME N [...]`, `DRC abut_array N`, `DRC abut_array:NAME N`; writes `dir/checks.gds` (top `batik_checks`) and `dir/checks_map.tsv` |
 | KLayout | `check/drc_klayout.sh dir/checks.gds` | `KLAYOUT NAME N [rules]`, `KLAYOUT abut_array[:NAME] N`, `KLAYOUT UNMAPPED N`, `KLAYOUT TOTAL N`; exit code 0 = clean, 1 = violations, 2 = tool failure |
 | LVS | `check/lvs.sh x.mag[=sch.spice] ...` (schematic defaults to `cells/NAME.spice`) | `LVS NAME match` or `LVS NAME mismatch (why)`; exit code 0, 1 or 2 |
 | li1 only | `klayout -b -r check/lionly.py -rd gds=x.gds -rd cell=NAME -rd height=H -rd rail=W` (or `$PYTHON_EXE check/lionly.py x.gds NAME H W`; H, W: template `height`, `rail met1_width`) | `ok lionly NAME: ...` or `FAULT NAME: met1/mcon (x0,y0)-(x1,y1) outside the rails`, `FAULT NAME: rail ... not covered by met1`; exit code 0 or 1 |
@@ -15,6 +15,11 @@ Set `RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc` first.
 - `BATIK_WRAPONLY` (drc_magic) lists cells that get a tap wrapper but stay out of the abutment array.
   The tests use it for the damaged cells.
 - Wrapper: `tapwrap_NAME` = kit tap | cell | kit tap.
+- Mirror rows: `selfabut_NAME` = tap | N N | tap | N FN | tap | FN N | tap (FN: the cell mirrored
+  about y, `getcell NAME h`, placed with its origin at the right side), in three rows: upright,
+  and mirrored about x above (sharing VPWR) and below (sharing VGND). A placer may flip any
+  cell whose LEF says SYMMETRY X Y; the abutment array below never puts a cell beside its
+  mirror image. `bin/batik build` runs this script on its own cell (batik/selfcheck.tcl).
 - Abutment array: an Euler circuit through every ordered pair (i,j) of the cells, loops
   included, so that every cell stands beside itself and beside every other cell on both sides.
   Each row segment is placed twice: upright, then mirrored about x above it, sharing VPWR.
