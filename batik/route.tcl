@@ -124,8 +124,11 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
             for {set iy 0} {$iy < $NY} {incr iy} {
                 set y [lindex $ys $iy]
                 set b $bad
+                # channel poly keeps the half-rule margin from the top and
+                # bottom edges too (a row above or below, or the cell
+                # mirrored about x, has its gate ends there)
                 if {$L == 1} {
-                    if {$y - $hw(1) < 0 || $y + $hw(1) > $H} { set b 1 }
+                    if {$y - $hw(1) < $mg(1) || $y + $hw(1) > $H - $mg(1)} { set b 1 }
                 }
                 if {$b} { set sb([expr {($L*$NY+$iy)*$NX+$ix}]) 1 }
             }
@@ -208,6 +211,17 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
     # npc spacing from the cell's sides (see template.tcl)
     set pcxe [expr {max($pcx0, ([dict get $k npc_space] + 1) / 2 + [dict get $k licon] / 2 + [dict get $k npc_enc_pcon])}]
     set mcx0 [expr {[dict get $k m_met1] + $mcp_x}]
+    # static: a polycont's li pad (up-down: layer 3, left-right: layer 8)
+    # keeps the li margin from the cell's sides, as every li wire does (the
+    # pad row's pcx0 keeps only the poly pad's margin, and a left-right li
+    # pad reaches li_enc_licon_1d further than the poly pad)
+    foreach {lv hx} [list 3 $pcl_x 8 $pcl_y] {
+        for {set ix 0} {$ix < $NX} {incr ix} {
+            set x [lindex $xs $ix]
+            if {$x - $hx >= $mg(0) && $x + $hx <= $W - $mg(0)} continue
+            for {set iy 0} {$iy < $NY} {incr iy} { set sb([expr {($lv*$NY+$iy)*$NX+$ix}]) 1 }
+        }
+    }
     # static: a polycont pad/cut too close to diffusion (layer 3)
     foreach d $diffs {
         lassign $d x1 y1 x2 y2 t
@@ -313,6 +327,15 @@ proc batik::route::route {pl {usem1 0} {pinkeep 1}} {
             if {$add eq ""} break
             lappend new {*}$add
             set nnew [llength $add]
+        }
+        # a same-net gap below spacing that no filler could close (each one
+        # refused, or a later filler's own jog) is a DRC error Magic flags
+        # (it knows no nets): the attempt fails rather than give a dirty cell
+        set open [open_notches [concat $fixed $new] $ctx]
+        if {$open ne ""} {
+            lassign [lindex $open 0] olay onet ob
+            return -code error -errorcode [list BATIK ROUTE $onet 0] \
+                "cannot close a $olay notch of net $onet at ([join [lmap v $ob {format %.3f [expr {$v * [batik::t grid]}]}] ,])"
         }
         return [dict create shapes $new pins [lindex $res 2] met1 [lindex $res 3]]
     }
@@ -1226,8 +1249,9 @@ proc batik::route::fill_notches {shapes ctx {new -1}} {
                 set alt {}
                 if {$f2 - $f1 < $mw} {
                     if {$lay eq "poly"} {
-                        set c [expr {($f1 + $f2) / 2}]
-                        set f1 [expr {max(min($ay1,$by1), $c - $mw/2)}]; set f2 [expr {$f1 + $mw}]
+                        if {![gap_open $g1 $f1 $g2 $f2 $rs]} continue
+                        set alt [lmap r [lrange [poly_spans $f1 $f2 [expr {min($ay1,$by1)}] $mw] 1 end] { list $lay $g1 [lindex $r 0] $g2 [lindex $r 1] $net }]
+                        lassign [lindex [poly_spans $f1 $f2 [expr {min($ay1,$by1)}] $mw] 0] f1 f2
                     } else {
                         set mk [list $g1 $f1 $g2 $f2 x]
                     if {![dict exists $memo $mk]} { dict set memo $mk [notch_bars $lay $g1 $f1 $g2 $f2 $net x $mw $rs] }
@@ -1242,8 +1266,9 @@ proc batik::route::fill_notches {shapes ctx {new -1}} {
                 set alt {}
                 if {$f2 - $f1 < $mw} {
                     if {$lay eq "poly"} {
-                        set c [expr {($f1 + $f2) / 2}]
-                        set f1 [expr {max(min($ax1,$bx1), $c - $mw/2)}]; set f2 [expr {$f1 + $mw}]
+                        if {![gap_open $f1 $g1 $f2 $g2 $rs]} continue
+                        set alt [lmap r [lrange [poly_spans $f1 $f2 [expr {min($ax1,$bx1)}] $mw] 1 end] { list $lay [lindex $r 0] $g1 [lindex $r 1] $g2 $net }]
+                        lassign [lindex [poly_spans $f1 $f2 [expr {min($ax1,$bx1)}] $mw] 0] f1 f2
                     } else {
                         set mk [list $f1 $g1 $f2 $g2 y]
                     if {![dict exists $memo $mk]} { dict set memo $mk [notch_bars $lay $f1 $g1 $f2 $g2 $net y $mw $rs] }
@@ -1302,6 +1327,81 @@ proc batik::route::fill_notches {shapes ctx {new -1}} {
     return $out
 }
 
+# open_notches SHAPES CTX -> {{LAYER NET {X1 Y1 X2 Y2}} ...}: the gaps
+# between two shapes of one net on li, poly or met1 that are below the
+# layer's spacing (side by side, or corner to corner by the Euclidean
+# distance Magic uses) with empty space right across (gap_through): what
+# Magic's spacing rules flag inside one net's wiring.  (A gap only partly
+# crossed by the net's other shapes is judged by those shapes' own pairs.)
+proc batik::route::open_notches {shapes ctx} {
+    set k [dict get $ctx k]
+    set sp [dict create li [dict get $k li_space] poly [dict get $k poly_space] metal1 [dict get $k m1_space]]
+    set by [dict create]
+    foreach sh $shapes {
+        lassign $sh lay x1 y1 x2 y2 net
+        if {[dict exists $sp $lay] && $net ne "*"} { dict lappend by $lay,$net [list $x1 $y1 $x2 $y2] }
+    }
+    set out {}
+    dict for {key rs} $by {
+        lassign [split $key ,] lay net
+        set s [dict get $sp $lay]
+        set rs [lsort -integer -index 0 $rs]
+        set n [llength $rs]
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $rs $i] ax1 ay1 ax2 ay2
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                lassign [lindex $rs $j] bx1 by1 bx2 by2
+                if {$bx1 - $ax2 >= $s} break
+                set gx [expr {max($ax1,$bx1) - min($ax2,$bx2)}]
+                set gy [expr {max($ay1,$by1) - min($ay2,$by2)}]
+                if {$gx > 0 && $gx < $s && $gy < 0} {
+                    set b [list [expr {min($ax2,$bx2)}] [expr {max($ay1,$by1)}] [expr {max($ax1,$bx1)}] [expr {min($ay2,$by2)}]]
+                    set ax x
+                } elseif {$gy > 0 && $gy < $s && $gx < 0} {
+                    set b [list [expr {max($ax1,$bx1)}] [expr {min($ay2,$by2)}] [expr {min($ax2,$bx2)}] [expr {max($ay1,$by1)}]]
+                    set ax y
+                } elseif {$gx > 0 && $gy > 0 && $gx * $gx + $gy * $gy < $s * $s} {
+                    set b [list [expr {min($ax2,$bx2)}] [expr {min($ay2,$by2)}] [expr {max($ax1,$bx1)}] [expr {max($ay1,$by1)}]]
+                    set ax xy
+                } else continue
+                if {![gap_through {*}$b $ax $rs]} continue
+                # corner to corner: a notch only when both corners are the
+                # net's outline corners (no shape of it runs on along a side
+                # of the gap from either: the outline then just turns there)
+                if {$ax eq "xy"} {
+                    set dx [expr {$bx1 >= $ax2 ? 1 : -1}]; set dy [expr {$by1 >= $ay2 ? 1 : -1}]
+                    set xa [expr {$dx > 0 ? $ax2 : $ax1}]; set ya [expr {$dy > 0 ? $ay2 : $ay1}]
+                    set xb [expr {$dx > 0 ? $bx1 : $bx2}]; set yb [expr {$dy > 0 ? $by1 : $by2}]
+                    if {![corner_free $xa $ya $dx $dy $rs] || ![corner_free $xb $yb [expr {-$dx}] [expr {-$dy}] $rs]} continue
+                }
+                lappend out [list $lay $net $b]
+            }
+        }
+    }
+    return $out
+}
+
+# poly_spans O1 O2 LO MW -> {{A B} ...}: the spans a poly notch filler may
+# take along the facing edges of two shapes that overlap only over O1..O2
+# (shorter than the min width MW; LO: the lower of the two shapes' low
+# ends): flush with the overlap's high end, flush with its low end, then
+# centred on it (not below LO).  A flush span ends where one of the two
+# shapes ends (with poly_w wide shapes it is that shape's own span), so it
+# makes no new jog; a centred one sticks out past both shapes by a few grid
+# units, and the sliver notch that jog leaves beside the next shape is a
+# poly.2 error no later pass closes.  The centred one alone was also often
+# refused beside a diffusion (a jogged gate's stub and its pad beside a wider
+# neighbour's stepped diffusion), which left the notch itself open.
+proc batik::route::poly_spans {o1 o2 lo mw} {
+    set c [expr {($o1 + $o2) / 2}]
+    set a [expr {max($lo, $c - $mw/2)}]
+    set out {}
+    foreach r [list [list [expr {$o2 - $mw}] $o2] [list $o1 [expr {$o1 + $mw}]] [list $a [expr {$a + $mw}]]] {
+        if {$r ni $out} { lappend out $r }
+    }
+    return $out
+}
+
 # notch_bars LAY X1 Y1 X2 Y2 NET AXIS MW RECTS -> fallback fillers for the
 # gap X1..X2 x Y1..Y2 between two NET shapes whose facing edges overlap by
 # less than the min width MW: two min-width bars across the gap, flush with
@@ -1309,8 +1409,62 @@ proc batik::route::fill_notches {shapes ctx {new -1}} {
 # RECTS (NET's shapes on LAY) leave part of the gap open, so a gap that other
 # shapes close already gets nothing new.
 proc batik::route::notch_bars {lay x1 y1 x2 y2 net axis mw rects} {
-    # is any unit square of the gap outside RECTS?  Checked on the cells cut
-    # by the rect edges inside the gap (the same answer as square by square)
+    if {![gap_open $x1 $y1 $x2 $y2 $rects]} { return {} }
+    if {$axis eq "x"} {
+        return [list [list $lay $x1 [expr {$y2 - $mw}] $x2 $y2 $net] [list $lay $x1 $y1 $x2 [expr {$y1 + $mw}] $net]]
+    }
+    return [list [list $lay [expr {$x2 - $mw}] $y1 $x2 $y2 $net] [list $lay $x1 $y1 [expr {$x1 + $mw}] $y2 $net]]
+}
+
+# corner_free X Y DX DY RECTS -> 1 when the grid units just beyond the corner
+# X,Y of a shape, towards DX,DY (+1/-1) along each of its two sides, are
+# outside every rect of RECTS (the corner is a convex corner of their union)
+proc batik::route::corner_free {x y dx dy rects} {
+    set pts [list [expr {$dx > 0 ? $x : $x - 1}] [expr {$dy > 0 ? $y - 1 : $y}] \
+                  [expr {$dx > 0 ? $x - 1 : $x}] [expr {$dy > 0 ? $y : $y - 1}]]
+    foreach {px py} $pts {
+        foreach r $rects {
+            lassign $r a1 b1 a2 b2
+            if {$px >= $a1 && $px < $a2 && $py >= $b1 && $py < $b2} { return 0 }
+        }
+    }
+    return 1
+}
+
+# gap_through X1 Y1 X2 Y2 AXIS RECTS -> 1 when RECTS leave a band of the
+# box empty right across it: along x (AXIS x: some y-band of the box meets
+# no rect), along y (AXIS y), or the whole box (AXIS xy: a corner-to-corner
+# gap).
+proc batik::route::gap_through {x1 y1 x2 y2 axis rects} {
+    set in {}
+    foreach r $rects {
+        lassign $r a1 b1 a2 b2
+        if {$a2 <= $x1 || $a1 >= $x2 || $b2 <= $y1 || $b1 >= $y2} continue
+        lappend in $r
+    }
+    if {$in eq ""} { return 1 }
+    if {$axis eq "xy"} { return 0 }
+    # the bands across the gap: cut where a rect in the box starts or ends
+    lassign [expr {$axis eq "x" ? [list 1 3 $y1 $y2] : [list 0 2 $x1 $x2]}] i1 i2 lo hi
+    set cut [list $lo $hi]
+    foreach r $in {
+        foreach v [list [lindex $r $i1] [lindex $r $i2]] { if {$v > $lo && $v < $hi} { lappend cut $v } }
+    }
+    set cut [lsort -integer -unique $cut]
+    foreach v [lrange $cut 0 end-1] {
+        set hit 0
+        foreach r $in {
+            if {$v >= [lindex $r $i1] && $v < [lindex $r $i2]} { set hit 1; break }
+        }
+        if {!$hit} { return 1 }
+    }
+    return 0
+}
+
+# gap_open X1 Y1 X2 Y2 RECTS -> 1 when some unit square of the box is outside
+# every rect of RECTS.  Checked on the cells cut by the rect edges inside the
+# box (the same answer as square by square).
+proc batik::route::gap_open {x1 y1 x2 y2 rects} {
     set cx [list $x1 $x2]; set cy [list $y1 $y2]
     set in {}
     foreach r $rects {
@@ -1321,7 +1475,6 @@ proc batik::route::notch_bars {lay x1 y1 x2 y2 net axis mw rects} {
         foreach v [list $b1 $b2] { if {$v > $y1 && $v < $y2} { lappend cy $v } }
     }
     set cx [lsort -integer -unique $cx]; set cy [lsort -integer -unique $cy]
-    set open 0
     foreach x [lrange $cx 0 end-1] {
         foreach y [lrange $cy 0 end-1] {
             set hit 0
@@ -1329,13 +1482,8 @@ proc batik::route::notch_bars {lay x1 y1 x2 y2 net axis mw rects} {
                 lassign $r a1 b1 a2 b2
                 if {$x >= $a1 && $x < $a2 && $y >= $b1 && $y < $b2} { set hit 1; break }
             }
-            if {!$hit} { set open 1; break }
+            if {!$hit} { return 1 }
         }
-        if {$open} break
     }
-    if {!$open} { return {} }
-    if {$axis eq "x"} {
-        return [list [list $lay $x1 [expr {$y2 - $mw}] $x2 $y2 $net] [list $lay $x1 $y1 $x2 [expr {$y1 + $mw}] $net]]
-    }
-    return [list [list $lay [expr {$x2 - $mw}] $y1 $x2 $y2 $net] [list $lay $x1 $y1 [expr {$x1 + $mw}] $y2 $net]]
+    return 0
 }

@@ -15,7 +15,7 @@ and reads numbers only from `batik/template.tcl` (`batik::t key ...`).
 | fold.tcl     | folding wide devices into fingers (k = ceil(w/hmax), odd when the right neighbour shares; paired columns split alike when w/k >= wmin; a split the schematic did not ask for (nf) that would make fingers below `device fin_wmin` is an input error) | netlist+order -> finger columns `{gate NET p FIN n FIN}`, FIN = {} or `dev left right w` |
 | place.tcl    | gate x (contacted/uncontacted/break pitches, polycont pad chain), diffusion, standard-cell transistors (`scnfet`/`scpfethvt`: licon.11 0.05 um as hd), gates (straight across the channel, or JOG: stubs the router joins), diffusion contacts as `dcon` terms (the rectangle where the router may put the licon), rails; integer internal units (0.005 um) | columns -> placement dict `W H gx px shapes terms Word pitches` |
 | paint.tcl    | paints nwell, pwell, diff, devices, poly, li, contacts, met1; FIXED_BBOX; MASKHINTS for nsdm/psdm/hvtp/npc/areaid.standardc bands | placement+routes -> Magic cell |
-| route.tcl    | grid router (A* with the L1 distance to the targets' box; static move tables per grid) over li1, channel poly and met1 (only where the schematic allows it): places every polycont (pad row `pc_ymin`..`pc_ymax`) and diffusion contact itself, with its li pad up-down or left-right (li.5 asks the 0.08 um overlap in one direction only); spacing checked with Magic's Euclidean metric; negotiated congestion (new net order each iteration, stops after `stall` iterations without progress, or at once when still above `abandon_conflicts` after `abandon_it` iterations: "far off", no fallback), a repair of the nets left in conflict, then sequential rip-up; one net's own cuts keep cut spacing from each other; same-net notches filled (a filler inside one shape of its net is dropped); pins to free track crossings, a layout kept only if each pin has a via site with a clear L1M1 pad and met1 exit (`pad_clear`) | placement -> wires, vias, pin points; error `{BATIK ROUTE NET FAR}` |
+| route.tcl    | grid router (A* with the L1 distance to the targets' box; static move tables per grid) over li1, channel poly and met1 (only where the schematic allows it): places every polycont (pad row `pc_ymin`..`pc_ymax`) and diffusion contact itself, with its li pad up-down or left-right (li.5 asks the 0.08 um overlap in one direction only); spacing checked with Magic's Euclidean metric; negotiated congestion (new net order each iteration, stops after `stall` iterations without progress, or at once when still above `abandon_conflicts` after `abandon_it` iterations: "far off", no fallback), a repair of the nets left in conflict, then sequential rip-up; one net's own cuts keep cut spacing from each other; same-net notches filled (a filler inside one shape of its net is dropped; a poly filler over a short overlap flush with one end of it, centred only as a last resort; a gap already closed gets none), and a same-net gap still open across after filling (`open_notches`) fails the attempt ("cannot close a LAYER notch") instead of giving a cell Magic flags; channel poly keeps poly's half-rule `margin` from the top and bottom edges as from the sides, and a polycont's li pad (either orientation) keeps li's from the sides, as every wire does (so a cell beside its own mirror image, or under a row mirrored about x, stays clean); pins to free track crossings, a layout kept only if each pin has a via site with a clear L1M1 pad and met1 exit (`pad_clear`) | placement -> wires, vias, pin points; error `{BATIK ROUTE NET FAR}` |
 | pins.tcl     | li1 labels + ports on the routed track crossings (input/output by source/drain contact), VPWR/VGND on met1 rails, VPB nwell, VNB pwell | -> labels/ports |
 | views.tcl    | .mag, .gds (write_mag_gds: temp names, renamed at the end); LEF, extraction | cell -> files |
 | build.tcl    | `bin/batik build FILE -o DIR ?--allow-met1? ?--sites N?` inside Magic: read, prefold wide devices into fingers, order, candidate orders (the ordering's own and, up to `order alt_max_devices` devices, others with as few breaks, also with each device's fingers side by side), fold, place, route: every (candidate, template `route attempts` entry, gate model) narrowest first (at one width: li1 alone before met1, straight gates before jogged ones, fewest extra sites; an attempt given up as far off is not retried without the pins' keep-outs) (met1 only when the schematic says `* batik: allow-met1` or the option is given); attempts run ahead in `attempt.tcl` tclsh children while cores are idle, at most BATIK_JOBS, default nproc; the result is that of trying them in order; `--sites N` tries N sites only (a test hook), paint, pins, views. Writes DIR/NAME.mag, DIR/NAME.gds, DIR/NAME.route.txt (with the `width` and `pitches` lines reports/width.tsv reads) with NAME = the .subckt name (batik__CELL), also the Magic/GDS cell name; nothing on error | FILE -> files |
