@@ -181,15 +181,17 @@ proc write_worker {dir name duts table mdir} {
                 for {set s 0} {$s < [llength $seq]} {incr s} {
                     set v [expr {[bit [lindex $seq $s] $k]*$vdd}]
                     set t0 [expr {$s*$::STEP}]
+                    # (six digits: with four, a step past 100 vectors put
+                    # the edge's two points at one time, 226n 226n)
                     if {$s == 0} { lappend pts 0 $v } elseif {$v != $prev} {
-                        lappend pts [format %.4gn $t0] $prev [format %.4gn [expr {$t0+$::TR}]] $v
+                        lappend pts [format %.6gn $t0] $prev [format %.6gn [expr {$t0+$::TR}]] $v
                     }
                     set prev $v
                 }
                 append body "VI${id}_$pn ${id}_$pn 0 PWL([join $pts])\n"
             }
             for {set s 0} {$s < [llength $seq]} {incr s} {
-                append meas "meas tran f_${id}_$s find v(${id}_[dict get $info output]) at=[format %.4gn [expr {($s+0.9)*$::STEP}]]\n"
+                append meas "meas tran f_${id}_$s find v(${id}_[dict get $info output]) at=[format %.6gn [expr {($s+0.9)*$::STEP}]]\n"
             }
             lappend sv v(${id}_[dict get $info output])
         }

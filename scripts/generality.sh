@@ -38,7 +38,10 @@ for c in $cases; do
     read -r rc secs < "$B/$c.rc" 2>/dev/null || rc=none
     mag=$B/$c/batik__$c.mag
     if [ "$rc" != 0 ] || [ ! -f "$mag" ]; then
-        why[$c]="build exit $rc: $(grep -m1 -E 'error|cannot|batik:' "$B/$c.log" 2>/dev/null | cut -c1-160)"
+        # the build's verdict line ("batik: cell NAME: ..."), else the first error line
+        m=$(grep -m1 "^batik: cell $c: " "$B/$c.log" 2>/dev/null)
+        [ -n "$m" ] || m=$(grep -m1 -E 'error|cannot|batik:' "$B/$c.log" 2>/dev/null)
+        why[$c]="build exit $rc: $(echo "$m" | cut -c1-200)"
         continue
     fi
     built[$c]=1
