@@ -9,9 +9,15 @@
 #   drop_contact.patch (inv_1): refused by LVS;
 #   swap_gates.patch   (gt1_1): refused by LVS;
 #   poly_edge.patch    (inv_1): refused by the abutted DRC and not by the DRC
-#                               of the cell alone;
+#                               of the cell alone (a poly shape 0.10 um from
+#                               the side: 0.20 um beside its mirror, poly.2
+#                               asks 0.21 um);
+#   narrow_past.patch  (inv_1): a device drawn 1.5 % narrower than written,
+#                               refused by LVS (property), not by DRC;
 # each must exit 1 naming the cell and the check, and leave the folder as it
-# was (the older file unchanged, nothing added). The unpatched copy must
+# was (the older file unchanged, nothing added). Just inside the limits the
+# copy must build and pass: poly_edge_at_limit.patch (0.105 um: 0.21 um
+# apart), narrow_inside.patch (0.8 % narrower, inside netgen's 1 %). The unpatched copy must
 # build both cells (exit 0, self-check line in NAME.route.txt): the faults,
 # not the copy, are what is refused. A patch that no longer applies fails.
 # Checks that cannot run fail the build: check/lvs.sh removed, check/drc_magic.tcl
@@ -77,6 +83,23 @@ refused() {
 refused drop_contact drop_contact.patch inv_1 "netgen LVS against inv_1.spice: mismatch"
 refused swap_gates swap_gates.patch gt1_1 "netgen LVS against gt1_1.spice: mismatch"
 refused poly_edge poly_edge.patch inv_1 "Magic drc(full) abutted to itself and to its mirror" "between kit tap cells"
+refused narrow_past narrow_past.patch inv_1 "netgen LVS against inv_1.spice: mismatch" "Magic"
+# ... and the same faults just inside the limits must pass: the checks
+# refuse what is past a rule, not what is near it
+passes() {  # KIND PATCH CELL
+    local k=$1 p=$2 c=$3
+    if ! copy "$k" "$P/$p"; then echo "FAIL selfcheck_$k: $p does not apply: $(head -2 "$T/$k.patch.log" | tr '\n' ' ')"; return; fi
+    head -1 "$P/$p" | grep -q '^DELIBERATE TEST BUG' || echo "FAIL selfcheck_$k: $p does not say first that it is a deliberate test bug"
+    "$T/$k/bin/batik" build cells/$c.spice -o "$T/out_$k" > "$T/$k.log" 2>&1
+    local rc=$?
+    if [ $rc -eq 0 ] && grep -q '^selfcheck drc 0 between kit taps, 0 beside itself and its mirror; lvs match$' "$T/out_$k/batik__$c.route.txt" 2>/dev/null; then
+        echo "ok selfcheck_$k: $c built, self-check passed"
+    else
+        echo "FAIL selfcheck_$k: exit $rc, $(grep -m1 '^batik: cell' "$T/$k.log")"
+    fi
+}
+passes poly_edge_at_limit poly_edge_at_limit.patch inv_1
+passes narrow_inside narrow_inside.patch inv_1
 
 # ---- a check that cannot run is a refusal, never a pass
 cant() {  # KIND WANT: the copy $T/KIND prepared by the caller
