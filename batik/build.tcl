@@ -376,7 +376,7 @@ proc batik::build {file dir} {
     }
     if {[llength $m1nets]} {
         # one line: the nets a block router will find met1 on inside the cell
-        puts stderr "batik: warning: cell $cell: met1 inside the cell for net[expr {[llength $m1nets] > 1 ? "s" : ""}] [join $m1nets ,][expr {$mode ne "fallback" ? " (the schematic allows met1)" : $li1skip ? " (li1 alone not tried: $ndev devices, above [batik::t route li_try_max_devices])" : " (li1 alone could not route it)"}]"
+        puts stderr "batik: warning: cell $cell: met1 inside the cell for net[expr {[llength $m1nets] > 1 ? "s" : ""}] [join $m1nets ,][expr {$mode ne "fallback" ? " (met1 allowed: allow-met1)" : $li1skip ? " (li1 alone not tried: $ndev devices, above [batik::t route li_try_max_devices])" : " (li1 alone could not route it)"}]"
     }
     # where the width comes from (reports/width.tsv): the order's diffusion
     # pitches, what the pad chain added, what routing added
@@ -390,7 +390,7 @@ proc batik::build {file dir} {
     append rep "winner order $wci met1 $wm1 jog $wjog\n"
     if {[llength $m1nets]} {
         if {$mode eq "met1"} {
-            append rep "note: the schematic allows met1; the narrowest layout that routed uses it for nets [join $m1nets ,]\n"
+            append rep "note: met1 allowed (allow-met1); the narrowest layout that routed uses it for nets [join $m1nets ,]\n"
         } elseif {$li1skip} {
             append rep "note: li1 alone not tried ($ndev devices); met1 used for nets [join $m1nets ,]\n"
         } else {
