@@ -566,6 +566,9 @@ proc batik::route::route_all {ctx fixed comps order ports {seq 0}} {
         # ... and at once when still far off after route abandon_it
         # iterations (no attempt that routed had more than a few dozen)
         if {$it + 1 == [batik::t route abandon_it] && [llength $bad] > [batik::t route abandon_conflicts]} { set gaveup 1; break }
+        # ... and sooner when hopelessly far off after route abandon_early_it
+        # iterations (a large cell whose channel cannot hold its nets)
+        if {$it + 1 == [batik::t route abandon_early_it] && [llength $bad] > [batik::t route abandon_early_conflicts]} { set gaveup 1; break }
         foreach n $bad {
             if {[info exists hist($n)]} { incr hist($n) [batik::t route hist] } else { set hist($n) [batik::t route hist] }
         }

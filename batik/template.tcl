@@ -38,7 +38,12 @@
 # giving up (for placements of at most stall_cols columns, and larger);
 # abandon_it/abandon_conflicts: an attempt still above that many conflicts
 # after that many iterations is given up at once, with no
-# fallback (those that routed had a few dozen at most by then); repair:
+# fallback (those that routed had a few dozen at most by then);
+# abandon_early_it/abandon_early_conflicts: the same after fewer iterations
+# for an attempt far beyond it (measured with BATIK_DEBUG: after two
+# iterations every library and generality winner had at most 126 conflicts,
+# xor4_1's; a 26-device transmission-gate mux4 that never routed about
+# 1000); repair:
 # orders of the nets left in conflict tried with the rest fixed;
 # li_try_max_devices: the largest cell allowed met1 (by its schematic, or by
 # the build's default fallback) that is still tried on li1 alone first.  attempts {MET1 SPREAD EXTRA}: the met1 ones have no
@@ -178,6 +183,8 @@ namespace eval batik {
             stall_cols 12
             abandon_it 4
             abandon_conflicts 100
+            abandon_early_it 2
+            abandon_early_conflicts 400
             repair     6
             li_try_max_devices 12
             tries      4

@@ -634,7 +634,7 @@ proc main {argv} {
                     [{*}$fmt [{*}$get $g nk_ext] %.4f] [{*}$fmt [expr {[{*}$get $g nk_dev] eq "" ? "" : [{*}$get $g nk_dev]*1e3}]] \
                     [expr {$nf eq "" ? "none" : [format %.1f [expr {($nf - ($DML(td)+$DML(tr)/2+$DML(tpre)))*1e9}]]}]
             } else { lappend row - - - - - - - }
-            foreach x {dyn_d dyn_e clk_e static_d static_e} p {%.1f %.2f %.2f %.1f %.2f} { lappend row [{*}$fmt [{*}$get $g $x] $p] }
+            foreach x {dyn_d dyn_e clk_e static_d static_e} p {%.1f %.2f %.3f %.1f %.2f} { lappend row [{*}$fmt [{*}$get $g $x] $p] }
             set hd [expr {[dict exists $table $c] ? [dict get $table $c hd] : "-"}]
             lappend row $hd [{*}$fmt [{*}$get $g hd_d] %.1f] [{*}$fmt [{*}$get $g hd_e] %.2f]
             foreach x {hd_d_eval dyn_glitch static_cin hd_cin} p {%.1f %.0f %.2f %.2f} { lappend row [{*}$fmt [{*}$get $g $x] $p] }

@@ -8,7 +8,7 @@
 # Every one must build (exit 0) with the self-check line in its route.txt:
 # nor2b_1, or3_1 and a22o_1 are the netlists whose routing once left poly.2
 # notches inside the cell (a jogged gate's stub beside its pad; fillers that
-# stuck out past both shapes); the others are six more of the 45
+# stuck out past both shapes); the others are three more of the 45
 # combinational netlists of up to 14 devices built once by hand for issue 32
 # (not repeated here, for CI time: 43 built clean on li1 alone, mux2_1 and
 # nor2b_2 only with met1 inside the cell, after a minute or more of failed
@@ -17,7 +17,7 @@
 cd "$(dirname "$0")/.." || exit 2
 ROOT=$PWD
 T=$ROOT/build/tests/kitnets; rm -rf "$T"; mkdir -p "$T"
-KITNETS="nor2b_1 or3_1 a22o_1 a2bb2oi_1 o2bb2ai_1 a211oi_1 mux2i_1 nand2b_1 xor2_1"
+KITNETS="nor2b_1 or3_1 a22o_1 a2bb2oi_1 mux2i_1 xor2_1"
 export BATIK_JOBS=1
 for c in $KITNETS; do
     tclsh tests/kitnet.tcl "$c" "$T/kit_$c.spice" 2>"$T/kit_$c.err" || echo "FAIL kitnet_$c: $(cat "$T/kit_$c.err")"

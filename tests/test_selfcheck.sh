@@ -23,7 +23,9 @@
 # Checks that cannot run fail the build: check/lvs.sh removed, check/drc_magic.tcl
 # cut short, a netgen that prints nothing and exits 0.
 # --li1-only on a case that routes only with met1 must fail naming the net
-# after its counted li1 attempts, none with met1, writing nothing.
+# after its counted li1 attempts, none with met1, writing nothing; without
+# it (the default) a case whose li1 attempts all fail is routed with met1
+# after them, with one warning line naming the met1 nets.
 # --no-check skips it (NAME.route.txt says so) and nothing in the Makefile,
 # .ci/, scripts/, tests/ (but this file) or any other harness passes it.
 # Every library cell and generality case built by `make test` carries the
@@ -143,6 +145,29 @@ if [ $rc -eq 1 ] && [[ "$msg" =~ cannot\ route\ net\ [A-Z0-9]+\ in\ 7\ sites\ on
     echo "ok selfcheck_li1only: refused after ${BASH_REMATCH[1]} li1 attempts ($k attempt lines, none with met1), naming the net, nothing written"
 else
     echo "FAIL selfcheck_li1only: exit $rc, $msg ($k li1 attempt lines, $k1 met1)"
+fi
+
+# ---- the default routing: li1 first, then met1 with one warning line.
+# xor2tg_1's schematic without its allow-met1 line, at its routed width
+# (--sites 8, to keep the test to a minute): every li1 attempt at 8 sites
+# must come before the met1 one that routes, and the one warning line must
+# name the nets of route.txt's met1 line
+f=$T/xor2tg_default.spice
+grep -v 'batik: allow-met1' tests/cases/generality/xor2tg_1.spice > "$f"
+bin/batik build "$f" -o "$T/default" --sites 8 > "$T/default.log" 2>&1
+rc=$?
+rt=$T/default/batik__xor2tg_1.route.txt
+m1=$(awk '$1=="met1"{print $2}' "$rt" 2>/dev/null)
+w=$(grep -c '^batik: warning: cell xor2tg_1: met1 inside the cell for net' "$T/default.log")
+k0=$(grep -c '^attempt order=[0-9]* met1=0 ' "$rt" 2>/dev/null)
+win=$(grep -n ': routed$' "$rt" 2>/dev/null | head -1)
+last0=$(grep -n '^attempt order=[0-9]* met1=0 ' "$rt" 2>/dev/null | tail -1 | cut -d: -f1)
+if [ $rc -eq 0 ] && [ -n "$m1" ] && [ "$m1" != none ] && [ "$w" = 1 ] \
+   && grep -q "^batik: warning: cell xor2tg_1: met1 inside the cell for nets\? $m1 (li1 alone could not route it)$" "$T/default.log" \
+   && [ "$k0" -gt 0 ] && [[ "$win" == *"met1=1 "* ]] && [ "${win%%:*}" -gt "$last0" ]; then
+    echo "ok selfcheck_default_routing: $k0 li1 attempt lines failed first, then met1 routed it (nets $m1), one warning line"
+else
+    echo "FAIL selfcheck_default_routing: exit $rc, met1 '$m1', $w warning line(s), $k0 li1 attempt lines, winner '${win#*:}'"
 fi
 
 # ---- every built cell carries the self-check's line

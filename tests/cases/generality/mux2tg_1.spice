@@ -10,8 +10,12 @@
 *   X   = !m                           (output inverter)
 * Sizing: output inverter at batik's drive-1 balance (P 1.00 / N 0.65);
 * transmission gates P 0.42 / N 0.42; the three inverters drive a pass
-* device or two gates and are minimum (P 0.42 / N 0.36). No routing line:
-* li1 alone if it can, met1 inside the cell only where li1 cannot.
+* device or two gates and are minimum (P 0.42 / N 0.36).
+* batik: allow-met1 -- met1 wires inside this cell are allowed. Built without
+* this line, every one of its 72 li1-only attempts failed ("cannot route net
+* SN") before met1 routed it in 10 sites (nets A0N,A1N,M,SN): ten minutes on
+* two cores; with the line, li1 and met1 are tried together, narrowest first.
+* xnor2tg_1 keeps the default (li1 first, then met1) in the generality set.
 .subckt batik__mux2tg_1 A0 A1 S X VGND VNB VPB VPWR
 * input and select inverters
 MP0 a0n A0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt

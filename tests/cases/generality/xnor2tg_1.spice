@@ -10,8 +10,13 @@
 * Sizing as xor2tg_1: output inverter at batik's drive-1 balance (P 1.00 /
 * N 0.65), transmission gates P 0.42 / N 0.42, input inverters minimum
 * (P 0.42 / N 0.36: they drive a pass device's source or two gates, never
-* the output). No routing line: batik routes it on li1 alone if it can and
-* uses met1 inside the cell only where li1 cannot (a warning names the nets).
+* the output).
+* batik: allow-met1 -- met1 wires inside this cell are allowed. Built without
+* this line (batik's default: every li1-only attempt first), all 144 li1
+* attempts failed and met1 then routed it in 9 sites (nets A,AN,M,B): nine
+* minutes on two cores. With the line li1 and met1 are tried together,
+* narrowest first. tests/test_selfcheck.sh shows the default on xor2tg_1 at
+* one width (--sites 8), which costs a minute.
 .subckt batik__xnor2tg_1 A B X VGND VNB VPB VPWR
 * input inverters
 XP0 an A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15

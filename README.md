@@ -235,13 +235,18 @@ it reads them; `W=0.36$x` is no comment to ngspice, nor to batik).
   at tt and ss; `make generality` writes reports/generality.tsv (width beside
   the hd cell of the same function, met1 nets, verdicts). A case that fails
   stays in: its row there, and a row of reports/unmet.tsv under the issue
-  that added it (cases.tsv `issue`). Four cases carry no allow-met1 line
-  and need met1, so they show the default routing: xnor2tg_1 and mux2tg_1
-  (transmission gates), mux4_1 (28 devices, AOI22/OAI22) and mux4tg_1 (26
-  devices, transmission gates), which no order routes yet, even with met1:
-  a listed miss. tests/test_kitnets.sh builds nine of the kit's own hd
-  transistor netlists (read from $PDK_ROOT at test time, never committed)
-  through the self-check.
+  that added it (cases.tsv `issue`). Cases that need met1: the
+  transmission-gate xor2tg_1, xnor2tg_1, mux2itg_1 and mux2tg_1 (each with
+  an allow-met1 line: without it, the default's every-li1-attempt-first
+  costs xnor2tg_1 and mux2tg_1 about ten minutes each on two cores; its
+  comment says what that build gave), mux4_1 (28 devices, AOI22/OAI22, the
+  default routing: above route li_try_max_devices it goes to met1 at once)
+  and mux4tg_1 (26 devices, transmission gates), which no order routes yet,
+  even with met1: a listed miss. tests/test_selfcheck.sh shows the default
+  li1-then-met1 routing on xor2tg_1 without its line at one width.
+  tests/test_kitnets.sh builds six of the kit's own hd transistor netlists
+  (read from $PDK_ROOT at test time, never committed) through the
+  self-check.
 - **Library cells on 0.36 um nFETs.** The Type-B DML cells' complementary
   nFETs and pre-discharge nFET are 0.36 um, as is `dmlnor2a_1`'s evaluating
   pull-down (DML sizing, below); `dmlnand2b_1`'s 0.42 um version is kept as
