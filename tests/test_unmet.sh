@@ -103,8 +103,8 @@ awk -F'\t' 'BEGIN{OFS="\t"} NR==2 {$NF=""} {print}' tests/cases/generality/cases
 must_stop planted_unmet_cases_issue_missing "a generality case without its issue number" -cases $T/cases_noissue.tsv
 must_stop planted_unmet_cases_missing "no generality case table" -cases $T/no_such_cases.tsv
 # a passing generality case made to fail gives its row under its own issue:
-# a21oi_1 (issue 30) and mux2tg_1 (issue 32), each alone
-for k in a21oi_1:30 mux2tg_1:32; do
+# a21oi_1 (issue 30) and mux4_1 (issue 32), each alone
+for k in a21oi_1:30 mux4_1:32; do
     c=${k%:*}; want=${k#*:}
     awk -F'\t' -v c=$c 'BEGIN{OFS="\t"} NR > 1 && $1 == c {$NF="drc planted"} {print}' reports/generality.tsv > $T/gen_$c.tsv
     got=$(tclsh scripts/unmet.tcl $T/cells.tsv -generality $T/gen_$c.tsv 2>/dev/null | grep -F "generality case $c fails")

@@ -236,10 +236,10 @@ it reads them; `W=0.36$x` is no comment to ngspice, nor to batik).
   the hd cell of the same function, met1 nets, verdicts). A case that fails
   stays in: its row there, and a row of reports/unmet.tsv under the issue
   that added it (cases.tsv `issue`). Cases that need met1: the
-  transmission-gate xor2tg_1, xnor2tg_1, mux2itg_1 and mux2tg_1 (each with
-  an allow-met1 line: without it, the default's every-li1-attempt-first
-  costs xnor2tg_1 and mux2tg_1 about ten minutes each on two cores; its
-  comment says what that build gave), mux4_1 (28 devices, AOI22/OAI22, the
+  transmission-gate xor2tg_1, xnor2tg_1 and mux2itg_1 (each with an
+  allow-met1 line: without it, the default's every-li1-attempt-first costs
+  xnor2tg_1 about nine minutes on two cores; its comment says what that
+  build gave), mux4_1 (28 devices, AOI22/OAI22, the
   default routing: above route li_try_max_devices it goes to met1 at once)
   and mux4tg_1 (26 devices, transmission gates), which no order routes yet,
   even with met1: a listed miss. tests/test_selfcheck.sh shows the default
