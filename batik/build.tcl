@@ -55,6 +55,16 @@ proc batik::build_order {nl} {
 # order), at most template `order alternatives` in all; INFO: log lines.
 proc batik::candidates {nl ord {nodes ""}} {
     if {$nodes eq ""} { set nodes [batik::t order alt_nodes] }
+    # the default routing plans li1 and then met1 from the same candidates:
+    # enumerate them once
+    variable cand_memo
+    set key [list $nl $ord $nodes]
+    if {[info exists cand_memo] && [dict exists $cand_memo $key]} { return [dict get $cand_memo $key] }
+    set r [batik::candidates_ $nl $ord $nodes]
+    dict set cand_memo $key $r
+    return $r
+}
+proc batik::candidates_ {nl ord nodes} {
     set fc0 [batik::fold::fold $nl $ord]
     set ndev [llength [dict get $nl devices]]
     if {$ndev > [batik::t order alt_max_devices]} {

@@ -1,7 +1,8 @@
 # batik/selfcheck.tcl -- the build's check of its own cell, before anything
 # is written into the output folder.
 #
-#   batik::selfcheck::run NAME MAG SCHEMATIC WORK -> dict drc_alone drc_abut lvs drc_s lvs_s line
+#   batik::selfcheck::run NAME MAG SCHEMATIC WORK -> dict drc_s lvs_s line
+#   (seconds each check took; the verdict line for NAME.route.txt)
 #
 # MAG is the staged cell as written to disk (batik/views.tcl stage), read
 # back by the sign-off tools in their own processes, as a user's flow reads it:

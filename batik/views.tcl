@@ -4,7 +4,6 @@
 #   batik::views::commit STAGE DIR EXTRA -> list of files written into DIR
 #   batik::views::discard STAGE DIR   -> removes the staging folder (and DIR
 #                                        when the build made it and it is empty)
-#   batik::views::write_mag_gds NAME DIR ?EXTRA? -> stage + commit
 #
 # Files are written under a staging folder DIR/.tmp.PID and renamed into DIR
 # only at the end (after the build's self-check), so a failed or refused
@@ -15,7 +14,7 @@
 # Magic shadows Tcl's array/clock with its own commands; use the originals.
 if {[info commands ::tcl_array] ne ""} { interp alias {} ::batik::views::array {} ::tcl_array }
 namespace eval batik::views {
-    namespace export write_mag_gds stage commit discard
+    namespace export stage commit discard
     variable made {}
 }
 
@@ -61,8 +60,4 @@ proc batik::views::discard {tmp dir} {
     set dir [file normalize $dir]
     # (file delete without -force refuses a folder that is not empty)
     if {$dir in $made} { catch {file delete $dir} }
-}
-
-proc batik::views::write_mag_gds {name dir {extra {}}} {
-    return [commit [stage $name $dir] $dir $name $extra]
 }
